@@ -1,0 +1,220 @@
+import re
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import yaml
+
+from .errors import DescriptionError
+
+DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+KITS = ("sky130A",)
+KINDS = ("device", "mirror")
+RINGS = ("ptap", "ntap", "double")
+MIN_W = 0.42
+MIN_L = 0.35
+
+REQUIRED = ("cell", "kind", "device", "w", "l", "ring")
+REQUIRED_BY_KIND = {"mirror": ("ratio", "pattern")}
+OPTIONAL = {"kit": "sky130A", "fingers": 1, "dummies": 1, "ratio": None, "pattern": None}
+
+CELL_RE = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+@dataclass
+class Description:
+    cell: str
+    kind: str
+    device: str
+    w: float
+    l: float
+    ring: str
+    kit: str = "sky130A"
+    fingers: int = 1
+    dummies: int = 1
+    ratio: list = field(default_factory=lambda: [1])
+    pattern: list = field(default_factory=lambda: ["A"])
+    source: str = ""
+
+    @property
+    def letters(self):
+        return [chr(ord("A") + index) for index in range(len(self.ratio))]
+
+    @property
+    def polarity(self):
+        return self.device[0]
+
+
+def _fail(cell, key, message):
+    raise DescriptionError(f"{cell}: {key}: {message}")
+
+
+def _number(cell, data, key, minimum):
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        _fail(cell, key, f"expected a number in um, got {value!r}")
+    if value < minimum:
+        _fail(cell, key, f"{value} um is under the {minimum} um minimum")
+    return float(value)
+
+
+def _count(cell, data, key, minimum):
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < minimum:
+        _fail(cell, key, f"expected a whole number of at least {minimum}, got {value!r}")
+    return value
+
+
+def centroids(rows, letters):
+    result = {}
+    for letter in letters:
+        places = [
+            (column, row)
+            for row, text in enumerate(rows)
+            for column, mark in enumerate(text)
+            if mark == letter
+        ]
+        count = len(places)
+        result[letter] = (
+            Fraction(sum(place[0] for place in places), count),
+            Fraction(sum(place[1] for place in places), count),
+        )
+    return result
+
+
+def check_pattern(cell, rows, ratio):
+    letters = [chr(ord("A") + index) for index in range(len(ratio))]
+    for number, text in enumerate(rows, 1):
+        if not isinstance(text, str) or not text:
+            _fail(cell, "pattern", f"row {number} is not a string of unit letters")
+        stray = sorted(set(text) - set(letters))
+        if stray:
+            _fail(cell, "pattern", f"row {number} {text!r} has letters {''.join(stray)} outside {''.join(letters)}")
+    if len({len(text) for text in rows}) > 1:
+        _fail(cell, "pattern", "rows differ in length")
+    for letter, units in zip(letters, ratio):
+        found = sum(text.count(letter) for text in rows)
+        if found != units:
+            row = max(range(len(rows)), key=lambda index: abs(rows[index].count(letter) * len(rows) - units))
+            _fail(
+                cell,
+                "pattern",
+                f"{found} units of {letter} against {units} in the ratio (row {row + 1} {rows[row]!r})",
+            )
+    places = centroids(rows, letters)
+    half = Fraction(1, 2)
+    for first in letters:
+        for second in letters:
+            if first >= second:
+                continue
+            dx = abs(places[first][0] - places[second][0])
+            dy = abs(places[first][1] - places[second][1])
+            if dx > half or dy > half:
+                row = _worst_row(rows, first, second)
+                _fail(
+                    cell,
+                    "pattern",
+                    f"centroids of {first} ({float(places[first][0]):g}, {float(places[first][1]):g}) and "
+                    f"{second} ({float(places[second][0]):g}, {float(places[second][1]):g}) differ by more than "
+                    f"half a unit pitch (row {row + 1} {rows[row]!r})",
+                )
+
+
+def _worst_row(rows, first, second):
+    def offset(text):
+        a = [index for index, mark in enumerate(text) if mark == first]
+        b = [index for index, mark in enumerate(text) if mark == second]
+        if not a or not b:
+            return Fraction(len(text))
+        return abs(Fraction(sum(a), len(a)) - Fraction(sum(b), len(b)))
+
+    return max(range(len(rows)), key=lambda index: offset(rows[index]))
+
+
+def from_mapping(data, source=""):
+    if not isinstance(data, dict):
+        raise DescriptionError(f"{source or 'description'}: expected a mapping of keys, got {type(data).__name__}")
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not CELL_RE.match(cell):
+        raise DescriptionError(f"{source or 'description'}: cell: missing or not a lower-case name ({cell!r})")
+    unknown = sorted(set(data) - set(REQUIRED) - set(OPTIONAL))
+    if unknown:
+        _fail(cell, unknown[0], f"unknown key; known keys: {', '.join(sorted(set(REQUIRED) | set(OPTIONAL)))}")
+    for key in REQUIRED:
+        if key not in data:
+            _fail(cell, key, "missing key")
+    kind = data["kind"]
+    if kind not in KINDS:
+        _fail(cell, "kind", f"unknown kind {kind!r}; allowed: {', '.join(KINDS)}")
+    for key in REQUIRED_BY_KIND.get(kind, ()):
+        if key not in data:
+            _fail(cell, key, f"missing key (a {kind} needs it)")
+    kit = data.get("kit", OPTIONAL["kit"])
+    if kit not in KITS:
+        _fail(cell, "kit", f"unknown kit {kit!r}; allowed: {', '.join(KITS)}")
+    device = data["device"]
+    if device not in DEVICES:
+        _fail(cell, "device", f"unknown device {device!r}; allowed: {', '.join(DEVICES)}")
+    w = _number(cell, data, "w", MIN_W)
+    l = _number(cell, data, "l", MIN_L)
+    ring = data["ring"]
+    if ring not in RINGS:
+        _fail(cell, "ring", f"unknown ring {ring!r}; allowed: {', '.join(RINGS)}")
+    values = {key: data.get(key, default) for key, default in OPTIONAL.items()}
+    fingers = _count(cell, values, "fingers", 1)
+    dummies = _count(cell, values, "dummies", 0)
+
+    ratio = values["ratio"] if values["ratio"] is not None else [1]
+    if (
+        not isinstance(ratio, list)
+        or not ratio
+        or any(isinstance(units, bool) or not isinstance(units, int) or units < 1 for units in ratio)
+    ):
+        _fail(cell, "ratio", f"expected a list of whole unit counts, got {ratio!r}")
+    if kind == "mirror" and len(ratio) < 2:
+        _fail(cell, "ratio", "a mirror needs at least two devices")
+    if kind == "device" and len(ratio) != 1:
+        _fail(cell, "ratio", "a unit device has one device")
+    if len(ratio) > 26:
+        _fail(cell, "ratio", "at most 26 devices")
+
+    pattern = values["pattern"]
+    if pattern is None:
+        pattern = ["A" * ratio[0]] if kind == "device" else None
+    if isinstance(pattern, str):
+        pattern = [pattern]
+    if not isinstance(pattern, list) or not pattern:
+        _fail(cell, "pattern", f"expected a string or a list of row strings, got {pattern!r}")
+    rows = [text.replace(" ", "") if isinstance(text, str) else text for text in pattern]
+    check_pattern(cell, rows, ratio)
+
+    return Description(
+        cell=cell,
+        kind=kind,
+        device=device,
+        w=w,
+        l=l,
+        ring=ring,
+        kit=kit,
+        fingers=fingers,
+        dummies=dummies,
+        ratio=list(ratio),
+        pattern=rows,
+        source=source,
+    )
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DescriptionError(f"{path}: description not found")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DescriptionError(f"{path}: not YAML ({str(error).splitlines()[0]})") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DescriptionError(f"{path}: cannot read ({error})") from None
+    description = from_mapping(data, str(path))
+    if path.stem != description.cell:
+        raise DescriptionError(f"{description.cell}: cell: the file is named {path.name}, not {description.cell}.yaml")
+    return description

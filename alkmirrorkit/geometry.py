@@ -1,0 +1,88 @@
+import math
+
+import klayout.db as db
+
+from . import layers as layer_map
+from . import rules as rule_table
+from .errors import LayoutError
+
+DBU = 0.001
+
+
+class Canvas:
+    def __init__(self, name, kit="sky130A"):
+        self.rules = rule_table.load(kit)
+        self.layers = layer_map.load(kit)
+        self.grid = self.rules.grid
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self._indices = {}
+
+    def index(self, name):
+        if name not in self._indices:
+            number, datatype = self.layers[name]
+            self._indices[name] = self.layout.layer(number, datatype)
+        return self._indices[name]
+
+    def to_dbu(self, value):
+        steps = value / self.grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise LayoutError(f"{value} um is off the {self.grid} um grid")
+        return int(round(value / DBU))
+
+    def box(self, name, x0, y0, x1, y1):
+        left, right = sorted((x0, x1))
+        bottom, top = sorted((y0, y1))
+        if right - left <= 0 or top - bottom <= 0:
+            raise LayoutError(f"empty {name} box at ({x0}, {y0}, {x1}, {y1})")
+        shape = db.Box(self.to_dbu(left), self.to_dbu(bottom), self.to_dbu(right), self.to_dbu(top))
+        self.top.shapes(self.index(name)).insert(shape)
+        return shape
+
+    def label(self, metal, text, x0, y0, x1, y1):
+        self.box(f"{metal}.pin", x0, y0, x1, y1)
+        x = self.snap((x0 + x1) / 2)
+        y = self.snap((y0 + y1) / 2)
+        self.top.shapes(self.index(f"{metal}.label")).insert(
+            db.Text(text, db.Trans(self.to_dbu(x), self.to_dbu(y)))
+        )
+
+    def snap(self, value):
+        return round(round(value / self.grid) * self.grid, 6)
+
+    def snap_up(self, value):
+        return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
+
+    def region(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.index(name)))
+
+    def extent(self, names):
+        bounds = db.Box()
+        for name in names:
+            if name in self._indices:
+                bounds += self.region(name).bbox()
+        if bounds.empty():
+            return None
+        return (bounds.left * DBU, bounds.bottom * DBU, bounds.right * DBU, bounds.top * DBU)
+
+    def merge(self, name):
+        index = self.index(name)
+        merged = db.Region(self.top.shapes(index)).merged()
+        self.top.shapes(index).clear()
+        self.top.shapes(index).insert(merged)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def cuts_along(start, stop, size, space, enclosure, grid):
+    steps = [int(round(value / grid)) for value in (start, stop, size, space, enclosure)]
+    low, high, cut, gap, margin = steps
+    room = high - low - 2 * margin
+    if room < cut:
+        return []
+    count = (room - cut) // (cut + gap) + 1
+    used = count * cut + (count - 1) * gap
+    first = low + margin + (room - used) // 2
+    return [round((first + index * (cut + gap)) * grid, 6) for index in range(count)]

@@ -1,0 +1,73 @@
+from ..geometry import cuts_along
+
+TAPS = {
+    "ptap": {"implant": "psdm.drawing", "cif": ("basePSDM", "allpactivetap"), "well": None},
+    "ntap": {"implant": "nsdm.drawing", "cif": ("baseNSDM", "allnactivetap"), "well": "nwell.drawing"},
+}
+
+
+class Ring:
+    def __init__(self, canvas, tap, net):
+        self.canvas = canvas
+        self.tap = tap
+        self.net = net
+        rules = canvas.rules
+        self.cut = rules["licon.1"]
+        self.cut_space = rules["licon.2"]
+        self.tap_over_cut = rules["licon.7"]
+        self.mcon = rules["mcon.1"]
+        self.mcon_space = rules["mcon.2"]
+        self.m1_over_mcon_end = rules["met1.5"]
+        self.width = canvas.snap_up(self.cut + 2 * self.tap_over_cut)
+        self.implant_bloat = rules.bloat(*TAPS[tap]["cif"])
+
+    def sides(self, inner):
+        left, bottom, right, top = inner
+        width = self.width
+        return [
+            (left - width, bottom - width, right + width, bottom),
+            (left - width, top, right + width, top + width),
+            (left - width, bottom, left, top),
+            (right, bottom, right + width, top),
+        ]
+
+    def draw(self, inner):
+        canvas = self.canvas
+        sides = self.sides(inner)
+        for side in sides:
+            canvas.box("tap.drawing", *side)
+            canvas.box("li1.drawing", *side)
+            canvas.box("met1.drawing", *side)
+            bloat = self.implant_bloat
+            canvas.box(TAPS[self.tap]["implant"], side[0] - bloat, side[1] - bloat, side[2] + bloat, side[3] + bloat)
+        for index, side in enumerate(sides):
+            self._cuts(side, horizontal=index < 2)
+        self.outer = (inner[0] - self.width, inner[1] - self.width, inner[2] + self.width, inner[3] + self.width)
+        self.inner = inner
+        for name in ("tap.drawing", "li1.drawing", "met1.drawing", TAPS[self.tap]["implant"]):
+            canvas.merge(name)
+        return self.outer
+
+    def _cuts(self, side, horizontal):
+        canvas = self.canvas
+        x0, y0, x1, y1 = side
+        if horizontal:
+            along = (x0, x1)
+            across = canvas.snap((y0 + y1 - self.cut) / 2)
+        else:
+            along = (y0, y1)
+            across = canvas.snap((x0 + x1 - self.cut) / 2)
+        for layer, size, space, margin in (
+            ("licon1.drawing", self.cut, self.cut_space, self.tap_over_cut),
+            ("mcon.drawing", self.mcon, self.mcon_space, self.m1_over_mcon_end),
+        ):
+            start, stop = along
+            if not horizontal:
+                start -= self.width
+                stop += self.width
+                margin = self.width + space
+            for position in cuts_along(start, stop, size, space, margin, canvas.grid):
+                if horizontal:
+                    canvas.box(layer, position, across, position + size, across + size)
+                else:
+                    canvas.box(layer, across, position, across + size, position + size)

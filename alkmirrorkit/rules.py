@@ -1,0 +1,245 @@
+import os
+import re
+import shlex
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import KitError
+
+KITS = {"sky130A": "sky130A/libs.tech/magic/sky130A.tech"}
+
+VALUE_FIELD = {
+    "width": 2,
+    "spacing": 3,
+    "surround": 3,
+    "overhang": 3,
+    "extend": 3,
+    "edge4way": 3,
+    "widespacing": 4,
+    "cifwidth": 2,
+    "cifspacing": 3,
+}
+
+@dataclass
+class Rule:
+    name: str
+    kind: str
+    layers: tuple
+    value: float
+    line: int
+    text: str
+
+
+@dataclass
+class CifLayer:
+    name: str
+    sources: str
+    operations: list = field(default_factory=list)
+
+
+class RuleTable:
+    def __init__(self, path, rules, cif_layers, grid):
+        self.path = path
+        self.rules = rules
+        self.cif_layers = cif_layers
+        self.grid = grid
+
+    def names(self):
+        return sorted(self.rules)
+
+    def entries(self, name):
+        if name not in self.rules:
+            raise KitError(f"{self.path}: no rule named {name!r} in the drc section")
+        return self.rules[name]
+
+    def __getitem__(self, name):
+        return self.value(name)
+
+    def value(self, name, kind=None, layer=None):
+        found = [
+            rule
+            for rule in self.entries(name)
+            if (kind is None or rule.kind == kind)
+            and (layer is None or any(layer in part.split(",") for part in rule.layers))
+        ]
+        if not found:
+            raise KitError(f"{self.path}: rule {name!r} has no {kind or ''} entry on {layer or 'any layer'}")
+        values = {rule.value for rule in found}
+        if len(values) > 1:
+            raise KitError(
+                f"{self.path}: rule {name!r} has values {sorted(values)}; name the kind or layer"
+            )
+        return values.pop()
+
+    def cif(self, layer, operation):
+        if layer not in self.cif_layers:
+            raise KitError(f"{self.path}: no cifoutput layer {layer!r}")
+        for op, arguments in self.cif_layers[layer].operations:
+            if op == operation:
+                return arguments
+        raise KitError(f"{self.path}: cifoutput layer {layer!r} has no {operation!r} step")
+
+    def grow(self, layer):
+        return self._units(self.cif(layer, "grow")[0])
+
+    def bridge(self, layer):
+        return self._units(self.cif(layer, "bridge")[0])
+
+    def bloat(self, layer, source):
+        for op, arguments in self.cif_layers[layer].operations if layer in self.cif_layers else []:
+            if op == "bloat-or" and source in arguments[0].split(","):
+                return self._units(arguments[2])
+        raise KitError(f"{self.path}: cifoutput layer {layer!r} bloats no {source!r}")
+
+    def _units(self, text):
+        return round(int(text) * self.cif_unit_um, 6)
+
+    def snap(self, value):
+        steps = round(value / self.grid + 1e-9)
+        return steps * self.grid
+
+    def snap_up(self, value):
+        import math
+
+        return math.ceil(value / self.grid - 1e-6) * self.grid
+
+
+def technology_file(kit="sky130A", pdk_root=None):
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}; known kits: {', '.join(sorted(KITS))}")
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root) / KITS[kit]
+
+
+def _logical_lines(text):
+    pending = ""
+    start = 0
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0] if not raw.lstrip().startswith("#") else ""
+        if raw.lstrip().startswith("#"):
+            continue
+        if not pending:
+            start = number
+        if line.rstrip().endswith("\\"):
+            pending += line.rstrip()[:-1] + " "
+            continue
+        pending += line
+        if pending.strip():
+            yield start, pending.strip()
+        pending = ""
+    if pending.strip():
+        yield start, pending.strip()
+
+
+def _sections(lines):
+    section = None
+    body = []
+    for number, line in lines:
+        word = line.split()[0]
+        if section is None:
+            section = (word, number)
+            body = []
+        elif word == "end" and len(line.split()) == 1:
+            yield section[0], section[1], body
+            section = None
+        else:
+            body.append((number, line))
+
+
+def _rule_names(message):
+    match = re.search(r"\(([^()]*)\)\s*$", message)
+    return [match.group(1).strip()] if match else []
+
+
+def parse(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: technology file not found")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"{path}: cannot read the technology file ({error})") from None
+
+    rules = {}
+    cif_layers = {}
+    drc_scale = None
+    cif_scale_nm = None
+    grid_nm = None
+    seen_drc = False
+
+    for section, start, body in _sections(_logical_lines(text)):
+        if section == "drc":
+            seen_drc = True
+            for number, line in body:
+                kind = line.split()[0]
+                if kind == "scalefactor":
+                    drc_scale = int(line.split()[1])
+                    continue
+                if kind not in VALUE_FIELD and kind != "area":
+                    continue
+                try:
+                    tokens = shlex.split(line)
+                except ValueError:
+                    raise KitError(f"{path}:{number}: unparsed {kind} rule: {line}") from None
+                message = tokens[-1]
+                index = VALUE_FIELD.get(kind, 2)
+                try:
+                    raw = int(tokens[index])
+                except (IndexError, ValueError):
+                    raise KitError(f"{path}:{number}: unparsed {kind} rule: {line}") from None
+                for name in _rule_names(message):
+                    rules.setdefault(name, []).append(
+                        Rule(name, kind, tuple(tokens[1:index]), raw, number, message)
+                    )
+        elif section == "cifoutput":
+            style = None
+            current = None
+            for number, line in body:
+                tokens = line.split()
+                if tokens[0] == "style":
+                    style = tokens[1]
+                    current = None
+                    continue
+                if style != "gdsii":
+                    continue
+                if tokens[0] == "scalefactor":
+                    cif_scale_nm = int(tokens[1])
+                    cif_unit_um = 0.001 if "nanometers" in tokens else 0.01
+                elif tokens[0] == "gridlimit":
+                    grid_nm = int(tokens[1])
+                elif tokens[0] in ("layer", "templayer"):
+                    name = tokens[1]
+                    current = CifLayer(name, " ".join(tokens[2:]))
+                    cif_layers.setdefault(name, current)
+                    if cif_layers[name] is not current:
+                        current = None
+                elif current is not None and tokens[0] not in ("calma", "mask-hints", "labels"):
+                    current.operations.append((tokens[0], tokens[1:]))
+
+    if not seen_drc:
+        raise KitError(f"{path}: no drc section")
+    if drc_scale is None:
+        raise KitError(f"{path}: the drc section gives no scalefactor")
+    if cif_scale_nm is None or grid_nm is None:
+        raise KitError(f"{path}: the gdsii output style gives no scalefactor or gridlimit")
+
+    unit_um = cif_scale_nm / drc_scale / 1000.0
+    for entries in rules.values():
+        for rule in entries:
+            scale = unit_um * unit_um if rule.kind == "area" else unit_um
+            rule.value = round(rule.value * scale, 9)
+    table = RuleTable(path, rules, cif_layers, grid_nm / 1000.0)
+    table.cif_unit_um = cif_unit_um
+    return table
+
+
+_cache = {}
+
+
+def load(kit="sky130A", pdk_root=None):
+    path = technology_file(kit, pdk_root)
+    if path not in _cache:
+        _cache[path] = parse(path)
+    return _cache[path]
