@@ -1,0 +1,10 @@
+cell: mirror_ok
+kind: mirror
+device: nfet_01v8_lvt
+w: 1.0
+l: 0.5
+fingers: 2
+ratio: [2, 1]
+pattern: "ABA"
+dummies: 1
+ring: ptap
