@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -31,12 +32,19 @@ def nets_of(description):
     return nets
 
 
-def draw(description):
+@dataclass
+class Core:
+    canvas: Canvas
+    drawer: RowDrawer
+    rails: dict
+    supply: str
+    ports: list
+
+
+def core(description):
     polarity = description.polarity
     if polarity not in DEVICE_IMPLANT:
         raise LayoutError(f"{description.cell}: device: {description.device} rows are not drawn yet")
-    if description.ring != RING_OF[polarity]:
-        raise LayoutError(f"{description.cell}: ring: a {description.ring} ring is not drawn yet for {description.device}")
     if len(description.pattern) != 1:
         raise LayoutError(f"{description.cell}: pattern: rows of more than one line are not drawn yet")
 
@@ -53,36 +61,52 @@ def draw(description):
     gate_first = sorted(order, key=lambda net: (net not in gate_nets.values(), net == supply))
     rails = drawer.rails(gate_first)
 
-    ring = Ring(canvas, RING_OF[polarity], supply)
-    inner = ring_inner(canvas, drawer, ring, supply)
-    outer = ring.draw(inner)
-
-    if supply in rails:
-        left, bottom, right, top = rails[supply]
-        canvas.box("met1.drawing", inner[0], bottom, left, top)
-        canvas.box("met1.drawing", right, bottom, inner[2], top)
-    for layer, x0, x1, y_top, net in drawer.ring_links:
-        canvas.box(layer, x0, inner[1], x1, y_top)
-
+    label_width = drawer.rail
     for net in ports:
         if net == supply:
-            side = ring.sides(inner)[0]
-            canvas.label("met1", net, side[0] + ring.width, side[1], side[0] + 2 * ring.width, side[3])
-        elif net in rails:
+            continue
+        if net in rails:
             left, bottom, right, top = rails[net]
             middle = canvas.snap((left + right) / 2)
-            canvas.label("met1", net, middle - ring.width / 2, bottom, middle + ring.width / 2, top)
+            canvas.label("met1", net, middle - label_width, bottom, middle + label_width, top)
         elif net == getattr(drawer, "gate_net", None):
-            left, bottom, right, top = drawer.gate_strip
-            canvas.label("met1", net, left, bottom, right, top)
+            canvas.label("met1", net, *drawer.gate_strip)
         else:
             raise LayoutError(f"{description.cell}: port {net} has no metal")
+    return Core(canvas, drawer, rails, supply, ports)
 
+
+def draw(description):
+    polarity = description.polarity
+    if description.ring != RING_OF.get(polarity):
+        raise LayoutError(f"{description.cell}: ring: a {description.ring} ring is not drawn yet for {description.device}")
+    drawn = core(description)
+    wrap(drawn, RING_OF[polarity])
+    canvas = drawn.canvas
     for name in ("met1.drawing", "li1.drawing"):
         canvas.merge(name)
     bounds = canvas.top.bbox()
     canvas.top.transform(db.Trans(-bounds.left, -bounds.bottom))
     return canvas
+
+
+def wrap(drawn, tap):
+    canvas = drawn.canvas
+    drawer = drawn.drawer
+    supply = drawn.supply
+    ring = Ring(canvas, tap, supply)
+    inner = ring_inner(canvas, drawer, ring, supply)
+    ring.draw(inner)
+
+    if supply in drawn.rails:
+        left, bottom, right, top = drawn.rails[supply]
+        canvas.box("met1.drawing", inner[0], bottom, left, top)
+        canvas.box("met1.drawing", right, bottom, inner[2], top)
+    for layer, x0, x1, y_top, net in drawer.ring_links:
+        canvas.box(layer, x0, inner[1], x1, y_top)
+    side = ring.sides(inner)[0]
+    canvas.label("met1", supply, side[0] + ring.width, side[1], side[0] + 2 * ring.width, side[3])
+    return ring
 
 
 def ring_inner(canvas, drawer, ring, supply):

@@ -1,14 +1,14 @@
 two step turn on with a diode clamp to ground
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param vdd=1.1 side=9.4 low=0 pdw=16 clampw=1
+.param vdd=1.1 side=9.4 low=0 pdw=16 clampw=1 fall=0.2n
 
 * supplies and phases
 vdd vdd 0 {vdd}
 vmid mid 0 0.6
 vpre pre 0 pwl(0 0 1n 0 1.1n {vdd})
 vdis dis 0 pwl(0 {vdd} 1.5n {vdd} 1.6n {low} 4.6n {low} 4.7n {vdd})
-vfar far 0 pwl(0 {vdd} 5n {vdd} 5.2n 0)
+vfar far 0 pwl(0 {vdd} 5n {vdd} {5n+fall} 0)
 
 * boosted gate node
 xpullup boost pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 pd=2.58 as=0.29 ps=2.58

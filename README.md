@@ -1,0 +1,77 @@
+# alkmirrorkit
+
+alkmirrorkit is a Python library of SKY130 analog layout primitives. Each cell is described in a short YAML file under `cells/`, and the library writes its layout (GDS, through `klayout.db`) and its schematic netlist from that description. Every spacing, width and enclosure comes from the PDK's Magic technology file, and every layer number from the PDK's KLayout layer properties. The library is judged by one block that it builds, the switched-current memory cell `si_memory` at 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt.
+
+The first cell is `mirror_10to7`, the gate-width-ratioed 10:7 nfet_01v8_lvt current mirror that produces the 0.7 coefficient of a current-mode FFT. It has 10 reference units and 7 output units of two 2/1 um fingers each, in one common-centroid row with a dummy finger at each end, inside a closed ptap ring.
+
+## Use
+
+On a fresh machine:
+
+```
+make
+make test
+```
+
+`make` builds a virtual environment in `.venv` and writes every view of every cell in `cells/` to `build/`. `make test` runs the unit tests, rebuilds the views, runs `signoff run signoff/si_memory.toml`, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
+
+| Target | Result |
+|---|---|
+| `make gds` | `build/gds/CELL.gds` for every cell |
+| `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
+| `make signoff` | the sign-off run |
+| `make test` | tests, views, sign-off, open rows and known misses |
+
+A single description can be checked or built by hand:
+
+```
+.venv/bin/python -m alkmirrorkit check cells/mirror_10to7.yaml
+.venv/bin/python -m alkmirrorkit build --views gds,spice cells/mirror_10to7.yaml
+```
+
+## Cell description
+
+```yaml
+cell: mirror_10to7
+kind: mirror
+device: nfet_01v8_lvt
+w: 2.0
+l: 1.0
+fingers: 2
+ratio: [10, 7]
+pattern: "ABABAABABABAABABA"
+dummies: 1
+ring: ptap
+```
+
+| Key | Meaning |
+|---|---|
+| `cell` | cell name, equal to the file name |
+| `kind` | `device` or `mirror` |
+| `kit` | `sky130A`, the default |
+| `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
+| `w`, `l` | unit finger width and length in um; W under 0.42 um or L under 0.35 um is refused |
+| `fingers` | fingers of one unit |
+| `ratio` | unit count of each device; the first is the diode-connected reference |
+| `pattern` | placement of units by letter, one string a row; letter counts must equal the ratio and the centroids of all devices must lie within half a unit pitch |
+| `dummies` | dummy fingers at each row end, all terminals on the ring net |
+| `ring` | `ptap`, `ntap` or `double` |
+
+A description that breaks any of these is refused with the cell and the key named, and nothing is written. The mirror's ports are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on) and `vss`. Only nfet rows of one line in a ptap ring are drawn so far.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification over corners, and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails is listed in `signoff/pending`. |
+| Magic, Netgen | extraction, DRC and LVS under `signoff` |
+| KLayout | DRC under `signoff`; the Python module writes the GDS |
+| ngspice | benches under `benches/` |
+| xschem, OpenVAF | symbols and the Verilog-A model (later views) |
+| Python 3.11 | the library, in `.venv`, with klayout, PyYAML, numpy and pytest |
+
+The PDK is read from `$PDK_ROOT/sky130A`: `libs.tech/magic/sky130A.tech` for the rules and `libs.tech/klayout/tech/sky130A.lyp` for the layers. Implant, threshold-adjust and nitride-cut margins that the Magic rule deck does not check are read from the GDS output rules of the same technology file.
+
+## Sign-off
+
+`signoff/si_memory.toml` includes `signoff/si_memory.limits.toml`, an exact copy of the locked specification. `signoff/pending` lists every row, cell and fault of the specification that is not built or not met, and no release is cut while it holds a row. The benches print their figures as `name = value` lines. `benches/mirror.sp` drives 10 uA into `iin`, holds `iout` at the voltage of `iin` and prints `ratio`.
