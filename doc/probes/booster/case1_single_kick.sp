@@ -6,11 +6,11 @@ single kick from vdd
 * supplies and phases
 vdd vdd 0 {vdd}
 vmid mid 0 0.6
-vpre pre 0 pwl(0 0 1n 0 1.1n {vdd})
+vprecharge precharge 0 pwl(0 0 1n 0 1.1n {vdd})
 vfar far 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 
 * boosted gate node
-xpullup boost pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xpullup boost precharge vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xswitch mid boost mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 xkick boost far sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
@@ -37,7 +37,7 @@ let reviewer = supply*35e-15/(cmim+35e-15)
 print cmim cnode cgate predicted reviewer
 
 * switch gate capacitance against gate voltage
-foreach level 1.1 0.8 0.6 0.4 0.25 0.1 0 -0.2 -0.4
+foreach level 0.8 0.6 0.4 0.25 0.1 0 -0.2 -0.4
   let tlevel = 1n + (supply-$level)/0.2e9
   meas tran ilevel find i(vramp) at=$&tlevel
   let clevel = ilevel/0.2e9

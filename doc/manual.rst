@@ -1,0 +1,28 @@
+alkmirrorkit manual
+===================
+
+Rules and layers
+----------------
+
+Every dimension that a generator draws is taken from the PDK at run time. ``alkmirrorkit.rules`` reads the ``drc`` section of ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`` into a table keyed by the rule name that ends each rule's message, such as ``poly.2`` or ``licon.5c``, in um. A name that the deck gives two values (``poly.8`` for standard and SRAM core devices, for example) must be looked up with the layer that selects one. Rule names that the deck writes as sums, such as ``licon.9 + psdm.5a``, are kept as written. A missing file, a rule line of a kind the reader takes whose value cannot be read, or an unknown rule name is an error.
+
+The Magic deck does not check the implant, threshold-adjust and nitride-cut layers, because Magic generates them on GDS output. Their margins are therefore read from the ``gdsii`` output style of the same file: the bloat of ``baseNSDM`` and ``basePSDM`` around diffusion and tap (0.125 um), the growth of ``LVTN`` around a gate (0.18 um) and of ``NPC`` around a poly contact (0.1 um). The manufacturing grid (5 nm) comes from the same style.
+
+``alkmirrorkit.layers`` reads the GDS layer and datatype of every entry of ``libs.tech/klayout/tech/sky130A.lyp``, keyed as ``layer.purpose`` (``met1.pin`` is 68/16).
+
+Row of fingers
+--------------
+
+A mirror is one row of gates across a diffusion strip. Units of ``fingers`` gates are placed in pattern order, with ``dummies`` dummy gates at each end. Neighbouring units share a source region where they can and share a drain where both belong to one device. Otherwise the diffusion is broken, so a pattern that interleaves devices wants an even finger count. Each source or drain region carries one column of diffusion contacts and a local-interconnect strip. Metal 1 rails run across the row, one for each net, with the gate net on top and the supply at the bottom; each strip reaches its own rail through one contact. The gates of the active devices are joined by a poly strap above the row, which is contacted to a metal 1 strip and tied to its rail at both ends. Dummy gates are contacted below the row and tied to the ring.
+
+With the kit's rules the contacted pitch is L + 0.28 um and the finger width must hold the rails, 0.97 um for the three rails of a two-device mirror.
+
+Guard ring
+----------
+
+The row is drawn as a core without a ring. ``mirror.draw`` wraps the core in a closed tap ring for a cell that is signed off alone. The ring's inner edge keeps the rule distances from diffusion, implant, poly, poly contacts, local interconnect and metal 1 of every other net, and carries tap, contacts, local interconnect and metal 1 on all four sides. The supply rail and the dummy gates are tied to it. A block places cores inside its own single ring, so that the boost capacitors of the memory cell can lie over devices.
+
+Schematic netlist
+-----------------
+
+``alkmirrorkit.netlist`` writes the schematic from the description alone and shares no code with the generators. Each device is one line with the unit finger's ``w`` and ``l`` and ``m`` equal to its finger count; the dummies are one line with all terminals on the supply. A finger that a generator loses therefore shows as a size mismatch in LVS.
