@@ -1,5 +1,3 @@
-import math
-
 import klayout.db as db
 
 from . import layers as layer_map
@@ -49,10 +47,13 @@ class Canvas:
         )
 
     def snap(self, value):
-        return round(round(value / self.grid) * self.grid, 6)
+        return self.rules.snap(value)
 
     def snap_up(self, value):
-        return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
+        return self.rules.snap_up(value)
+
+    def snap_down(self, value):
+        return self.rules.snap_down(value)
 
     def region(self, name):
         return db.Region(self.top.begin_shapes_rec(self.index(name)))

@@ -1,11 +1,9 @@
-import os
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from .errors import KitError
-
-KITS = {"sky130A": "sky130A/libs.tech/klayout/tech/sky130A.lyp"}
+from .kit import cached_loader, kit_file
 
 ENTRY_RE = re.compile(r"^\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s+-\s+(\d+)/(\d+)\s*$")
 
@@ -31,12 +29,7 @@ class LayerMap:
 
 
 def properties_file(kit="sky130A", pdk_root=None):
-    if kit not in KITS:
-        raise KitError(f"unknown kit {kit!r}; known kits: {', '.join(sorted(KITS))}")
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    return Path(root) / KITS[kit]
+    return kit_file(kit, "layers", pdk_root)
 
 
 def parse(path):
@@ -65,11 +58,4 @@ def parse(path):
     return LayerMap(path, layers)
 
 
-_cache = {}
-
-
-def load(kit="sky130A", pdk_root=None):
-    path = properties_file(kit, pdk_root)
-    if path not in _cache:
-        _cache[path] = parse(path)
-    return _cache[path]
+load = cached_loader("layers", parse)

@@ -1,12 +1,11 @@
-import os
+import math
 import re
 import shlex
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import KitError
-
-KITS = {"sky130A": "sky130A/libs.tech/magic/sky130A.tech"}
+from .kit import cached_loader, kit_file
 
 VALUE_FIELD = {
     "width": 2,
@@ -95,22 +94,17 @@ class RuleTable:
         return round(int(text) * self.cif_unit_um, 6)
 
     def snap(self, value):
-        steps = round(value / self.grid + 1e-9)
-        return steps * self.grid
+        return round(round(value / self.grid) * self.grid, 6)
 
     def snap_up(self, value):
-        import math
+        return round(math.ceil(value / self.grid - 1e-6) * self.grid, 6)
 
-        return math.ceil(value / self.grid - 1e-6) * self.grid
+    def snap_down(self, value):
+        return round(math.floor(value / self.grid + 1e-6) * self.grid, 6)
 
 
 def technology_file(kit="sky130A", pdk_root=None):
-    if kit not in KITS:
-        raise KitError(f"unknown kit {kit!r}; known kits: {', '.join(sorted(KITS))}")
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    return Path(root) / KITS[kit]
+    return kit_file(kit, "technology", pdk_root)
 
 
 def _logical_lines(text):
@@ -235,11 +229,4 @@ def parse(path):
     return table
 
 
-_cache = {}
-
-
-def load(kit="sky130A", pdk_root=None):
-    path = technology_file(kit, pdk_root)
-    if path not in _cache:
-        _cache[path] = parse(path)
-    return _cache[path]
+load = cached_loader("technology", parse)

@@ -1,32 +1,12 @@
-import copy
-
 import pytest
 
 from alkmirrorkit import description
 from alkmirrorkit.errors import DescriptionError
 
-BASE = {
-    "cell": "probe",
-    "kind": "mirror",
-    "device": "nfet_01v8_lvt",
-    "w": 1.0,
-    "l": 0.5,
-    "fingers": 2,
-    "ratio": [2, 1],
-    "pattern": "ABA",
-    "dummies": 1,
-    "ring": "ptap",
-}
-
+from conftest import mirror_mapping
 
 def changed(**values):
-    data = copy.deepcopy(BASE)
-    for key, value in values.items():
-        if value is None:
-            data.pop(key)
-        else:
-            data[key] = value
-    return data
+    return mirror_mapping(**values)
 
 
 def refused(data, *fragments):

@@ -53,3 +53,10 @@ def test_good_description_writes_views(cases, tmp_path):
     assert code == 0
     assert (tmp_path / "gds" / "mirror_ok.gds").stat().st_size > 0
     assert (tmp_path / "spice" / "mirror_ok.spice").read_text().startswith(".subckt mirror_ok ")
+
+
+def test_missing_description_writes_nothing(cases, tmp_path, capsys):
+    code = cli.main(["build", "--views", "spice", "--out", str(tmp_path), str(cases / "descriptions" / "absent.yaml")])
+    assert code == 1
+    assert "description not found" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

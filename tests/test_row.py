@@ -5,6 +5,8 @@ from alkmirrorkit.errors import LayoutError
 from alkmirrorkit.primitives import mirror
 from alkmirrorkit.primitives.row import DUMMY, plan
 
+from conftest import mirror_mapping
+
 NETS = {"A": ("iin", "iin", "vss"), "B": ("iout", "iin", "vss")}
 
 
@@ -35,20 +37,7 @@ def test_regions_follow_gates():
 
 
 def base(**values):
-    data = {
-        "cell": "probe",
-        "kind": "mirror",
-        "device": "nfet_01v8_lvt",
-        "w": 1.0,
-        "l": 0.5,
-        "fingers": 2,
-        "ratio": [2, 1],
-        "pattern": "ABA",
-        "dummies": 1,
-        "ring": "ptap",
-    }
-    data.update(values)
-    return description.from_mapping(data)
+    return description.from_mapping(mirror_mapping(**values))
 
 
 def test_narrow_finger_is_refused_clearly():

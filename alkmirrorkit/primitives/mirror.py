@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -133,10 +132,4 @@ def ring_inner(canvas, drawer, ring, supply):
         bottom = min(bottom, box[1] - space)
         right = max(right, box[2] + space)
         top = max(top, box[3] + space)
-    grid = canvas.grid
-    return (
-        round(math.floor(left / grid + 1e-6) * grid, 6),
-        round(math.floor(bottom / grid + 1e-6) * grid, 6),
-        round(math.ceil(right / grid - 1e-6) * grid, 6),
-        round(math.ceil(top / grid - 1e-6) * grid, 6),
-    )
+    return (canvas.snap_down(left), canvas.snap_down(bottom), canvas.snap_up(right), canvas.snap_up(top))
