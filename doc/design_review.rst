@@ -85,3 +85,38 @@ Review of the plan
      - A longer bias source alone does not close the gain row at 1.1 V and 85 C (0.978 to 0.980 at 160/6) and is larger than the cell.
      - Lower memory node with a wide memory device in moderate inversion, cascoded bias source, proved in the sizing study or recorded at risk with its best figure.
      - No covering test yet (transfer bench ``gain`` at the 1.1 V corners, sizing report).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan raised four cases about the clock booster, the rings and the supply budget. Each was worked through with the shortest simulation that shows it (the booster probe in ``doc/probes/booster``) or by the budget arithmetic, and each held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 15
+     - high
+     - The boosted level scales with the supply and the discharge level moves with the corner. A capacitor that reaches -0.40 V at ss, 1.1 V, -40 C reaches -0.84 V at ff, 1.3 V, 85 C in the probe, 2.14 V from gate to well against the 1.8 V rating. No row would show it, because the models do not break down.
+     - The low level is bounded on both sides at every corner, transients included: at most -0.3 V, and at most 1.8 V below the well. The discharge device is gated by a boosted level, which narrowed the spread to -0.40 V to -0.54 V in the probe, still 1.84 V at the fast corner, so the capacitor is to be sized nearer -0.3 V at the slow corner.
+     - Still open. The booster's goals at every corner come with the booster bench; the row for the booster on the pending list names both bounds.
+   * - 16
+     - high
+     - From a gate held at vdd, a single kick ends at vdd Cg/(C + Cg), above ground for any capacitor: +0.07 V to +0.11 V with 100 fF in the probe.
+     - Two-step turn-on, a pfet discharge of the gate followed by a delayed fall of the far plate.
+     - Not built yet (booster bench; booster row on the pending list).
+   * - 17
+     - medium
+     - A closed ring in every primitive keeps the MIM capacitors off the devices. Placed beside them, four capacitors of 100 fF take 200 um^2 and the cell cannot meet 650 um^2.
+     - Primitives are drawn as ringless cores and a ring is a wrapper for stand-alone sign-off. The booster and the memory cell are placed from cores inside one outer ring.
+     - The mirror generator draws a core and wraps it (``mirror.core`` and ``mirror.wrap``); ``mirror_10to7`` is signed off in its wrapper. The area row stays on the pending list until the memory cell is drawn.
+   * - 18
+     - medium
+     - A boost capacitor hung on a clock pin is charged by the bench's ideal clock source, so ``supply_ua`` misses the booster current. At 2.4 uA to 2.6 uA for each of four boosted gates the budget reaches 39.6 uA at 1.2 V and 40.4 uA at 1.3 V, and a 182 fF capacitor would draw close to 20 uA.
+     - Buffers inside the cell on its own ``vdd`` drive every boost capacitor and discharge gate. The budget counts about 4 (C + Cnode) vdd f at 1.3 V, which leaves about 96 fF for each boosted gate.
+     - Not built yet (transfer bench ``supply_ua``; the supply row on the pending list names the buffers).

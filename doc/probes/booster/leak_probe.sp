@@ -5,6 +5,7 @@ leakage into a negative boosted node
 
 vdd vdd 0 {vdd}
 vmid mid 0 0.6
+* each device alone on the boosted level
 vup up 0 {level}
 vdown down 0 {level}
 vgate gate 0 {level}
