@@ -1,5 +1,5 @@
 single kick from vdd
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.1 side=6.92
 

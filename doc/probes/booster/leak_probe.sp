@@ -1,5 +1,5 @@
 leakage into a negative boosted node
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.1 level=-0.8
 

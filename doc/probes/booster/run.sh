@@ -2,6 +2,7 @@
 # usage: [sizes="4 6 8"] run.sh deck.sp corner vdd temp [name=value ...]
 # the deck is copied into its own run folder with the corner, supply and temperature set
 set -e
+: "${PDK_ROOT:?PDK_ROOT is not set}"
 here=$(cd "$(dirname "$0")" && pwd)
 deck=$1 corner=$2 supply=$3 temp=$4
 shift 4
@@ -10,7 +11,8 @@ for pair in "$@"; do tag=${tag}_$(echo "$pair" | tr '=' '-'); done
 [ -n "$sizes" ] && tag=${tag}_sizes-$(echo "$sizes" | tr ' ' '-')
 folder=$here/runs/$tag
 mkdir -p "$folder"
-sed -e "s/combined\/sky130.lib.spice tt/combined\/sky130.lib.spice $corner/" \
+sed -e "s|^\.lib PDK_ROOT/|.lib $PDK_ROOT/|" \
+    -e "s/combined\/sky130.lib.spice tt/combined\/sky130.lib.spice $corner/" \
     -e "s/^\.temp .*/.temp $temp/" \
     -e "s/^\.param vdd=[0-9.]*/.param vdd=$supply/" \
     "$here/$deck" > "$folder/deck.sp"

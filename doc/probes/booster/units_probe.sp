@@ -1,5 +1,5 @@
 units probe
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 vdd vdd 0 1.1
 vg g 0 0
 vsd sd 0 0.6
