@@ -65,7 +65,6 @@ class RowDrawer:
         self.implant = implant
         self.owned = []
         self.ring_links = []
-        self.ports = {}
         self._dimensions()
 
     def _dimensions(self):
@@ -136,7 +135,6 @@ class RowDrawer:
         region_x.append(x + self.cut_to_gate)
         x += self.end
         strips.append((strip_start, x))
-        self.length = x
 
         for left, right in strips:
             self.record("diff.drawing", (left, 0.0, right, w))
