@@ -28,4 +28,4 @@ The figures below come from ``signoff run signoff/si_memory.toml`` on commit 431
      - clean
      -
 
-The ratio matches the drawn gate widths of the layout (28 um of output gate over 40 um of reference gate, counted by the KLayout extraction in the test suite) to the printed precision. The extracted devices carry no shallow-trench stress parameters, so the ratio shows no edge effect of the row. The two planted faults, each dropping one output finger, were caught by the ratio row (0.684) and by LVS.
+The ratio matches the drawn gate widths of the layout (28 um of output gate over 40 um of reference gate, counted by the KLayout extraction in the test suite) to the printed precision. The extracted devices carry no shallow-trench stress parameters, so the ratio shows no edge effect of the row. The two planted faults, each dropping one output finger, were caught by the ratio row (0.65, 26 um of output gate over 40 um) and by LVS (output device 26 um wide in the layout against 28 um in the schematic).
