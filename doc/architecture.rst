@@ -53,12 +53,19 @@ The boosted low level is bounded on both sides at every corner, transients inclu
      - at most 50 mV
      - the off pull-up leaks 0.36 uA into the node at ff, 1.3 V, 85 C in the probe
 
-The probe shows that the discharge device must be gated by a boosted level itself, and that the boost capacitor must be sized nearer -0.3 V at the slow corner than -0.4 V, for both bounds to hold. This has not yet been simulated with real drivers and layout parasitics. The clock booster is not signed off until its bench shows both bounds at all 13 corners, and it stays on the pending list until then.
+The probe shows that the discharge device must be gated by a boosted level itself for both bounds to hold. The review of this change (rows 19 to 24 of the design review) showed that no generator of that level has been found that keeps to the same rules, so the booster circuit is not settled. The following requirements were added, and the booster stays on the pending list until its bench meets all of them at all 13 corners, starting from power-on with every node at 0 V.
+
+* The negative level that gates the discharge devices comes from a circuit of its own, for example one clamped negative rail from a clocked pfet charge pump, with its supply current and MIM area in the budgets.
+* The low level is also bounded against the memory node. At 12 uA, ss and -40 C the memory node is near 0.45 V, and an 8/0.35 switch gated at -0.3 V needs 0.32 V to 0.65 V of drop to pass 8 uA. The gate must sit about 0.85 V below the 12 uA node, so the sizing study sets a floor on that node or widens the input and output switches, and shows the window against -0.5 V, the 1.8 V bound at 1.3 V.
+* The pull-up is a long device (1/1 leaks 5.8 nA at ff, 1.3 V, 85 C against 359 nA for 1/0.35), because the leakage of a short one raises the low level by 180 mV in 22 ns and moves a dummy gate by enough to break the offset row.
+* The discharge starts inside the non-overlap before the phase, and the booster bench reports the turn-on time at every corner. The settling budget is then a time constant of at most (22 ns less the turn-on time and the advance of phi1a) / 5.3.
 
 Clock buffers inside the cell
 -----------------------------
 
-Every boost capacitor and every discharge gate is driven by a buffer inside ``si_memory`` that runs from the cell's own ``vdd``, so that the booster's switching current is part of ``supply_ua``. The clock ports see only buffer inputs. With four boosted gates, the booster draws about 4 (C + Cnode) vdd f from the supply, where Cnode is the switch gate and wiring on the boosted node. At 1.3 V and 20 MHz, and after 20 uA of bias, 5 uA of reference and up to 5 uA of cascode bias, 10 uA are left, so C + Cnode must stay under about 96 fF for each boosted gate. The 182 fF capacitor of the probe would draw close to 20 uA and is ruled out by the supply row as well.
+Every boost capacitor and every discharge gate is driven by a buffer inside ``si_memory`` that runs from the cell's own ``vdd``, so that the booster's switching current is part of ``supply_ua``. The clock ports see only buffer inputs. With four boosted gates, the booster's switching current is about 4 (C + Cnode) vdd f, where Cnode is the switch gate and wiring on the boosted node. At 1.3 V and 20 MHz, and after 20 uA of bias, 5 uA of reference and up to 5 uA of cascode bias, 10 uA are left, so C + Cnode must stay under about 96 fF for each boosted gate. The 182 fF capacitor of the probe would draw close to 20 uA and is ruled out by the supply row as well.
+
+Leakage is of the same size as the switching current. At ff, 1.3 V and 85 C one boosted gate with inverter drivers drew 2.46 uA in the review's probe against about 1.0 uA of switching current, most of it through a 16/0.35 discharge device with its gate and source at vdd. The supply budget therefore counts the leakage of every booster device and logic gate at that corner, and the charge pump's current, and the discharge and pull-up devices are stacked or lengthened to fit.
 
 Guard rings around cores
 ------------------------

@@ -120,3 +120,48 @@ A second reading of the plan raised four cases about the clock booster, the ring
      - A boost capacitor hung on a clock pin is charged by the bench's ideal clock source, so ``supply_ua`` misses the booster current. At 2.4 uA to 2.6 uA for each of four boosted gates the budget reaches 39.6 uA at 1.2 V and 40.4 uA at 1.3 V, and a 182 fF capacitor would draw close to 20 uA.
      - Buffers inside the cell on its own ``vdd`` drive every boost capacitor and discharge gate. The budget counts about 4 (C + Cnode) vdd f at 1.3 V, which leaves about 96 fF for each boosted gate.
      - Not built yet (transfer bench ``supply_ua``; the supply row on the pending list names the buffers).
+
+Review of the changes
+---------------------
+
+The changes that answer rows 15 to 18 (two-step booster turn-on, level bounds, clock buffers inside the cell, rings around cores) were reviewed once more by a reviewer who had no part in them, with short probes at the corners named. The faults below hold. Each fix is now a requirement of the plan, written into the project's changes to the plan, and the booster and the affected rows stay on the pending list until a bench shows them met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - high
+     - The negative level that gates the discharge device has no generator within the rules. A first booster driving the next one's discharge gate never goes below -0.37 V at ss, 1.1 V, -40 C, so the second reaches at best -0.30 V, while the same capacitor puts 2.12 V across the discharge gate at ff, 1.3 V, 85 C. From power-on such a chain settles near -0.15 V.
+     - The level comes from a circuit of its own, for example one clamped negative rail from a clocked pfet charge pump, with a bench from power-on at every corner, both bounds on every node it drives, and its current and area in the budgets.
+     - Still open (booster row on the pending list).
+   * - 20
+     - high
+     - At 12 uA, ss and -40 C the memory node is near 0.45 V. An 8/0.35 switch gated at -0.3 V needs 0.32 V (1.1 V) to 0.65 V (1.3 V) of drop to pass 8 uA; at a 0.40 V node it cannot pass 8 uA at all.
+     - The gate is bounded against the node as well, about 0.85 V below the 12 uA node, with a floor on that node or wider switches set in the sizing study, and the window shown against -0.5 V.
+     - Still open (sizing study, booster row on the pending list).
+   * - 21
+     - high
+     - A 1/0.35 pull-up leaks 359 nA at ff, 1.3 V, 85 C and raises the low level from -0.40 V to -0.22 V in 22 ns. On a dummy gate the same leak moves the held gate by 8 mV to 21 mV, with a mismatch spread of 0.35 uA to 0.9 uA of output current against the 150 nA offset row.
+     - Long pull-up (1/1 leaks 5.8 nA; rise 4 mV to 6 mV), with its slower turn-off checked against the advance of phi1a.
+     - Still open (booster bench rise over the phase, offset_sigma and droop rows).
+   * - 22
+     - medium
+     - The supply budget leaves out leakage. One boosted gate drew 2.46 uA at ff, 1.3 V, 85 C against about 1.0 uA of switching current, mostly a 16/0.35 discharge device leaking 2.27 uA with gate and source at vdd. Four gates and the discharge gate drive come to 11.2 uA against the 10 uA left.
+     - Leakage of every booster device and logic gate at ff, 1.3 V, 85 C is budgeted, the pump's current is added, and leaking devices are stacked or lengthened.
+     - Still open (supply row on the pending list).
+   * - 23
+     - medium
+     - In the probe timing a boosted switch is fully on 4.2 ns after its phase starts, which leaves 17.8 ns and a time constant of 3.4 ns for 0.5% settling, or 2.7 ns with a second booster stage, and the gate switch loses the advance of phi1a.
+     - The discharge starts inside the non-overlap, the booster bench reports the turn-on time at every corner, and the settling budget uses the time left.
+     - Still open (settle bench, booster bench).
+   * - 24
+     - low
+     - Cores carry no well taps. Inside one p-tap outer ring every pfet of a shared n-well fails the 15 um n-tap distance, which the stand-alone sign-off of a wrapped core does not show.
+     - Each core gives its well-tap positions, and a block places an n-tap in every shared well and p-taps within 15 um of every nfet.
+     - The memory cell's DRC in Magic's full rules when the cell is drawn; not built yet.
