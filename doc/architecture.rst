@@ -44,8 +44,8 @@ The boosted low level is bounded on both sides at every corner, transients inclu
      - Bound
      - Reason
    * - low level
-     - at most -0.3 V
-     - the input and output switches must pass 8 uA at 12 uA of memory current at ss and -40 C
+     - at most -0.3 V, and about 0.85 V below the 12 uA memory node
+     - the input and output switches must pass 8 uA at 12 uA of memory current at ss and -40 C, which -0.3 V alone does not give (see below)
    * - gate to well
      - at most 1.8 V at every instant
      - the rating of pfet_01v8_lvt; the models do not break down, so no other row would show an overstress
@@ -53,7 +53,7 @@ The boosted low level is bounded on both sides at every corner, transients inclu
      - at most 50 mV
      - the off pull-up leaks 0.36 uA into the node at ff, 1.3 V, 85 C in the probe
 
-The probe shows that the discharge device must be gated by a boosted level itself for both bounds to hold. The review of this change (rows 19 to 24 of the design review) showed that no generator of that level has been found that keeps to the same rules, so the booster circuit is not settled. The following requirements were added, and the booster stays on the pending list until its bench meets all of them at all 13 corners, starting from power-on with every node at 0 V.
+The probe shows that the discharge device must be gated by a boosted level itself for both bounds to hold. The review of this change (rows 19 to 24 of the design review, probes in ``doc/probes/review``) showed that no generator of that level has been found that keeps to the same rules, so the booster circuit is not settled. The following requirements were added, and the booster stays on the pending list until its bench meets all of them at all 13 corners, starting from power-on with every node at 0 V.
 
 * The negative level that gates the discharge devices comes from a circuit of its own, for example one clamped negative rail from a clocked pfet charge pump, with its supply current and MIM area in the budgets.
 * The low level is also bounded against the memory node. At 12 uA, ss and -40 C the memory node is near 0.45 V, and an 8/0.35 switch gated at -0.3 V needs 0.32 V to 0.65 V of drop to pass 8 uA. The gate must sit about 0.85 V below the 12 uA node, so the sizing study sets a floor on that node or widens the input and output switches, and shows the window against -0.5 V, the 1.8 V bound at 1.3 V.
@@ -65,9 +65,11 @@ Clock buffers inside the cell
 
 Every boost capacitor and every discharge gate is driven by a buffer inside ``si_memory`` that runs from the cell's own ``vdd``, so that the booster's switching current is part of ``supply_ua``. The clock ports see only buffer inputs. With four boosted gates, the booster's switching current is about 4 (C + Cnode) vdd f, where Cnode is the switch gate and wiring on the boosted node. At 1.3 V and 20 MHz, and after 20 uA of bias, 5 uA of reference and up to 5 uA of cascode bias, 10 uA are left, so C + Cnode must stay under about 96 fF for each boosted gate. The 182 fF capacitor of the probe would draw close to 20 uA and is ruled out by the supply row as well.
 
-Leakage is of the same size as the switching current. At ff, 1.3 V and 85 C one boosted gate with inverter drivers drew 2.46 uA in the review's probe against about 1.0 uA of switching current, most of it through a 16/0.35 discharge device with its gate and source at vdd. The supply budget therefore counts the leakage of every booster device and logic gate at that corner, and the charge pump's current, and the discharge and pull-up devices are stacked or lengthened to fit.
+Leakage is of the same size as the switching current. At ff, 1.3 V and 85 C one boosted gate with inverter drivers drew 2.46 uA in the review probe (``doc/probes/review/supply.sp``, run by ``run.sh`` at that corner) against about 1.0 uA of switching current, most of it through a 16/0.35 discharge device with its gate and source at vdd. The supply budget therefore counts the leakage of every booster device and logic gate at that corner, and the charge pump's current, and the discharge and pull-up devices are stacked or lengthened to fit.
 
 Guard rings around cores
 ------------------------
 
 Every primitive is drawn as a core without a ring. A ring is a wrapper, added when a primitive is signed off alone. ``clock_booster`` and ``si_memory`` are placed from ringless cores in shared wells inside one outer ring, so that the MIM boost capacitors (metal 3 and above) can lie over the devices. Four boost capacitors of 22 fF take about 44 um^2 of MIM at 2 fF/um^2; placed beside the devices instead, capacitors of 100 fF would take 200 um^2 and the cell could not meet 650 um^2.
+
+Cores carry no well taps of their own. A block that places cores in shared wells puts an n-tap in every n-well and keeps every nfet within 15 um of a p-tap along a path that does not cross a well, because the stand-alone sign-off of a wrapped core says nothing about the latch-up distances inside the block.
