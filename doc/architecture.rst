@@ -1,7 +1,7 @@
 Changes to the plan
 ===================
 
-The memory cell follows the plan of the project, with the changes below. Each was taken because a case from the second review of the plan held when it was worked through, and each was reviewed again before it was adopted (see the design review).
+The memory cell follows the plan of the project, with the changes below. Each was taken because a case from the second review of the plan held when it was worked through. The changes were then put to a reviewer who had no part in them, and the faults that reviewer found are written below as requirements (see the design review).
 
 Clock booster turn-on
 ---------------------

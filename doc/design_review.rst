@@ -124,7 +124,7 @@ A second reading of the plan raised four cases about the clock booster, the ring
 Review of the changes
 ---------------------
 
-The changes that answer rows 15 to 18 (two-step booster turn-on, level bounds, clock buffers inside the cell, rings around cores) were reviewed once more by a reviewer who had no part in them, with short probes at the corners named. The faults below hold. Each fix is now a requirement of the plan, written into the project's changes to the plan, and the booster and the affected rows stay on the pending list until a bench shows them met.
+The changes that answer rows 15 to 18 (two-step booster turn-on, level bounds, clock buffers inside the cell, rings around cores) were put to a reviewer who had no part in them, who worked the cases below with short probes at the corners named. That review did not look at layout, extraction or MIM parasitics, at Monte Carlo of the booster level, at a whole memory cell (the 0.45 V node at 12 uA is the first review's figure), at the length of the advance of phi1a, or at any charge-pump or delay-line circuit. The faults below hold. Each fix is now a requirement of the plan, written into the project's changes to the plan, and the booster and the affected rows stay on the pending list until a bench shows them met.
 
 .. list-table::
    :header-rows: 1
