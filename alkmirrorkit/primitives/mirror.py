@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..errors import LayoutError
 from ..geometry import Canvas
-from .ring import TAPS, Ring
+from .ring import Ring
 from .row import RowDrawer, plan
 
 SUPPLY = {"n": "vss", "p": "vdd"}
