@@ -37,10 +37,11 @@ class CifLayer:
 
 
 class RuleTable:
-    def __init__(self, path, rules, cif_layers, grid):
+    def __init__(self, path, rules, cif_layers, cif_unit_um, grid):
         self.path = path
         self.rules = rules
         self.cif_layers = cif_layers
+        self.cif_unit_um = cif_unit_um
         self.grid = grid
 
     def names(self):
@@ -110,9 +111,8 @@ def technology_file(kit="sky130A", pdk_root=None):
 def _logical_lines(text):
     pending = ""
     start = 0
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("#", 1)[0] if not raw.lstrip().startswith("#") else ""
-        if raw.lstrip().startswith("#"):
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.lstrip().startswith("#"):
             continue
         if not pending:
             start = number
@@ -224,9 +224,7 @@ def parse(path):
         for rule in entries:
             scale = unit_um * unit_um if rule.kind == "area" else unit_um
             rule.value = round(rule.value * scale, 9)
-    table = RuleTable(path, rules, cif_layers, grid_nm / 1000.0)
-    table.cif_unit_um = cif_unit_um
-    return table
+    return RuleTable(path, rules, cif_layers, cif_unit_um, grid_nm / 1000.0)
 
 
 load = cached_loader("technology", parse)

@@ -114,7 +114,7 @@ A second reading of the plan raised four cases about the clock booster, the ring
      - medium
      - A closed ring in every primitive keeps the MIM capacitors off the devices. Placed beside them, four capacitors of 100 fF take 200 um^2 and the cell cannot meet 650 um^2.
      - Primitives are drawn as ringless cores and a ring is a wrapper for stand-alone sign-off. The booster and the memory cell are placed from cores inside one outer ring.
-     - The mirror generator draws a core and wraps it (``mirror.core`` and ``mirror.wrap``); ``mirror_10to7`` is signed off in its wrapper. The area row stays on the pending list until the memory cell is drawn.
+     - ``mirror.core`` draws the mirror without a ring and ``ring.wrap`` adds one, and ``mirror_10to7`` is signed off in that ring. The area row stays on the pending list until the memory cell is drawn.
    * - 18
      - medium
      - A boost capacitor hung on a clock pin is charged by the bench's ideal clock source, so ``supply_ua`` misses the booster current. At 2.4 uA to 2.6 uA for each of four boosted gates the budget reaches 39.6 uA at 1.2 V and 40.4 uA at 1.3 V, and a 182 fF capacitor would draw close to 20 uA.

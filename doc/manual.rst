@@ -20,7 +20,7 @@ With the kit's rules the contacted pitch is L + 0.28 um and the finger width mus
 Guard ring
 ----------
 
-The row is drawn as a core without a ring. ``mirror.draw`` wraps the core in a closed tap ring for a cell that is signed off alone. The ring's inner edge keeps the rule distances from diffusion, implant, poly, poly contacts, local interconnect and metal 1 of every other net, and carries tap, contacts, local interconnect and metal 1 on all four sides. The supply rail and the dummy gates are tied to it. A block places cores inside its own single ring, so that the boost capacitors of the memory cell can lie over devices.
+The row is drawn as a core without a ring. ``ring.wrap`` puts a closed tap ring around the core for a cell that is signed off alone. The ring's inner edge keeps the rule distances from diffusion, implant, poly, poly contacts, local interconnect and metal 1 of every other net, and carries tap, contacts, local interconnect and metal 1 on all four sides. The supply rail and the dummy gates are tied to it. A block places cores inside its own single ring, so that the boost capacitors of the memory cell can lie over devices.
 
 Schematic netlist
 -----------------

@@ -63,3 +63,19 @@ def test_odd_fingers_with_breaks_draw(tmp_path):
     devices = drawn_devices(path, "probe")
     assert width_on(devices, "iin") == pytest.approx(3.0)
     assert width_on(devices, "iout") == pytest.approx(3.0)
+
+
+def test_rails_keep_metal_spacing_on_every_width():
+    import klayout.db as db
+
+    for steps in range(0, 100):
+        width = round(0.9 + steps * 0.005, 3)
+        try:
+            canvas = mirror.draw(base(w=width))
+        except LayoutError as error:
+            assert "too narrow" in str(error)
+            continue
+        space = canvas.rules["met1.2"]
+        metal = canvas.region("met1.drawing").merged()
+        violations = metal.space_check(canvas.to_dbu(space))
+        assert violations.is_empty(), (width, violations.count())

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..errors import LayoutError
 from ..geometry import Canvas
-from .ring import Ring
+from .ring import wrap
 from .row import RowDrawer, plan
 
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -52,7 +52,7 @@ def core(description):
     nets = nets_of(description)
     gate_nets = {letter: gate for letter, (_, gate, _) in nets.items()}
     row_plan = plan(description.pattern[0], description.fingers, description.dummies, nets, supply)
-    drawer = RowDrawer(canvas, description.w, description.l, polarity, nets, supply, DEVICE_IMPLANT[polarity])
+    drawer = RowDrawer(canvas, description.w, description.l, polarity, supply, DEVICE_IMPLANT[polarity])
     drawer.draw(row_plan, gate_nets)
 
     ports = port_names(description)
@@ -68,7 +68,7 @@ def core(description):
             left, bottom, right, top = rails[net]
             middle = canvas.snap((left + right) / 2)
             canvas.label("met1", net, middle - label_width, bottom, middle + label_width, top)
-        elif net == getattr(drawer, "gate_net", None):
+        elif net == drawer.gate_net:
             canvas.label("met1", net, *drawer.gate_strip)
         else:
             raise LayoutError(f"{description.cell}: port {net} has no metal")
@@ -80,56 +80,10 @@ def draw(description):
     if description.ring != RING_OF.get(polarity):
         raise LayoutError(f"{description.cell}: ring: a {description.ring} ring is not drawn yet for {description.device}")
     drawn = core(description)
-    wrap(drawn, RING_OF[polarity])
+    wrap(drawn.canvas, drawn.drawer, drawn.rails, drawn.supply, RING_OF[polarity])
     canvas = drawn.canvas
     for name in ("met1.drawing", "li1.drawing"):
         canvas.merge(name)
     bounds = canvas.top.bbox()
     canvas.top.transform(db.Trans(-bounds.left, -bounds.bottom))
     return canvas
-
-
-def wrap(drawn, tap):
-    canvas = drawn.canvas
-    drawer = drawn.drawer
-    supply = drawn.supply
-    ring = Ring(canvas, tap, supply)
-    inner = ring_inner(canvas, drawer, ring, supply)
-    ring.draw(inner)
-
-    if supply in drawn.rails:
-        left, bottom, right, top = drawn.rails[supply]
-        canvas.box("met1.drawing", inner[0], bottom, left, top)
-        canvas.box("met1.drawing", right, bottom, inner[2], top)
-    for layer, x0, x1, y_top, net in drawer.ring_links:
-        canvas.box(layer, x0, inner[1], x1, y_top)
-    side = ring.sides(inner)[0]
-    canvas.label("met1", supply, side[0] + ring.width, side[1], side[0] + 2 * ring.width, side[3])
-    return ring
-
-
-def ring_inner(canvas, drawer, ring, supply):
-    rules = canvas.rules
-    tap_bloat = ring.implant_bloat
-    device_bloat = rules.bloat(*drawer.implant[:2])
-    spacing = {
-        "diff.drawing": max(rules["diff/tap.3"], device_bloat + tap_bloat),
-        drawer.implant[2]: tap_bloat,
-        "lvtn.drawing": 0.0,
-        "poly.drawing": rules["poly.5"],
-        "npc.drawing": 0.0,
-        "pcut": max(rules["licon.14"], rules["licon.9 + psdm.5a"]),
-        "li1.drawing": rules["li.3"],
-        "met1.drawing": rules["met1.2"],
-    }
-    left = bottom = float("inf")
-    right = top = float("-inf")
-    for layer, box, net in drawer.owned:
-        if net == supply:
-            continue
-        space = spacing[layer]
-        left = min(left, box[0] - space)
-        bottom = min(bottom, box[1] - space)
-        right = max(right, box[2] + space)
-        top = max(top, box[3] + space)
-    return (canvas.snap_down(left), canvas.snap_down(bottom), canvas.snap_up(right), canvas.snap_up(top))

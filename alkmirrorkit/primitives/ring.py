@@ -21,6 +21,32 @@ class Ring:
         self.width = canvas.snap_up(self.cut + 2 * self.tap_over_cut)
         self.implant_bloat = rules.bloat(*TAPS[tap]["cif"])
 
+    def inner_around(self, drawer):
+        canvas = self.canvas
+        rules = canvas.rules
+        device_bloat = rules.bloat(*drawer.implant[:2])
+        spacing = {
+            "diff.drawing": max(rules["diff/tap.3"], device_bloat + self.implant_bloat),
+            drawer.implant[2]: self.implant_bloat,
+            "lvtn.drawing": 0.0,
+            "poly.drawing": rules["poly.5"],
+            "npc.drawing": 0.0,
+            "pcut": max(rules["licon.14"], rules["licon.9 + psdm.5a"]),
+            "li1.drawing": rules["li.3"],
+            "met1.drawing": rules["met1.2"],
+        }
+        left = bottom = float("inf")
+        right = top = float("-inf")
+        for layer, box, net in drawer.owned:
+            if net == self.net:
+                continue
+            space = spacing[layer]
+            left = min(left, box[0] - space)
+            bottom = min(bottom, box[1] - space)
+            right = max(right, box[2] + space)
+            top = max(top, box[3] + space)
+        return (canvas.snap_down(left), canvas.snap_down(bottom), canvas.snap_up(right), canvas.snap_up(top))
+
     def sides(self, inner):
         left, bottom, right, top = inner
         width = self.width
@@ -71,3 +97,19 @@ class Ring:
                     canvas.box(layer, position, across, position + size, across + size)
                 else:
                     canvas.box(layer, across, position, across + size, position + size)
+
+
+def wrap(canvas, drawer, rails, net, tap):
+    ring = Ring(canvas, tap, net)
+    inner = ring.inner_around(drawer)
+    ring.draw(inner)
+
+    if net in rails:
+        left, bottom, right, top = rails[net]
+        canvas.box("met1.drawing", inner[0], bottom, left, top)
+        canvas.box("met1.drawing", right, bottom, inner[2], top)
+    for layer, x0, x1, y_top, _ in drawer.ring_links:
+        canvas.box(layer, x0, inner[1], x1, y_top)
+    side = ring.sides(inner)[0]
+    canvas.label("met1", net, side[0] + ring.width, side[1], side[0] + 2 * ring.width, side[3])
+    return ring

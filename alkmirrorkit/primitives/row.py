@@ -54,17 +54,18 @@ def plan(sequence, fingers, dummies, nets, dummy_net):
 
 
 class RowDrawer:
-    def __init__(self, canvas, w, l, polarity, nets, dummy_net, implant):
+    def __init__(self, canvas, w, l, polarity, dummy_net, implant):
         self.canvas = canvas
         self.rules = canvas.rules
         self.w = w
         self.l = l
         self.polarity = polarity
-        self.nets = nets
         self.dummy_net = dummy_net
         self.implant = implant
         self.owned = []
         self.ring_links = []
+        self.gate_net = None
+        self.gate_strip = None
         self._dimensions()
 
     def _dimensions(self):
@@ -215,9 +216,8 @@ class RowDrawer:
         bloat = rules.bloat(self.implant[0], self.implant[1])
         self.record(self.implant[2], (diff[0] - bloat, diff[1] - bloat, diff[2] + bloat, diff[3] + bloat))
         grow = rules.grow("LVTN")
-        gates = [gate for gate in self.gates]
-        left = gates[0].x - grow
-        right = gates[-1].x + self.l + grow
+        left = self.gates[0].x - grow
+        right = self.gates[-1].x + self.l + grow
         self.record("lvtn.drawing", (left, -grow, right, self.w + grow))
 
     def rails(self, nets_top_down):
@@ -229,10 +229,10 @@ class RowDrawer:
             raise LayoutError(
                 f"finger width {self.w} um is too narrow for {count} metal rails ({needed:.3f} um needed)"
             )
-        pitch = (high - low - self.rail) / (count - 1) if count > 1 else 0.0
+        pitch = canvas.snap_down((high - low - self.rail) / (count - 1)) if count > 1 else 0.0
         rails = {}
         for index, net in enumerate(nets_top_down):
-            top = canvas.snap(high - index * pitch)
+            top = round(high - index * pitch, 6)
             rails[net] = (top - self.rail, top)
         mcon_offset = (self.cut - self.mcon) / 2
         xs = {}
@@ -244,7 +244,7 @@ class RowDrawer:
             y0 = bottom + self.m1_over_mcon
             canvas.box("mcon.drawing", x0, y0, x0 + self.mcon, y0 + self.mcon)
             xs.setdefault(net, []).append(x0)
-        if getattr(self, "gate_strip", None) and self.gate_net in rails:
+        if self.gate_net in rails:
             xs[self.gate_net].extend(self.gate_mcon_x)
         self.rail_boxes = {}
         for net, (bottom, top) in rails.items():
@@ -253,7 +253,7 @@ class RowDrawer:
             box = (first - self.m1_over_mcon_end, bottom, last + self.mcon + self.m1_over_mcon_end, top)
             self.rail_boxes[net] = box
             self.record("met1.drawing", box, net)
-        if getattr(self, "gate_strip", None) and self.gate_net in rails:
+        if self.gate_net in rails:
             bottom, top = rails[self.gate_net]
             for x0 in self.gate_mcon_x:
                 stub = (x0 - self.m1_over_mcon_end, top - self.rail, x0 + self.mcon + self.m1_over_mcon_end, self.gate_strip[1] + self.rail)
