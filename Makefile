@@ -2,8 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
+SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff test pytest pending misses clean
+.PHONY: all venv gds spice views signoff sweep test pytest pending misses clean
 
 all: views
 
@@ -26,6 +27,17 @@ spice: venv
 signoff: views
 	signoff run signoff/si_memory.toml
 
+# one build per description, so a refused one leaves the rest to be judged
+sweep: venv
+	rm -rf build/sweep
+	@refused=""; \
+	for description in $(SWEEP); do \
+		$(RUN) build --views gds,spice --out build/sweep $$description || refused="$$refused $$description"; \
+	done; \
+	signoff run signoff/sweep.toml; judged=$$?; \
+	if [ -n "$$refused" ]; then echo "refused:$$refused"; exit 1; fi; \
+	exit $$judged
+
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q
 
@@ -37,7 +49,7 @@ misses:
 	@echo "known misses (tests/misses.txt):"
 	@grep -v '^#' tests/misses.txt | sed 's/^/  /'
 
-test: pytest views signoff pending misses
+test: pytest views signoff sweep pending misses
 
 clean:
 	rm -rf build

@@ -5,17 +5,21 @@ from pathlib import Path
 from . import description as descriptions
 from . import netlist
 from .errors import AlkError
+from .primitives import mirror
+from .validate import validate
 
 VIEWS = ("gds", "spice")
 
 
+def read(path):
+    return validate(descriptions.load(path))
+
+
 def build(paths, views, out):
-    loaded = [descriptions.load(path) for path in paths]
+    loaded = [read(path) for path in paths]
     drawn = []
     for description in loaded:
         if "gds" in views:
-            from .primitives import mirror
-
             drawn.append((description, mirror.draw(description)))
     for description, canvas in drawn:
         target = Path(out) / "gds" / f"{description.cell}.gds"
@@ -48,13 +52,24 @@ def main(argv=None):
                 parser.error(f"unknown view {unknown[0]}; known views: {', '.join(VIEWS)}")
             build(arguments.descriptions, views, arguments.out)
         elif arguments.command == "check":
-            for path in arguments.descriptions:
-                description = descriptions.load(path)
-                print(f"ok     {description.cell}")
+            return check(arguments.descriptions)
     except AlkError as error:
         print(f"alkmirrorkit: error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def check(paths):
+    refused = 0
+    for path in paths:
+        try:
+            description = read(path)
+        except AlkError as error:
+            print(f"alkmirrorkit: error: {error}", file=sys.stderr)
+            refused += 1
+            continue
+        print(f"ok     {description.cell}")
+    return 1 if refused else 0
 
 
 if __name__ == "__main__":

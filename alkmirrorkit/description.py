@@ -1,6 +1,6 @@
+import math
 import re
 from dataclasses import dataclass, field
-from fractions import Fraction
 from pathlib import Path
 
 import yaml
@@ -13,6 +13,11 @@ KINDS = ("device", "mirror")
 RINGS = ("ptap", "ntap", "double")
 MIN_W = 0.42
 MIN_L = 0.35
+MAX_W = 20.0
+MAX_L = 20.0
+MAX_FINGERS = 32
+MAX_DUMMIES = 8
+MAX_GATES = 512
 
 REQUIRED = ("cell", "kind", "device", "w", "l", "ring")
 REQUIRED_BY_KIND = {"mirror": ("ratio", "pattern")}
@@ -49,37 +54,26 @@ def _fail(cell, key, message):
     raise DescriptionError(f"{cell}: {key}: {message}")
 
 
-def _number(cell, data, key, minimum):
+def _number(cell, data, key, minimum, maximum):
     value = data[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         _fail(cell, key, f"expected a number in um, got {value!r}")
+    if not math.isfinite(value):
+        _fail(cell, key, f"expected a finite number in um, got {value!r}")
     if value < minimum:
         _fail(cell, key, f"{value} um is under the {minimum} um minimum")
+    if value > maximum:
+        _fail(cell, key, f"{value} um is over the {maximum} um maximum")
     return float(value)
 
 
-def _count(cell, data, key, minimum):
+def _count(cell, data, key, minimum, maximum):
     value = data[key]
     if isinstance(value, bool) or not isinstance(value, int) or value < minimum:
         _fail(cell, key, f"expected a whole number of at least {minimum}, got {value!r}")
+    if value > maximum:
+        _fail(cell, key, f"{value} is over the maximum of {maximum}")
     return value
-
-
-def centroids(rows, letters):
-    result = {}
-    for letter in letters:
-        places = [
-            (column, row)
-            for row, text in enumerate(rows)
-            for column, mark in enumerate(text)
-            if mark == letter
-        ]
-        count = len(places)
-        result[letter] = (
-            Fraction(sum(place[0] for place in places), count),
-            Fraction(sum(place[1] for place in places), count),
-        )
-    return result
 
 
 def check_pattern(cell, rows, ratio):
@@ -101,34 +95,6 @@ def check_pattern(cell, rows, ratio):
                 "pattern",
                 f"{found} units of {letter} against {units} in the ratio (row {row + 1} {rows[row]!r})",
             )
-    places = centroids(rows, letters)
-    half = Fraction(1, 2)
-    for first in letters:
-        for second in letters:
-            if first >= second:
-                continue
-            dx = abs(places[first][0] - places[second][0])
-            dy = abs(places[first][1] - places[second][1])
-            if dx > half or dy > half:
-                row = _worst_row(rows, first, second)
-                _fail(
-                    cell,
-                    "pattern",
-                    f"centroids of {first} ({float(places[first][0]):g}, {float(places[first][1]):g}) and "
-                    f"{second} ({float(places[second][0]):g}, {float(places[second][1]):g}) differ by more than "
-                    f"half a unit pitch (row {row + 1} {rows[row]!r})",
-                )
-
-
-def _worst_row(rows, first, second):
-    def offset(text):
-        a = [index for index, mark in enumerate(text) if mark == first]
-        b = [index for index, mark in enumerate(text) if mark == second]
-        if not a or not b:
-            return Fraction(len(text))
-        return abs(Fraction(sum(a), len(a)) - Fraction(sum(b), len(b)))
-
-    return max(range(len(rows)), key=lambda index: offset(rows[index]))
 
 
 def from_mapping(data, source=""):
@@ -155,14 +121,14 @@ def from_mapping(data, source=""):
     device = data["device"]
     if device not in DEVICES:
         _fail(cell, "device", f"unknown device {device!r}; allowed: {', '.join(DEVICES)}")
-    w = _number(cell, data, "w", MIN_W)
-    l = _number(cell, data, "l", MIN_L)
+    w = _number(cell, data, "w", MIN_W, MAX_W)
+    l = _number(cell, data, "l", MIN_L, MAX_L)
     ring = data["ring"]
     if ring not in RINGS:
         _fail(cell, "ring", f"unknown ring {ring!r}; allowed: {', '.join(RINGS)}")
     values = {key: data.get(key, default) for key, default in OPTIONAL.items()}
-    fingers = _count(cell, values, "fingers", 1)
-    dummies = _count(cell, values, "dummies", 0)
+    fingers = _count(cell, values, "fingers", 1, MAX_FINGERS)
+    dummies = _count(cell, values, "dummies", 0, MAX_DUMMIES)
 
     ratio = values["ratio"] if values["ratio"] is not None else [1]
     if (
@@ -187,6 +153,9 @@ def from_mapping(data, source=""):
         _fail(cell, "pattern", f"expected a string or a list of row strings, got {pattern!r}")
     rows = [text.replace(" ", "") if isinstance(text, str) else text for text in pattern]
     check_pattern(cell, rows, ratio)
+    gates = sum(ratio) * fingers + 2 * dummies * len(rows)
+    if gates > MAX_GATES:
+        _fail(cell, "ratio", f"{gates} gates in all, over the maximum of {MAX_GATES}")
 
     return Description(
         cell=cell,

@@ -19,6 +19,8 @@ VALUE_FIELD = {
     "cifspacing": 3,
 }
 
+SCALE_UNITS_UM = {"": 0.01, "nanometers": 0.001, "angstroms": 0.0001}
+
 @dataclass
 class Rule:
     name: str
@@ -72,27 +74,32 @@ class RuleTable:
         return values.pop()
 
     def cif(self, layer, operation):
+        return self._step(layer, operation)[1]
+
+    def _step(self, layer, operation):
         if layer not in self.cif_layers:
             raise KitError(f"{self.path}: no cifoutput layer {layer!r}")
-        for op, arguments in self.cif_layers[layer].operations:
-            if op == operation:
-                return arguments
+        for step in self.cif_layers[layer].operations:
+            if step[0] == operation:
+                return step
         raise KitError(f"{self.path}: cifoutput layer {layer!r} has no {operation!r} step")
 
     def grow(self, layer):
-        return self._units(self.cif(layer, "grow")[0])
+        return self._units(self._step(layer, "grow"), 0)
 
     def bridge(self, layer):
-        return self._units(self.cif(layer, "bridge")[0])
+        return self._units(self._step(layer, "bridge"), 0)
 
     def bloat(self, layer, source):
-        for op, arguments in self.cif_layers[layer].operations if layer in self.cif_layers else []:
-            if op == "bloat-or" and source in arguments[0].split(","):
-                return self._units(arguments[2])
+        for step in self.cif_layers[layer].operations if layer in self.cif_layers else []:
+            if step[0] == "bloat-or" and source in step[1][0].split(","):
+                return self._units(step, 2)
         raise KitError(f"{self.path}: cifoutput layer {layer!r} bloats no {source!r}")
 
-    def _units(self, text):
-        return round(int(text) * self.cif_unit_um, 6)
+    def _units(self, step, index):
+        op, arguments, number = step
+        value = _number(self.path, number, arguments, index, f"{op} step")
+        return round(value * self.cif_unit_um, 6)
 
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
@@ -142,6 +149,14 @@ def _sections(lines):
             body.append((number, line))
 
 
+def _number(path, number, tokens, index, what, positive=False):
+    text = tokens[index] if index < len(tokens) else ""
+    if not re.fullmatch(r"[0-9]*[1-9][0-9]*" if positive else r"[+-]?[0-9]+", text):
+        found = f"{text!r} is not a {'positive ' * positive}number" if text else "no number"
+        raise KitError(f"{path}:{number}: unparsed {what}: {found}")
+    return int(text)
+
+
 def _rule_names(message):
     match = re.search(r"\(([^()]*)\)\s*$", message)
     return [match.group(1).strip()] if match else []
@@ -159,8 +174,8 @@ def parse(path):
     rules = {}
     cif_layers = {}
     drc_scale = None
-    cif_scale_nm = None
-    grid_nm = None
+    cif_scale = None
+    grid = None
     seen_drc = False
 
     for section, start, body in _sections(_logical_lines(text)):
@@ -169,7 +184,7 @@ def parse(path):
             for number, line in body:
                 kind = line.split()[0]
                 if kind == "scalefactor":
-                    drc_scale = int(line.split()[1])
+                    drc_scale = _number(path, number, line.split(), 1, "drc scalefactor", True)
                     continue
                 if kind not in VALUE_FIELD and kind != "area":
                     continue
@@ -179,10 +194,7 @@ def parse(path):
                     raise KitError(f"{path}:{number}: unparsed {kind} rule: {line}") from None
                 message = tokens[-1]
                 index = VALUE_FIELD.get(kind, 2)
-                try:
-                    raw = int(tokens[index])
-                except (IndexError, ValueError):
-                    raise KitError(f"{path}:{number}: unparsed {kind} rule: {line}") from None
+                raw = _number(path, number, tokens, index, f"{kind} rule")
                 for name in _rule_names(message):
                     rules.setdefault(name, []).append(
                         Rule(name, kind, tuple(tokens[1:index]), raw, number, message)
@@ -192,6 +204,8 @@ def parse(path):
             current = None
             for number, line in body:
                 tokens = line.split()
+                if tokens[0] in ("style", "layer", "templayer") and len(tokens) < 2:
+                    raise KitError(f"{path}:{number}: unparsed {tokens[0]} line: no name")
                 if tokens[0] == "style":
                     style = tokens[1]
                     current = None
@@ -199,10 +213,16 @@ def parse(path):
                 if style != "gdsii":
                     continue
                 if tokens[0] == "scalefactor":
-                    cif_scale_nm = int(tokens[1])
-                    cif_unit_um = 0.001 if "nanometers" in tokens else 0.01
+                    cif_scale = _number(path, number, tokens, 1, "gdsii scalefactor", True)
+                    unit = " ".join(tokens[2:])
+                    if unit not in SCALE_UNITS_UM:
+                        raise KitError(
+                            f"{path}:{number}: unknown scalefactor unit {unit!r}; "
+                            "known: nanometers, angstroms, or none for centimicrons"
+                        )
+                    cif_unit_um = SCALE_UNITS_UM[unit]
                 elif tokens[0] == "gridlimit":
-                    grid_nm = int(tokens[1])
+                    grid = _number(path, number, tokens, 1, "gridlimit", True)
                 elif tokens[0] in ("layer", "templayer"):
                     name = tokens[1]
                     current = CifLayer(name, " ".join(tokens[2:]))
@@ -210,21 +230,21 @@ def parse(path):
                     if cif_layers[name] is not current:
                         current = None
                 elif current is not None and tokens[0] not in ("calma", "mask-hints", "labels"):
-                    current.operations.append((tokens[0], tokens[1:]))
+                    current.operations.append((tokens[0], tokens[1:], number))
 
     if not seen_drc:
         raise KitError(f"{path}: no drc section")
     if drc_scale is None:
         raise KitError(f"{path}: the drc section gives no scalefactor")
-    if cif_scale_nm is None or grid_nm is None:
+    if cif_scale is None or grid is None:
         raise KitError(f"{path}: the gdsii output style gives no scalefactor or gridlimit")
 
-    unit_um = cif_scale_nm / drc_scale / 1000.0
+    unit_um = cif_scale * cif_unit_um / drc_scale
     for entries in rules.values():
         for rule in entries:
             scale = unit_um * unit_um if rule.kind == "area" else unit_um
             rule.value = round(rule.value * scale, 9)
-    return RuleTable(path, rules, cif_layers, cif_unit_um, grid_nm / 1000.0)
+    return RuleTable(path, rules, cif_layers, cif_unit_um, round(grid * cif_unit_um, 9))
 
 
 load = cached_loader("technology", parse)

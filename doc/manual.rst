@@ -13,9 +13,13 @@ The Magic deck does not check the implant, threshold-adjust and nitride-cut laye
 Row of fingers
 --------------
 
-A mirror is one row of gates across a diffusion strip. Units of ``fingers`` gates are placed in pattern order, with ``dummies`` dummy gates at each end. Neighbouring units share a source region where they can and share a drain where both belong to one device. Otherwise the diffusion is broken, so a pattern that interleaves devices wants an even finger count. Each source or drain region carries one column of diffusion contacts and a local-interconnect strip. Metal 1 rails run across the row, one for each net, with the gate net on top and the supply at the bottom; each strip reaches its own rail through one contact. The gates of the active devices are joined by a poly strap above the row, which is contacted to a metal 1 strip and tied to its rail at both ends. Dummy gates are contacted below the row and tied to the ring.
+A mirror is one row of gates across a diffusion strip. Units of ``fingers`` gates are placed in pattern order, with ``dummies`` dummy gates at each end. Neighbouring units share a source region where they can and share a drain where both belong to one device. Otherwise the diffusion is broken, so a pattern that interleaves devices wants an even finger count. Each source or drain region carries one column of diffusion contacts and a local-interconnect strip. Metal 1 rails run across the row, one for each net, and each strip reaches its own rail through one contact. The gates of the active devices are joined by a poly strap above the row, which is contacted to a metal 1 strip and tied to the gate net's rail at both ends. Dummy gates are contacted below the row and tied to the ring.
 
-With the kit's rules the contacted pitch is L + 0.28 um and the finger width must hold the rails, 0.97 um for the three rails of a two-device mirror.
+The placement of gates, contact columns and diffusion strips is computed once, in integer nanometres, by ``row.Dimensions.place``. ``check`` and ``build`` both validate a description on that placement, so the centroid rule sees the extra pitch of every diffusion break. The netlister does not use it. With the kit's rules the contacted pitch is L + 0.28 um, a row end takes 0.265 um beyond the outer gate, and the gates on either side of a break are L + 0.8 um apart.
+
+Where the finger is wide enough, the rails lie over the diffusion, with the gate net on top and the supply at the bottom. That takes 0.97 um for the three rails of a two-device mirror and 1.31 um for four. A narrower finger, down to the 0.42 um minimum, gets its rails below the dummy contacts, in the order gate net, supply, outputs. The strips then run down on local interconnect to their rails, and each dummy gate is tied to the ring by a local-interconnect strap that also takes in the supply strips on both sides of it.
+
+A rail with a single contact is lengthened to the metal 1 minimum area (``met1.6``). Poly-contact nitride cuts closer than Magic's NPC bridge distance (0.27 um, from the ``gdsii`` output style) are bridged in the drawing, as Magic would bridge them on output, because the KLayout deck checks the drawn NPC. Both values come from the rule table.
 
 Guard ring
 ----------

@@ -2,6 +2,7 @@ import pytest
 
 from alkmirrorkit import description
 from alkmirrorkit.errors import DescriptionError
+from alkmirrorkit.validate import validate
 
 from conftest import mirror_mapping
 
@@ -38,6 +39,8 @@ def test_limits_just_inside():
 def test_limits_just_past():
     refused(changed(l=0.349), "probe: l:", "under the 0.35 um minimum")
     refused(changed(w=0.419), "probe: w:", "under the 0.42 um minimum")
+    refused(changed(w=0.415), "probe: w:", "under the 0.42 um minimum")
+    refused(changed(l=0.345), "probe: l:", "under the 0.35 um minimum")
 
 
 def test_unknown_device_and_kit():
@@ -67,26 +70,96 @@ def test_counts_differ_from_ratio():
     refused(changed(pattern="ABC"), "probe: pattern:", "outside AB")
 
 
+def validated(**values):
+    return validate(description.from_mapping(changed(**values)))
+
+
+def refused_drawn(*fragments, **values):
+    with pytest.raises(DescriptionError) as error:
+        validated(**values)
+    for fragment in fragments:
+        assert fragment in str(error.value)
+    return str(error.value)
+
+
 def test_centroids_in_both_orders():
-    left = refused(changed(ratio=[2, 2], pattern="AABB"), "probe: pattern:", "row 1 'AABB'")
-    right = refused(changed(ratio=[2, 2], pattern="BBAA"), "probe: pattern:", "row 1 'BBAA'")
-    assert "A (0.5, 0)" in left and "B (2.5, 0)" in left
-    assert "A (2.5, 0)" in right and "B (0.5, 0)" in right
+    left = refused_drawn("probe: pattern:", "row 1 'AABB'", ratio=[2, 2], pattern="AABB")
+    right = refused_drawn("probe: pattern:", "row 1 'BBAA'", ratio=[2, 2], pattern="BBAA")
+    assert "A (2.465 um) and B (5.585 um)" in left
+    assert "A (5.585 um) and B (2.465 um)" in right
+    assert "2.000 unit pitches" in left and "2.000 unit pitches" in right
 
 
-def test_centroid_near_half_pitch():
-    description.from_mapping(changed(ratio=[3, 3], pattern="ABABBA"))
-    refused(changed(ratio=[5, 1], pattern="AAABAA"), "differ by more than half a unit pitch")
-    refused(changed(ratio=[5, 1], pattern="AABAAA"), "differ by more than half a unit pitch")
+def test_centroid_exactly_half_a_pitch_on_drawn_positions():
+    validated(ratio=[4, 4], pattern="ABBAABAB", fingers=2)
+    validated(ratio=[4, 4], pattern="BAABBABA", fingers=2)
 
 
-def test_two_rows_offending_row():
-    message = refused(
-        changed(ratio=[4, 4], pattern=["ABBA", "AABB"]),
-        "probe: pattern:",
+def test_centroid_just_over_half_a_pitch_on_drawn_positions():
+    refused_drawn("0.509 unit pitches", ratio=[4, 3], pattern="ABABBAA", fingers=3)
+    refused_drawn("0.509 unit pitches", ratio=[3, 4], pattern="BABAABB", fingers=3)
+
+
+def test_breaks_move_drawn_centroids():
+    # both pass on letter positions, at 1/3 and 1/2 of a unit
+    validated(ratio=[3, 3], pattern="ABABBA", fingers=2)
+    refused_drawn("0.778 unit pitches", ratio=[3, 3], pattern="ABABBA", fingers=1)
+    refused_drawn("0.833 unit pitches", ratio=[4, 4], pattern="ABBAABAB", fingers=1)
+
+
+def test_worst_pair_named_in_both_orders():
+    first = refused_drawn(ratio=[2, 1, 1], pattern="BAAC", fingers=2)
+    second = refused_drawn(ratio=[2, 1, 1], pattern="CAAB", fingers=2)
+    assert "of B" in first and "and C" in first
+    assert "of B" in second and "and C" in second
+
+
+def test_grid():
+    validated(w=1.0)
+    validated(w=1.005, l=0.355)
+    refused_drawn("probe: w:", "off the 0.005 um grid", w=1.003)
+    refused_drawn("probe: w:", "off the 0.005 um grid", w=1.2345)
+    refused_drawn("probe: l:", "off the 0.005 um grid", l=0.351)
+
+
+def test_not_drawn_yet():
+    refused_drawn("probe: device:", "pfet_01v8_lvt rows are not drawn yet", device="pfet_01v8_lvt", ring="ntap")
+    refused_drawn("probe: ring:", "ntap ring is not drawn yet", ring="ntap")
+    refused_drawn("probe: ring:", "double ring is not drawn yet", ring="double")
+    refused_drawn("probe: pattern:", "more than one row", ratio=[4, 4], pattern=["ABBA", "BAAB"])
+
+
+def test_not_a_number_in_a_file(cases):
+    with pytest.raises(DescriptionError, match="nan_length: l: expected a finite number"):
+        description.load(cases / "descriptions" / "nan_length.yaml")
+
+
+def test_numbers_must_be_finite():
+    refused(changed(l=float("nan")), "probe: l:", "finite")
+    refused(changed(w=float("inf")), "probe: w:", "finite")
+    refused(changed(w=float("-inf")), "probe: w:", "finite")
+
+
+def test_upper_bounds():
+    description.from_mapping(changed(w=20.0, l=20.0))
+    refused(changed(w=20.005), "probe: w:", "over the 20.0 um maximum")
+    refused(changed(l=20.005), "probe: l:", "over the 20.0 um maximum")
+    refused(changed(w=100000), "probe: w:", "maximum")
+    description.from_mapping(changed(fingers=32))
+    refused(changed(fingers=33), "probe: fingers:", "maximum of 32")
+    refused(changed(fingers=10000), "probe: fingers:", "maximum of 32")
+    description.from_mapping(changed(dummies=8))
+    refused(changed(dummies=9), "probe: dummies:", "maximum of 8")
+    refused(changed(dummies=100000), "probe: dummies:", "maximum of 8")
+
+
+def test_gate_count_bound():
+    description.from_mapping(changed(ratio=[503, 1], pattern="A" * 251 + "B" + "A" * 252, fingers=1, dummies=4))
+    refused(
+        changed(ratio=[504, 1], pattern="A" * 252 + "B" + "A" * 252, fingers=1, dummies=4),
+        "probe: ratio:",
+        "513 gates in all, over the maximum of 512",
     )
-    assert "row 2 'AABB'" in message
-    description.from_mapping(changed(ratio=[4, 4], pattern=["ABBA", "BAAB"]))
 
 
 def test_files(cases, tmp_path):

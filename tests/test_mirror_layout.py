@@ -1,59 +1,74 @@
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-from alkmirrorkit import cli, description, netlist
+from alkmirrorkit import description, netlist, rules
+from alkmirrorkit.primitives import mirror
+from alkmirrorkit.primitives.row import DUMMY
 
-from drawn import drawn_devices, width_on
+from conftest import ROOT
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    root = Path(__file__).resolve().parent.parent
-    assert cli.main(["build", "--out", str(root / "build"), str(root / "cells" / "mirror_10to7.yaml")]) == 0
-    return root
+def committed():
+    cell = description.load(ROOT / "cells" / "mirror_10to7.yaml")
+    row, _ = mirror.planned(cell, rules.load())
+    return cell, row
 
 
-def test_drawn_widths(built):
-    devices = drawn_devices(built / "build" / "gds" / "mirror_10to7.gds", "mirror_10to7")
-    assert width_on(devices, "iin") == pytest.approx(40.0)
-    assert width_on(devices, "iout") == pytest.approx(28.0)
-    dummies = [device for device in devices if device["s"] == device["d"] == device["g"] == "vss"]
-    assert len(dummies) == 2
-    assert {device["l"] for device in devices} == {1.0}
-    gates = {device["g"] for device in devices if device["s"] != device["d"]}
-    assert gates == {"iin"}
+def test_planned_gates(committed):
+    cell, row = committed
+    devices = [gate.device for gate in row.gates]
+    assert devices.count("A") == 20
+    assert devices.count("B") == 14
+    assert devices.count(DUMMY) == 2
+    assert devices[0] == devices[-1] == DUMMY
+    assert row.breaks == set()
 
 
-def test_measured_ratio_against_drawn_widths(built):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    devices = drawn_devices(built / "build" / "gds" / "mirror_10to7.gds", "mirror_10to7")
-    drawn = width_on(devices, "iout") / width_on(devices, "iin")
-    result = subprocess.run(
-        ["signoff", "sim", "signoff/si_memory.toml", "mirror", "--corner", "tt"],
-        cwd=built,
-        capture_output=True,
-        text=True,
-        check=False,
-    )
-    assert result.returncode == 0, result.stdout + result.stderr
-    match = re.search(r"ratio=([-0-9.eE+]+)", result.stdout)
-    assert match, result.stdout
-    measured = float(match.group(1))
-    assert measured == pytest.approx(drawn, rel=0.005)
+def test_planned_strip_nets(committed):
+    cell, row = committed
+    assert set(row.regions) == {"iin", "iout", "vss"}
+    assert row.regions[0] == row.regions[-1] == "vss"
+    assert row.regions[1::2] == ["vss"] * 18
 
 
-@pytest.mark.xfail(strict=True, reason="miss: schematic devices carry no junction areas or perimeters yet")
-def test_schematic_junctions_match_drawn(built):
-    cell = description.load(built / "cells" / "mirror_10to7.yaml")
-    devices = drawn_devices(built / "build" / "gds" / "mirror_10to7.gds", "mirror_10to7")
-    drawn = sum(device["as"] + device["ad"] for device in devices)
+def test_ports_are_labelled(committed):
+    cell, _ = committed
+    core = mirror.core(cell)
+    assert set(core.rails) == {"iin", "iout", "vss"}
+    texts = {shape.text.string for shape in core.canvas.top.shapes(core.canvas.index("met1.label")).each()}
+    assert texts == {"iin", "iout"}
+
+
+def planned_junction_area(row, w, l):
+    edges = []
+    strip = 0
+    for index, gate in enumerate(row.gates):
+        if index in row.breaks:
+            edges.append((row.gates[index - 1].x + l, row.strips[strip][1]))
+            strip += 1
+            edges.append((row.strips[strip][0], gate.x))
+        elif index == 0:
+            edges.append((row.strips[0][0], gate.x))
+        else:
+            edges.append((row.gates[index - 1].x + l, gate.x))
+    edges.append((row.gates[-1].x + l, row.strips[-1][1]))
+    active = set()
+    for index, gate in enumerate(row.gates):
+        if gate.device != DUMMY:
+            first = index + sum(1 for place in row.breaks if place <= index)
+            active.update((first, first + 1))
+    return sum((edges[index][1] - edges[index][0]) * w for index in active)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss: schematic devices carry no junction areas yet")
+def test_schematic_junctions_match_planned(committed):
+    cell, row = committed
+    planned = planned_junction_area(row, cell.w, cell.l)
     written = 0.0
     for line in netlist.write(cell).splitlines()[1:-1]:
         fields = dict(field.split("=") for field in line.split() if "=" in field)
-        written += (float(fields["as"]) + float(fields["ad"])) * int(fields["m"])
-    assert written == pytest.approx(drawn, rel=0.05)
+        if line.startswith("XDUMMY"):
+            continue
+        written += (float(fields.get("as", 0.0)) + float(fields.get("ad", 0.0))) * int(fields["m"])
+    assert planned > 0.0
+    assert written == pytest.approx(planned, rel=0.05)

@@ -60,3 +60,29 @@ def test_missing_description_writes_nothing(cases, tmp_path, capsys):
     assert code == 1
     assert "description not found" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def test_off_grid_writes_no_view(cases, tmp_path, capsys):
+    for views in ("spice", "gds", "gds,spice"):
+        code = cli.main(["build", "--views", views, "--out", str(tmp_path), str(cases / "descriptions" / "off_grid.yaml")])
+        assert code == 1
+        assert "off_grid: w: 1.003 um is off the 0.005 um grid" in capsys.readouterr().err
+        assert list(tmp_path.iterdir()) == []
+
+
+def test_check_reports_every_file(cases, capsys):
+    names = ["off_grid.yaml", "mirror_ok.yaml", "not_yaml.yaml", "absent.yaml"]
+    code = cli.main(["check"] + [str(cases / "descriptions" / name) for name in names])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert captured.out.splitlines() == ["ok     mirror_ok"]
+    errors = captured.err.splitlines()
+    assert len(errors) == 3
+    assert "off_grid: w:" in errors[0]
+    assert "not YAML" in errors[1]
+    assert "description not found" in errors[2]
+
+
+def test_check_passes_good_files(cases, capsys):
+    assert cli.main(["check", str(cases / "descriptions" / "mirror_ok.yaml")]) == 0
+    assert capsys.readouterr().out == "ok     mirror_ok\n"

@@ -60,6 +60,50 @@ def test_bad_files(cases, name, message):
         rules.parse(cases / "tech" / name)
 
 
+@pytest.mark.parametrize(
+    "name, line, text",
+    [
+        ("gridlimit_garbled.tech", 9, "'five' is not a positive number"),
+        ("drc_scale_bare.tech", 19, "drc scalefactor: no number"),
+        ("cif_scale_bare.tech", 8, "gdsii scalefactor: no number"),
+        ("scale_unit_unknown.tech", 8, "unknown scalefactor unit 'micrometers'"),
+        ("gridlimit_zero.tech", 9, "'0' is not a positive number"),
+        ("layer_bare.tech", 10, "unparsed layer line: no name"),
+    ],
+)
+def test_garbled_numbers(cases, name, line, text):
+    with pytest.raises(KitError) as error:
+        rules.parse(cases / "tech" / name)
+    assert f"{name}:{line}: " in str(error.value)
+    assert text in str(error.value)
+
+
+def test_garbled_grow_names_its_line(cases):
+    table = rules.parse(cases / "tech" / "grow_garbled.tech")
+    assert table.bridge("LVTN") == pytest.approx(0.38)
+    with pytest.raises(KitError) as error:
+        table.grow("LVTN")
+    assert "grow_garbled.tech:11: " in str(error.value)
+    assert "'18O' is not a number" in str(error.value)
+
+
+def test_scale_units(cases):
+    # scalefactor 10 with no unit: a lambda is 10 centimicrons, a drc unit (drc scalefactor 10)
+    # is 1 centimicron = 0.01 um, ten times the nanometer kit's 0.001 um.
+    table = rules.parse(cases / "tech" / "centimicrons.tech")
+    assert table["poly.2"] == pytest.approx(2.1)  # 210 * 0.01, not 0.21
+    assert table["li.6"] == pytest.approx(5.61)  # 56100 * 0.01**2
+    assert table.grid == pytest.approx(0.05)  # gridlimit 5 * 0.01, not 0.005
+    assert table.grow("LVTN") == pytest.approx(1.8)  # 180 * 0.01
+    assert table.bloat("baseNSDM", "allnactivetap") == pytest.approx(1.25)  # 125 * 0.01
+    # scalefactor 10 angstroms: a drc unit is 1 angstrom = 0.0001 um.
+    table = rules.parse(cases / "tech" / "angstroms.tech")
+    assert table["poly.2"] == pytest.approx(0.021)  # 210 * 0.0001
+    assert table["li.6"] == pytest.approx(0.000561)  # 56100 * 0.0001**2
+    assert table.grid == pytest.approx(0.0005)  # 5 * 0.0001
+    assert table.grow("LVTN") == pytest.approx(0.018)  # 180 * 0.0001
+
+
 def test_unknown_kit():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         rules.load("nokit")

@@ -5,7 +5,7 @@ import klayout.db as db
 from ..errors import LayoutError
 from ..geometry import Canvas
 from .ring import wrap
-from .row import RowDrawer, plan
+from .row import Dimensions, RowDrawer, plan
 
 SUPPLY = {"n": "vss", "p": "vdd"}
 DEVICE_IMPLANT = {"n": ("baseNSDM", "allnactivenontap", "nsdm.drawing")}
@@ -40,6 +40,15 @@ class Core:
     ports: list
 
 
+def planned(description, rules):
+    supply = SUPPLY[description.polarity]
+    nets = nets_of(description)
+    row = plan(description.pattern[0], description.fingers, description.dummies, nets, supply)
+    dimensions = Dimensions(rules, description.w, description.l, description.polarity)
+    dimensions.place(row, description.fingers)
+    return row, dimensions
+
+
 def core(description):
     polarity = description.polarity
     if polarity not in DEVICE_IMPLANT:
@@ -51,23 +60,24 @@ def core(description):
     supply = SUPPLY[polarity]
     nets = nets_of(description)
     gate_nets = {letter: gate for letter, (_, gate, _) in nets.items()}
-    row_plan = plan(description.pattern[0], description.fingers, description.dummies, nets, supply)
-    drawer = RowDrawer(canvas, description.w, description.l, polarity, supply, DEVICE_IMPLANT[polarity])
-    drawer.draw(row_plan, gate_nets)
+    row, dimensions = planned(description, canvas.rules)
+    drawer = RowDrawer(canvas, dimensions, polarity, supply, DEVICE_IMPLANT[polarity])
 
     ports = port_names(description)
-    order = [net for net in ports if net in set(row_plan.regions)]
+    order = [net for net in ports if net in set(row.regions)]
     gate_first = sorted(order, key=lambda net: (net not in gate_nets.values(), net == supply))
-    rails = drawer.rails(gate_first)
+    if not drawer.fits(len(gate_first)):
+        gate_first = sorted(order, key=lambda net: (net not in gate_nets.values(), net != supply))
+    rails = drawer.draw(row, gate_nets, gate_first)
 
-    label_width = drawer.rail
     for net in ports:
         if net == supply:
             continue
         if net in rails:
             left, bottom, right, top = rails[net]
             middle = canvas.snap((left + right) / 2)
-            canvas.label("met1", net, middle - label_width, bottom, middle + label_width, top)
+            reach = min(drawer.dims.rail, middle - left, right - middle)
+            canvas.label("met1", net, middle - reach, bottom, middle + reach, top)
         elif net == drawer.gate_net:
             canvas.label("met1", net, *drawer.gate_strip)
         else:

@@ -1,9 +1,12 @@
+import math
 from dataclasses import dataclass, field
+from fractions import Fraction
 
 from ..errors import LayoutError
 from ..geometry import cuts_along
 
 DUMMY = "dummy"
+NM = 1000
 
 
 @dataclass
@@ -17,6 +20,9 @@ class RowPlan:
     regions: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     breaks: set = field(default_factory=set)
+    region_x: list = field(default_factory=list)
+    strips: list = field(default_factory=list)
+    unit_pitch: float = 0.0
 
 
 def plan(sequence, fingers, dummies, nets, dummy_net):
@@ -53,25 +59,13 @@ def plan(sequence, fingers, dummies, nets, dummy_net):
     return row
 
 
-class RowDrawer:
-    def __init__(self, canvas, w, l, polarity, dummy_net, implant):
-        self.canvas = canvas
-        self.rules = canvas.rules
+class Dimensions:
+    def __init__(self, rules, w, l, polarity):
+        self.rules = rules
         self.w = w
         self.l = l
-        self.polarity = polarity
-        self.dummy_net = dummy_net
-        self.implant = implant
-        self.owned = []
-        self.ring_links = []
-        self.gate_net = None
-        self.gate_strip = None
-        self._dimensions()
-
-    def _dimensions(self):
-        rules = self.rules
-        canvas = self.canvas
-        fet = f"{self.polarity}fetlvt"
+        fet = f"{polarity}fetlvt"
+        snap_up = rules.snap_up
         self.cut = rules["licon.1"]
         self.cut_space = rules["licon.2"]
         self.cut_to_gate = rules.value("licon.11", layer=fet)
@@ -82,132 +76,296 @@ class RowDrawer:
         self.li_over_cut = rules["li.5"]
         self.li_space = rules["li.3"]
         self.mcon = rules["mcon.1"]
-        self.mcon_space = rules["mcon.2"]
         self.m1_over_mcon = rules["met1.4"]
         self.m1_over_mcon_end = rules["met1.5"]
         self.m1_space = rules["met1.2"]
-        self.poly_to_diff = rules["poly.4"]
-        self.poly_cut_to_diff = rules["licon.14"]
+        self.m1_area = rules["met1.6"]
         self.npc_grow = rules.grow("NPC")
-        self.inner = canvas.snap_up(2 * self.cut_to_gate + self.cut)
-        self.end = canvas.snap_up(max(rules["poly.7"], self.cut_to_gate + self.cut + self.diff_over_cut))
-        self.gap = canvas.snap_up(rules["diff/tap.3"])
+        self.npc_bridge = rules.bridge("NPC")
+        self.inner = snap_up(2 * self.cut_to_gate + self.cut)
+        self.end = snap_up(max(rules["poly.7"], self.cut_to_gate + self.cut + self.diff_over_cut))
+        self.gap = snap_up(rules["diff/tap.3"])
         li_top = self.diff_over_cut_end - self.li_over_cut
-        self.strap_gap = canvas.snap_up(
+        self.strap_gap = snap_up(
             max(
-                self.poly_to_diff,
-                self.poly_cut_to_diff - self.poly_over_cut,
+                rules["poly.4"],
+                rules["licon.14"] - self.poly_over_cut,
                 self.li_space - li_top - self.poly_over_cut,
                 self.poly_endcap,
             )
         )
-        self.pad = canvas.snap_up(self.cut + 2 * self.poly_over_cut)
-        self.rail = canvas.snap_up(self.mcon + 2 * self.m1_over_mcon)
+        self.pad = snap_up(self.cut + 2 * self.poly_over_cut)
+        self.rail = snap_up(self.mcon + 2 * self.m1_over_mcon)
+
+    def place(self, row, fingers):
+        def nm(value):
+            return int(round(value * NM))
+
+        end, inner, gap, l = nm(self.end), nm(self.inner), nm(self.gap), nm(self.l)
+        to_gate, cut = nm(self.cut_to_gate), nm(self.cut)
+        x = 0
+        strip_start = 0
+        strips = []
+        region_x = []
+        for index, gate in enumerate(row.gates):
+            if index in row.breaks:
+                region_x.append(x + to_gate)
+                x += end
+                strips.append((strip_start, x))
+                x += gap
+                strip_start = x
+                region_x.append(x + end - to_gate - cut)
+                x += end
+            elif index == 0:
+                region_x.append(x + end - to_gate - cut)
+                x += end
+            else:
+                region_x.append(x + to_gate)
+                x += inner
+            gate.x = x / NM
+            x += l
+        region_x.append(x + to_gate)
+        x += end
+        strips.append((strip_start, x))
+        row.region_x = [value / NM for value in region_x]
+        row.strips = [(left / NM, right / NM) for left, right in strips]
+        row.unit_pitch = fingers * (inner + l) / NM
+        return row
+
+
+def centroids(row, l):
+    sums = {}
+    for gate in row.gates:
+        if gate.device == DUMMY:
+            continue
+        total, count = sums.get(gate.device, (0, 0))
+        sums[gate.device] = (total + int(round(gate.x * NM)) * 2 + int(round(l * NM)), count + 1)
+    return {device: Fraction(total, 2 * count * NM) for device, (total, count) in sums.items()}
+
+
+def centroid_fault(row, l):
+    """The worst pair of device centroids further apart than half a unit pitch, or None."""
+    places = centroids(row, l)
+    half = Fraction(int(round(row.unit_pitch * NM)), 2 * NM)
+    worst = None
+    devices = sorted(places)
+    for index, first in enumerate(devices):
+        for second in devices[index + 1:]:
+            offset = abs(places[first] - places[second])
+            if offset > half and (worst is None or offset > worst[2]):
+                worst = (first, second, offset)
+    if worst is None:
+        return None
+    first, second, offset = worst
+    return (first, places[first], second, places[second], offset / (2 * half))
+
+
+class RowDrawer:
+    def __init__(self, canvas, dimensions, polarity, dummy_net, implant):
+        self.canvas = canvas
+        self.rules = canvas.rules
+        self.dims = dimensions
+        self.w = dimensions.w
+        self.l = dimensions.l
+        self.polarity = polarity
+        self.dummy_net = dummy_net
+        self.implant = implant
+        self.owned = []
+        self.ring_links = []
+        self.npc = []
+        self.gate_net = None
+        self.gate_strip = None
+        self.outside = False
 
     def record(self, layer, box, net=None):
         self.owned.append((layer, box, net))
         if layer != "pcut":
             self.canvas.box(layer, *box)
 
-    def draw(self, row, gate_nets):
+    def draw(self, row, gate_nets, rail_nets):
+        dims = self.dims
         canvas = self.canvas
         w = self.w
-        x = 0.0
-        strips = []
-        strip_start = 0.0
-        region_x = []
-        for index, gate in enumerate(row.gates):
-            if index in row.breaks:
-                region_x.append(x + self.cut_to_gate)
-                x += self.end
-                strips.append((strip_start, x))
-                x += self.gap
-                strip_start = x
-                region_x.append(x + self.end - self.cut_to_gate - self.cut)
-                x += self.end
-            elif index == 0:
-                region_x.append(x + self.end - self.cut_to_gate - self.cut)
-                x += self.end
-            else:
-                region_x.append(x + self.cut_to_gate)
-                x += self.inner
-            gate.x = x
-            x += self.l
-        region_x.append(x + self.cut_to_gate)
-        x += self.end
-        strips.append((strip_start, x))
-
-        for left, right in strips:
+        for left, right in row.strips:
             self.record("diff.drawing", (left, 0.0, right, w))
 
-        cuts = cuts_along(0.0, w, self.cut, self.cut_space, self.diff_over_cut_end, canvas.grid)
-        if not cuts:
+        self.cuts = cuts_along(0.0, w, dims.cut, dims.cut_space, dims.diff_over_cut_end, canvas.grid)
+        if not self.cuts:
             raise LayoutError(f"finger width {w} um holds no diffusion contact")
-        li_low = cuts[0] - self.li_over_cut
-        li_high = cuts[-1] + self.cut + self.li_over_cut
-        self.li_span = (li_low, li_high)
-        for net, left in zip(row.regions, region_x):
-            for y in cuts:
-                canvas.box("licon1.drawing", left, y, left + self.cut, y + self.cut)
-            self.record("li1.drawing", (left, li_low, left + self.cut, li_high), net)
+        for left in row.region_x:
+            for y in self.cuts:
+                canvas.box("licon1.drawing", left, y, left + dims.cut, y + dims.cut)
+        self.li_span = (self.cuts[0] - dims.li_over_cut, self.cuts[-1] + dims.cut + dims.li_over_cut)
 
-        top_strap = w + self.strap_gap
-        bottom_pad = -self.strap_gap
+        self.regions = list(zip(row.regions, row.region_x))
+        self.gates = row.gates
+        self.breaks = row.breaks
+        rails = self._rail_rows(rail_nets)
+        self._gates(row, gate_nets)
+        self._region_straps(rails)
+        self._rails(rails)
+        self._bridge_npc()
+        self._implants()
+        return self.rail_boxes
+
+    def fits(self, count):
+        dims = self.dims
+        cuts = cuts_along(0.0, self.w, dims.cut, dims.cut_space, dims.diff_over_cut_end, self.canvas.grid)
+        if not cuts:
+            return False
+        span = cuts[-1] + dims.cut - cuts[0] + 2 * dims.li_over_cut
+        return count * dims.rail + (count - 1) * dims.m1_space <= span + 1e-9
+
+    def _rail_rows(self, nets_top_down):
+        dims = self.dims
+        canvas = self.canvas
+        count = len(nets_top_down)
+        low, high = self.li_span
+        rails = {}
+        if self.fits(count):
+            pitch = canvas.snap_down((high - low - dims.rail) / (count - 1)) if count > 1 else 0.0
+            for index, net in enumerate(nets_top_down):
+                top = round(high - index * pitch, 6)
+                rails[net] = (round(top - dims.rail, 6), top)
+            return rails
+
+        # rails below the dummy pads when the finger cannot hold them
+        self.outside = True
+        top = -(dims.strap_gap + dims.pad)
+        for net in nets_top_down:
+            rails[net] = (round(top - dims.rail, 6), round(top, 6))
+            top -= dims.rail + dims.m1_space
+        return rails
+
+    def _gates(self, row, gate_nets):
+        dims = self.dims
+        w = self.w
+        top_strap = w + dims.strap_gap
+        bottom_pad = -dims.strap_gap
         strap_gates = {}
-        for gate in row.gates:
+        for index, gate in enumerate(row.gates):
             if gate.device == DUMMY:
-                self.record("poly.drawing", (gate.x, bottom_pad - self.pad, gate.x + self.l, w + self.poly_endcap))
-                self._poly_cut(gate.x, bottom_pad - self.pad, self.dummy_net, link=True)
+                self.record("poly.drawing", (gate.x, bottom_pad - dims.pad, gate.x + self.l, w + dims.poly_endcap))
+                x0, y0 = self._poly_cut(gate.x, bottom_pad - dims.pad)
+                if not self.outside:
+                    reach = dims.li_over_cut
+                    self.record("li1.drawing", (x0 - reach, y0, x0 + dims.cut + reach, y0 + dims.cut), self.dummy_net)
+                    self.ring_links.append(("li1.drawing", x0, x0 + dims.cut, y0, self.dummy_net))
             else:
-                net = gate_nets[gate.device]
-                strap_gates.setdefault(net, []).append(gate)
+                strap_gates.setdefault(gate_nets[gate.device], []).append(gate)
         if len(strap_gates) > 1:
             raise LayoutError("a row with more than one gate net is not drawn yet")
         for net, gates in strap_gates.items():
             for gate in gates:
-                self.record("poly.drawing", (gate.x, -self.poly_endcap, gate.x + self.l, top_strap + self.pad))
-            left = gates[0].x
-            right = gates[-1].x + self.l
-            self.record("poly.drawing", (left, top_strap, right, top_strap + self.pad))
+                self.record("poly.drawing", (gate.x, -dims.poly_endcap, gate.x + self.l, top_strap + dims.pad))
+            self.record("poly.drawing", (gates[0].x, top_strap, gates[-1].x + self.l, top_strap + dims.pad))
             for gate in gates:
-                self._poly_cut(gate.x, top_strap, net)
+                self._poly_cut(gate.x, top_strap)
             self._gate_metal(net, gates, top_strap)
 
-        self.regions = list(zip(row.regions, region_x))
-        self.gates = row.gates
-        self._implants()
-
-    def _poly_cut(self, gate_x, pad_bottom, net, link=False):
+    def _poly_cut(self, gate_x, pad_bottom):
+        dims = self.dims
         canvas = self.canvas
-        x0 = canvas.snap(gate_x + (self.l - self.cut) / 2)
-        y0 = pad_bottom + self.poly_over_cut
-        canvas.box("licon1.drawing", x0, y0, x0 + self.cut, y0 + self.cut)
-        grow = self.npc_grow
-        self.record("npc.drawing", (x0 - grow, y0 - grow, x0 + self.cut + grow, y0 + self.cut + grow))
-        self.record("pcut", (x0, y0, x0 + self.cut, y0 + self.cut))
-        if link:
-            reach = self.li_over_cut
-            self.record("li1.drawing", (x0 - reach, y0, x0 + self.cut + reach, y0 + self.cut), net)
-            self.ring_links.append(("li1.drawing", x0, x0 + self.cut, y0, net))
+        x0 = canvas.snap(gate_x + (self.l - dims.cut) / 2)
+        y0 = round(pad_bottom + dims.poly_over_cut, 6)
+        canvas.box("licon1.drawing", x0, y0, x0 + dims.cut, y0 + dims.cut)
+        grow = dims.npc_grow
+        box = (x0 - grow, y0 - grow, x0 + dims.cut + grow, y0 + dims.cut + grow)
+        self.npc.append(box)
+        self.record("npc.drawing", box)
+        self.record("pcut", (x0, y0, x0 + dims.cut, y0 + dims.cut))
         return x0, y0
 
     def _gate_metal(self, net, gates, strap_bottom):
+        dims = self.dims
         canvas = self.canvas
-        y0 = strap_bottom + self.poly_over_cut
-        xs = [canvas.snap(gate.x + (self.l - self.cut) / 2) for gate in gates]
+        y0 = strap_bottom + dims.poly_over_cut
+        xs = [canvas.snap(gate.x + (self.l - dims.cut) / 2) for gate in gates]
         self.record(
             "li1.drawing",
-            (xs[0] - self.li_over_cut, y0, xs[-1] + self.cut + self.li_over_cut, y0 + self.cut),
+            (xs[0] - dims.li_over_cut, y0, xs[-1] + dims.cut + dims.li_over_cut, y0 + dims.cut),
             net,
         )
         for x0 in xs:
-            canvas.box("mcon.drawing", x0, y0, x0 + self.mcon, y0 + self.mcon)
-        enclose = self.m1_over_mcon
-        reach = self.m1_over_mcon_end
-        self.gate_strip = (xs[0] - reach, y0 - enclose, xs[-1] + self.mcon + reach, y0 + self.mcon + enclose)
+            canvas.box("mcon.drawing", x0, y0, x0 + dims.mcon, y0 + dims.mcon)
+        enclose = dims.m1_over_mcon
+        reach = dims.m1_over_mcon_end
+        self.gate_strip = (xs[0] - reach, y0 - enclose, xs[-1] + dims.mcon + reach, y0 + dims.mcon + enclose)
         self.record("met1.drawing", self.gate_strip, net)
         self.gate_net = net
         self.gate_mcon_x = (xs[0], xs[-1])
+
+    def _region_straps(self, rails):
+        dims = self.dims
+        canvas = self.canvas
+        low, high = self.li_span
+        mcon_offset = (dims.cut - dims.mcon) / 2
+        self.mcon_x = {}
+        for net, left in self.regions:
+            if net not in rails:
+                raise LayoutError(f"no rail for net {net}")
+            bottom, _ = rails[net]
+            y0 = round(bottom + dims.m1_over_mcon, 6)
+            strap_low = min(low, y0)
+            self.record("li1.drawing", (left, strap_low, left + dims.cut, high), net)
+            x0 = canvas.snap(left + mcon_offset)
+            canvas.box("mcon.drawing", x0, y0, x0 + dims.mcon, y0 + dims.mcon)
+            self.mcon_x.setdefault(net, []).append(x0)
+
+        if not self.outside:
+            return
+
+        # dummy gates tie down to the ring across the rails on li, flanked by their own regions
+        lowest = min(bottom for bottom, _ in rails.values())
+        for index, gate in enumerate(self.gates):
+            if gate.device != DUMMY:
+                continue
+            first = index + sum(1 for place in self.breaks if place <= index)
+            left = self.regions[first][1]
+            right = self.regions[first + 1][1] + dims.cut
+            self.record("li1.drawing", (left, lowest, right, high), self.dummy_net)
+            self.ring_links.append(("li1.drawing", left, right, lowest, self.dummy_net))
+
+    def _rails(self, rails):
+        dims = self.dims
+        canvas = self.canvas
+        xs = {net: list(places) for net, places in self.mcon_x.items()}
+        if self.gate_net in rails:
+            xs[self.gate_net].extend(self.gate_mcon_x)
+        self.rail_boxes = {}
+        for net, (bottom, top) in rails.items():
+            left = min(xs[net]) - dims.m1_over_mcon_end
+            right = max(xs[net]) + dims.mcon + dims.m1_over_mcon_end
+            shortfall = dims.m1_area / (top - bottom) - (right - left)
+            if shortfall > 0:
+                grow = canvas.snap_up(shortfall / 2)
+                left -= grow
+                right += grow
+            box = (round(left, 6), bottom, round(right, 6), top)
+            self.rail_boxes[net] = box
+            self.record("met1.drawing", box, net)
+        if self.gate_net in rails:
+            bottom, top = rails[self.gate_net]
+            for x0 in self.gate_mcon_x:
+                stub = (
+                    x0 - dims.m1_over_mcon_end,
+                    bottom,
+                    x0 + dims.mcon + dims.m1_over_mcon_end,
+                    self.gate_strip[1] + dims.rail,
+                )
+                self.record("met1.drawing", stub, self.gate_net)
+
+    def _bridge_npc(self):
+        # magic bridges nitride cuts closer than its bridge distance on output; draw the bridge here
+        rows = {}
+        for box in self.npc:
+            rows.setdefault((box[1], box[3]), []).append(box)
+        for (bottom, top), boxes in rows.items():
+            boxes.sort()
+            for before, after in zip(boxes, boxes[1:]):
+                space = round(after[0] - before[2], 6)
+                if 0 < space < self.dims.npc_bridge:
+                    self.record("npc.drawing", (before[2], bottom, after[0], top))
 
     def _implants(self):
         rules = self.rules
@@ -219,43 +377,3 @@ class RowDrawer:
         left = self.gates[0].x - grow
         right = self.gates[-1].x + self.l + grow
         self.record("lvtn.drawing", (left, -grow, right, self.w + grow))
-
-    def rails(self, nets_top_down):
-        canvas = self.canvas
-        count = len(nets_top_down)
-        low, high = self.li_span
-        needed = count * self.rail + (count - 1) * self.m1_space
-        if needed > high - low + 1e-9:
-            raise LayoutError(
-                f"finger width {self.w} um is too narrow for {count} metal rails ({needed:.3f} um needed)"
-            )
-        pitch = canvas.snap_down((high - low - self.rail) / (count - 1)) if count > 1 else 0.0
-        rails = {}
-        for index, net in enumerate(nets_top_down):
-            top = round(high - index * pitch, 6)
-            rails[net] = (top - self.rail, top)
-        mcon_offset = (self.cut - self.mcon) / 2
-        xs = {}
-        for net, left in self.regions:
-            if net not in rails:
-                raise LayoutError(f"no rail for net {net}")
-            bottom, top = rails[net]
-            x0 = canvas.snap(left + mcon_offset)
-            y0 = bottom + self.m1_over_mcon
-            canvas.box("mcon.drawing", x0, y0, x0 + self.mcon, y0 + self.mcon)
-            xs.setdefault(net, []).append(x0)
-        if self.gate_net in rails:
-            xs[self.gate_net].extend(self.gate_mcon_x)
-        self.rail_boxes = {}
-        for net, (bottom, top) in rails.items():
-            first = min(xs[net])
-            last = max(xs[net])
-            box = (first - self.m1_over_mcon_end, bottom, last + self.mcon + self.m1_over_mcon_end, top)
-            self.rail_boxes[net] = box
-            self.record("met1.drawing", box, net)
-        if self.gate_net in rails:
-            bottom, top = rails[self.gate_net]
-            for x0 in self.gate_mcon_x:
-                stub = (x0 - self.m1_over_mcon_end, top - self.rail, x0 + self.mcon + self.m1_over_mcon_end, self.gate_strip[1] + self.rail)
-                self.record("met1.drawing", stub, self.gate_net)
-        return self.rail_boxes

@@ -13,13 +13,14 @@ make
 make test
 ```
 
-`make` builds a virtual environment in `.venv` and writes every view of every cell in `cells/` to `build/`. `make test` runs the unit tests, rebuilds the views, runs `signoff run signoff/si_memory.toml`, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
+`make` builds a virtual environment in `.venv` and writes every view of every cell in `cells/` to `build/`. `make test` runs the unit tests, rebuilds the views, runs `signoff run signoff/si_memory.toml` and the sweep, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
 
 | Target | Result |
 |---|---|
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
 | `make signoff` | the sign-off run |
+| `make sweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
 | `make test` | tests, views, sign-off, open rows and known misses |
 
 A single description can be checked or built by hand:
@@ -50,14 +51,16 @@ ring: ptap
 | `kind` | `device` or `mirror` |
 | `kit` | `sky130A`, the default |
 | `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
-| `w`, `l` | unit finger width and length in um; W under 0.42 um or L under 0.35 um is refused |
-| `fingers` | fingers of one unit |
+| `w`, `l` | unit finger width and length in um, on the 5 nm grid; W from 0.42 um to 20 um, L from 0.35 um to 20 um |
+| `fingers` | fingers of one unit, 1 to 32 |
 | `ratio` | unit count of each device; the first is the diode-connected reference |
-| `pattern` | placement of units by letter, one string a row; letter counts must equal the ratio and the centroids of all devices must lie within half a unit pitch |
-| `dummies` | dummy fingers at each row end, all terminals on the ring net |
+| `pattern` | placement of units by letter, one string a row; letter counts must equal the ratio, and the centroids of the devices' drawn gates must lie within half a unit pitch of each other |
+| `dummies` | dummy fingers at each row end, 0 to 8, all terminals on the ring net |
 | `ring` | `ptap`, `ntap` or `double` |
 
-A description that breaks any of these is refused with the cell and the key named, and nothing is written. The mirror's ports are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on) and `vss`. Only nfet rows of one line in a ptap ring are drawn so far.
+A row holds at most 512 gates, dummies included. The centroid rule is applied to the gate positions that the layout generator plans, so a diffusion break, which widens the pitch where two devices' drains meet, counts. With one finger a unit, `ABABBA` is refused, although its letters are a third of a unit apart, because its drawn centroids are 0.78 of a unit pitch apart.
+
+A description that breaks any of these is refused with the cell and the key named, and nothing is written in any view. `check` runs the same validation as `build` and reports on every file that it is given. The mirror's ports are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on) and `vss`. Only nfet rows of one line in a ptap ring are drawn so far.
 
 ## Tools
 
