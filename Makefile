@@ -4,7 +4,7 @@ RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff sweep test pytest pending misses clean
+.PHONY: all venv gds spice views signoff sweep ringcheck test pytest pending misses clean
 
 all: views
 
@@ -27,6 +27,9 @@ spice: venv
 signoff: views
 	signoff run signoff/si_memory.toml
 
+ringcheck: gds
+	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(CELLS))
+
 # one build per description, so a refused one leaves the rest to be judged
 sweep: venv
 	rm -rf build/sweep
@@ -35,6 +38,7 @@ sweep: venv
 		$(RUN) build --views gds,spice --out build/sweep $$description || refused="$$refused $$description"; \
 	done; \
 	signoff run signoff/sweep.toml; judged=$$?; \
+	$(RUN) ringcheck --descriptions tests/cases/sweep build/sweep/gds/*.gds || judged=1; \
 	if [ -n "$$refused" ]; then echo "refused:$$refused"; exit 1; fi; \
 	exit $$judged
 
@@ -49,7 +53,7 @@ misses:
 	@echo "known misses (tests/misses.txt):"
 	@grep -v '^#' tests/misses.txt | sed 's/^/  /'
 
-test: pytest views signoff sweep pending misses
+test: pytest views ringcheck signoff sweep pending misses
 
 clean:
 	rm -rf build

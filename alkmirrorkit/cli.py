@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import description as descriptions
-from . import netlist
+from . import netlist, ringcheck
 from .errors import AlkError
 from .primitives import mirror
 from .validate import validate
@@ -42,6 +42,10 @@ def main(argv=None):
     build_parser.add_argument("--out", default="build")
     check_parser = commands.add_parser("check", help="read descriptions and report errors only")
     check_parser.add_argument("descriptions", nargs="+")
+    ring_parser = commands.add_parser("ringcheck", help="prove the guard ring of each layout closed")
+    ring_parser.add_argument("layouts", nargs="+")
+    ring_parser.add_argument("--ring", choices=sorted(ringcheck.DECLARED), help="the declared ring of every layout")
+    ring_parser.add_argument("--descriptions", default="cells", help="folder of CELL.yaml giving each ring")
     arguments = parser.parse_args(argv)
 
     try:
@@ -53,10 +57,28 @@ def main(argv=None):
             build(arguments.descriptions, views, arguments.out)
         elif arguments.command == "check":
             return check(arguments.descriptions)
+        elif arguments.command == "ringcheck":
+            return check_rings(arguments.layouts, arguments.ring, arguments.descriptions)
     except AlkError as error:
         print(f"alkmirrorkit: error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def check_rings(paths, ring, folder):
+    failed = 0
+    for path in paths:
+        name = Path(path).stem
+        try:
+            declared = ring or descriptions.load(Path(folder) / f"{name}.yaml").ring
+            verdict = ringcheck.check(path, declared)
+        except AlkError as error:
+            print(f"ring   {name}  FAIL: {error}")
+            failed += 1
+            continue
+        print(verdict.line())
+        failed += not verdict.passed
+    return 1 if failed else 0
 
 
 def check(paths):

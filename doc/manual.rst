@@ -26,6 +26,8 @@ Guard ring
 
 The row is drawn as a core without a ring. ``ring.wrap`` puts a closed tap ring around the core for a cell that is signed off alone. The ring's inner edge keeps the rule distances from diffusion, implant, poly, poly contacts, local interconnect and metal 1 of every other net, and carries tap, contacts, local interconnect and metal 1 on all four sides. The supply rail and the dummy gates are tied to it. A block places cores inside its own single ring, so that the boost capacitors of the memory cell can lie over devices.
 
+Extraction cannot show that a ring is closed, so ``alkmirrorkit ringcheck`` proves it on the GDS of every cell (see the README for its conditions). It is run by ``make ringcheck`` and on every sweep cell by ``make sweep``. The ``ring_gap`` fault, which leaves one side out of the ring generator, is caught by it in ``signoff run``.
+
 Schematic netlist
 -----------------
 

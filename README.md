@@ -13,21 +13,23 @@ make
 make test
 ```
 
-`make` builds a virtual environment in `.venv` and writes every view of every cell in `cells/` to `build/`. `make test` runs the unit tests, rebuilds the views, runs `signoff run signoff/si_memory.toml` and the sweep, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
+`make` builds a virtual environment in `.venv` and writes every view of every cell in `cells/` to `build/`. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml` and the sweep, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
 
 | Target | Result |
 |---|---|
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
 | `make signoff` | the sign-off run |
+| `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell |
 | `make sweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
-| `make test` | tests, views, sign-off, open rows and known misses |
+| `make test` | tests, views, ring check, sign-off, sweep, open rows and known misses |
 
 A single description can be checked or built by hand:
 
 ```
 .venv/bin/python -m alkmirrorkit check cells/mirror_10to7.yaml
 .venv/bin/python -m alkmirrorkit build --views gds,spice cells/mirror_10to7.yaml
+.venv/bin/python -m alkmirrorkit ringcheck build/gds/mirror_10to7.gds
 ```
 
 ## Cell description
@@ -61,6 +63,17 @@ ring: ptap
 A row holds at most 512 gates, dummies included. The centroid rule is applied to the gate positions that the layout generator plans, so a diffusion break, which widens the pitch where two devices' drains meet, counts. With one finger a unit, `ABABBA` is refused, although its letters are a third of a unit apart, because its drawn centroids are 0.78 of a unit pitch apart.
 
 A description that breaks any of these is refused with the cell and the key named, and nothing is written in any view. `check` runs the same validation as `build` and reports on every file that it is given. The mirror's ports are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on) and `vss`. Only nfet rows of one line in a ptap ring are drawn so far.
+
+## Guard-ring checker
+
+`ringcheck` reads each GDS with `klayout.db` and takes the declared ring from `cells/CELL.yaml` (`--descriptions DIR` for another folder, `--ring` to give it directly). It prints one line a cell and exits non-zero if any cell fails, if a file is missing or unreadable, or if a cell has no ring. A cell passes when:
+
+- the tap layer under each implant forms exactly the declared rings (one for `ptap` and `ntap`, a ptap and an ntap ring for `double`), each a polygon with one hole;
+- every diffusion and poly shape, every other tap island and the inner ring of a double ring lie inside the hole of the outer ring;
+- local interconnect and metal 1 each form a closed loop over every ring;
+- along every side of a ring, tap contacts are at most 0.68 um and metal 1 contacts at most 0.72 um apart, centre to centre, and no farther than that from either end of the side. That is twice the kit's minimum contact pitch, so one missing contact in a row is tolerated and two are not.
+
+Closure is judged on each layer alone, so an intact strap never hides a gap in the tap below it. The contact pitch is checked on rectangular rings only, and a ring of another shape fails with that reason.
 
 ## Tools
 
