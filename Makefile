@@ -4,7 +4,7 @@ RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff sweep ringcheck test pytest pending misses clean
+.PHONY: all venv gds spice views signoff sweep ringcheck bench test pytest pending misses clean
 
 all: views
 
@@ -41,6 +41,9 @@ sweep: venv
 	$(RUN) ringcheck --descriptions tests/cases/sweep build/sweep/gds/*.gds || judged=1; \
 	if [ -n "$$refused" ]; then echo "refused:$$refused"; exit 1; fi; \
 	exit $$judged
+
+bench: venv
+	$(RUN) bench $(CELLS) $(SWEEP)
 
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

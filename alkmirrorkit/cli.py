@@ -5,7 +5,7 @@ from pathlib import Path
 from . import description as descriptions
 from . import netlist, ringcheck
 from .errors import AlkError
-from .primitives import mirror
+from . import primitives
 from .validate import validate
 
 VIEWS = ("gds", "spice")
@@ -20,7 +20,7 @@ def build(paths, views, out):
     drawn = []
     for description in loaded:
         if "gds" in views:
-            drawn.append((description, mirror.draw(description)))
+            drawn.append((description, primitives.draw(description)))
     for description, canvas in drawn:
         target = Path(out) / "gds" / f"{description.cell}.gds"
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -46,6 +46,10 @@ def main(argv=None):
     ring_parser.add_argument("layouts", nargs="+")
     ring_parser.add_argument("--ring", choices=sorted(ringcheck.DECLARED), help="the declared ring of every layout")
     ring_parser.add_argument("--descriptions", default="cells", help="folder of CELL.yaml giving each ring")
+    bench_parser = commands.add_parser("bench", help="time the layout and netlist of each description")
+    bench_parser.add_argument("descriptions", nargs="+")
+    bench_parser.add_argument("--repeat", type=int, default=5, help="runs of each step; the median is reported")
+    bench_parser.add_argument("--out", default="build/bench")
     arguments = parser.parse_args(argv)
 
     try:
@@ -59,6 +63,11 @@ def main(argv=None):
             return check(arguments.descriptions)
         elif arguments.command == "ringcheck":
             return check_rings(arguments.layouts, arguments.ring, arguments.descriptions)
+        elif arguments.command == "bench":
+            # bench calls read from this module, so it is imported here rather than at the top
+            from . import bench
+
+            return bench.run(arguments.descriptions, arguments.repeat, arguments.out)
     except AlkError as error:
         print(f"alkmirrorkit: error: {error}", file=sys.stderr)
         return 1

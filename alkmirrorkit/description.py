@@ -11,6 +11,8 @@ DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 KITS = ("sky130A",)
 KINDS = ("device", "mirror")
 RINGS = ("ptap", "ntap", "double")
+RINGS_OF = {"n": ("ptap",), "p": ("ntap", "double")}
+SUPPLY = {"n": "vss", "p": "vdd"}
 MIN_W = 0.42
 MIN_L = 0.35
 MAX_W = 20.0
@@ -21,9 +23,18 @@ MAX_GATES = 512
 
 REQUIRED = ("cell", "kind", "device", "w", "l", "ring")
 REQUIRED_BY_KIND = {"mirror": ("ratio", "pattern")}
-OPTIONAL = {"kit": "sky130A", "fingers": 1, "dummies": 1, "ratio": None, "pattern": None}
+OPTIONAL = {"kit": "sky130A", "fingers": 1, "dummies": 1, "ratio": None, "pattern": None, "cascode": None}
+CASCODE_KEYS = ("w", "l", "gate", "pattern")
 
 CELL_RE = re.compile(r"^[a-z][a-z0-9_]*$")
+NET_RE = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+@dataclass
+class Cascode:
+    w: float
+    l: float
+    gate: str
 
 
 @dataclass
@@ -39,6 +50,7 @@ class Description:
     dummies: int = 1
     ratio: list = field(default_factory=lambda: [1])
     pattern: list = field(default_factory=lambda: ["A"])
+    cascode: Cascode = None
     source: str = ""
 
     @property
@@ -48,6 +60,28 @@ class Description:
     @property
     def polarity(self):
         return self.device[0]
+
+    @property
+    def supply(self):
+        return SUPPLY[self.polarity]
+
+    @property
+    def outputs(self):
+        count = len(self.ratio) - 1
+        return ["iout"] if count == 1 else [f"iout{index}" for index in range(1, count + 1)]
+
+    @property
+    def ports(self):
+        if self.kind == "device":
+            names = ["d", "g"]
+        else:
+            names = ["iin"] + self.outputs
+            if self.cascode and self.cascode.gate != "iin":
+                names.append(self.cascode.gate)
+        names.append(self.supply)
+        if self.ring == "double" and self.supply != "vss":
+            names.append("vss")
+        return names
 
 
 def _fail(cell, key, message):
@@ -126,6 +160,9 @@ def from_mapping(data, source=""):
     ring = data["ring"]
     if ring not in RINGS:
         _fail(cell, "ring", f"unknown ring {ring!r}; allowed: {', '.join(RINGS)}")
+    fitting = RINGS_OF[device[0]]
+    if ring not in fitting:
+        _fail(cell, "ring", f"{ring} does not fit {device}; allowed: {', '.join(fitting)}")
     values = {key: data.get(key, default) for key, default in OPTIONAL.items()}
     fingers = _count(cell, values, "fingers", 1, MAX_FINGERS)
     dummies = _count(cell, values, "dummies", 0, MAX_DUMMIES)
@@ -156,6 +193,7 @@ def from_mapping(data, source=""):
     gates = sum(ratio) * fingers + 2 * dummies * len(rows)
     if gates > MAX_GATES:
         _fail(cell, "ratio", f"{gates} gates in all, over the maximum of {MAX_GATES}")
+    cascode = _cascode(cell, kind, values["cascode"], rows, len(ratio))
 
     return Description(
         cell=cell,
@@ -169,8 +207,36 @@ def from_mapping(data, source=""):
         dummies=dummies,
         ratio=list(ratio),
         pattern=rows,
+        cascode=cascode,
         source=source,
     )
+
+
+def _cascode(cell, kind, data, rows, devices):
+    if data is None:
+        return None
+    if kind != "mirror":
+        _fail(cell, "cascode", f"only a mirror takes a cascode row, not a {kind}")
+    if not isinstance(data, dict):
+        _fail(cell, "cascode", f"expected a mapping with w, l and gate, got {data!r}")
+    unknown = sorted(set(data) - set(CASCODE_KEYS))
+    if unknown:
+        _fail(cell, f"cascode.{unknown[0]}", f"unknown key; known keys: {', '.join(CASCODE_KEYS)}")
+    for key in ("w", "l", "gate"):
+        if key not in data:
+            _fail(cell, f"cascode.{key}", "missing key")
+    w = _number(cell, {"cascode.w": data["w"]}, "cascode.w", MIN_W, MAX_W)
+    l = _number(cell, {"cascode.l": data["l"]}, "cascode.l", MIN_L, MAX_L)
+    gate = data["gate"]
+    taken = {"iout", "vdd", "vss"} | {f"iout{index}" for index in range(1, devices)}
+    if not isinstance(gate, str) or not NET_RE.match(gate) or gate in taken or gate.startswith("mid_"):
+        _fail(cell, "cascode.gate", f"expected iin or a pin name of its own, got {gate!r}")
+    if "pattern" in data:
+        pattern = data["pattern"]
+        pattern = [pattern] if isinstance(pattern, str) else pattern
+        if not isinstance(pattern, list) or [text.replace(" ", "") if isinstance(text, str) else text for text in pattern] != rows:
+            _fail(cell, "cascode.pattern", f"{data['pattern']!r} differs from the row's pattern; a cascode row repeats it")
+    return Cascode(w, l, gate)
 
 
 def load(path):

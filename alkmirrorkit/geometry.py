@@ -8,14 +8,29 @@ DBU = 0.001
 
 
 class Canvas:
-    def __init__(self, name, kit="sky130A"):
+    def __init__(self, name, kit="sky130A", parent=None):
+        self.kit = kit
         self.rules = rule_table.load(kit)
         self.layers = layer_map.load(kit)
         self.grid = self.rules.grid
-        self.layout = db.Layout()
-        self.layout.dbu = DBU
+        if parent is None:
+            self.layout = db.Layout()
+            self.layout.dbu = DBU
+            self._indices = {}
+        else:
+            self.layout = parent.layout
+            self._indices = parent._indices
         self.top = self.layout.create_cell(name)
-        self._indices = {}
+
+    def child(self, name):
+        return Canvas(name, self.kit, parent=self)
+
+    def place(self, child, x=0.0, y=0.0):
+        transform = db.Trans(self.to_dbu(x), self.to_dbu(y))
+        self.top.insert(db.CellInstArray(child.top.cell_index(), transform))
+
+    def flatten(self):
+        self.top.flatten(-1, True)
 
     def index(self, name):
         if name not in self._indices:
@@ -75,6 +90,16 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+def bounds(boxes):
+    boxes = list(boxes)
+    return (
+        min(box[0] for box in boxes),
+        min(box[1] for box in boxes),
+        max(box[2] for box in boxes),
+        max(box[3] for box in boxes),
+    )
 
 
 def cuts_along(start, stop, size, space, enclosure, grid):

@@ -6,7 +6,6 @@ MODEL = {
     "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
 }
-SUPPLY = {"n": "vss", "p": "vdd"}
 
 
 def _number(value):
@@ -14,29 +13,36 @@ def _number(value):
 
 
 def ports(description):
-    supply = SUPPLY[description.polarity]
-    if description.kind == "device":
-        return ["d", "g", supply]
-    outputs = len(description.ratio) - 1
-    if outputs == 1:
-        return ["iin", "iout", supply]
-    return ["iin"] + [f"iout{index}" for index in range(1, outputs + 1)] + [supply]
+    return list(description.ports)
 
 
 def devices(description):
-    supply = SUPPLY[description.polarity]
-    names = ports(description)
+    supply = description.supply
+    cascode = description.cascode
+    w, l = description.w, description.l
     fingers = description.fingers
     rows = []
     if description.kind == "device":
-        rows.append(("XM", "d", "g", supply, description.ratio[0] * fingers))
+        rows.append(("XM", "d", "g", supply, supply, w, l, description.ratio[0] * fingers))
     else:
-        for index, units in enumerate(description.ratio):
-            letter = chr(ord("A") + index)
-            rows.append((f"XM{letter}", names[index], "iin", supply, units * fingers))
+        drains = ["iin"] + description.outputs
+        for letter, drain, units in zip(description.letters, drains, description.ratio):
+            count = units * fingers
+            if cascode is None:
+                rows.append((f"XM{letter}", drain, "iin", supply, supply, w, l, count))
+                continue
+
+            # the cascode sits between the drain port and the main device, so A's cascode drain is the common gate iin
+            middle = f"mid_{letter.lower()}"
+            rows.append((f"XM{letter}", middle, "iin", supply, supply, w, l, count))
+            rows.append((f"XC{letter}", drain, cascode.gate, middle, supply, cascode.w, cascode.l, count))
+
+    # dummies of each row
     dummies = 2 * description.dummies * len(description.pattern)
     if dummies:
-        rows.append(("XDUMMY", supply, supply, supply, dummies))
+        rows.append(("XDUMMY", supply, supply, supply, supply, w, l, dummies))
+        if cascode is not None:
+            rows.append(("XDUMMYC", supply, supply, supply, supply, cascode.w, cascode.l, dummies))
     return rows
 
 
@@ -44,13 +50,9 @@ def write(description):
     model = MODEL.get(description.device)
     if model is None:
         raise DescriptionError(f"{description.cell}: device: no model for {description.device!r}")
-    supply = SUPPLY[description.polarity]
     lines = [f".subckt {description.cell} {' '.join(ports(description))}"]
-    for name, drain, gate, source, count in devices(description):
-        lines.append(
-            f"{name} {drain} {gate} {source} {supply} {model} "
-            f"w={_number(description.w)} l={_number(description.l)} m={count}"
-        )
+    for name, drain, gate, source, body, w, l, count in devices(description):
+        lines.append(f"{name} {drain} {gate} {source} {body} {model} w={_number(w)} l={_number(l)} m={count}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -87,6 +87,10 @@ class RuleTable:
     def grow(self, layer):
         return self._units(self._step(layer, "grow"), 0)
 
+    def squares(self, layer):
+        step = self._step(layer, "squares-grid")
+        return tuple(self._units(step, index) for index in range(3))
+
     def bridge(self, layer):
         return self._units(self._step(layer, "bridge"), 0)
 

@@ -21,14 +21,26 @@ Where the finger is wide enough, the rails lie over the diffusion, with the gate
 
 A rail with a single contact is lengthened to the metal 1 minimum area (``met1.6``). Poly-contact nitride cuts closer than Magic's NPC bridge distance (0.27 um, from the ``gdsii`` output style) are bridged in the drawing, as Magic would bridge them on output, because the KLayout deck checks the drawn NPC. Both values come from the rule table.
 
+pfet rows and wells
+-------------------
+
+A pfet_01v8_lvt row is drawn as an nfet row is, with p+ implant, and its poly contacts keep the larger distance to p+ diffusion (``licon.9 + psdm.5a``). The core reports its n-well, the diffusion grown by ``diff/tap.8`` (0.18 um), and the places beside each row, inside that well, where a block that shares the well must put its n-taps. Cores carry no well taps of their own.
+
+Cascode rows
+------------
+
+A mirror with a ``cascode`` key gets a second row above the first, in the same pattern and with the same finger count, drawn with the cascode's W and L. The lower row holds the mirror devices, with their drains on internal nets ``mid_a``, ``mid_b`` and so on. The upper row holds each unit's cascode, from its ``mid`` net to the unit's output, with the cascode gate on its own strap. Cascodes of different devices share neither source nor drain, so the upper row is broken at every change of device and is wider than the lower row. Each row is drawn in its own cell, stacked with the rule clearance between the rows' conductors, and flattened into the core. The upper row's dummy gates are tied to the supply strips on either side of them, because the ring is out of reach below the lower row. Nets with metal in both rows are joined by metal 2 columns: beside the left end of the rows for a net that has a gate strap in either row, and beside the right end for the others. A rail that carries a via is 0.26 um wide there against 0.23 um elsewhere, so the rails of a stacked core are spaced by 0.17 um instead of 0.14 um.
+
 Guard ring
 ----------
 
-The row is drawn as a core without a ring. ``ring.wrap`` puts a closed tap ring around the core for a cell that is signed off alone. The ring's inner edge keeps the rule distances from diffusion, implant, poly, poly contacts, local interconnect and metal 1 of every other net, and carries tap, contacts, local interconnect and metal 1 on all four sides. The supply rail and the dummy gates are tied to it. A block places cores inside its own single ring, so that the boost capacitors of the memory cell can lie over devices.
+The rows are drawn as a core without a ring. ``ring.wrap`` places the core as an instance and draws the rings around it for a cell that is signed off alone. The ring nearest the core carries the core's supply. Its inner edge keeps the rule distances from diffusion, implant, poly, poly contacts, local interconnect and metal 1 of every other net, and it carries tap, contacts, local interconnect and metal 1 on all four sides. The supply rails and the dummy gates of the lower row are tied to it. An ntap ring lies inside an n-well that covers the core's well and overlaps the ring by ``diff/tap.10`` (0.18 um). A double ring adds a ptap ring, labelled ``vss``, at ``diff/tap.11`` (0.13 um) outside that well. An nfet row takes a ptap ring and a pfet row an ntap or a double ring. A block places cores inside its own single ring, so that the boost capacitors of the memory cell can lie over devices.
+
+The cell written for stand-alone sign-off is flattened at the end, because extraction wants every port label on a shape of the top cell. ``alkmirrorkit.primitives.GENERATORS`` maps each ``kind`` to its generator, and the ring wrapper sees a core only through ``primitives.core.Core``: its shapes with their nets, its implant, its wells and well tap places, its supply rails and the dummy ties that reach for the ring.
 
 Extraction cannot show that a ring is closed, so ``alkmirrorkit ringcheck`` proves it on the GDS of every cell (see the README for its conditions). It is run by ``make ringcheck`` and on every sweep cell by ``make sweep``. The ``ring_gap`` fault, which leaves one side out of the ring generator, is caught by it in ``signoff run``.
 
 Schematic netlist
 -----------------
 
-``alkmirrorkit.netlist`` writes the schematic from the description alone and shares no code with the generators. Each device is one line with the unit finger's ``w`` and ``l`` and ``m`` equal to its finger count; the dummies are one line with all terminals on the supply. A finger that a generator loses therefore shows as a size mismatch in LVS.
+``alkmirrorkit.netlist`` writes the schematic from the description alone and shares no code with the generators. Each device is one line with the unit finger's ``w`` and ``l`` and ``m`` equal to its finger count; the body of every device is the supply. A mirror with a cascode row has a line for each device (``XMA``, ``XMB``) and one for each cascode (``XCA``, ``XCB``) in series with it through its ``mid`` net. The dummies of each row are one line with all terminals on the supply. A finger that a generator loses therefore shows as a size mismatch in LVS.

@@ -17,7 +17,11 @@ MIRROR = {
 
 
 def mirror_mapping(**values):
-    data = dict(MIRROR)
+    return changed_mapping(MIRROR, **values)
+
+
+def changed_mapping(base, **values):
+    data = dict(base)
     for key, value in values.items():
         if value is None:
             data.pop(key)

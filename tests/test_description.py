@@ -4,7 +4,7 @@ from alkmirrorkit import description
 from alkmirrorkit.errors import DescriptionError
 from alkmirrorkit.validate import validate
 
-from conftest import mirror_mapping
+from conftest import changed_mapping, mirror_mapping
 
 def changed(**values):
     return mirror_mapping(**values)
@@ -123,10 +123,62 @@ def test_grid():
 
 
 def test_not_drawn_yet():
-    refused_drawn("probe: device:", "pfet_01v8_lvt rows are not drawn yet", device="pfet_01v8_lvt", ring="ntap")
-    refused_drawn("probe: ring:", "ntap ring is not drawn yet", ring="ntap")
-    refused_drawn("probe: ring:", "double ring is not drawn yet", ring="double")
     refused_drawn("probe: pattern:", "more than one row", ratio=[4, 4], pattern=["ABBA", "BAAB"])
+
+
+@pytest.mark.parametrize(
+    "device, ring",
+    [("nfet_01v8_lvt", "ntap"), ("nfet_01v8_lvt", "double"), ("pfet_01v8_lvt", "ptap")],
+)
+def test_ring_that_does_not_fit(device, ring):
+    refused(changed(device=device, ring=ring), "probe: ring:", f"{ring} does not fit {device}")
+
+
+def test_rings_that_fit():
+    for device, ring in (("nfet_01v8_lvt", "ptap"), ("pfet_01v8_lvt", "ntap"), ("pfet_01v8_lvt", "double")):
+        validated(device=device, ring=ring)
+
+
+CASCODE = {"w": 1.0, "l": 0.5, "gate": "vcas"}
+
+
+def cascode(**values):
+    return changed_mapping(CASCODE, **values)
+
+
+def test_cascode_accepted():
+    cell = validated(device="pfet_01v8_lvt", ring="double", cascode=cascode(pattern="ABA"))
+    assert (cell.cascode.w, cell.cascode.l, cell.cascode.gate) == (1.0, 0.5, "vcas")
+    assert cell.ports == ["iin", "iout", "vcas", "vdd", "vss"]
+    assert validated(cascode=cascode(gate="iin")).ports == ["iin", "iout", "vss"]
+
+
+def test_cascode_limits():
+    validated(cascode=cascode(w=0.42, l=0.35))
+    refused(changed(cascode=cascode(w=0.415)), "probe: cascode.w:", "under the 0.42 um minimum")
+    refused(changed(cascode=cascode(l=0.345)), "probe: cascode.l:", "under the 0.35 um minimum")
+    refused(changed(cascode=cascode(w=20.005)), "probe: cascode.w:", "over the 20.0 um maximum")
+    refused(changed(cascode=cascode(l=float("nan"))), "probe: cascode.l:", "finite")
+    refused_drawn("probe: cascode.w:", "off the 0.005 um grid", cascode=cascode(w=1.003))
+
+
+def test_cascode_pattern_differs_from_its_row():
+    refused(changed(cascode=cascode(pattern="AAB")), "probe: cascode.pattern:", "differs from the row's pattern")
+    refused(changed(cascode=cascode(pattern=["ABA", "ABA"])), "probe: cascode.pattern:")
+    refused(changed(cascode=cascode(pattern=7)), "probe: cascode.pattern:")
+
+
+def test_cascode_missing_and_garbled():
+    refused(changed(cascode=cascode(gate=None)), "probe: cascode.gate: missing key")
+    refused(changed(cascode=cascode(w=None)), "probe: cascode.w: missing key")
+    refused(changed(cascode=cascode(w="wide")), "probe: cascode.w:", "expected a number")
+    refused(changed(cascode=cascode(gate=5)), "probe: cascode.gate:")
+    refused(changed(cascode=cascode(gate="iout")), "probe: cascode.gate:")
+    refused(changed(cascode=cascode(gate="mid_a")), "probe: cascode.gate:")
+    refused(changed(cascode=cascode(gate="V cas")), "probe: cascode.gate:")
+    refused(changed(cascode=cascode(colour="red")), "probe: cascode.colour: unknown key")
+    refused(changed(cascode="wide"), "probe: cascode:", "expected a mapping")
+    refused(changed(kind="device", ratio=[2], pattern="AA", cascode=cascode()), "probe: cascode:", "only a mirror")
 
 
 def test_not_a_number_in_a_file(cases):

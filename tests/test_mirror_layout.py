@@ -10,7 +10,7 @@ from conftest import ROOT
 @pytest.fixture(scope="module")
 def committed():
     cell = description.load(ROOT / "cells" / "mirror_10to7.yaml")
-    row, _ = mirror.planned(cell, rules.load())
+    (_, row, _), = mirror.planned(cell, rules.load())
     return cell, row
 
 
@@ -34,7 +34,7 @@ def test_planned_strip_nets(committed):
 def test_ports_are_labelled(committed):
     cell, _ = committed
     core = mirror.core(cell)
-    assert set(core.rails) == {"iin", "iout", "vss"}
+    assert set(core.rows[0][2]) == {"iin", "iout", "vss"}
     texts = {shape.text.string for shape in core.canvas.top.shapes(core.canvas.index("met1.label")).each()}
     assert texts == {"iin", "iout"}
 

@@ -1,7 +1,21 @@
+import ast
+
 import pytest
 
 from alkmirrorkit import cli, description, netlist
 from alkmirrorkit.errors import DescriptionError
+from conftest import mirror_mapping
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def build(**values):
+    return description.from_mapping(mirror_mapping(**values))
+
+
+def fields_of(text):
+    return {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
 
 
 def test_mirror_netlist(root):
@@ -86,3 +100,116 @@ def test_check_reports_every_file(cases, capsys):
 def test_check_passes_good_files(cases, capsys):
     assert cli.main(["check", str(cases / "descriptions" / "mirror_ok.yaml")]) == 0
     assert capsys.readouterr().out == "ok     mirror_ok\n"
+
+
+def test_pfet_device():
+    cell = build(kind="device", device="pfet_01v8_lvt", ring="ntap", ratio=[3], pattern=None, fingers=1, w=2.0, l=0.35)
+    assert netlist.write(cell).splitlines() == [
+        ".subckt probe d g vdd",
+        f"XM d g vdd vdd {PFET} w=2 l=0.35 m=3",
+        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.35 m=2",
+        ".ends",
+    ]
+
+
+def test_nfet_device_fingers():
+    cell = build(kind="device", ratio=[2], pattern=None, fingers=4, dummies=2, w=0.42)
+    assert netlist.write(cell).splitlines() == [
+        ".subckt probe d g vss",
+        f"XM d g vss vss {NFET} w=0.42 l=0.5 m=8",
+        f"XDUMMY vss vss vss vss {NFET} w=0.42 l=0.5 m=4",
+        ".ends",
+    ]
+
+
+def test_pfet_cascode_double_ring():
+    cascode = {"w": 1.5, "l": 0.5, "gate": "vcas"}
+    cell = build(device="pfet_01v8_lvt", ring="double", ratio=[1, 4], pattern="BBABB", w=2.0, cascode=cascode)
+    lines = netlist.write(cell).splitlines()
+    assert lines == [
+        ".subckt probe iin iout vcas vdd vss",
+        f"XMA mid_a iin vdd vdd {PFET} w=2 l=0.5 m=2",
+        f"XCA iin vcas mid_a vdd {PFET} w=1.5 l=0.5 m=2",
+        f"XMB mid_b iin vdd vdd {PFET} w=2 l=0.5 m=8",
+        f"XCB iout vcas mid_b vdd {PFET} w=1.5 l=0.5 m=8",
+        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.5 m=2",
+        f"XDUMMYC vdd vdd vdd vdd {PFET} w=1.5 l=0.5 m=2",
+        ".ends",
+    ]
+    assert all("vss" not in line.split() for line in lines[1:-1])
+
+
+def test_self_biased_cascode():
+    cell = build(cascode={"w": 1.0, "l": 0.5, "gate": "iin"})
+    devices = fields_of(netlist.write(cell))
+    assert netlist.ports(cell) == ["iin", "iout", "vss"]
+    assert devices["XCA"][1:5] == ["iin", "iin", "mid_a", "vss"]
+    assert devices["XCB"][1:5] == ["iout", "iin", "mid_b", "vss"]
+
+
+def test_three_output_cascode():
+    cell = build(ratio=[2, 1, 1], pattern="BACA", cascode={"w": 1.0, "l": 0.5, "gate": "vcas"})
+    text = netlist.write(cell)
+    devices = fields_of(text)
+    assert text.splitlines()[0] == ".subckt probe iin iout1 iout2 vcas vss"
+    assert devices["XCA"][1:5] == ["iin", "vcas", "mid_a", "vss"]
+    assert devices["XCB"][1:5] == ["iout1", "vcas", "mid_b", "vss"]
+    assert devices["XCC"][1:5] == ["iout2", "vcas", "mid_c", "vss"]
+    assert {name: fields[-1] for name, fields in devices.items() if name[:2] in ("XM", "XC")} == {
+        "XMA": "m=4",
+        "XCA": "m=4",
+        "XMB": "m=2",
+        "XCB": "m=2",
+        "XMC": "m=2",
+        "XCC": "m=2",
+    }
+
+
+@pytest.mark.parametrize(
+    "values",
+    [
+        {"cascode": {"w": 1.0, "l": 0.5, "gate": "iin"}},
+        {"ratio": [2, 1, 1], "pattern": "BACA", "cascode": {"w": 1.0, "l": 0.5, "gate": "vcas"}},
+        {"device": "pfet_01v8_lvt", "ring": "double", "ratio": [1, 4], "pattern": "BBABB", "cascode": {"w": 2.0, "l": 1.0, "gate": "vb"}},
+    ],
+)
+def test_cascode_in_series(values):
+    cell = build(**values)
+    devices = fields_of(netlist.write(cell))
+    terminals = [net for fields in devices.values() for net in fields[1:5]]
+    for letter in cell.letters:
+        middle = f"mid_{letter.lower()}"
+        assert devices[f"XM{letter}"][1] == devices[f"XC{letter}"][3] == middle
+        assert devices[f"XM{letter}"][2] == "iin"
+        assert terminals.count(middle) == 2
+
+
+def test_no_cascode_no_middle_nets():
+    text = netlist.write(build(ratio=[2, 1, 1], pattern="BACA"))
+    assert "mid_" not in text
+    assert "XC" not in text
+    assert "XDUMMYC" not in text
+
+
+def test_no_dummies_no_dummy_lines():
+    text = netlist.write(build(dummies=0, cascode={"w": 1.0, "l": 0.5, "gate": "vcas"}))
+    assert "XDUMMY" not in text
+
+
+def test_ports_follow_description():
+    for values in ({}, {"device": "pfet_01v8_lvt", "ring": "double"}, {"cascode": {"w": 1.0, "l": 0.5, "gate": "vcas"}}):
+        cell = build(**values)
+        assert netlist.ports(cell) == cell.ports
+        assert netlist.write(cell).splitlines()[0] == f".subckt probe {' '.join(cell.ports)}"
+
+
+def test_netlister_shares_no_layout_code(root):
+    tree = ast.parse((root / "alkmirrorkit" / "netlist.py").read_text())
+    local = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and (node.level or (node.module or "").startswith("alkmirrorkit")):
+            module = (node.module or "").removeprefix("alkmirrorkit").strip(".")
+            local |= {module} if module else {alias.name for alias in node.names}
+        elif isinstance(node, ast.Import):
+            local |= {alias.name.removeprefix("alkmirrorkit.") for alias in node.names if alias.name.startswith("alkmirrorkit")}
+    assert local and local <= {"errors", "description"}

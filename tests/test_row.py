@@ -88,8 +88,8 @@ def test_long_rows_stay_on_the_grid():
 
 
 def drawn(**values):
-    core = mirror.core(base(**values))
-    return core.drawer, core.rails
+    _, drawer, rails, _ = mirror.core(base(**values)).rows[0]
+    return drawer, rails
 
 
 def test_rails_inside_a_wide_finger():

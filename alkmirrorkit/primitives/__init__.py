@@ -1,0 +1,14 @@
+from ..errors import LayoutError
+from . import mirror
+
+GENERATORS = {
+    "device": mirror.draw,
+    "mirror": mirror.draw,
+}
+
+
+def draw(description):
+    generator = GENERATORS.get(description.kind)
+    if generator is None:
+        raise LayoutError(f"{description.cell}: kind: no generator for {description.kind!r}")
+    return generator(description)

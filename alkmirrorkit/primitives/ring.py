@@ -1,3 +1,5 @@
+import klayout.db as db
+
 from ..geometry import cuts_along
 
 TAPS = {
@@ -21,13 +23,13 @@ class Ring:
         self.width = canvas.snap_up(self.cut + 2 * self.tap_over_cut)
         self.implant_bloat = rules.bloat(*TAPS[tap]["cif"])
 
-    def inner_around(self, drawer):
+    def inner_around(self, core):
         canvas = self.canvas
         rules = canvas.rules
-        device_bloat = rules.bloat(*drawer.implant[:2])
+        device_bloat = rules.bloat(*core.implant[:2])
         spacing = {
             "diff.drawing": max(rules["diff/tap.3"], device_bloat + self.implant_bloat),
-            drawer.implant[2]: self.implant_bloat,
+            core.implant[2]: self.implant_bloat,
             "lvtn.drawing": 0.0,
             "poly.drawing": rules["poly.5"],
             "npc.drawing": 0.0,
@@ -37,7 +39,7 @@ class Ring:
         }
         left = bottom = float("inf")
         right = top = float("-inf")
-        for layer, box, net in drawer.owned:
+        for layer, box, net in core.shapes:
             if net == self.net:
                 continue
             space = spacing[layer]
@@ -70,9 +72,11 @@ class Ring:
             self._cuts(side, horizontal=index < 2)
         self.outer = (inner[0] - self.width, inner[1] - self.width, inner[2] + self.width, inner[3] + self.width)
         self.inner = inner
-        for name in ("tap.drawing", "li1.drawing", "met1.drawing", TAPS[self.tap]["implant"]):
-            canvas.merge(name)
         return self.outer
+
+    def label(self):
+        side = self.sides(self.inner)[0]
+        self.canvas.label("met1", self.net, side[0] + self.width, side[1], side[0] + 2 * self.width, side[3])
 
     def _cuts(self, side, horizontal):
         canvas = self.canvas
@@ -99,17 +103,43 @@ class Ring:
                     canvas.box(layer, across, position, across + size, position + size)
 
 
-def wrap(canvas, drawer, rails, net, tap):
-    ring = Ring(canvas, tap, net)
-    inner = ring.inner_around(drawer)
-    ring.draw(inner)
+RINGS = {"ptap": ("ptap",), "ntap": ("ntap",), "double": ("ntap", "ptap")}
 
-    if net in rails:
-        left, bottom, right, top = rails[net]
+
+def wrap(canvas, core, ring):
+    canvas.place(core.canvas)
+    rules = canvas.rules
+    kinds = RINGS[ring]
+
+    # the ring nearest the core carries the core's supply, rails and dummy ties
+    first = Ring(canvas, kinds[0], core.supply)
+    inner = first.inner_around(core)
+    first.draw(inner)
+    for left, bottom, right, top in core.supply_rails:
         canvas.box("met1.drawing", inner[0], bottom, left, top)
         canvas.box("met1.drawing", right, bottom, inner[2], top)
-    for layer, x0, x1, y_top, _ in drawer.ring_links:
+    for layer, x0, x1, y_top, _ in core.ring_links:
         canvas.box(layer, x0, inner[1], x1, y_top)
-    side = ring.sides(inner)[0]
-    canvas.label("met1", net, side[0] + ring.width, side[1], side[0] + 2 * ring.width, side[3])
-    return ring
+    first.label()
+
+    outer = first.outer
+    if kinds[0] == "ntap":
+        grow = rules["diff/tap.10"]
+        well = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+        for _, box, _ in core.wells:
+            well = (min(well[0], box[0]), min(well[1], box[1]), max(well[2], box[2]), max(well[3], box[3]))
+        canvas.box("nwell.drawing", *well)
+        outer = well
+
+    if len(kinds) > 1:
+        second = Ring(canvas, kinds[1], "vss")
+        space = canvas.snap_up(rules["diff/tap.11"])
+        second.draw((outer[0] - space, outer[1] - space, outer[2] + space, outer[3] + space))
+        second.label()
+
+    for name in ("tap.drawing", "li1.drawing", "met1.drawing", "psdm.drawing", "nsdm.drawing"):
+        if name in canvas.layers:
+            canvas.merge(name)
+    bounds = canvas.top.bbox()
+    canvas.top.transform(db.Trans(-bounds.left, -bounds.bottom))
+    return canvas

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 
 from ..errors import LayoutError
-from ..geometry import cuts_along
+from ..geometry import bounds, cuts_along
 
 DUMMY = "dummy"
 NM = 1000
@@ -89,7 +89,7 @@ class Dimensions:
         self.strap_gap = snap_up(
             max(
                 rules["poly.4"],
-                rules["licon.14"] - self.poly_over_cut,
+                rules["licon.9 + psdm.5a" if polarity == "p" else "licon.14"] - self.poly_over_cut,
                 self.li_space - li_top - self.poly_over_cut,
                 self.poly_endcap,
             )
@@ -161,7 +161,7 @@ def centroid_fault(row, l):
 
 
 class RowDrawer:
-    def __init__(self, canvas, dimensions, polarity, dummy_net, implant):
+    def __init__(self, canvas, dimensions, polarity, dummy_net, implant, tie="ring", rail_gap=None):
         self.canvas = canvas
         self.rules = canvas.rules
         self.dims = dimensions
@@ -170,6 +170,8 @@ class RowDrawer:
         self.polarity = polarity
         self.dummy_net = dummy_net
         self.implant = implant
+        self.tie = tie
+        self.rail_gap = rail_gap if rail_gap is not None else dimensions.m1_space
         self.owned = []
         self.ring_links = []
         self.npc = []
@@ -214,7 +216,7 @@ class RowDrawer:
         if not cuts:
             return False
         span = cuts[-1] + dims.cut - cuts[0] + 2 * dims.li_over_cut
-        return count * dims.rail + (count - 1) * dims.m1_space <= span + 1e-9
+        return count * dims.rail + (count - 1) * self.rail_gap <= span + 1e-9
 
     def _rail_rows(self, nets_top_down):
         dims = self.dims
@@ -234,7 +236,7 @@ class RowDrawer:
         top = -(dims.strap_gap + dims.pad)
         for net in nets_top_down:
             rails[net] = (round(top - dims.rail, 6), round(top, 6))
-            top -= dims.rail + dims.m1_space
+            top -= dims.rail + self.rail_gap
         return rails
 
     def _gates(self, row, gate_nets):
@@ -243,14 +245,17 @@ class RowDrawer:
         top_strap = w + dims.strap_gap
         bottom_pad = -dims.strap_gap
         strap_gates = {}
+        self.local_ties = []
         for index, gate in enumerate(row.gates):
             if gate.device == DUMMY:
                 self.record("poly.drawing", (gate.x, bottom_pad - dims.pad, gate.x + self.l, w + dims.poly_endcap))
                 x0, y0 = self._poly_cut(gate.x, bottom_pad - dims.pad)
-                if not self.outside:
+                if not self.outside and self.tie == "ring":
                     reach = dims.li_over_cut
                     self.record("li1.drawing", (x0 - reach, y0, x0 + dims.cut + reach, y0 + dims.cut), self.dummy_net)
                     self.ring_links.append(("li1.drawing", x0, x0 + dims.cut, y0, self.dummy_net))
+                elif not self.outside:
+                    self.local_ties.append((index, y0))
             else:
                 strap_gates.setdefault(gate_nets[gate.device], []).append(gate)
         if len(strap_gates) > 1:
@@ -312,19 +317,26 @@ class RowDrawer:
             canvas.box("mcon.drawing", x0, y0, x0 + dims.mcon, y0 + dims.mcon)
             self.mcon_x.setdefault(net, []).append(x0)
 
+        # a dummy gate away from the ring ties to the supply strips on its either side
+        for index, y0 in self.local_ties:
+            left, right = self._flanks(index)
+            self.record("li1.drawing", (left, y0, right, high), self.dummy_net)
         if not self.outside:
             return
 
-        # dummy gates tie down to the ring across the rails on li, flanked by their own regions
+        # dummy gates tie down across the rails on li, flanked by their own regions
         lowest = min(bottom for bottom, _ in rails.values())
         for index, gate in enumerate(self.gates):
             if gate.device != DUMMY:
                 continue
-            first = index + sum(1 for place in self.breaks if place <= index)
-            left = self.regions[first][1]
-            right = self.regions[first + 1][1] + dims.cut
+            left, right = self._flanks(index)
             self.record("li1.drawing", (left, lowest, right, high), self.dummy_net)
-            self.ring_links.append(("li1.drawing", left, right, lowest, self.dummy_net))
+            if self.tie == "ring":
+                self.ring_links.append(("li1.drawing", left, right, lowest, self.dummy_net))
+
+    def _flanks(self, index):
+        first = index + sum(1 for place in self.breaks if place <= index)
+        return self.regions[first][1], self.regions[first + 1][1] + self.dims.cut
 
     def _rails(self, rails):
         dims = self.dims
@@ -367,10 +379,12 @@ class RowDrawer:
                 if 0 < space < self.dims.npc_bridge:
                     self.record("npc.drawing", (before[2], bottom, after[0], top))
 
+    def extent(self, layers=None):
+        return bounds(box for layer, box, _ in self.owned if layers is None or layer in layers)
+
     def _implants(self):
         rules = self.rules
-        canvas = self.canvas
-        diff = canvas.extent(["diff.drawing"])
+        diff = self.extent(["diff.drawing"])
         bloat = rules.bloat(self.implant[0], self.implant[1])
         self.record(self.implant[2], (diff[0] - bloat, diff[1] - bloat, diff[2] + bloat, diff[3] + bloat))
         grow = rules.grow("LVTN")

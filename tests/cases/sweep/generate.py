@@ -4,7 +4,9 @@ from pathlib import Path
 SEED = 130
 COUNT = 24
 HERE = Path(__file__).resolve().parent
+CONFIG = HERE.parents[2] / "signoff" / "sweep.toml"
 MARK = "# written by tests/cases/sweep/generate.py"
+CELLS_MARK = "# cells below are written by tests/cases/sweep/generate.py"
 
 GRID_NM = 5
 W_NM = (420, 4000)
@@ -76,22 +78,102 @@ def case(rng, number):
     return values
 
 
+# pfet rows, cascode rows, unit devices and every ring type, after the nfet mirrors
+LATER = [
+    {"device": "pfet_01v8_lvt", "ring": "ntap"},
+    {"device": "pfet_01v8_lvt", "ring": "double"},
+    {"device": "pfet_01v8_lvt", "ring": "double", "w": 420, "cascode": {"gate": "vcas"}},
+    {"device": "pfet_01v8_lvt", "ring": "ntap", "cascode": {"gate": "iin"}},
+    {"device": "pfet_01v8_lvt", "ring": "double", "ratio": [1, 4], "cascode": {"gate": "vcas", "w": 420, "l": 350}},
+    {"cascode": {"gate": "vcas"}},
+    {"cascode": {"gate": "iin"}, "ratio": [2, 6, 4]},
+    {"cascode": {"gate": "vbias", "l": 2000}, "w": 420},
+    {"kind": "device"},
+    {"kind": "device", "device": "pfet_01v8_lvt", "ring": "ntap"},
+    {"kind": "device", "device": "pfet_01v8_lvt", "ring": "double", "w": 420, "l": 350},
+    {"device": "pfet_01v8_lvt", "ring": "ntap", "fingers": 1, "dummies": 0},
+]
+
+
+def later_case(rng, number, pinned):
+    values = case(rng, number)
+    values.update({key: value for key, value in pinned.items() if key != "cascode"})
+    values.setdefault("device", "nfet_01v8_lvt")
+    values.setdefault("ring", "ptap")
+    if values.get("kind") == "device":
+        values["ratio"] = [rng.randint(1, 4)]
+        values["pattern"] = "A" * values["ratio"][0]
+        return values
+    values["ratio"] = at_most_one_odd(values["ratio"])
+    values["pattern"] = palindrome(rng, values["ratio"])
+    if "cascode" in pinned:
+        values["cascode"] = {
+            "w": on_grid(rng, W_NM),
+            "l": on_grid(rng, L_NM),
+            **pinned["cascode"],
+        }
+    return values
+
+
+def ports(values):
+    supply = "vdd" if values.get("device", "nfet_01v8_lvt").startswith("pfet") else "vss"
+    if values.get("kind") == "device":
+        names = ["d", "g"]
+    else:
+        outputs = len(values["ratio"]) - 1
+        names = ["iin"] + (["iout"] if outputs == 1 else [f"iout{index}" for index in range(1, outputs + 1)])
+        gate = values.get("cascode", {}).get("gate", "iin")
+        if gate != "iin":
+            names.append(gate)
+    names.append(supply)
+    if values.get("ring") == "double":
+        names.append("vss")
+    return names
+
+
 def text(values):
-    ratio = ", ".join(str(units) for units in values["ratio"])
     lines = [
         f"{MARK} (seed {SEED}); edit the generator, not this file",
         f"cell: {values['cell']}",
-        "kind: mirror",
-        "device: nfet_01v8_lvt",
+        f"kind: {values.get('kind', 'mirror')}",
+        f"device: {values.get('device', 'nfet_01v8_lvt')}",
         f"w: {um(values['w'])}",
         f"l: {um(values['l'])}",
         f"fingers: {values['fingers']}",
-        f"ratio: [{ratio}]",
+        f"ratio: [{', '.join(str(units) for units in values['ratio'])}]",
         f'pattern: "{values["pattern"]}"',
         f"dummies: {values['dummies']}",
-        "ring: ptap",
+        f"ring: {values.get('ring', 'ptap')}",
     ]
+    if "cascode" in values:
+        cascode = values["cascode"]
+        lines += ["cascode:", f"  w: {um(cascode['w'])}", f"  l: {um(cascode['l'])}", f"  gate: {cascode['gate']}"]
     return "\n".join(lines) + "\n"
+
+
+def hand_written():
+    for path in sorted(HERE.glob("*.yaml")):
+        if not path.read_text().startswith(MARK):
+            yield path
+
+
+def hand_ports(path):
+    values = {"ratio": [], "ring": "ptap"}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition(":")
+        if key in ("kind", "device", "ring"):
+            values[key] = value.strip()
+        elif key == "ratio":
+            values["ratio"] = value.strip(" []").split(",")
+    return ports(values)
+
+
+def config(cases):
+    entries = [(values["cell"], ports(values)) for values in cases]
+    entries += [(path.stem, hand_ports(path)) for path in hand_written()]
+    head = CONFIG.read_text().split(CELLS_MARK)[0]
+    body = "".join(f'\n[[cell]]\nname = "{name}"\nports = "{" ".join(names)}"\n' for name, names in entries)
+    CONFIG.write_text(head + CELLS_MARK + "\n" + body)
 
 
 def main():
@@ -101,15 +183,18 @@ def main():
             old.unlink()
 
     rng = random.Random(SEED)
-    for number in range(1, COUNT + 1):
-        values = case(rng, number)
-        target = HERE / f"{values['cell']}.yaml"
-        target.write_text(text(values))
+    cases = [case(rng, number) for number in range(1, COUNT + 1)]
+    for offset, pinned in enumerate(LATER, 1):
+        cases.append(later_case(rng, COUNT + offset, pinned))
+    for values in cases:
+        (HERE / f"{values['cell']}.yaml").write_text(text(values))
         print(
-            f"{values['cell']}  w {um(values['w']):>5}  l {um(values['l']):>5}  "
-            f"fingers {values['fingers']}  dummies {values['dummies']}  "
-            f"ratio {values['ratio']}  {values['pattern']}"
+            f"{values['cell']}  {values.get('kind', 'mirror'):6}  {values.get('device', 'nfet_01v8_lvt')}  "
+            f"{values.get('ring', 'ptap'):6}  w {um(values['w']):>5}  l {um(values['l']):>5}  "
+            f"fingers {values['fingers']}  dummies {values['dummies']}  ratio {values['ratio']}  "
+            f"{values['pattern']}  cascode {values.get('cascode', '-')}"
         )
+    config(cases)
 
 
 if __name__ == "__main__":

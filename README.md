@@ -2,7 +2,13 @@
 
 alkmirrorkit is a Python library of SKY130 analog layout primitives. Each cell is described in a short YAML file under `cells/`, and the library writes its layout (GDS, through `klayout.db`) and its schematic netlist from that description. Every spacing, width and enclosure comes from the PDK's Magic technology file, and every layer number from the PDK's KLayout layer properties. The library is judged by one block that it builds, the switched-current memory cell `si_memory` at 1.2 V on nfet_01v8_lvt and pfet_01v8_lvt.
 
-The first cell is `mirror_10to7`, the gate-width-ratioed 10:7 nfet_01v8_lvt current mirror that produces the 0.7 coefficient of a current-mode FFT. It has 10 reference units and 7 output units of two 2/1 um fingers each, in one common-centroid row with a dummy finger at each end, inside a closed ptap ring.
+The cells signed off so far are these.
+
+| Cell | Content |
+|---|---|
+| `mirror_10to7` | the gate-width-ratioed 10:7 nfet_01v8_lvt current mirror that produces the 0.7 coefficient of a current-mode FFT: 10 reference and 7 output units of two 2/1 um fingers, one common-centroid row, a dummy finger at each end, in a ptap ring |
+| `mirror_1to4` | a 1:4 pfet_01v8_lvt mirror with a cascode row whose gate is its own pin `vcas`, the arrangement of the memory cell's bias source: units of two 2/1 um fingers in the pattern `BBABB`, each under a 2/1 um cascode finger pair, in a double ring |
+| `nfet_unit`, `pfet_unit` | a unit device of four 2/0.5 um fingers with a dummy at each end, in a ptap and an ntap ring |
 
 ## Use
 
@@ -21,7 +27,8 @@ make test
 | `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
 | `make signoff` | the sign-off run |
 | `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell |
-| `make sweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
+| `make bench` | the time to write each cell's GDS and netlist (median of 5) and the shape count of each GDS, as a table; a benchmark, not a test |
+| `make sweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
 | `make test` | tests, views, ring check, sign-off, sweep, open rows and known misses |
 
 A single description can be checked or built by hand:
@@ -58,11 +65,12 @@ ring: ptap
 | `ratio` | unit count of each device; the first is the diode-connected reference |
 | `pattern` | placement of units by letter, one string a row; letter counts must equal the ratio, and the centroids of the devices' drawn gates must lie within half a unit pitch of each other |
 | `dummies` | dummy fingers at each row end, 0 to 8, all terminals on the ring net |
-| `ring` | `ptap`, `ntap` or `double` |
+| `ring` | `ptap` for nfet rows; `ntap` (around the n-well) or `double` (an ntap ring inside a ptap ring) for pfet rows |
+| `cascode` | mirrors only: `w`, `l` and `gate` of a cascode row drawn above the first in the same pattern, each unit's cascode in series with it; `gate` is `iin` for a self-biased cascode or a pin of its own; `pattern`, if given, must equal the row's |
 
 A row holds at most 512 gates, dummies included. The centroid rule is applied to the gate positions that the layout generator plans, so a diffusion break, which widens the pitch where two devices' drains meet, counts. With one finger a unit, `ABABBA` is refused, although its letters are a third of a unit apart, because its drawn centroids are 0.78 of a unit pitch apart.
 
-A description that breaks any of these is refused with the cell and the key named, and nothing is written in any view. `check` runs the same validation as `build` and reports on every file that it is given. The mirror's ports are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on) and `vss`. Only nfet rows of one line in a ptap ring are drawn so far.
+A description that breaks any of these is refused with the cell and the key named, and nothing is written in any view. `check` runs the same validation as `build` and reports on every file that it is given. The ports of a mirror are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on), the cascode gate if it has a pin of its own, and the supply (`vss` for nfet rows, `vdd` for pfet rows), followed by `vss` for the outer ring of a double ring. A unit device has `d`, `g` and the supply. With a cascode row the reference is diode-connected through its cascode: `iin` is the drain of the reference cascode and the gate of the lower row. Patterns of more than one row are not drawn yet.
 
 ## Guard-ring checker
 
