@@ -66,4 +66,4 @@ Generator sweep
 Generation time
 ---------------
 
-``make bench`` on commit 7cc6fc7, on an 8-core machine with other runs going on, took 1.4 s in all to draw the 44 layouts (median of five runs each, 8 ms to 70 ms a cell) and under 1 ms for the 44 netlists. The GDS files hold 46,038 shapes in all, ``mirror_10to7`` 1,034 and ``mirror_1to4`` 1,029.
+``make bench`` on commit 7cc6fc7, on an 8-core machine with other runs going on, took 1.4 s in all to draw the 44 layouts (median of five runs each, 6 ms to 107 ms a cell) and under 1 ms for the 44 netlists. The GDS files hold 46,038 shapes in all, ``mirror_10to7`` 1,034 and ``mirror_1to4`` 1,029.
