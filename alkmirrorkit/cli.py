@@ -15,8 +15,15 @@ def read(path):
     return validate(descriptions.load(path))
 
 
+def chosen(description):
+    return f"pattern {description.cell} {description.pattern[0]} (auto)"
+
+
 def build(paths, views, out):
     loaded = [read(path) for path in paths]
+    for description in loaded:
+        if description.auto:
+            print(chosen(description))
     drawn = []
     for description in loaded:
         if "gds" in views:
@@ -100,6 +107,8 @@ def check(paths):
             refused += 1
             continue
         print(f"ok     {description.cell}")
+        if description.auto:
+            print(f"       {chosen(description)}")
     return 1 if refused else 0
 
 

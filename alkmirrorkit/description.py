@@ -9,7 +9,7 @@ from .errors import DescriptionError
 
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 KITS = ("sky130A",)
-KINDS = ("device", "mirror")
+KINDS = ("device", "mirror", "pair", "array", "switch")
 RINGS = ("ptap", "ntap", "double")
 RINGS_OF = {"n": ("ptap",), "p": ("ntap", "double")}
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -22,8 +22,23 @@ MAX_DUMMIES = 8
 MAX_GATES = 512
 
 REQUIRED = ("cell", "kind", "device", "w", "l", "ring")
-REQUIRED_BY_KIND = {"mirror": ("ratio", "pattern")}
-OPTIONAL = {"kit": "sky130A", "fingers": 1, "dummies": 1, "ratio": None, "pattern": None, "cascode": None}
+REQUIRED_BY_KIND = {
+    "mirror": ("ratio", "pattern"),
+    "pair": ("ratio", "pattern"),
+    "array": ("ratio", "pattern"),
+    "switch": ("dummy_w",),
+}
+OPTIONAL = {
+    "kit": "sky130A",
+    "fingers": 1,
+    "dummies": 1,
+    "ratio": None,
+    "pattern": None,
+    "cascode": None,
+    "dummy_w": None,
+}
+AUTO = "auto"
+SWITCH_PATTERN = "BA"
 CASCODE_KEYS = ("w", "l", "gate", "pattern")
 
 CELL_RE = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -51,6 +66,8 @@ class Description:
     ratio: list = field(default_factory=lambda: [1])
     pattern: list = field(default_factory=lambda: ["A"])
     cascode: Cascode = None
+    dummy_w: float = None
+    auto: bool = False
     source: str = ""
 
     @property
@@ -71,9 +88,23 @@ class Description:
         return ["iout"] if count == 1 else [f"iout{index}" for index in range(1, count + 1)]
 
     @property
+    def rows(self):
+        return len(self.pattern) if self.pattern else 1
+
+    @property
+    def widths(self):
+        if self.kind == "switch":
+            return {"A": self.w, "B": self.dummy_w}
+        return {letter: self.w for letter in self.letters}
+
+    @property
     def ports(self):
         if self.kind == "device":
             names = ["d", "g"]
+        elif self.kind in ("pair", "array"):
+            names = ["d1", "d2", "g1", "g2", "s"]
+        elif self.kind == "switch":
+            names = ["d", "s", "g", "gd"]
         else:
             names = ["iin"] + self.outputs
             if self.cascode and self.cascode.gate != "iin":
@@ -178,19 +209,44 @@ def from_mapping(data, source=""):
         _fail(cell, "ratio", "a mirror needs at least two devices")
     if kind == "device" and len(ratio) != 1:
         _fail(cell, "ratio", "a unit device has one device")
+    if kind in ("pair", "array") and len(ratio) != 2:
+        _fail(cell, "ratio", f"a {kind} has two devices")
+    if kind == "switch" and values["ratio"] is not None:
+        _fail(cell, "ratio", "a switch has one switch unit and one dummy unit, and takes no ratio")
     if len(ratio) > 26:
         _fail(cell, "ratio", "at most 26 devices")
 
+    dummy_w = None
+    if kind == "switch":
+        dummy_w = _number(cell, data, "dummy_w", MIN_W, MAX_W)
+        if values["pattern"] is not None:
+            _fail(cell, "pattern", "a switch is drawn dummy first, on its held side, and takes no pattern")
+        ratio = [1, 1]
+    elif values["dummy_w"] is not None:
+        _fail(cell, "dummy_w", f"only a switch takes a dummy width, not a {kind}")
+
     pattern = values["pattern"]
-    if pattern is None:
+    auto = pattern == AUTO
+    if kind == "switch":
+        pattern = [SWITCH_PATTERN]
+    elif auto:
+        if kind not in ("mirror", "pair"):
+            _fail(cell, "pattern", f"auto placement is for one-row mirrors and pairs, not a {kind}")
+        pattern = []
+    elif pattern is None:
         pattern = ["A" * ratio[0]] if kind == "device" else None
     if isinstance(pattern, str):
         pattern = [pattern]
-    if not isinstance(pattern, list) or not pattern:
-        _fail(cell, "pattern", f"expected a string or a list of row strings, got {pattern!r}")
+    if not isinstance(pattern, list) or (not pattern and not auto):
+        _fail(cell, "pattern", f"expected a string, a list of row strings or auto, got {pattern!r}")
     rows = [text.replace(" ", "") if isinstance(text, str) else text for text in pattern]
-    check_pattern(cell, rows, ratio)
-    gates = sum(ratio) * fingers + 2 * dummies * len(rows)
+    if not auto:
+        check_pattern(cell, rows, ratio)
+    if kind == "array" and len(rows) < 2:
+        _fail(cell, "pattern", "an array has two or more rows")
+    if kind != "array" and len(rows) > 1:
+        _fail(cell, "pattern", f"a {kind} has one row; patterns of more rows are drawn as an array")
+    gates = sum(ratio) * fingers + 2 * dummies * max(len(rows), 1)
     if gates > MAX_GATES:
         _fail(cell, "ratio", f"{gates} gates in all, over the maximum of {MAX_GATES}")
     cascode = _cascode(cell, kind, values["cascode"], rows, len(ratio))
@@ -208,6 +264,8 @@ def from_mapping(data, source=""):
         ratio=list(ratio),
         pattern=rows,
         cascode=cascode,
+        dummy_w=dummy_w,
+        auto=auto,
         source=source,
     )
 
@@ -232,6 +290,8 @@ def _cascode(cell, kind, data, rows, devices):
     if not isinstance(gate, str) or not NET_RE.match(gate) or gate in taken or gate.startswith("mid_"):
         _fail(cell, "cascode.gate", f"expected iin or a pin name of its own, got {gate!r}")
     if "pattern" in data:
+        if not rows:
+            _fail(cell, "cascode.pattern", "an automatic pattern is shared by the cascode row and takes none of its own")
         pattern = data["pattern"]
         pattern = [pattern] if isinstance(pattern, str) else pattern
         if not isinstance(pattern, list) or [text.replace(" ", "") if isinstance(text, str) else text for text in pattern] != rows:

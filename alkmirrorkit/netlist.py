@@ -21,9 +21,22 @@ def devices(description):
     cascode = description.cascode
     w, l = description.w, description.l
     fingers = description.fingers
+    dummies = description.dummies
     rows = []
     if description.kind == "device":
         rows.append(("XM", "d", "g", supply, supply, w, l, description.ratio[0] * fingers))
+    elif description.kind == "switch":
+        rows.append(("XMA", "d", "g", "s", supply, w, l, fingers))
+        rows.append(("XMB", "s", "gd", "s", supply, description.dummy_w, l, fingers))
+
+        # the left row-end dummies sit beside the charge dummy and take its width, the right ones the switch's
+        if dummies:
+            rows.append(("XDUMMYB", supply, supply, supply, supply, description.dummy_w, l, dummies))
+            rows.append(("XDUMMYA", supply, supply, supply, supply, w, l, dummies))
+        return rows
+    elif description.kind in ("pair", "array"):
+        for letter, drain, gate, units in zip("AB", ("d1", "d2"), ("g1", "g2"), description.ratio):
+            rows.append((f"XM{letter}", drain, gate, "s", supply, w, l, units * fingers))
     else:
         drains = ["iin"] + description.outputs
         for letter, drain, units in zip(description.letters, drains, description.ratio):
@@ -38,11 +51,11 @@ def devices(description):
             rows.append((f"XC{letter}", drain, cascode.gate, middle, supply, cascode.w, cascode.l, count))
 
     # dummies of each row
-    dummies = 2 * description.dummies * len(description.pattern)
-    if dummies:
-        rows.append(("XDUMMY", supply, supply, supply, supply, w, l, dummies))
+    count = 2 * dummies * description.rows
+    if count:
+        rows.append(("XDUMMY", supply, supply, supply, supply, w, l, count))
         if cascode is not None:
-            rows.append(("XDUMMYC", supply, supply, supply, supply, cascode.w, cascode.l, dummies))
+            rows.append(("XDUMMYC", supply, supply, supply, supply, cascode.w, cascode.l, count))
     return rows
 
 

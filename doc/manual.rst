@@ -21,6 +21,15 @@ Where the finger is wide enough, the rails lie over the diffusion, with the gate
 
 A rail with a single contact is lengthened to the metal 1 minimum area (``met1.6``). Poly-contact nitride cuts closer than Magic's NPC bridge distance (0.27 um, from the ``gdsii`` output style) are bridged in the drawing, as Magic would bridge them on output, because the KLayout deck checks the drawn NPC. Both values come from the rule table.
 
+Gates of several nets and devices of several widths
+---------------------------------------------------
+
+A row whose devices have gates of their own (a pair, an array, a switch) gets one poly contact a gate above the row and one metal 1 strap a gate net, each net a level higher than the one before. Each contact is taken up to its own net's level on local interconnect and through one contact to the strap, so the straps cross the other nets' risers without touching them. A strap with a single gate is lengthened to the metal 1 minimum area. A gate net that is also a drain is drawn only in a row with one gate net, where the strap is tied down to the net's rail.
+
+Devices of different widths share a row on separate diffusion strips. The diffusion is broken wherever the width changes, a row-end dummy takes the width of the device beside it, and the rails run over the row only if the narrowest strip can hold them. ``switch_dummy`` is drawn this way: the half-width dummy first, with both of its regions on the held node, then the switch, whose source region on the held node faces the dummy.
+
+An array of several rows is drawn as stacked rows of the same pair, joined by metal 2 columns as the rows of a cascoded mirror are, and all its rows are drawn alike so they stand at one pitch. Its centroid rule is applied across the rows on the drawn gate positions of all rows together, and along the columns on the row numbers, within half a row pitch.
+
 pfet rows and wells
 -------------------
 

@@ -122,8 +122,8 @@ def test_grid():
     refused_drawn("probe: l:", "off the 0.005 um grid", l=0.351)
 
 
-def test_not_drawn_yet():
-    refused_drawn("probe: pattern:", "more than one row", ratio=[4, 4], pattern=["ABBA", "BAAB"])
+def test_rows_of_a_mirror():
+    refused(changed(ratio=[4, 4], pattern=["ABBA", "BAAB"]), "probe: pattern:", "drawn as an array")
 
 
 @pytest.mark.parametrize(
@@ -225,3 +225,45 @@ def test_files(cases, tmp_path):
     renamed.write_text((cases / "descriptions" / "mirror_ok.yaml").read_text())
     with pytest.raises(DescriptionError, match="named other.yaml"):
         description.load(renamed)
+
+
+def test_pair_and_array_keys():
+    validated(kind="pair", ratio=[2, 2], pattern="ABBA")
+    refused(changed(kind="pair", ratio=[2, 2, 2], pattern="ABCCBA"), "probe: ratio:", "a pair has two devices")
+    refused(changed(kind="pair", ratio=None), "probe: ratio: missing key")
+    validated(kind="array", ratio=[4, 4], pattern=["ABBA", "BAAB"])
+    refused(changed(kind="array", ratio=[2, 2], pattern="ABBA"), "probe: pattern:", "two or more rows")
+    refused(changed(kind="array", ratio=[4, 4], pattern=["ABBA", "BAA"]), "probe: pattern:", "rows differ in length")
+    refused(changed(kind="array", ratio=[4, 4], pattern="auto"), "probe: pattern:", "not a array")
+
+
+def switch(**values):
+    data = changed(kind="switch", ratio=None, pattern=None, w=0.84, l=0.35, fingers=1, dummy_w=0.48)
+    return changed_mapping(data, **values)
+
+
+def test_switch_keys():
+    cell = validate(description.from_mapping(switch()))
+    assert (cell.w, cell.dummy_w, cell.pattern, cell.ports) == (0.84, 0.48, ["BA"], ["d", "s", "g", "gd", "vss"])
+    assert cell.widths == {"A": 0.84, "B": 0.48}
+    description.from_mapping(switch(dummy_w=0.42))
+    refused(switch(dummy_w=0.415), "probe: dummy_w:", "under the 0.42 um minimum")
+    refused(switch(dummy_w=20.005), "probe: dummy_w:", "over the 20.0 um maximum")
+    refused(switch(dummy_w=float("nan")), "probe: dummy_w:", "finite")
+    refused(switch(dummy_w="half"), "probe: dummy_w:", "expected a number")
+    refused(switch(dummy_w=None), "probe: dummy_w: missing key")
+    refused(switch(ratio=[1, 1]), "probe: ratio:", "takes no ratio")
+    refused(switch(pattern="AB"), "probe: pattern:", "takes no pattern")
+    refused(changed(dummy_w=0.48), "probe: dummy_w:", "only a switch")
+    with pytest.raises(DescriptionError, match="probe: dummy_w: 0.483 um is off the 0.005 um grid"):
+        validate(description.from_mapping(switch(dummy_w=0.483)))
+
+
+def test_automatic_pattern_keys(capsys):
+    cell = validated(ratio=[2, 2], pattern="auto")
+    assert cell.auto and len(cell.pattern) == 1 and sorted(cell.pattern[0]) == list("AABB")
+    refused_drawn("probe: pattern:", "no one-row pattern of ratio [1, 5]", ratio=[1, 5], pattern="auto")
+    refused(changed(kind="device", ratio=[2], pattern="auto"), "probe: pattern:", "not a device")
+    refused(changed(pattern="automatic"), "probe: pattern:")
+    refused(changed(pattern=""), "probe: pattern:")
+    refused(changed(pattern="auto", cascode={"w": 1.0, "l": 0.5, "gate": "vcas", "pattern": "ABA"}), "probe: cascode.pattern:")

@@ -4,7 +4,7 @@ import pytest
 
 from alkmirrorkit import cli, description, netlist
 from alkmirrorkit.errors import DescriptionError
-from conftest import mirror_mapping
+from conftest import changed_mapping, mirror_mapping
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -12,6 +12,11 @@ PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
 def build(**values):
     return description.from_mapping(mirror_mapping(**values))
+
+
+def build_switch(**values):
+    base = changed_mapping(mirror_mapping(), kind="switch", ratio=None, pattern=None, w=0.84, l=0.35, dummy_w=0.48)
+    return description.from_mapping(changed_mapping(base, **values))
 
 
 def fields_of(text):
@@ -213,3 +218,93 @@ def test_netlister_shares_no_layout_code(root):
         elif isinstance(node, ast.Import):
             local |= {alias.name.removeprefix("alkmirrorkit.") for alias in node.names if alias.name.startswith("alkmirrorkit")}
     assert local and local <= {"errors", "description"}
+
+
+def test_nfet_pair():
+    cell = build(kind="pair", ratio=[2, 2], pattern="ABBA", fingers=2)
+    assert netlist.write(cell).splitlines() == [
+        ".subckt probe d1 d2 g1 g2 s vss",
+        f"XMA d1 g1 s vss {NFET} w=1 l=0.5 m=4",
+        f"XMB d2 g2 s vss {NFET} w=1 l=0.5 m=4",
+        f"XDUMMY vss vss vss vss {NFET} w=1 l=0.5 m=2",
+        ".ends",
+    ]
+
+
+def test_pfet_pair_double_ring():
+    cell = build(kind="pair", device="pfet_01v8_lvt", ring="double", ratio=[1, 3], pattern="BABB", fingers=1, w=2.0)
+    lines = netlist.write(cell).splitlines()
+    assert lines == [
+        ".subckt probe d1 d2 g1 g2 s vdd vss",
+        f"XMA d1 g1 s vdd {PFET} w=2 l=0.5 m=1",
+        f"XMB d2 g2 s vdd {PFET} w=2 l=0.5 m=3",
+        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.5 m=2",
+        ".ends",
+    ]
+    assert all("vss" not in line.split() for line in lines[1:-1])
+
+
+def test_array_dummies_per_row():
+    cell = build(kind="array", ratio=[4, 4], pattern=["ABBA", "BAAB"], fingers=1, dummies=2)
+    assert cell.rows == 2
+    assert netlist.write(cell).splitlines() == [
+        ".subckt probe d1 d2 g1 g2 s vss",
+        f"XMA d1 g1 s vss {NFET} w=1 l=0.5 m=4",
+        f"XMB d2 g2 s vss {NFET} w=1 l=0.5 m=4",
+        f"XDUMMY vss vss vss vss {NFET} w=1 l=0.5 m=8",
+        ".ends",
+    ]
+
+
+def test_switch():
+    cell = build_switch()
+    assert netlist.write(cell).splitlines() == [
+        ".subckt probe d s g gd vss",
+        f"XMA d g s vss {NFET} w=0.84 l=0.35 m=2",
+        f"XMB s gd s vss {NFET} w=0.48 l=0.35 m=2",
+        f"XDUMMYB vss vss vss vss {NFET} w=0.48 l=0.35 m=1",
+        f"XDUMMYA vss vss vss vss {NFET} w=0.84 l=0.35 m=1",
+        ".ends",
+    ]
+
+
+def test_switch_without_dummies():
+    text = netlist.write(build_switch(dummies=0, fingers=3))
+    assert text.splitlines() == [
+        ".subckt probe d s g gd vss",
+        f"XMA d g s vss {NFET} w=0.84 l=0.35 m=3",
+        f"XMB s gd s vss {NFET} w=0.48 l=0.35 m=3",
+        ".ends",
+    ]
+    assert "XDUMMY" not in text
+
+
+def test_pfet_switch_double_ring():
+    cell = build_switch(device="pfet_01v8_lvt", ring="double", dummies=2)
+    text = netlist.write(cell)
+    devices = fields_of(text)
+    assert text.splitlines()[0] == ".subckt probe d s g gd vdd vss"
+    assert devices["XDUMMYB"][-3:] == ["w=0.48", "l=0.35", "m=2"]
+    assert devices["XDUMMYA"][-3:] == ["w=0.84", "l=0.35", "m=2"]
+    assert all("vss" not in fields[1:5] for fields in devices.values())
+
+
+@pytest.mark.parametrize(
+    "values, pattern",
+    [
+        ({}, "ABA"),
+        ({"ratio": [2, 1, 1], "dummies": 2}, "BACA"),
+        ({"cascode": {"w": 1.0, "l": 0.5, "gate": "vcas"}}, "ABA"),
+        ({"kind": "pair", "ratio": [2, 2]}, "ABBA"),
+        ({"kind": "pair", "ratio": [1, 3], "device": "pfet_01v8_lvt", "ring": "double"}, "BABB"),
+    ],
+)
+def test_auto_pattern_matches_explicit(values, pattern):
+    automatic = build(pattern="auto", **values)
+    assert automatic.auto and automatic.pattern == []
+    expected = netlist.write(build(pattern=pattern, **values))
+    assert netlist.write(automatic) == expected
+
+    # the layout side fills the pattern in later, which must change nothing
+    automatic.pattern = [pattern[::-1]]
+    assert netlist.write(automatic) == expected

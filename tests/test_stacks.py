@@ -116,3 +116,78 @@ def test_generator_table():
     cell.kind = "ladder"
     with pytest.raises(LayoutError, match="probe: kind: no generator for 'ladder'"):
         primitives.draw(cell)
+
+
+def test_pair_gates_on_their_own_levels():
+    core = core_of(kind="pair", ratio=[2, 2], pattern="ABBA", w=2.0)
+    (spec, drawer, rails, _), = core.rows
+    assert spec.nets == {"A": ("d1", "g1", "s"), "B": ("d2", "g2", "s")}
+    assert set(rails) == {"d1", "d2", "s", "vss"}
+    first, second = drawer.gate_strips["g1"], drawer.gate_strips["g2"]
+    assert second[1] - first[3] == pytest.approx(0.14)
+    assert first[1] > drawer.w
+    assert core.labels.keys() == {"d1", "d2", "g1", "g2", "s"}
+
+
+def test_array_rows_share_one_pitch():
+    core = core_of(kind="array", ratio=[6, 6], pattern=["ABBA", "BAAB", "ABBA"], w=2.0)
+    offsets = [dy for _, _, _, dy in core.rows]
+    assert len(offsets) == 3 and offsets[0] == 0.0
+    assert offsets[2] - offsets[1] == pytest.approx(offsets[1] - offsets[0])
+    assert set(core.columns) == {"d1", "d2", "g1", "g2", "s", "vss"}
+    assert {core.columns[net][0] for net in ("g1", "g2")} == {"left"}
+
+
+@pytest.mark.parametrize(
+    "pattern, message",
+    [
+        (["AAAA", "BBBB"], "1.000 row pitches apart"),
+        (["BBBB", "AAAA"], "1.000 row pitches apart"),
+        (["AABB", "AABB"], "across the rows"),
+        (["BBAA", "BBAA"], "across the rows"),
+    ],
+)
+def test_array_centroids_in_both_directions(pattern, message):
+    from alkmirrorkit.errors import DescriptionError
+    from alkmirrorkit.validate import validate
+
+    cell = description.from_mapping(mirror_mapping(kind="array", ratio=[4, 4], pattern=pattern))
+    with pytest.raises(DescriptionError, match=message):
+        validate(cell)
+
+
+def test_array_rows_pass_together():
+    from alkmirrorkit.validate import validate
+
+    validate(description.from_mapping(mirror_mapping(kind="array", ratio=[4, 4], pattern=["AABB", "BBAA"])))
+
+
+def test_switch_widths_and_held_node():
+    cell = description.from_mapping(
+        mirror_mapping(kind="switch", ratio=None, pattern=None, w=0.84, dummy_w=0.48, l=0.35, fingers=1)
+    )
+    core = mirror.core(cell)
+    (spec, drawer, rails, _), = core.rows
+    assert [gate.device for gate in drawer.gates] == [DUMMY, "B", "A", DUMMY]
+    assert [gate.w for gate in drawer.gates] == [0.48, 0.48, 0.84, 0.84]
+    strips = [box for layer, box, _ in drawer.owned if layer == "diff.drawing"]
+    assert [round(box[3], 3) for box in strips] == [0.48, 0.48, 0.84, 0.84]
+    assert [net for net, _ in drawer.regions] == ["vss", "vss", "s", "s", "s", "d", "vss", "vss"]
+    assert drawer.outside
+    assert set(drawer.gate_strips) == {"g", "gd"}
+    assert core.labels.keys() == {"d", "s", "g", "gd"}
+
+
+def test_gate_net_on_a_drain_needs_a_row_of_its_own():
+    from alkmirrorkit import rules
+    from alkmirrorkit.errors import LayoutError
+    from alkmirrorkit.geometry import Canvas
+    from alkmirrorkit.primitives.row import Dimensions, RowDrawer, plan
+
+    nets = {"A": ("g1", "g1", "s"), "B": ("d2", "g2", "s")}
+    row = plan("AB", 2, 1, nets, "vss")
+    dimensions = Dimensions(rules.load(), 2.0, 0.5, "n")
+    dimensions.place(row, 2)
+    drawer = RowDrawer(Canvas("probe"), dimensions, "n", "vss", mirror.DEVICE_IMPLANT["n"])
+    with pytest.raises(LayoutError, match="gate net g1 is also a drain"):
+        drawer.draw(row, {"A": "g1", "B": "g2"}, ["g1", "d2", "s", "vss"])

@@ -4,6 +4,9 @@ from . import mirror
 GENERATORS = {
     "device": mirror.draw,
     "mirror": mirror.draw,
+    "pair": mirror.draw,
+    "array": mirror.draw,
+    "switch": mirror.draw,
 }
 
 

@@ -23,8 +23,15 @@ class RowSpec:
 
 def row_specs(description):
     supply = description.supply
-    if description.kind == "device":
+    kind = description.kind
+    if kind == "device":
         return [RowSpec("main", {"A": ("d", "g", supply)}, description.w, description.l)]
+    if kind in ("pair", "array"):
+        nets = {"A": ("d1", "g1", "s"), "B": ("d2", "g2", "s")}
+        names = ["main"] if kind == "pair" else [f"row{index + 1}" for index in range(description.rows)]
+        return [RowSpec(name, nets, description.w, description.l) for name in names]
+    if kind == "switch":
+        return [RowSpec("main", {"A": ("d", "g", "s"), "B": ("s", "gd", "s")}, description.w, description.l)]
     drains = dict(zip(description.letters, ["iin"] + description.outputs))
     cascode = description.cascode
     if cascode is None:
@@ -39,10 +46,16 @@ def row_specs(description):
     ]
 
 
-def planned(description, rules):
+def planned(description, rules, pattern=None):
     rows = []
-    for spec in row_specs(description):
-        row = plan(description.pattern[0], description.fingers, description.dummies, spec.nets, description.supply)
+    specs = row_specs(description)
+    texts = pattern or description.pattern
+    for index, spec in enumerate(specs):
+        text = texts[index] if description.kind == "array" else texts[0]
+        widths = description.widths if spec.name == "main" else {}
+        if spec.name == "cascode":
+            widths = {letter: spec.w for letter in description.letters}
+        row = plan(text, description.fingers, description.dummies, spec.nets, description.supply, widths)
         dimensions = Dimensions(rules, spec.w, spec.l, description.polarity)
         dimensions.place(row, description.fingers)
         rows.append((spec, row, dimensions))
@@ -87,7 +100,7 @@ def _draw_row(canvas, description, spec, row, dimensions, index, rail_gap):
         if net not in present:
             present.append(net)
     order = rail_order(present, gate_nets, supply, outside=False)
-    if not drawer.fits(len(order)):
+    if not drawer.fits(len(order), min(row.strip_widths)):
         order = rail_order(present, gate_nets, supply, outside=True)
     rails = drawer.draw(row, gate_nets, order)
     return drawer, rails
@@ -101,8 +114,8 @@ def core(description, parent=None):
     polarity = description.polarity
     if polarity not in DEVICE_IMPLANT:
         raise LayoutError(f"{description.cell}: device: {description.device} rows are not drawn yet")
-    if len(description.pattern) != 1:
-        raise LayoutError(f"{description.cell}: pattern: rows of more than one line are not drawn yet")
+    if len(description.pattern) != 1 and description.kind != "array":
+        raise LayoutError(f"{description.cell}: pattern: only an array is drawn in more than one row")
 
     name = f"{description.cell}_core"
     canvas = parent.child(name) if parent else Canvas(name, description.kit)
@@ -135,8 +148,8 @@ def core(description, parent=None):
         )
         for net, box in rails.items():
             metal.setdefault(net, []).append(("rail", _shift(box, dy)))
-        if drawer.gate_net is not None:
-            metal.setdefault(drawer.gate_net, []).append(("gate", _shift(drawer.gate_strip, dy)))
+        for net, strip in drawer.gate_strips.items():
+            metal.setdefault(net, []).append(("gate", _shift(strip, dy)))
         if description.supply in rails:
             core_view.supply_rails.append(_shift(rails[description.supply], dy))
 

@@ -12,6 +12,7 @@ NM = 1000
 @dataclass
 class Gate:
     device: str
+    w: float = 0.0
     x: float = 0.0
 
 
@@ -22,20 +23,24 @@ class RowPlan:
     breaks: set = field(default_factory=set)
     region_x: list = field(default_factory=list)
     strips: list = field(default_factory=list)
+    strip_widths: list = field(default_factory=list)
+    region_strips: list = field(default_factory=list)
     unit_pitch: float = 0.0
 
 
-def plan(sequence, fingers, dummies, nets, dummy_net):
+def plan(sequence, fingers, dummies, nets, dummy_net, widths=None):
     row = RowPlan()
+    widths = widths or {}
+    width = widths.get(sequence[0], 0.0)
 
     def add_gate(device, far):
-        row.gates.append(Gate(device))
+        row.gates.append(Gate(device, width))
         row.regions.append(far)
 
     def start(net):
         if not row.regions:
             row.regions.append(net)
-        elif row.regions[-1] != net:
+        elif row.regions[-1] != net or row.gates[-1].w != width:
             row.breaks.add(len(row.gates))
             row.regions.append(net)
 
@@ -44,6 +49,7 @@ def plan(sequence, fingers, dummies, nets, dummy_net):
         add_gate(DUMMY, dummy_net)
 
     for letter in sequence:
+        width = widths.get(letter, 0.0)
         drain, _, source = nets[letter]
         if row.regions and row.regions[-1] == drain and drain != source:
             ends = (drain, source)
@@ -107,6 +113,8 @@ class Dimensions:
         strip_start = 0
         strips = []
         region_x = []
+        row.strip_widths = [row.gates[0].w or self.w]
+        row.region_strips = [0]
         for index, gate in enumerate(row.gates):
             if index in row.breaks:
                 region_x.append(x + to_gate)
@@ -116,6 +124,8 @@ class Dimensions:
                 strip_start = x
                 region_x.append(x + end - to_gate - cut)
                 x += end
+                row.strip_widths.append(gate.w or self.w)
+                row.region_strips.append(len(strips))
             elif index == 0:
                 region_x.append(x + end - to_gate - cut)
                 x += end
@@ -123,6 +133,8 @@ class Dimensions:
                 region_x.append(x + to_gate)
                 x += inner
             gate.x = x / NM
+            gate.w = gate.w or self.w
+            row.region_strips.append(len(strips))
             x += l
         region_x.append(x + to_gate)
         x += end
@@ -143,21 +155,36 @@ def centroids(row, l):
     return {device: Fraction(total, 2 * count * NM) for device, (total, count) in sums.items()}
 
 
-def centroid_fault(row, l):
-    """The worst pair of device centroids further apart than half a unit pitch, or None."""
-    places = centroids(row, l)
-    half = Fraction(int(round(row.unit_pitch * NM)), 2 * NM)
+def row_centroids(rows, l):
+    """Centroids over several rows: x in um on drawn positions, y as a mean row number."""
+    sums = {}
+    for number, row in enumerate(rows):
+        for device, x in centroids(row, l).items():
+            count = sum(gate.device == device for gate in row.gates)
+            total_x, total_y, total = sums.get(device, (0, 0, 0))
+            sums[device] = (total_x + x * count, total_y + number * count, total + count)
+    return {device: (Fraction(x) / total, Fraction(y, total)) for device, (x, y, total) in sums.items()}
+
+
+def worst_pair(places, pitch):
+    """The pair of centroids furthest apart, with the offset in pitches."""
+    pitch = Fraction(int(round(pitch * NM)), NM)
     worst = None
     devices = sorted(places)
     for index, first in enumerate(devices):
         for second in devices[index + 1:]:
-            offset = abs(places[first] - places[second])
-            if offset > half and (worst is None or offset > worst[2]):
-                worst = (first, second, offset)
-    if worst is None:
+            offset = abs(places[first] - places[second]) / pitch
+            if worst is None or offset > worst[4]:
+                worst = (first, places[first], second, places[second], offset)
+    return worst
+
+
+def centroid_fault(row, l):
+    """The worst pair of device centroids further apart than half a unit pitch, or None."""
+    worst = worst_pair(centroids(row, l), row.unit_pitch)
+    if worst is None or worst[4] <= Fraction(1, 2):
         return None
-    first, second, offset = worst
-    return (first, places[first], second, places[second], offset / (2 * half))
+    return worst
 
 
 class RowDrawer:
@@ -172,6 +199,7 @@ class RowDrawer:
         self.implant = implant
         self.tie = tie
         self.rail_gap = rail_gap if rail_gap is not None else dimensions.m1_space
+        self.narrowest = dimensions.w
         self.owned = []
         self.ring_links = []
         self.npc = []
@@ -187,17 +215,18 @@ class RowDrawer:
     def draw(self, row, gate_nets, rail_nets):
         dims = self.dims
         canvas = self.canvas
-        w = self.w
-        for left, right in row.strips:
-            self.record("diff.drawing", (left, 0.0, right, w))
+        for (left, right), width in zip(row.strips, row.strip_widths):
+            self.record("diff.drawing", (left, 0.0, right, width))
 
-        self.cuts = cuts_along(0.0, w, dims.cut, dims.cut_space, dims.diff_over_cut_end, canvas.grid)
-        if not self.cuts:
-            raise LayoutError(f"finger width {w} um holds no diffusion contact")
-        for left in row.region_x:
-            for y in self.cuts:
+        self.w = max(row.strip_widths)
+        self.narrowest = min(row.strip_widths)
+        self.region_spans = []
+        for left, strip in zip(row.region_x, row.region_strips):
+            cuts = self._cuts(row.strip_widths[strip])
+            for y in cuts:
                 canvas.box("licon1.drawing", left, y, left + dims.cut, y + dims.cut)
-        self.li_span = (self.cuts[0] - dims.li_over_cut, self.cuts[-1] + dims.cut + dims.li_over_cut)
+            self.region_spans.append((cuts[0] - dims.li_over_cut, cuts[-1] + dims.cut + dims.li_over_cut))
+        self.li_span = self._span(self.narrowest)
 
         self.regions = list(zip(row.regions, row.region_x))
         self.gates = row.gates
@@ -210,13 +239,20 @@ class RowDrawer:
         self._implants()
         return self.rail_boxes
 
-    def fits(self, count):
+    def _cuts(self, width):
         dims = self.dims
-        cuts = cuts_along(0.0, self.w, dims.cut, dims.cut_space, dims.diff_over_cut_end, self.canvas.grid)
+        cuts = cuts_along(0.0, width, dims.cut, dims.cut_space, dims.diff_over_cut_end, self.canvas.grid)
         if not cuts:
-            return False
-        span = cuts[-1] + dims.cut - cuts[0] + 2 * dims.li_over_cut
-        return count * dims.rail + (count - 1) * self.rail_gap <= span + 1e-9
+            raise LayoutError(f"finger width {width} um holds no diffusion contact")
+        return cuts
+
+    def _span(self, width):
+        cuts = self._cuts(width)
+        return (cuts[0] - self.dims.li_over_cut, cuts[-1] + self.dims.cut + self.dims.li_over_cut)
+
+    def fits(self, count, width=None):
+        low, high = self._span(width or self.narrowest)
+        return count * self.dims.rail + (count - 1) * self.rail_gap <= high - low + 1e-9
 
     def _rail_rows(self, nets_top_down):
         dims = self.dims
@@ -241,14 +277,14 @@ class RowDrawer:
 
     def _gates(self, row, gate_nets):
         dims = self.dims
-        w = self.w
-        top_strap = w + dims.strap_gap
+        top_strap = self.w + dims.strap_gap
         bottom_pad = -dims.strap_gap
         strap_gates = {}
         self.local_ties = []
+        self.gate_strips = {}
         for index, gate in enumerate(row.gates):
             if gate.device == DUMMY:
-                self.record("poly.drawing", (gate.x, bottom_pad - dims.pad, gate.x + self.l, w + dims.poly_endcap))
+                self.record("poly.drawing", (gate.x, bottom_pad - dims.pad, gate.x + self.l, gate.w + dims.poly_endcap))
                 x0, y0 = self._poly_cut(gate.x, bottom_pad - dims.pad)
                 if not self.outside and self.tie == "ring":
                     reach = dims.li_over_cut
@@ -259,7 +295,11 @@ class RowDrawer:
             else:
                 strap_gates.setdefault(gate_nets[gate.device], []).append(gate)
         if len(strap_gates) > 1:
-            raise LayoutError("a row with more than one gate net is not drawn yet")
+            tied = sorted(set(strap_gates) & set(row.regions))
+            if tied:
+                raise LayoutError(f"gate net {tied[0]} is also a drain, which is drawn only in a row with one gate net")
+            self._gate_levels(strap_gates, top_strap)
+            return
         for net, gates in strap_gates.items():
             for gate in gates:
                 self.record("poly.drawing", (gate.x, -dims.poly_endcap, gate.x + self.l, top_strap + dims.pad))
@@ -297,16 +337,43 @@ class RowDrawer:
         reach = dims.m1_over_mcon_end
         self.gate_strip = (xs[0] - reach, y0 - enclose, xs[-1] + dims.mcon + reach, y0 + dims.mcon + enclose)
         self.record("met1.drawing", self.gate_strip, net)
+        self.gate_strips[net] = self.gate_strip
         self.gate_net = net
         self.gate_mcon_x = (xs[0], xs[-1])
+
+    def _gate_levels(self, strap_gates, top_strap):
+        # one contact a gate, and a metal 1 strap a gate net, each a level higher, reached on li
+        dims = self.dims
+        canvas = self.canvas
+        y0 = round(top_strap + dims.poly_over_cut, 6)
+        level = dims.rail + self.rail_gap
+        reach = dims.li_over_cut
+        for order, (net, gates) in enumerate(strap_gates.items()):
+            bottom = round(y0 - dims.m1_over_mcon + order * level, 6)
+            mcon_y = round(bottom + dims.m1_over_mcon, 6)
+            xs = []
+            for gate in gates:
+                self.record("poly.drawing", (gate.x, -dims.poly_endcap, gate.x + self.l, top_strap + dims.pad))
+                x0, _ = self._poly_cut(gate.x, top_strap)
+                self.record("li1.drawing", (x0 - reach, y0, x0 + dims.cut + reach, mcon_y + dims.mcon), net)
+                canvas.box("mcon.drawing", x0, mcon_y, x0 + dims.mcon, mcon_y + dims.mcon)
+                xs.append(x0)
+            left = xs[0] - dims.m1_over_mcon_end
+            right = xs[-1] + dims.mcon + dims.m1_over_mcon_end
+            shortfall = dims.m1_area / dims.rail - (right - left)
+            if shortfall > 0:
+                grow = canvas.snap_up(shortfall / 2)
+                left, right = left - grow, right + grow
+            strip = (round(left, 6), bottom, round(right, 6), round(bottom + dims.rail, 6))
+            self.record("met1.drawing", strip, net)
+            self.gate_strips[net] = strip
 
     def _region_straps(self, rails):
         dims = self.dims
         canvas = self.canvas
-        low, high = self.li_span
         mcon_offset = (dims.cut - dims.mcon) / 2
         self.mcon_x = {}
-        for net, left in self.regions:
+        for (net, left), (low, high) in zip(self.regions, self.region_spans):
             if net not in rails:
                 raise LayoutError(f"no rail for net {net}")
             bottom, _ = rails[net]
@@ -320,6 +387,7 @@ class RowDrawer:
         # a dummy gate away from the ring ties to the supply strips on its either side
         for index, y0 in self.local_ties:
             left, right = self._flanks(index)
+            high = self._span(self.gates[index].w)[1]
             self.record("li1.drawing", (left, y0, right, high), self.dummy_net)
         if not self.outside:
             return
@@ -330,6 +398,7 @@ class RowDrawer:
             if gate.device != DUMMY:
                 continue
             left, right = self._flanks(index)
+            high = self._span(gate.w)[1]
             self.record("li1.drawing", (left, lowest, right, high), self.dummy_net)
             if self.tie == "ring":
                 self.ring_links.append(("li1.drawing", left, right, lowest, self.dummy_net))

@@ -94,18 +94,53 @@ LATER = [
     {"device": "pfet_01v8_lvt", "ring": "ntap", "fingers": 1, "dummies": 0},
 ]
 
+# pairs, arrays, switch pairs and automatic patterns, after those
+LAST = [
+    {"kind": "pair"},
+    {"kind": "pair", "device": "pfet_01v8_lvt", "ring": "double", "fingers": 1},
+    {"kind": "pair", "pattern": "auto", "w": 420},
+    {"kind": "array", "rows": 2},
+    {"kind": "array", "rows": 3, "device": "pfet_01v8_lvt", "ring": "ntap"},
+    {"kind": "array", "rows": 2, "w": 420, "l": 350},
+    {"kind": "switch", "w": 840, "dummy_w": 480, "l": 350, "fingers": 1},
+    {"kind": "switch", "w": 4000, "dummy_w": 2000},
+    {"kind": "switch", "device": "pfet_01v8_lvt", "ring": "ntap", "w": 420, "dummy_w": 420, "l": 350},
+    {"pattern": "auto"},
+    {"pattern": "auto", "device": "pfet_01v8_lvt", "ring": "double", "cascode": {"gate": "vcas"}},
+    {"pattern": "auto", "ratio": [2, 3, 3], "fingers": 1},
+]
+
 
 def later_case(rng, number, pinned):
     values = case(rng, number)
     values.update({key: value for key, value in pinned.items() if key != "cascode"})
     values.setdefault("device", "nfet_01v8_lvt")
     values.setdefault("ring", "ptap")
-    if values.get("kind") == "device":
+    kind = values.get("kind")
+    if kind == "device":
         values["ratio"] = [rng.randint(1, 4)]
         values["pattern"] = "A" * values["ratio"][0]
         return values
+    if kind == "switch":
+        values["dummy_w"] = pinned.get("dummy_w", on_grid(rng, (W_NM[0], values["w"])))
+        values.pop("ratio")
+        values.pop("pattern")
+        return values
+    if kind in ("pair", "array"):
+        values["ratio"] = values["ratio"][:2]
     values["ratio"] = at_most_one_odd(values["ratio"])
-    values["pattern"] = palindrome(rng, values["ratio"])
+    if kind == "array":
+        # a palindrome over its mirror image with the letters swapped
+        values["ratio"] = [max(values["ratio"]) // 2 * 2 or 2] * 2
+        first = palindrome(rng, values["ratio"])
+        swapped = first.translate(str.maketrans("AB", "BA"))
+        rows = [first, swapped] * values.pop("rows")
+        values["pattern"] = rows[: len(rows) // 2]
+        values["ratio"] = [first.count("A") * len(values["pattern"])] * 2
+    elif pinned.get("pattern") == "auto":
+        values["pattern"] = "auto"
+    else:
+        values["pattern"] = palindrome(rng, values["ratio"])
     if "cascode" in pinned:
         values["cascode"] = {
             "w": on_grid(rng, W_NM),
@@ -119,6 +154,10 @@ def ports(values):
     supply = "vdd" if values.get("device", "nfet_01v8_lvt").startswith("pfet") else "vss"
     if values.get("kind") == "device":
         names = ["d", "g"]
+    elif values.get("kind") in ("pair", "array"):
+        names = ["d1", "d2", "g1", "g2", "s"]
+    elif values.get("kind") == "switch":
+        names = ["d", "s", "g", "gd"]
     else:
         outputs = len(values["ratio"]) - 1
         names = ["iin"] + (["iout"] if outputs == 1 else [f"iout{index}" for index in range(1, outputs + 1)])
@@ -140,8 +179,16 @@ def text(values):
         f"w: {um(values['w'])}",
         f"l: {um(values['l'])}",
         f"fingers: {values['fingers']}",
-        f"ratio: [{', '.join(str(units) for units in values['ratio'])}]",
-        f'pattern: "{values["pattern"]}"',
+    ]
+    if "dummy_w" in values:
+        lines.append(f"dummy_w: {um(values['dummy_w'])}")
+    if "ratio" in values:
+        lines.append(f"ratio: [{', '.join(str(units) for units in values['ratio'])}]")
+    if isinstance(values.get("pattern"), list):
+        lines += ["pattern:"] + [f'  - "{row}"' for row in values["pattern"]]
+    elif "pattern" in values:
+        lines.append(f'pattern: "{values["pattern"]}"')
+    lines += [
         f"dummies: {values['dummies']}",
         f"ring: {values.get('ring', 'ptap')}",
     ]
@@ -184,15 +231,15 @@ def main():
 
     rng = random.Random(SEED)
     cases = [case(rng, number) for number in range(1, COUNT + 1)]
-    for offset, pinned in enumerate(LATER, 1):
+    for offset, pinned in enumerate(LATER + LAST, 1):
         cases.append(later_case(rng, COUNT + offset, pinned))
     for values in cases:
         (HERE / f"{values['cell']}.yaml").write_text(text(values))
         print(
             f"{values['cell']}  {values.get('kind', 'mirror'):6}  {values.get('device', 'nfet_01v8_lvt')}  "
             f"{values.get('ring', 'ptap'):6}  w {um(values['w']):>5}  l {um(values['l']):>5}  "
-            f"fingers {values['fingers']}  dummies {values['dummies']}  ratio {values['ratio']}  "
-            f"{values['pattern']}  cascode {values.get('cascode', '-')}"
+            f"fingers {values['fingers']}  dummies {values['dummies']}  ratio {values.get('ratio', '-')}  "
+            f"{values.get('pattern', '-')}  cascode {values.get('cascode', '-')}"
         )
     config(cases)
 

@@ -9,6 +9,9 @@ The cells signed off so far are these.
 | `mirror_10to7` | the gate-width-ratioed 10:7 nfet_01v8_lvt current mirror that produces the 0.7 coefficient of a current-mode FFT: 10 reference and 7 output units of two 2/1 um fingers, one common-centroid row, a dummy finger at each end, in a ptap ring |
 | `mirror_1to4` | a 1:4 pfet_01v8_lvt mirror with a cascode row whose gate is its own pin `vcas`, the arrangement of the memory cell's bias source: units of two 2/1 um fingers in the pattern `BBABB`, each under a 2/1 um cascode finger pair, in a double ring |
 | `nfet_unit`, `pfet_unit` | a unit device of four 2/0.5 um fingers with a dummy at each end, in a ptap and an ntap ring |
+| `pair_matched` | two nfet_01v8_lvt devices of two units each, separate gates and drains, common source, interleaved `ABBA`, units of two 2/0.5 um fingers |
+| `array_centroid` | the same pair drawn as a two-row common-centroid array, `ABBA` over `BAAB`, with dummies at both ends of each row |
+| `switch_dummy` | the memory cell's gate switch (0.84/0.35 um) and its half-charge dummy (0.48/0.35 um) in one row, the dummy on the held side with drain and source on the held node |
 
 ## Use
 
@@ -57,20 +60,23 @@ ring: ptap
 | Key | Meaning |
 |---|---|
 | `cell` | cell name, equal to the file name |
-| `kind` | `device` or `mirror` |
+| `kind` | `device`, `mirror`, `pair`, `array` or `switch` |
 | `kit` | `sky130A`, the default |
 | `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
 | `w`, `l` | unit finger width and length in um, on the 5 nm grid; W from 0.42 um to 20 um, L from 0.35 um to 20 um |
 | `fingers` | fingers of one unit, 1 to 32 |
 | `ratio` | unit count of each device; the first is the diode-connected reference |
-| `pattern` | placement of units by letter, one string a row; letter counts must equal the ratio, and the centroids of the devices' drawn gates must lie within half a unit pitch of each other |
+| `pattern` | placement of units by letter, one string a row, or `auto` for a one-row mirror or pair; letter counts must equal the ratio, and the centroids of the devices' drawn gates must lie within half a unit pitch of each other (for an array also within half a row pitch) |
+| `dummy_w` | a switch only: the width of its charge dummy, which has the switch's L and finger count |
 | `dummies` | dummy fingers at each row end, 0 to 8, all terminals on the ring net |
 | `ring` | `ptap` for nfet rows; `ntap` (around the n-well) or `double` (an ntap ring inside a ptap ring) for pfet rows |
 | `cascode` | mirrors only: `w`, `l` and `gate` of a cascode row drawn above the first in the same pattern, each unit's cascode in series with it; `gate` is `iin` for a self-biased cascode or a pin of its own; `pattern`, if given, must equal the row's |
 
-A row holds at most 512 gates, dummies included. The centroid rule is applied to the gate positions that the layout generator plans, so a diffusion break, which widens the pitch where two devices' drains meet, counts. With one finger a unit, `ABABBA` is refused, although its letters are a third of a unit apart, because its drawn centroids are 0.78 of a unit pitch apart.
+A row holds at most 512 gates, dummies included. A pair and an array have two devices; an array has two or more rows. A switch takes no ratio and no pattern: it is drawn as one switch unit and one dummy unit, dummy first. The centroid rule is applied to the gate positions that the layout generator plans, so a diffusion break, which widens the pitch where two devices' drains meet, counts. With one finger a unit, `ABABBA` is refused, although its letters are a third of a unit apart, because its drawn centroids are 0.78 of a unit pitch apart.
 
-A description that breaks any of these is refused with the cell and the key named, and nothing is written in any view. `check` runs the same validation as `build` and reports on every file that it is given. The ports of a mirror are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on), the cascode gate if it has a pin of its own, and the supply (`vss` for nfet rows, `vdd` for pfet rows), followed by `vss` for the outer ring of a double ring. A unit device has `d`, `g` and the supply. With a cascode row the reference is diode-connected through its cascode: `iin` is the drain of the reference cascode and the gate of the lower row. Patterns of more than one row are not drawn yet.
+A description that breaks any of these is refused with the cell and the key named, and nothing is written in any view. `check` runs the same validation as `build` and reports on every file that it is given. The ports of a mirror are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on), the cascode gate if it has a pin of its own, and the supply (`vss` for nfet rows, `vdd` for pfet rows), followed by `vss` for the outer ring of a double ring. A unit device has `d`, `g` and the supply. With a cascode row the reference is diode-connected through its cascode: `iin` is the drain of the reference cascode and the gate of the lower row. A pair and an array have the ports `d1 d2 g1 g2 s` and the supply, with device A from `d1` to `s` under `g1` and B from `d2` to `s` under `g2`. A switch has `d s g gd` and the supply: the switch from `d` to the held node `s` under `g`, and the charge dummy with drain and source on `s` under `gd`.
+
+With `pattern: auto` the library places the units itself. It tries every arrangement of the units when there are at most 2,000 of them, and otherwise 2,000 drawn with a fixed seed, half of them mirrored halves, and keeps the one whose drawn centroids lie closest, then the narrowest row, then the first in alphabetical order. A ratio for which no arrangement meets the centroid rule, such as `[1, 5]`, is refused. `check` and `build` print the pattern chosen.
 
 ## Guard-ring checker
 
