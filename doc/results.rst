@@ -35,10 +35,10 @@ Planted faults
 
 One planted fault, the finger-drop patch, leaves out one finger of the middle output unit of ``mirror_10to7``. It is listed twice in ``signoff/si_memory.toml`` and caught twice: by the ratio row (0.65, 26 um of output gate over 40 um) and by LVS (output device 26 um wide in the layout against 28 um in the schematic). A second patch drops a finger of the first output unit instead. That moves the drawn centroid of the output device 0.51 of a unit pitch from the reference device's, and ``make gds`` refuses the description, as ``check`` does. Both results are from the run named above.
 
-Unit devices and the cascoded pfet mirror
------------------------------------------
+Primitives
+----------
 
-``signoff run signoff/si_memory.toml`` on commit 7cc6fc7 signed off ``nfet_unit``, ``pfet_unit`` and ``mirror_1to4`` alone in their rings: clean in DRC (KLayout deck and Magic's full rules), LVS with sizes and extraction. No bench measures them yet.
+``signoff run signoff/si_memory.toml`` on commit 26f03ba signed off every primitive drawn so far alone in its ring: clean in DRC (KLayout deck and Magic's full rules), LVS with sizes and extraction. No bench measures the cells other than ``mirror_10to7`` yet. The figures of ``nfet_unit``, ``pfet_unit`` and ``mirror_1to4`` were the same on commit 7cc6fc7.
 
 .. list-table::
    :header-rows: 1
@@ -55,13 +55,22 @@ Unit devices and the cascoded pfet mirror
    * - ``mirror_1to4`` (1:4 pfet, 2/1 um cascode row, double ring)
      - 201.0 um^2
      - 54.1 fF
+   * - ``pair_matched`` (``ABBA``, units of two 2/0.5 um fingers)
+     - 48.8 um^2
+     - 6.6 fF
+   * - ``array_centroid`` (``ABBA`` over ``BAAB``)
+     - 106.0 um^2
+     - 19.7 fF
+   * - ``switch_dummy`` (0.84/0.35 um switch, 0.48/0.35 um dummy)
+     - 25.7 um^2
+     - 1.6 fF
 
-``mirror_10to7`` kept its figures in the same run (0.7, 204.2 um^2, 29.8 fF).
+``mirror_10to7`` kept its figures in the same run (0.7, 204.2 um^2, 29.8 fF). In the LVS of ``switch_dummy`` the charge dummy, whose drain and source are both on the held node, is kept and compared, while the row-end dummies, with every terminal on the supply, are dropped.
 
 Generator sweep
 ---------------
 
-``signoff run signoff/sweep.toml`` on commit 7cc6fc7 judged 40 cells: 36 written by ``tests/cases/sweep/generate.py`` (seed 130) and four written by hand with a single-contact output rail. The first 24 generated cells are nfet mirrors of two and three devices (ratios up to 8, one to four fingers, W from 0.42 um to 4 um, L from 0.35 um to 2 um). The other 12 are pfet mirrors in ntap and double rings, cascoded mirrors of both polarities with a gate pin of their own and self-biased, and unit devices in every ring type. All 40 are clean in DRC, LVS with sizes and extraction, the ring checker passes on each, and the run ended ``SIGNOFF PASS``. The sweep's one binding row measures ``sweep_06`` (8:3), whose ratio stayed within 1% of 0.375 at tt, ss and ff. The first 28 cells were also clean on commit 7245eb2. The same 24 generated cells on the drawer of commit dac59c5 had 8 refused at build (fingers too narrow for their rails) and one failing the metal 1 minimum area.
+``signoff run signoff/sweep.toml`` on commit 26f03ba judged 52 cells: 48 written by ``tests/cases/sweep/generate.py`` (seed 130) and four written by hand with a single-contact output rail. The first 24 generated cells are nfet mirrors of two and three devices (ratios up to 8, one to four fingers, W from 0.42 um to 4 um, L from 0.35 um to 2 um). The next 12 are pfet mirrors in ntap and double rings, cascoded mirrors of both polarities with a gate pin of their own and self-biased, and unit devices in every ring type. The last 12 are pairs, arrays of two and three rows, switches with their charge dummies of both polarities, and automatic patterns for a mirror, a cascoded mirror, a three-device mirror and a pair. All 52 are clean in DRC, LVS with sizes and extraction, the ring checker passes on each, and the run ended ``SIGNOFF PASS``. The sweep's one binding row measures ``sweep_06`` (8:3), whose ratio stayed within 1% of 0.375 at tt, ss and ff. The first 28 cells were also clean on commit 7245eb2, and the first 40 on commit 7cc6fc7. The same 24 generated nfet mirrors on the drawer of commit dac59c5 had 8 refused at build (fingers too narrow for their rails) and one failing the metal 1 minimum area.
 
 Generation time
 ---------------
