@@ -4,7 +4,7 @@ RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff sweep ringcheck bench test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck bench test pytest pending misses clean
 
 all: views
 
@@ -31,7 +31,7 @@ ringcheck: gds
 	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(CELLS))
 
 # one build per description, so a refused one leaves the rest to be judged
-sweep: venv
+cellsweep: venv
 	rm -rf build/sweep
 	@refused=""; \
 	for description in $(SWEEP); do \
@@ -56,7 +56,7 @@ misses:
 	@echo "known misses (tests/misses.txt):"
 	@grep -v '^#' tests/misses.txt | sed 's/^/  /'
 
-test: pytest views ringcheck signoff sweep pending misses
+test: pytest views ringcheck signoff cellsweep pending misses
 
 clean:
 	rm -rf build

@@ -54,7 +54,7 @@ Review of the plan
      - medium
      - A ring check on the merged tap with one hole refuses a double ring and an n-well tap, and merging li1 into the tap hides a gap cut in the tap alone.
      - Closure on the tap layer alone, split by implant, one ring for each declared ring, with li1, metal 1 and contact pitch as separate conditions.
-     - ``alkmirrorkit ringcheck`` and ``tests/test_ringcheck.py``: a gap one grid step wide in the tap alone, a gap through every layer, a gap in li1 alone and in metal 1 alone over a closed tap, a double ring and an inner ring declared as the outer one, a device and a tap island outside the ring, contacts at the maximum pitch and one step past it on each contact layer, the worst side in both orders, a ring with two holes, a cell with no ring, a missing and a garbled file. ``make ringcheck`` runs it on every committed cell and ``make sweep`` on every sweep cell, and the ``ring_gap`` fault (one side left out of the ring generator) is caught by ``make ringcheck`` in ``signoff run``.
+     - ``alkmirrorkit ringcheck`` and ``tests/test_ringcheck.py``: a gap one grid step wide in the tap alone, a gap through every layer, a gap in li1 alone and in metal 1 alone over a closed tap, a double ring and an inner ring declared as the outer one, a device and a tap island outside the ring, contacts at the maximum pitch and one step past it on each contact layer, the worst side in both orders, a ring with two holes, a cell with no ring, a missing and a garbled file. ``make ringcheck`` runs it on every committed cell and ``make cellsweep`` on every sweep cell, and the ``ring_gap`` fault (one side left out of the ring generator) is caught by ``make ringcheck`` in ``signoff run``.
    * - 9
      - medium
      - signoff builds nothing, so a fault patch to a generator would leave the copy's GDS unchanged.

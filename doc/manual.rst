@@ -47,7 +47,7 @@ The rows are drawn as a core without a ring. ``ring.wrap`` places the core as an
 
 The cell written for stand-alone sign-off is flattened at the end, because extraction wants every port label on a shape of the top cell. ``alkmirrorkit.primitives.GENERATORS`` maps each ``kind`` to its generator, and the ring wrapper sees a core only through ``primitives.core.Core``: its shapes with their nets, its implant, its wells and well tap places, its supply rails and the dummy ties that reach for the ring.
 
-Extraction cannot show that a ring is closed, so ``alkmirrorkit ringcheck`` proves it on the GDS of every cell (see the README for its conditions). It is run by ``make ringcheck`` and on every sweep cell by ``make sweep``. The ``ring_gap`` fault, which leaves one side out of the ring generator, is caught by it in ``signoff run``.
+Extraction cannot show that a ring is closed, so ``alkmirrorkit ringcheck`` proves it on the GDS of every cell (see the README for its conditions). It is run by ``make ringcheck`` and on every sweep cell by ``make cellsweep``. The ``ring_gap`` fault, which leaves one side out of the ring generator, is caught by it in ``signoff run``.
 
 Schematic netlist
 -----------------

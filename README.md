@@ -31,7 +31,7 @@ make test
 | `make signoff` | the sign-off run |
 | `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell |
 | `make bench` | the time to write each cell's GDS and netlist (median of 5) and the shape count of each GDS, as a table; a benchmark, not a test |
-| `make sweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
+| `make cellsweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
 | `make test` | tests, views, ring check, sign-off, sweep, open rows and known misses |
 
 A single description can be checked or built by hand:
