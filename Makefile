@@ -2,6 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
+BLOCKS := $(sort $(shell grep -l '^kind: block' $(CELLS)))
+LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
 .PHONY: all venv gds spice views signoff cellsweep ringcheck bench test pytest pending misses clean
@@ -15,11 +17,13 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check '.[test]'
 	touch $@
 
+# blocks are not drawn yet, so they get their schematic only
 views: venv
-	$(RUN) build --views gds,spice $(CELLS)
+	$(RUN) build --views gds,spice $(LAYOUTS)
+	$(RUN) build --views spice $(BLOCKS)
 
 gds: venv
-	$(RUN) build --views gds $(CELLS)
+	$(RUN) build --views gds $(LAYOUTS)
 
 spice: venv
 	$(RUN) build --views spice $(CELLS)
@@ -28,7 +32,7 @@ signoff: views
 	signoff run signoff/si_memory.toml
 
 ringcheck: gds
-	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(CELLS))
+	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(LAYOUTS))
 
 # one build per description, so a refused one leaves the rest to be judged
 cellsweep: venv
@@ -43,7 +47,7 @@ cellsweep: venv
 	exit $$judged
 
 bench: venv
-	$(RUN) bench $(CELLS) $(SWEEP)
+	$(RUN) bench $(LAYOUTS) $(SWEEP)
 
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

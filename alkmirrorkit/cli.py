@@ -16,14 +16,15 @@ def read(path):
 
 
 def chosen(description):
-    return f"pattern {description.cell} {description.pattern[0]} (auto)"
+    parts = [part.description for part in description.parts] if description.kind == "block" else [description]
+    return [f"pattern {part.cell} {part.pattern[0]} (auto)" for part in parts if part.auto]
 
 
 def build(paths, views, out):
     loaded = [read(path) for path in paths]
     for description in loaded:
-        if description.auto:
-            print(chosen(description))
+        for line in chosen(description):
+            print(line)
     drawn = []
     for description in loaded:
         if "gds" in views:
@@ -107,8 +108,8 @@ def check(paths):
             refused += 1
             continue
         print(f"ok     {description.cell}")
-        if description.auto:
-            print(f"       {chosen(description)}")
+        for line in chosen(description):
+            print(f"       {line}")
     return 1 if refused else 0
 
 

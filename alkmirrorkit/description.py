@@ -9,7 +9,8 @@ from .errors import DescriptionError
 
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 KITS = ("sky130A",)
-KINDS = ("device", "mirror", "pair", "array", "switch")
+KINDS = ("device", "mirror", "pair", "array", "switch", "cap", "block")
+PRIMITIVE_KINDS = ("device", "mirror", "pair", "array", "switch")
 RINGS = ("ptap", "ntap", "double")
 RINGS_OF = {"n": ("ptap",), "p": ("ntap", "double")}
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -36,6 +37,7 @@ OPTIONAL = {
     "pattern": None,
     "cascode": None,
     "dummy_w": None,
+    "source": False,
 }
 AUTO = "auto"
 SWITCH_PATTERN = "BA"
@@ -68,6 +70,7 @@ class Description:
     cascode: Cascode = None
     dummy_w: float = None
     auto: bool = False
+    source_port: bool = False
     source: str = ""
 
     @property
@@ -100,7 +103,9 @@ class Description:
     @property
     def ports(self):
         if self.kind == "device":
-            names = ["d", "g"]
+            names = ["d", "g"] + (["s"] if self.source_port else [])
+            if self.cascode and self.cascode.gate != "g":
+                names.append(self.cascode.gate)
         elif self.kind in ("pair", "array"):
             names = ["d1", "d2", "g1", "g2", "s"]
         elif self.kind == "switch":
@@ -168,6 +173,10 @@ def from_mapping(data, source=""):
     cell = data.get("cell")
     if not isinstance(cell, str) or not CELL_RE.match(cell):
         raise DescriptionError(f"{source or 'description'}: cell: missing or not a lower-case name ({cell!r})")
+    if data.get("kind") == "block":
+        return _block(cell, data, source)
+    if data.get("kind") == "cap":
+        return _cap(cell, data, source)
     unknown = sorted(set(data) - set(REQUIRED) - set(OPTIONAL))
     if unknown:
         _fail(cell, unknown[0], f"unknown key; known keys: {', '.join(sorted(set(REQUIRED) | set(OPTIONAL)))}")
@@ -250,6 +259,13 @@ def from_mapping(data, source=""):
     if gates > MAX_GATES:
         _fail(cell, "ratio", f"{gates} gates in all, over the maximum of {MAX_GATES}")
     cascode = _cascode(cell, kind, values["cascode"], rows, len(ratio))
+    source_port = values["source"]
+    if not isinstance(source_port, bool):
+        _fail(cell, "source", f"expected true or false, got {source_port!r}")
+    if source_port and kind != "device":
+        _fail(cell, "source", f"only a unit device takes a source pin, not a {kind}")
+    if source_port and cascode:
+        _fail(cell, "source", "a cascoded device has its source on the supply")
 
     return Description(
         cell=cell,
@@ -266,6 +282,7 @@ def from_mapping(data, source=""):
         cascode=cascode,
         dummy_w=dummy_w,
         auto=auto,
+        source_port=source_port,
         source=source,
     )
 
@@ -273,8 +290,8 @@ def from_mapping(data, source=""):
 def _cascode(cell, kind, data, rows, devices):
     if data is None:
         return None
-    if kind != "mirror":
-        _fail(cell, "cascode", f"only a mirror takes a cascode row, not a {kind}")
+    if kind not in ("mirror", "device"):
+        _fail(cell, "cascode", f"only a mirror or a unit device takes a cascode row, not a {kind}")
     if not isinstance(data, dict):
         _fail(cell, "cascode", f"expected a mapping with w, l and gate, got {data!r}")
     unknown = sorted(set(data) - set(CASCODE_KEYS))
@@ -286,9 +303,12 @@ def _cascode(cell, kind, data, rows, devices):
     w = _number(cell, {"cascode.w": data["w"]}, "cascode.w", MIN_W, MAX_W)
     l = _number(cell, {"cascode.l": data["l"]}, "cascode.l", MIN_L, MAX_L)
     gate = data["gate"]
-    taken = {"iout", "vdd", "vss"} | {f"iout{index}" for index in range(1, devices)}
+    if kind == "device":
+        taken, own = {"d", "s", "vdd", "vss"}, "g"
+    else:
+        taken, own = {"iout", "vdd", "vss"} | {f"iout{index}" for index in range(1, devices)}, "iin"
     if not isinstance(gate, str) or not NET_RE.match(gate) or gate in taken or gate.startswith("mid_"):
-        _fail(cell, "cascode.gate", f"expected iin or a pin name of its own, got {gate!r}")
+        _fail(cell, "cascode.gate", f"expected {own} or a pin name of its own, got {gate!r}")
     if "pattern" in data:
         if not rows:
             _fail(cell, "cascode.pattern", "an automatic pattern is shared by the cascode row and takes none of its own")
@@ -313,3 +333,133 @@ def load(path):
     if path.stem != description.cell:
         raise DescriptionError(f"{description.cell}: cell: the file is named {path.name}, not {description.cell}.yaml")
     return description
+
+
+CAP_KEYS = ("cell", "kind", "kit", "unit", "rows", "columns")
+MAX_CAP_UNIT = 30.0
+MIN_CAP_UNIT = 2.0
+MAX_CAP_UNITS = 64
+
+
+@dataclass
+class Cap:
+    cell: str
+    unit: float
+    rows: int
+    columns: int
+    kit: str = "sky130A"
+    kind: str = "cap"
+    source: str = ""
+    auto: bool = False
+
+    @property
+    def ports(self):
+        return ["top", "bottom"]
+
+
+def _cap(cell, data, source):
+    unknown = sorted(set(data) - set(CAP_KEYS))
+    if unknown:
+        _fail(cell, unknown[0], f"unknown key; known keys for a cap: {', '.join(CAP_KEYS)}")
+    for key in ("unit", "rows", "columns"):
+        if key not in data:
+            _fail(cell, key, "missing key")
+    kit = data.get("kit", "sky130A")
+    if kit not in KITS:
+        _fail(cell, "kit", f"unknown kit {kit!r}; allowed: {', '.join(KITS)}")
+    unit = _number(cell, data, "unit", MIN_CAP_UNIT, MAX_CAP_UNIT)
+    rows = _count(cell, data, "rows", 1, MAX_CAP_UNITS)
+    columns = _count(cell, data, "columns", 1, MAX_CAP_UNITS)
+    if rows * columns > MAX_CAP_UNITS:
+        _fail(cell, "columns", f"{rows * columns} units in all, over the maximum of {MAX_CAP_UNITS}")
+    return Cap(cell, unit, rows, columns, kit, source=source)
+
+
+BLOCK_KEYS = ("cell", "kind", "kit", "ports", "parts")
+PART_KEYS = ("name", "nets")
+
+
+@dataclass
+class Part:
+    name: str
+    description: object
+    nets: dict
+
+
+@dataclass
+class Block:
+    cell: str
+    ports: list
+    parts: list
+    kit: str = "sky130A"
+    kind: str = "block"
+    source: str = ""
+    auto: bool = False
+
+    def part(self, name):
+        for part in self.parts:
+            if part.name == name:
+                return part
+        raise DescriptionError(f"{self.cell}: parts: no part named {name!r}")
+
+
+def _block(cell, data, source):
+    unknown = sorted(set(data) - set(BLOCK_KEYS))
+    if unknown:
+        _fail(cell, unknown[0], f"unknown key; known keys for a block: {', '.join(BLOCK_KEYS)}")
+    for key in ("ports", "parts"):
+        if key not in data:
+            _fail(cell, key, "missing key")
+    kit = data.get("kit", "sky130A")
+    if kit not in KITS:
+        _fail(cell, "kit", f"unknown kit {kit!r}; allowed: {', '.join(KITS)}")
+    ports = data["ports"]
+    if not isinstance(ports, list) or not ports or not all(isinstance(net, str) and NET_RE.match(net) for net in ports):
+        _fail(cell, "ports", f"expected a list of net names, got {ports!r}")
+    if len(set(ports)) != len(ports):
+        _fail(cell, "ports", "a port is named twice")
+    entries = data["parts"]
+    if not isinstance(entries, list) or not entries:
+        _fail(cell, "parts", f"expected a list of part descriptions, got {entries!r}")
+
+    parts = []
+    used = set()
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict):
+            _fail(cell, f"parts[{number}]", f"expected a mapping, got {entry!r}")
+        name = entry.get("name")
+        if not isinstance(name, str) or not NET_RE.match(name):
+            _fail(cell, f"parts[{number}].name", f"missing or not a lower-case name ({name!r})")
+        if any(part.name == name for part in parts):
+            _fail(cell, f"parts.{name}", "a part is named twice")
+        if entry.get("kind") == "block":
+            _fail(cell, f"parts.{name}.kind", "a block does not hold blocks")
+        values = {key: value for key, value in entry.items() if key not in PART_KEYS}
+        values["cell"] = f"{cell}_{name}"
+        if values.get("kind") in PRIMITIVE_KINDS and "device" in values and "ring" not in values:
+            device = values["device"]
+            if device in DEVICES:
+                values["ring"] = RINGS_OF[device[0]][0]
+        try:
+            description = from_mapping(values, source)
+        except DescriptionError as error:
+            raise DescriptionError(f"{cell}: parts.{name}: {str(error).split(': ', 1)[1]}") from None
+        nets = entry.get("nets")
+        if not isinstance(nets, dict):
+            _fail(cell, f"parts.{name}.nets", f"expected a mapping of part ports to nets, got {nets!r}")
+        missing = [port for port in description.ports if port not in nets]
+        if missing:
+            _fail(cell, f"parts.{name}.nets", f"port {missing[0]} is not connected")
+        stray = sorted(set(nets) - set(description.ports))
+        if stray:
+            _fail(cell, f"parts.{name}.nets", f"{stray[0]} is not a port of the part; its ports: {' '.join(description.ports)}")
+        for port, net in nets.items():
+            if not isinstance(net, str) or not NET_RE.match(net):
+                _fail(cell, f"parts.{name}.nets.{port}", f"expected a net name, got {net!r}")
+            used.add(net)
+        parts.append(Part(name, description, dict(nets)))
+
+    unused = [net for net in ports if net not in used]
+    if unused:
+        _fail(cell, "ports", f"port {unused[0]} reaches no part")
+    return Block(cell, list(ports), parts, kit, source=source)

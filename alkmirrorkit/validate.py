@@ -65,6 +65,18 @@ def _array(description, table):
 def validate(description):
     cell = description.cell
     table = rule_table.load(description.kit)
+    if description.kind == "block":
+        for part in description.parts:
+            try:
+                validate(part.description)
+            except DescriptionError as error:
+                raise DescriptionError(f"{cell}: parts.{part.name}: {str(error).split(': ', 1)[1]}") from None
+        return description
+    if description.kind == "cap":
+        steps = description.unit / table.grid
+        if abs(steps - round(steps)) > 1e-6:
+            _fail(cell, "unit", f"{description.unit} um is off the {table.grid:g} um grid")
+        return description
     _on_grid(description, table)
 
     if description.auto:

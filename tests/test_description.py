@@ -178,7 +178,24 @@ def test_cascode_missing_and_garbled():
     refused(changed(cascode=cascode(gate="V cas")), "probe: cascode.gate:")
     refused(changed(cascode=cascode(colour="red")), "probe: cascode.colour: unknown key")
     refused(changed(cascode="wide"), "probe: cascode:", "expected a mapping")
-    refused(changed(kind="device", ratio=[2], pattern="AA", cascode=cascode()), "probe: cascode:", "only a mirror")
+    refused(changed(kind="pair", ratio=[2, 2], pattern="ABBA", cascode=cascode()), "probe: cascode:", "only a mirror or a unit device")
+
+
+def device(**values):
+    return changed(kind="device", ratio=[2], pattern="AA", **values)
+
+
+def test_device_source_and_cascode():
+    assert validated(kind="device", ratio=[2], pattern="AA").ports == ["d", "g", "vss"]
+    assert validated(kind="device", ratio=[2], pattern="AA", source=True).ports == ["d", "g", "s", "vss"]
+    cell = validated(kind="device", ratio=[2], pattern="AA", cascode=cascode(gate="vcg"))
+    assert cell.ports == ["d", "g", "vcg", "vss"]
+    assert validated(kind="device", ratio=[2], pattern="AA", cascode=cascode(gate="g")).ports == ["d", "g", "vss"]
+    refused(device(cascode=cascode(gate="iin", w=0.415)), "probe: cascode.w:", "under the 0.42 um minimum")
+    refused(device(cascode=cascode(gate="s")), "probe: cascode.gate:", "expected g or a pin name of its own")
+    refused(device(source="yes"), "probe: source:", "expected true or false")
+    refused(device(source=True, cascode=cascode()), "probe: source:", "on the supply")
+    refused(changed(source=True), "probe: source:", "only a unit device")
 
 
 def test_not_a_number_in_a_file(cases):
@@ -267,3 +284,56 @@ def test_automatic_pattern_keys(capsys):
     refused(changed(pattern="automatic"), "probe: pattern:")
     refused(changed(pattern=""), "probe: pattern:")
     refused(changed(pattern="auto", cascode={"w": 1.0, "l": 0.5, "gate": "vcas", "pattern": "ABA"}), "probe: cascode.pattern:")
+
+
+def test_committed_block(root):
+    block = validate(description.load(root / "cells" / "si_memory.yaml"))
+    assert block.ports == ["iin", "iout", "ibias", "gin", "gsw", "gdum", "gout", "vdd", "vss"]
+    assert block.part("memory").description.cascode.gate == "ncg"
+    assert block.part("bias_mirror").description.pattern[0].count("A") == 2
+    assert block.part("hold").description.ports == ["top", "bottom"]
+    assert {part.description.cell for part in block.parts} == {f"si_memory_{part.name}" for part in block.parts}
+
+
+UNIT = {"name": "upper", "kind": "device", "device": "nfet_01v8_lvt", "w": 1.0, "l": 0.5, "nets": {"d": "a", "g": "g", "vss": "vss"}}
+
+
+def block(**values):
+    return changed_mapping({"cell": "probe", "kind": "block", "ports": ["a", "g", "vss"], "parts": [dict(UNIT)]}, **values)
+
+
+def test_block_refusals():
+    description.from_mapping(block())
+    refused(block(parts=None), "probe: parts: missing key")
+    refused(block(parts=[]), "probe: parts:", "expected a list")
+    refused(block(ports="a g"), "probe: ports:", "expected a list of net names")
+    refused(block(ports=["a", "a", "g", "vss"]), "probe: ports:", "named twice")
+    refused(block(ports=["a", "g", "vss", "spare"]), "probe: ports:", "port spare reaches no part")
+    refused(block(colour="red"), "probe: colour: unknown key")
+    refused(block(parts=[dict(UNIT), dict(UNIT)]), "probe: parts.upper:", "named twice")
+    refused(block(parts=[changed_mapping(UNIT, w=0.415)]), "probe: parts.upper: w:", "under the 0.42 um minimum")
+    refused(block(parts=[changed_mapping(UNIT, nets={"d": "a", "g": "g"})]), "probe: parts.upper.nets:", "port vss is not connected")
+    refused(block(parts=[changed_mapping(UNIT, nets={"d": "a", "g": "g", "vss": "vss", "x": "a"})]), "probe: parts.upper.nets:", "x is not a port")
+    refused(block(parts=[changed_mapping(UNIT, nets={"d": "a", "g": 5, "vss": "vss"})]), "probe: parts.upper.nets.g:")
+    refused(block(parts=[changed_mapping(UNIT, name="Upper")]), "probe: parts[1].name:")
+    refused(block(parts=["upper"]), "probe: parts[1]:", "expected a mapping")
+    refused(block(parts=[changed_mapping(UNIT, kind="block")]), "probe: parts.upper.kind:", "does not hold blocks")
+    with pytest.raises(DescriptionError, match="probe: parts.upper: w: 1.003 um is off the 0.005 um grid"):
+        validate(description.from_mapping(block(parts=[changed_mapping(UNIT, w=1.003)])))
+
+
+CAP = {"cell": "probe", "kind": "cap", "unit": 8.5, "rows": 1, "columns": 1}
+
+
+def test_cap_limits():
+    description.from_mapping(changed_mapping(CAP, unit=2.0))
+    description.from_mapping(changed_mapping(CAP, unit=30.0, rows=8, columns=8))
+    refused(changed_mapping(CAP, unit=1.995), "probe: unit:", "under the 2.0 um minimum")
+    refused(changed_mapping(CAP, unit=30.005), "probe: unit:", "over the 30.0 um maximum")
+    refused(changed_mapping(CAP, rows=0), "probe: rows:")
+    refused(changed_mapping(CAP, rows=5, columns=13), "probe: columns:", "65 units in all")
+    refused(changed_mapping(CAP, unit=None), "probe: unit: missing key")
+    refused(changed_mapping(CAP, unit="big"), "probe: unit:", "expected a number")
+    refused(changed_mapping(CAP, w=2.0), "probe: w: unknown key")
+    with pytest.raises(DescriptionError, match="probe: unit: 8.503 um is off the 0.005 um grid"):
+        validate(description.from_mapping(changed_mapping(CAP, unit=8.503)))

@@ -60,7 +60,6 @@ def planned_junction_area(row, w, l):
     return sum((edges[index][1] - edges[index][0]) * w for index in active)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="miss: schematic devices carry no junction areas yet")
 def test_schematic_junctions_match_planned(committed):
     cell, row = committed
     planned = planned_junction_area(row, cell.w, cell.l)

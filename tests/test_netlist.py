@@ -1,4 +1,5 @@
 import ast
+import re
 
 import pytest
 
@@ -20,7 +21,12 @@ def build_switch(**values):
 
 
 def fields_of(text):
-    return {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
+    return {line.split()[0]: line.split() for line in plain(text)[1:-1]}
+
+
+def plain(text):
+    """Lines of a netlist without the junction sizes, which test_junctions checks."""
+    return [re.sub(r" ad=\S+ as=\S+ pd=\S+ ps=\S+", "", line) for line in text.splitlines()]
 
 
 def test_mirror_netlist(root):
@@ -109,7 +115,7 @@ def test_check_passes_good_files(cases, capsys):
 
 def test_pfet_device():
     cell = build(kind="device", device="pfet_01v8_lvt", ring="ntap", ratio=[3], pattern=None, fingers=1, w=2.0, l=0.35)
-    assert netlist.write(cell).splitlines() == [
+    assert plain(netlist.write(cell)) == [
         ".subckt probe d g vdd",
         f"XM d g vdd vdd {PFET} w=2 l=0.35 m=3",
         f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.35 m=2",
@@ -119,7 +125,7 @@ def test_pfet_device():
 
 def test_nfet_device_fingers():
     cell = build(kind="device", ratio=[2], pattern=None, fingers=4, dummies=2, w=0.42)
-    assert netlist.write(cell).splitlines() == [
+    assert plain(netlist.write(cell)) == [
         ".subckt probe d g vss",
         f"XM d g vss vss {NFET} w=0.42 l=0.5 m=8",
         f"XDUMMY vss vss vss vss {NFET} w=0.42 l=0.5 m=4",
@@ -130,7 +136,7 @@ def test_nfet_device_fingers():
 def test_pfet_cascode_double_ring():
     cascode = {"w": 1.5, "l": 0.5, "gate": "vcas"}
     cell = build(device="pfet_01v8_lvt", ring="double", ratio=[1, 4], pattern="BBABB", w=2.0, cascode=cascode)
-    lines = netlist.write(cell).splitlines()
+    lines = plain(netlist.write(cell))
     assert lines == [
         ".subckt probe iin iout vcas vdd vss",
         f"XMA mid_a iin vdd vdd {PFET} w=2 l=0.5 m=2",
@@ -205,7 +211,7 @@ def test_ports_follow_description():
     for values in ({}, {"device": "pfet_01v8_lvt", "ring": "double"}, {"cascode": {"w": 1.0, "l": 0.5, "gate": "vcas"}}):
         cell = build(**values)
         assert netlist.ports(cell) == cell.ports
-        assert netlist.write(cell).splitlines()[0] == f".subckt probe {' '.join(cell.ports)}"
+        assert plain(netlist.write(cell))[0] == f".subckt probe {' '.join(cell.ports)}"
 
 
 def test_netlister_shares_no_layout_code(root):
@@ -217,12 +223,12 @@ def test_netlister_shares_no_layout_code(root):
             local |= {module} if module else {alias.name for alias in node.names}
         elif isinstance(node, ast.Import):
             local |= {alias.name.removeprefix("alkmirrorkit.") for alias in node.names if alias.name.startswith("alkmirrorkit")}
-    assert local and local <= {"errors", "description"}
+    assert local and local <= {"errors", "description", "rules"}
 
 
 def test_nfet_pair():
     cell = build(kind="pair", ratio=[2, 2], pattern="ABBA", fingers=2)
-    assert netlist.write(cell).splitlines() == [
+    assert plain(netlist.write(cell)) == [
         ".subckt probe d1 d2 g1 g2 s vss",
         f"XMA d1 g1 s vss {NFET} w=1 l=0.5 m=4",
         f"XMB d2 g2 s vss {NFET} w=1 l=0.5 m=4",
@@ -233,7 +239,7 @@ def test_nfet_pair():
 
 def test_pfet_pair_double_ring():
     cell = build(kind="pair", device="pfet_01v8_lvt", ring="double", ratio=[1, 3], pattern="BABB", fingers=1, w=2.0)
-    lines = netlist.write(cell).splitlines()
+    lines = plain(netlist.write(cell))
     assert lines == [
         ".subckt probe d1 d2 g1 g2 s vdd vss",
         f"XMA d1 g1 s vdd {PFET} w=2 l=0.5 m=1",
@@ -247,7 +253,7 @@ def test_pfet_pair_double_ring():
 def test_array_dummies_per_row():
     cell = build(kind="array", ratio=[4, 4], pattern=["ABBA", "BAAB"], fingers=1, dummies=2)
     assert cell.rows == 2
-    assert netlist.write(cell).splitlines() == [
+    assert plain(netlist.write(cell)) == [
         ".subckt probe d1 d2 g1 g2 s vss",
         f"XMA d1 g1 s vss {NFET} w=1 l=0.5 m=4",
         f"XMB d2 g2 s vss {NFET} w=1 l=0.5 m=4",
@@ -258,7 +264,7 @@ def test_array_dummies_per_row():
 
 def test_switch():
     cell = build_switch()
-    assert netlist.write(cell).splitlines() == [
+    assert plain(netlist.write(cell)) == [
         ".subckt probe d s g gd vss",
         f"XMA d g s vss {NFET} w=0.84 l=0.35 m=2",
         f"XMB s gd s vss {NFET} w=0.48 l=0.35 m=2",
@@ -270,7 +276,7 @@ def test_switch():
 
 def test_switch_without_dummies():
     text = netlist.write(build_switch(dummies=0, fingers=3))
-    assert text.splitlines() == [
+    assert plain(text) == [
         ".subckt probe d s g gd vss",
         f"XMA d g s vss {NFET} w=0.84 l=0.35 m=3",
         f"XMB s gd s vss {NFET} w=0.48 l=0.35 m=3",
@@ -308,3 +314,54 @@ def test_auto_pattern_matches_explicit(values, pattern):
     # the layout side fills the pattern in later, which must change nothing
     automatic.pattern = [pattern[::-1]]
     assert netlist.write(automatic) == expected
+
+
+def test_junctions_of_a_unit_device_by_hand(root):
+    # licon.11 (0.055 um) + licon.1 (0.17 um) + licon.11 between two gates: 0.28 um, half to each finger side
+    cell = description.load(root / "cells" / "nfet_unit.yaml")
+    lines = netlist.write(cell).splitlines()
+    device = dict(field.split("=") for field in lines[1].split() if "=" in field)
+    assert float(device["ad"]) == pytest.approx(2.0 * 0.14)
+    assert float(device["as"]) == pytest.approx(2.0 * 0.14)
+    assert float(device["pd"]) == pytest.approx(0.28)
+    assert float(device["ps"]) == pytest.approx(0.28)
+    assert device["m"] == "4"
+
+
+def test_junctions_on_every_device(root):
+    for path in sorted((root / "cells").glob("*.yaml")):
+        for line in netlist.write(description.load(path)).splitlines():
+            if line.startswith("XM") or line.startswith("XC") or line.startswith("XDUMMY"):
+                if "cap_mim" in line:
+                    continue
+                assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
+
+
+def test_cap_netlist():
+    cap = description.from_mapping({"cell": "probe", "kind": "cap", "unit": 4.25, "rows": 2, "columns": 2})
+    assert netlist.write(cap).splitlines() == [
+        ".subckt probe top bottom",
+        "XC top bottom sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25 m=4",
+        ".ends",
+    ]
+
+
+BLOCK = {
+    "cell": "probe",
+    "kind": "block",
+    "ports": ["a", "b", "g", "vss"],
+    "parts": [
+        {"name": "upper", "kind": "device", "device": "nfet_01v8_lvt", "w": 1.0, "l": 0.5, "fingers": 2,
+         "nets": {"d": "a", "g": "g", "vss": "vss"}},
+        {"name": "hold", "kind": "cap", "unit": 4.0, "rows": 1, "columns": 1, "nets": {"top": "a", "bottom": "b"}},
+    ],
+}
+
+
+def test_block_netlist():
+    block = description.from_mapping(BLOCK)
+    text = netlist.write(block)
+    assert ".subckt probe_upper d g vss" in text
+    assert ".subckt probe_hold top bottom" in text
+    lines = text.splitlines()
+    assert lines[-4:] == [".subckt probe a b g vss", "Xupper a g vss probe_upper", "Xhold a b probe_hold", ".ends"]

@@ -12,6 +12,8 @@ GENERATORS = {
 
 def draw(description):
     generator = GENERATORS.get(description.kind)
+    if description.kind in ("block", "cap"):
+        raise LayoutError(f"{description.cell}: kind: a {description.kind} is not drawn yet")
     if generator is None:
         raise LayoutError(f"{description.cell}: kind: no generator for {description.kind!r}")
     return generator(description)

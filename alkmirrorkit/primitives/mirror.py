@@ -25,7 +25,14 @@ def row_specs(description):
     supply = description.supply
     kind = description.kind
     if kind == "device":
-        return [RowSpec("main", {"A": ("d", "g", supply)}, description.w, description.l)]
+        cascode = description.cascode
+        if cascode is None:
+            source = "s" if description.source_port else supply
+            return [RowSpec("main", {"A": ("d", "g", source)}, description.w, description.l)]
+        return [
+            RowSpec("main", {"A": ("mid_a", "g", supply)}, description.w, description.l),
+            RowSpec("cascode", {"A": ("d", cascode.gate, "mid_a")}, cascode.w, cascode.l),
+        ]
     if kind in ("pair", "array"):
         nets = {"A": ("d1", "g1", "s"), "B": ("d2", "g2", "s")}
         names = ["main"] if kind == "pair" else [f"row{index + 1}" for index in range(description.rows)]

@@ -334,8 +334,8 @@ class RowDrawer:
         for x0 in xs:
             canvas.box("mcon.drawing", x0, y0, x0 + dims.mcon, y0 + dims.mcon)
         enclose = dims.m1_over_mcon
-        reach = dims.m1_over_mcon_end
-        self.gate_strip = (xs[0] - reach, y0 - enclose, xs[-1] + dims.mcon + reach, y0 + dims.mcon + enclose)
+        left, right = self._min_area(xs[0] - dims.m1_over_mcon_end, xs[-1] + dims.mcon + dims.m1_over_mcon_end)
+        self.gate_strip = (left, y0 - enclose, right, y0 + dims.mcon + enclose)
         self.record("met1.drawing", self.gate_strip, net)
         self.gate_strips[net] = self.gate_strip
         self.gate_net = net
@@ -358,13 +358,8 @@ class RowDrawer:
                 self.record("li1.drawing", (x0 - reach, y0, x0 + dims.cut + reach, mcon_y + dims.mcon), net)
                 canvas.box("mcon.drawing", x0, mcon_y, x0 + dims.mcon, mcon_y + dims.mcon)
                 xs.append(x0)
-            left = xs[0] - dims.m1_over_mcon_end
-            right = xs[-1] + dims.mcon + dims.m1_over_mcon_end
-            shortfall = dims.m1_area / dims.rail - (right - left)
-            if shortfall > 0:
-                grow = canvas.snap_up(shortfall / 2)
-                left, right = left - grow, right + grow
-            strip = (round(left, 6), bottom, round(right, 6), round(bottom + dims.rail, 6))
+            left, right = self._min_area(xs[0] - dims.m1_over_mcon_end, xs[-1] + dims.mcon + dims.m1_over_mcon_end)
+            strip = (left, bottom, right, round(bottom + dims.rail, 6))
             self.record("met1.drawing", strip, net)
             self.gate_strips[net] = strip
 
@@ -415,14 +410,8 @@ class RowDrawer:
             xs[self.gate_net].extend(self.gate_mcon_x)
         self.rail_boxes = {}
         for net, (bottom, top) in rails.items():
-            left = min(xs[net]) - dims.m1_over_mcon_end
-            right = max(xs[net]) + dims.mcon + dims.m1_over_mcon_end
-            shortfall = dims.m1_area / (top - bottom) - (right - left)
-            if shortfall > 0:
-                grow = canvas.snap_up(shortfall / 2)
-                left -= grow
-                right += grow
-            box = (round(left, 6), bottom, round(right, 6), top)
+            left, right = self._min_area(min(xs[net]) - dims.m1_over_mcon_end, max(xs[net]) + dims.mcon + dims.m1_over_mcon_end)
+            box = (left, bottom, right, top)
             self.rail_boxes[net] = box
             self.record("met1.drawing", box, net)
         if self.gate_net in rails:
@@ -435,6 +424,15 @@ class RowDrawer:
                     self.gate_strip[1] + dims.rail,
                 )
                 self.record("met1.drawing", stub, self.gate_net)
+
+    def _min_area(self, left, right):
+        # a metal 1 strap as wide as a rail, lengthened evenly to the minimum area
+        dims = self.dims
+        shortfall = dims.m1_area / dims.rail - (right - left)
+        if shortfall > 0:
+            grow = self.canvas.snap_up(shortfall / 2)
+            left, right = left - grow, right + grow
+        return round(left, 6), round(right, 6)
 
     def _bridge_npc(self):
         # magic bridges nitride cuts closer than its bridge distance on output; draw the bridge here

@@ -110,6 +110,16 @@ LAST = [
     {"pattern": "auto", "ratio": [2, 3, 3], "fingers": 1},
 ]
 
+# unit devices with a source pin or a cascode row, and single fingers whose gate strap is short
+FINAL = [
+    {"kind": "device", "source": True},
+    {"kind": "device", "device": "pfet_01v8_lvt", "ring": "ntap", "source": True, "fingers": 1, "l": 2000},
+    {"kind": "device", "cascode": {"gate": "vcg"}},
+    {"kind": "device", "device": "pfet_01v8_lvt", "ring": "double", "cascode": {"gate": "g"}},
+    {"kind": "device", "w": 420, "l": 4000, "fingers": 1, "single": True},
+    {"kind": "device", "device": "pfet_01v8_lvt", "ring": "ntap", "w": 420, "l": 2000, "fingers": 1, "single": True},
+]
+
 
 def later_case(rng, number, pinned):
     values = case(rng, number)
@@ -118,8 +128,11 @@ def later_case(rng, number, pinned):
     values.setdefault("ring", "ptap")
     kind = values.get("kind")
     if kind == "device":
-        values["ratio"] = [rng.randint(1, 4)]
+        values["ratio"] = [1 if pinned.get("single") else rng.randint(1, 4)]
         values["pattern"] = "A" * values["ratio"][0]
+        values.pop("single", None)
+        if "cascode" in pinned:
+            values["cascode"] = {"w": on_grid(rng, W_NM), "l": on_grid(rng, L_NM), **pinned["cascode"]}
         return values
     if kind == "switch":
         values["dummy_w"] = pinned.get("dummy_w", on_grid(rng, (W_NM[0], values["w"])))
@@ -153,7 +166,10 @@ def later_case(rng, number, pinned):
 def ports(values):
     supply = "vdd" if values.get("device", "nfet_01v8_lvt").startswith("pfet") else "vss"
     if values.get("kind") == "device":
-        names = ["d", "g"]
+        names = ["d", "g"] + (["s"] if values.get("source") else [])
+        gate = values.get("cascode", {}).get("gate", "g")
+        if gate != "g":
+            names.append(gate)
     elif values.get("kind") in ("pair", "array"):
         names = ["d1", "d2", "g1", "g2", "s"]
     elif values.get("kind") == "switch":
@@ -192,6 +208,8 @@ def text(values):
         f"dummies: {values['dummies']}",
         f"ring: {values.get('ring', 'ptap')}",
     ]
+    if values.get("source"):
+        lines.append("source: true")
     if "cascode" in values:
         cascode = values["cascode"]
         lines += ["cascode:", f"  w: {um(cascode['w'])}", f"  l: {um(cascode['l'])}", f"  gate: {cascode['gate']}"]
@@ -231,7 +249,7 @@ def main():
 
     rng = random.Random(SEED)
     cases = [case(rng, number) for number in range(1, COUNT + 1)]
-    for offset, pinned in enumerate(LATER + LAST, 1):
+    for offset, pinned in enumerate(LATER + LAST + FINAL, 1):
         cases.append(later_case(rng, COUNT + offset, pinned))
     for values in cases:
         (HERE / f"{values['cell']}.yaml").write_text(text(values))
