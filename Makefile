@@ -47,7 +47,7 @@ cellsweep: venv
 	exit $$judged
 
 bench: venv
-	$(RUN) bench $(LAYOUTS) $(SWEEP)
+	$(RUN) bench --runs 8 $(LAYOUTS) $(SWEEP)
 
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

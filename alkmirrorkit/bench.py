@@ -7,8 +7,19 @@ import klayout.db as db
 
 from . import cli, netlist, primitives
 from .errors import AlkError
+from .sizing import runner
 
 COLUMNS = ("layout ms", "netlist ms", "shapes (flat)", "GDS bytes")
+
+NFET = """vdrain d 0 {vdd}
+vgate g 0 0.6
+xdevice d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+.control
+op
+let id = -i(vdrain)
+print id
+.endc
+"""
 
 
 @dataclass
@@ -55,9 +66,11 @@ def measure(path, repeat, out):
     return Row(description.cell, layout_ms, netlist_ms, count_shapes(gds), gds.stat().st_size)
 
 
-def run(paths, repeat=5, out="build/bench"):
+def run(paths, repeat=5, out="build/bench", spice_runs=0):
     if repeat < 1:
         raise AlkError(f"bench: --repeat: expected at least 1 run, got {repeat}")
+    if spice_runs < 0:
+        raise AlkError(f"bench: --runs: expected 0 or more runs, got {spice_runs}")
     width = max([len("total")] + [len(Path(path).stem) for path in paths])
     widths = [max(len(name), 10) for name in COLUMNS]
 
@@ -86,7 +99,45 @@ def run(paths, repeat=5, out="build/bench"):
         sum(row.size for row in rows),
     )
     print(line("total", totals))
+    status = 0
     if refused:
         print(f"{refused} of {len(paths)} descriptions refused")
+        status = 1
+
+    if spice_runs:
+        print()
+        status = model_loading(spice_runs, out=Path(out) / "runs") or status
+    return status
+
+
+def model_loading(count=8, workers=runner.WORKERS, out="build/bench/runs", limits=runner.LIMITS):
+    if count < 1:
+        raise AlkError(f"bench: expected at least 1 run, got {count}")
+    corner = runner.corner("tt", limits)
+
+    # the two kinds alternate so that both see the same file cache and load
+    runs = []
+    for index in range(count):
+        runs.append(runner.Run(f"direct_{index}", NFET, corner, expect=("id",)))
+        runs.append(runner.Run(f"library_{index}", NFET, corner, expect=("id",), library=True))
+    results = runner.run_all(runs, workers, out)
+    direct = [result for result in results if not result.run.library]
+    library = [result for result in results if result.run.library]
+
+    used = runner.worker_count(workers)
+    print(f"model loading: {count} runs of each kind, one nfet_01v8_lvt op point at tt, "
+          f"{used} ngspice workers; wall time of each run, median")
+    rows = (("direct includes", direct), ("sky130.lib.spice tt", library))
+    width = max(len(name) for name, _ in rows)
+    print(f"{'models':<{width}}  {'run ms':>10}  {'runs':>6}")
+    medians = {}
+    for name, group in rows:
+        medians[name] = statistics.median(result.seconds for result in group) * 1000
+        print(f"{name:<{width}}  {medians[name]:>10.1f}  {len(group):>6}")
+    print(f"ratio, library over direct: {medians['sky130.lib.spice tt'] / medians['direct includes']:.3f}")
+
+    currents = {result.figures["id"] for result in results}
+    if len(currents) != 1:
+        print(f"the two kinds disagree on the drain current: {', '.join(f'{value:g}' for value in sorted(currents))}")
         return 1
     return 0

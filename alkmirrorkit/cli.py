@@ -58,6 +58,7 @@ def main(argv=None):
     bench_parser.add_argument("descriptions", nargs="+")
     bench_parser.add_argument("--repeat", type=int, default=5, help="runs of each step; the median is reported")
     bench_parser.add_argument("--out", default="build/bench")
+    bench_parser.add_argument("--runs", type=int, default=0, help="also time this many ngspice runs of each way of loading the models")
     arguments = parser.parse_args(argv)
 
     try:
@@ -75,7 +76,7 @@ def main(argv=None):
             # bench calls read from this module, so it is imported here rather than at the top
             from . import bench
 
-            return bench.run(arguments.descriptions, arguments.repeat, arguments.out)
+            return bench.run(arguments.descriptions, arguments.repeat, arguments.out, arguments.runs)
     except AlkError as error:
         print(f"alkmirrorkit: error: {error}", file=sys.stderr)
         return 1
