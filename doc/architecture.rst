@@ -1,41 +1,78 @@
 Changes to the plan
 ===================
 
-The memory cell follows the plan of the project, with the changes below. Each was taken because a case from the second review of the plan held when it was worked through. The changes were then put to a reviewer who had no part in them, and the faults that reviewer found are written below as requirements (see the design review).
+The three switches and the dummy of the memory cell are nfet_01v8_lvt devices in the substrate. Their gates swing between ground and a boosted level VH that the cell makes from its own ``vdd``. Gated at the rails, no switch conducts at the memory node at 1.1 V and -40 C. With 8 uA through an 8/0.35 nfet at ss and -40 C, a gate at 1.1 V gives 9.7 kOhm at a 0.45 V node and does not conduct at 0.75 V, while a gate at 1.52 V gives 0.30 kOhm and 2.1 kOhm (the plan, section Polarity and headroom). A boosted node carries only n+ diffusions, MIM plates and pfets whose n-well sits on that node, because all of these stay reverse-biased to the substrate at any positive voltage.
 
-Clock booster turn-on
----------------------
+Switch timing
+-------------
 
-A boosted switch gate is pulled to vdd while its switch is off. A single kick from there cannot take the gate below ground: a capacitor whose far plate falls by vdd leaves the gate at vdd Cg/(C + Cg), which is above ground for any capacitor. The booster therefore turns a switch on in two steps. The gate is first discharged through a pfet_01v8_lvt to near ground, and the far plate of the boost capacitor then falls on a later edge that the cell derives from the same clock. The discharge device, like every device on the boosted node, is a pfet or a gate, because an n+ diffusion on the node would forward-bias to the substrate.
+The timing of the boosted gates follows four rules, each taken from a probe that failed without it.
 
-The booster probe (``doc/probes/booster``, decks run by ``run_all.sh``; pfet_01v8_lvt 8/0.35 switch, 1/0.35 pull-up, MIM boost capacitor, ideal clocks) gave the following.
+* Every switch opens on the falling edge of its own clock pin, with no delay in the turn-off path. In the single-gate booster probe the boosted gate stayed on for 1.9 ns to 4.2 ns after its pin fell, and the gate switch sampled the input after it had been steered away, which gave a gain of -0.18 at ss, 1.1 V, -40 C (the design review, row 31).
+* The kick starts with the rising edge and the precharge ends before it, so that VH is reached early in the phase. In the same probe VH arrived 3.1 ns to 7.9 ns after the edge.
+* The dummy gate is the exact complement of the gate switch's real boosted gate, and its level is fixed before the hold starts. A dummy on a booster of its own was kicked by 0.36 V to 0.42 V after the gate switch had opened, and the gain fell to 0.968 (the design review, row 32).
+* The gate switch and the input switch close at the start of the non-overlap gap before the sample phase, and each still opens on its own pin's edge. With every switch open in the gap, the difference between the bias and the held current drives the cell node toward a rail, and the node sits near 0.96 V when the phase starts. Closing the two switches early took the input pin from 4.24 V to 0.71 V at ss, 1.1 V, -40 C with ideal drivers (the plan, section Clock booster).
+
+Clock booster
+-------------
+
+The first choice is a capacitive boost. A node X, which never falls below ``vdd``, is precharged to exactly ``vdd`` through a long pfet whose n-well sits on X and whose gate is pulled to ground for the precharge and to X for the boost. A MIM capacitor from X to a bottom plate driven by a ``vdd`` inverter then kicks X to about vdd (1 + r), and an inverter powered from X drives the switch gate. Gates that switch together share a node and its delay logic, and the output switch has a node of its own. The node X1 of the input switch and the gate switch rests at ``vdd``, is precharged again over the output phase and is kicked at the start of the gap. A precharge confined to the 3 ns gap cannot refill the node, which in the first whole-cell booster probe sat 0.08 V to 0.22 V below ``vdd`` at the kick and 0.26 V to 0.48 V below it for 2.3 ns to 3.9 ns after each fall of the bottom plate, forward-biasing its precharge pfet into the well. The dummy has a small node of its own, charged from X1 while the gate switch is on and isolated when the dummy turns on.
+
+The single-gate probe of this circuit, with a 5.25 um MIM square (r = 0.30 at tt), gave the figures below (the plan, section Clock booster).
 
 .. list-table::
    :header-rows: 1
 
-   * - Scheme
-     - ss, 1.1 V, -40 C
-     - tt, 1.2 V, 27 C
-     - ff, 1.3 V, 85 C
-   * - single kick from vdd, 100 fF
-     - +0.071 V
-     - +0.080 V
-     - +0.105 V
-   * - discharge through a 16/0.35 pfet gated at 0 V, then kick, 182 fF
-     - -0.40 V (1.50 V below the well)
-     - -0.63 V (1.83 V)
-     - -0.84 V (2.14 V)
-   * - discharge through a pfet gated at -0.4 V, then kick, 22 fF
-     - -0.40 V (1.50 V)
-     - -0.50 V (1.69 V)
-     - -0.54 V (1.84 V)
+   * - Figure
+     - Single-gate probe
+   * - VH at ss, 1.1 V, -40 C
+     - 1.468 V
+   * - largest gate-to-terminal voltage at ss, 1.3 V, -40 C
+     - 1.776 V
+   * - MIM side that gives at least 1.45 V at 1.1 V and -40 C and stays under 1.8 V at every 1.3 V corner
+     - 5.07 um to 5.45 um
+   * - current from ``vdd`` at 20 MHz with its own delay chain, leakage included
+     - 3.0 uA to 5.3 uA
+   * - droop of VH over a 28.5 ns on-time
+     - at most 0.5 mV
+   * - start-up from power-on
+     - 3 to 4 periods
+   * - devices and area
+     - 41 transistors and two MIM capacitors, about 65 um^2
 
-The second step scales with the supply and the first ends one threshold above ground, which moves with process and temperature. A capacitor large enough to conduct at the slow corner therefore overstresses the gate at the fast one. A diode clamp from the node to ground did not help in the probe, because it cannot follow a 0.2 ns edge and it costs low level at the slow corner.
+A VH of about vdd (1 + r) cannot reach 1.6 V at 1.1 V and stay under 1.8 V at 1.3 V. With 2 um input switches, 1.6 V is about what the input pin needs at ss, 1.1 V, -40 C, because below it the switch cannot carry full scale in saturation. The level that the cell needs is therefore lowered rather than the boost raised. With the gate and input switches closed early, a 4/0.35 input switch needs at least 1.43 V at that corner (the plan, section Clock booster).
 
-Booster level bounds
---------------------
+The second whole-cell booster probe, built to these rules, met the gain, settling and THD rows at all 13 corners (gain 0.982 to 0.992, settling error at most 0.12%, THD -59 dBc to -64 dBc at the four worst corners), and the input pin stayed below ``vdd`` + 0.1 V. It still misses the supply row and three of the booster's goals.
 
-The boosted low level is bounded on both sides at every corner, transients included.
+.. list-table::
+   :header-rows: 1
+
+   * - Row or goal
+     - Second whole-cell booster probe
+     - Next step
+   * - supply
+     - 43.5 uA at ff, 1.3 V, 85 C and 40.3 uA at ff, 1.1 V, 85 C, of which the booster drew 9.3 uA to 17.0 uA with about 3.4 uA of leakage at ff and 85 C
+     - less leakage in off lvt logic and pfets, smaller capacitors, fewer logic stages
+   * - gate voltage
+     - 1.818 V at ss, 1.3 V, -40 C and 1.803 V at ss, 1.3 V, 85 C, on the output switch gate
+     - an output switch boost about 3% lower, inside a window of 1.30 vdd to 1.385 vdd against a measured spread of 1.22 vdd to 1.34 vdd
+   * - junctions
+     - p+ more than 0.1 V over its well for 1.1 ns to 2.4 ns a period at every corner, in the dummy node's isolation pfet and the precharge pfet of X1
+     - the isolation pfet turned off at the fall of ``phi1`` through a small level shifter, and a slower drop of X1
+   * - dummy ripple
+     - 13 mV to 86 mV at 85 C and at ss, 1.1 V, -40 C, with the dummy 95 mV to 230 mV below the gate switch's level
+     - the dummy node isolated later, made larger or given less leakage
+
+The reserve choice is one regulated boosted rail ``vpp`` shared by four level-shifting drivers and regulated against a replica of the switch need. In its probe the replica's trip point cleared the target at every corner by 41 mV to 200 mV at DC, and a dummy driver on its own isolated rail held 0.7 mV to 3.8 mV of ripple. It took 122 devices, 5.2 pF of MIM (about 2,570 um^2) and 9 uA to 16 uA, and it did not start within 20 periods at 9 of 13 corners, so it needs a much leaner design before it can compete (the plan, section Clock booster).
+
+A bootstrap referred to the cell node was set aside, because the node is at 1.01 V at the start of a phase at ss, 1.3 V, -40 C and the gate would reach 2.05 V to 2.12 V. No simple diode limiter holds a rail inside the bounds. An nfet diode to ``vdd`` gave 1.66 V to 2.02 V at 1 uA and a pfet diode 1.22 V to 1.83 V.
+
+The sizing study chooses between the two with the booster bench ``benches/booster.sp``, which starts from every node at 0 V, and draws the chosen one into the schematic. The booster stays on the pending list until that bench meets the goals below at all 13 corners.
+
+Booster goals
+-------------
+
+VH and the booster are bounded at every corner, transients and power-on included.
 
 .. list-table::
    :header-rows: 1
@@ -43,33 +80,57 @@ The boosted low level is bounded on both sides at every corner, transients inclu
    * - Goal
      - Bound
      - Reason
-   * - low level
-     - at most -0.3 V, and about 0.85 V below the 12 uA memory node
-     - the input and output switches must pass 8 uA at 12 uA of memory current at ss and -40 C, which -0.3 V alone does not give (see below)
-   * - gate to well
-     - at most 1.8 V at every instant
-     - the rating of pfet_01v8_lvt; the models do not break down, so no other row would show an overstress
-   * - rise of the low level over a 22 ns phase at 85 C
-     - at most 50 mV
-     - the off pull-up leaks 0.36 uA into the node at ff, 1.3 V, 85 C in the probe
+   * - VH, lower
+     - the level at which the cell meets every row at that corner with its input pin inside the rails
+     - below it the input switch cannot carry full scale, and settling, gain and the input pin fail (with 2 um input switches at ss, 1.1 V, -40 C, VH of 1.40 V drove the pin to 11.8 V with a gain of 0.929, and 1.50 V drove it to 4.2 V)
+   * - gate voltage
+     - at most 1.8 V between the gate of any device and any other terminal, well and substrate included
+     - the rating of the 1.8 V devices. The models do not break down, so no row of the specification would show an overstress
+   * - junctions
+     - no p+ diffusion more than 0.1 V above its n-well for longer than 1 ns in any period once ``vdd`` is in its range, and no forward bias above 0.5 V during the power-on ramp
+     - a forward-biased well injects into the substrate and drains the boosted node, while the short Miller overshoots of ordinary logic (0.1 V to 0.14 V) and the ramp of a well on X do no harm
+   * - dummy gate ripple and drift
+     - at most 7 mV from the gate switch's real opening to the end of the hold (about 29 ns)
+     - about 1.6 fF of dummy gate couples to about 285 fF on the memory gate, so 7 mV moves the held current by about 16 nA, the droop row's 0.2% of full scale
+   * - start-up
+     - VH inside its bounds within 20 clock periods of power-on
+     - the first samples after power-on
 
-The probe shows that the discharge device must be gated by a boosted level itself for both bounds to hold. The review of this change (rows 19 to 24 of the design review, probes in ``doc/probes/review``) showed that no generator of that level has been found that keeps to the same rules, so the booster circuit is not settled. The following requirements were added, and the booster stays on the pending list until its bench meets all of them at all 13 corners, starting from power-on with every node at 0 V.
+The booster's current is not a goal of its own. The booster bench prints it and ``supply_ua`` counts it. Every pfet on X, on ``vpp`` or on a boosted gate is at least 0.5 um long, because a 0.35 um pfet with 0.48 V across it leaks 0.15 uA per um of width at ff and 85 C, against 0.05 uA at 0.5 um and 0.005 uA at 1 um (the plan, section Clock booster).
 
-* The negative level that gates the discharge devices comes from a circuit of its own, for example one clamped negative rail from a clocked pfet charge pump, with its supply current and MIM area in the budgets.
-* The low level is also bounded against the memory node. At 12 uA, ss and -40 C the memory node is near 0.45 V, and an 8/0.35 switch gated at -0.3 V needs 0.32 V to 0.65 V of drop to pass 8 uA. The gate must sit about 0.85 V below the 12 uA node, so the sizing study sets a floor on that node or widens the input and output switches, and shows the window against -0.5 V, the 1.8 V bound at 1.3 V.
-* The pull-up is a long device (1/1 leaks 5.8 nA at ff, 1.3 V, 85 C against 359 nA for 1/0.35), because the leakage of a short one raises the low level by 180 mV in 22 ns and moves a dummy gate by enough to break the offset row.
-* The discharge starts inside the non-overlap before the phase, and the booster bench reports the turn-on time at every corner. The settling budget is then a time constant of at most (22 ns less the turn-on time and the advance of phi1a) / 5.3.
+Pfet switches dropped
+---------------------
+
+An earlier form of the plan used pfet switches whose gates were discharged below ground. Rows 15 to 24 of the design review were found on that scheme and are kept there as history. No generator of the negative level was found within the rules. A discharge through a pfet stops about 0.3 V above ground, and the kick that follows took a 32/0.35 pfet switch only to -0.12 V, where it was at 90 kOhm at a 0.45 V node at ss and -40 C. A boosted driver of the discharge gate reached at best -0.30 V at ss, 1.1 V, -40 C and put 2.12 V across the discharge gate at ff, 1.3 V, 85 C (the design review, row 19). A positive node, by contrast, can be precharged exactly to ``vdd``.
+
+For the same on-resistance of about 1 kOhm, an nfet 2/0.35 at 1.6 V releases 2.6 fC of channel charge and a pfet 32/0.35 at -0.42 V releases 14.6 fC, so injection and its mismatch are four to five times smaller with nfet switches (the plan, section Polarity and headroom). A lower memory node, which the cascodes need for headroom, also helps an nfet switch and starves a pfet switch.
 
 Clock buffers inside the cell
 -----------------------------
 
-Every boost capacitor and every discharge gate is driven by a buffer inside ``si_memory`` that runs from the cell's own ``vdd``, so that the booster's switching current is part of ``supply_ua``. The clock ports see only buffer inputs. With four boosted gates, the booster's switching current is about 4 (C + Cnode) vdd f, where Cnode is the switch gate and wiring on the boosted node. At 1.3 V and 20 MHz, and after 20 uA of bias, 5 uA of reference and up to 5 uA of cascode bias, 10 uA are left, so C + Cnode must stay under about 96 fF for each boosted gate. The 182 fF capacitor of the probe would draw close to 20 uA and is ruled out by the supply row as well.
+Every bottom plate, precharge gate and boosted inverter is driven by logic inside ``si_memory`` that runs from the cell's own ``vdd``, so that the booster's switching current and leakage are part of ``supply_ua``. The clock ports see only buffer inputs. The supply row is budgeted at ff, 1.3 V, 85 C, where leakage is largest, and every booster device and logic gate counts its leakage at that corner.
 
-Leakage is of the same size as the switching current. At ff, 1.3 V and 85 C one boosted gate with inverter drivers drew 2.46 uA in the review probe (``doc/probes/review/supply.sp``, run by ``run.sh`` at that corner) against about 1.0 uA of switching current, most of it through a 16/0.35 discharge device with its gate and source at vdd. The supply budget therefore counts the leakage of every booster device and logic gate at that corner, and the charge pump's current, and the discharge and pull-up devices are stacked or lengthened to fit.
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget
+   * - bias source
+     - 20 uA
+   * - reference
+     - 2.5 uA
+   * - cascode gate biases
+     - about 4 uA
+   * - booster of four boosted gates, switching and leakage
+     - at most 10 uA
+   * - total, against the 40 uA row
+     - 36.5 uA
+
+The second schematic probe drew 26.5 uA without a booster at that corner (the plan, section Schematic probes with nfet switches). The boosters probed so far exceed the 10 uA, as the tables above show. The switch gates alone set a floor of about 100 fC of gate charge a period (about 2 uA) for wider input switches, and no lvt pfet is placed in a boosted domain whose gate only reaches ``vdd``, because a gate at ``vdd`` leaves it partly on while its source is boosted.
 
 Guard rings around cores
 ------------------------
 
-Every primitive is drawn as a core without a ring. A ring is a wrapper, added when a primitive is signed off alone. ``clock_booster`` and ``si_memory`` are placed from ringless cores in shared wells inside one outer ring, so that the MIM boost capacitors (metal 3 and above) can lie over the devices. Four boost capacitors of 22 fF take about 44 um^2 of MIM at 2 fF/um^2; placed beside the devices instead, capacitors of 100 fF would take 200 um^2 and the cell could not meet 650 um^2.
+Every primitive is drawn as a core without a ring. A ring is a wrapper, added when a primitive is signed off alone. ``clock_booster`` and ``si_memory`` are placed from ringless cores in shared wells inside one outer ring, so that the MIM capacitors of the memory gate and of the booster (metal 3 and above) lie over the devices. The area budget of the plan is 540 um^2 with the ring, against the 650 um^2 row, and the best whole-cell booster probe used 338 um^2 of MIM, which the cell cannot carry beside its devices (the plan, section Budgets at 20 uA bias and +/-8 uA full scale). The same probe used about 115 um^2 of boosted n-wells, so these wells must shrink or merge.
 
-Cores carry no well taps of their own. A block that places cores in shared wells puts an n-tap in every n-well and keeps every nfet within 15 um of a p-tap along a path that does not cross a well, because the stand-alone sign-off of a wrapped core says nothing about the latch-up distances inside the block.
+Cores carry no well taps of their own. A block that places cores in shared wells puts an n-tap in every n-well and keeps every nfet within 15 um of a p-tap along a path that does not cross a well, because the stand-alone sign-off of a wrapped core says nothing about the latch-up distances inside the block. The n-tap of a well that sits on a boosted node connects to that node.

@@ -79,7 +79,7 @@ Review of the plan
      - medium
      - A node well adds about 28 fF of sidewall capacitance that Magic's extraction of the kit does not model, so extracted figures would flatter the design.
      - No node well. Schematic netlists carry junction areas and perimeters from the drawn geometry.
-     - Partly. There is no node well. The schematic netlister does not yet write junction areas; the test that compares them with the drawn device is in the suite as a listed miss.
+     - There is no node well. The schematic netlister writes ``ad``, ``as``, ``pd`` and ``ps`` on every device. ``tests/test_netlist.py`` checks a unit device against a hand calculation and every committed cell for the four values, and ``tests/test_mirror_layout.py`` compares the junction area of ``mirror_10to7`` with its planned row within 5%.
    * - 14
      - high
      - A longer bias source alone does not close the gain row at 1.1 V and 85 C (0.978 to 0.980 at 160/6) and is larger than the cell.
@@ -88,6 +88,8 @@ Review of the plan
 
 Second review of the plan
 -------------------------
+
+Rows 15 to 24 were found on an earlier plan whose pfet switches were boosted below ground, and they are superseded by the nfet switch change below, although the fixes of rows 17, 18, 22 and 24 (rings around cores, clock buffers on the cell's own ``vdd``, leakage in the supply budget and well taps in shared wells) carry over to it.
 
 A second reading of the plan raised four cases about the clock booster, the rings and the supply budget. Each was worked through with the shortest simulation that shows it (the booster probe in ``doc/probes/booster``) or by the budget arithmetic, and each held.
 
@@ -165,3 +167,82 @@ The changes that answer rows 15 to 18 (two-step booster turn-on, level bounds, c
      - Cores carry no well taps. Inside one p-tap outer ring every pfet of a shared n-well fails the 15 um n-tap distance, which the stand-alone sign-off of a wrapped core does not show.
      - Each core gives its well-tap positions, and a block places an n-tap in every shared well and p-taps within 15 um of every nfet.
      - The memory cell's DRC in Magic's full rules when the cell is drawn; not built yet.
+
+Review of the nfet switch change
+--------------------------------
+
+The pfet switches of rows 15 to 24 had no generator for their negative level. A study of the switch drive at ss and -40 C found that a boosted nfet switch reaches the same on-resistance with four to five times less channel charge, and a first schematic with nfet switches and ideal clock drivers met every row at all 13 corners. The plan was changed to nfet switches whose gates are boosted to a bounded positive level VH. One reviewer who had no part in the change worked it through with short probes on copies of the study's decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 25
+     - high
+     - A capacitive booster for each gate breaks the supply row. A two-phase probe drew 10.55 uA to 10.70 uA at ff, 1.3 V, 85 C for switch widths from 0.42 um to 8 um, 3.53 uA of it leakage with the clocks stopped. Four gates then come to 16 uA to 21 uA and ``supply_ua`` to 44 uA to 49 uA against 40 uA.
+     - Gates that turn on together share a boosted node and its delay logic, every pfet on a boosted node is at least 0.5 um long, and the booster has a budget of 10 uA inside the supply row.
+     - No covering test yet. The booster bench (``benches/booster.sp``, not written) will print the booster's current at every corner. ``benches/transfer.sp`` prints ``supply_ua`` but drives the gate pins from ideal sources and is not in signoff yet.
+   * - 26
+     - high
+     - The first probe's devices at three times their 155 um^2 of gate, a ring of about 75 um^2 and four boosters of about 174 um^2 come to about 715 um^2 against 650 um^2. The bias pfets alone take about 330 um^2.
+     - A line-by-line area budget of 540 um^2 with the ring, one shared booster well, and a bias mirror of at most 220 um^2 that the sizing study must reach without losing gain.
+     - No covering test yet. The area row covers it once the cell is drawn, and the sizing study's optimiser reports the area with every row met.
+   * - 27
+     - medium
+     - A capacitive boost scales with the supply. A gate boosted to 1.5 V at 1.1 V reaches 1.77 V at 1.3 V, and one boosted to 1.55 V breaks 1.8 V. A bootstrap from the cell node reaches 2.05 V to 2.12 V, because the node is at 1.01 V at the start of a phase at ss, 1.3 V, -40 C.
+     - The node bootstrap is set aside. The capacitive boost is precharged exactly to ``vdd`` and sized inside its measured window, which is widened by lowering the level that the cell needs.
+     - No covering test yet. The booster bench will print the largest gate-to-terminal voltage at every corner, judged by its goal in signoff.
+   * - 28
+     - medium
+     - A short pfet leaks off a boosted dummy gate. A 0.42/0.35 pfet leaks 64 nA at ff, 1.3 V, 85 C, which lowers an 8 fF node by about 0.23 V over the dummy's 29 ns on-time. Even the earlier 50 mV bound would move the held current by an estimated 110 nA, far past the droop row.
+     - Ripple and drift on the dummy gate are bounded at 7 mV over its whole on-time, and pfets on boosted nodes are at least 0.5 um long.
+     - No covering test yet. The booster bench's ripple figure and the droop bench (``benches/droop.sp``, not written) will carry it.
+   * - 29
+     - low
+     - A real reference sink loses bias at ss, 1.1 V, -40 C. The ``ibias`` pin sat at 0.147 V there, where an nfet 4/1 mirror sinks 4.37 uA instead of 5 uA and the bias falls to about 17.5 uA. The ideal sink of the benches hides it.
+     - The pin stays at 0.3 V or more at every corner, and every bench prints its voltage.
+     - Partly. ``benches/transfer.sp`` and ``benches/settle.sp`` print ``ibias_min``, ``benches/fft.sp`` does not yet, and no deck is in signoff or checked against 0.3 V at ss, 1.1 V, -40 C.
+   * - 30
+     - low
+     - The half-bias fault's mechanism was misstated. Halving the output mirror on the probe gave -38.0 dBc to -38.8 dBc at 85 C and -47.8 dBc to -51.0 dBc elsewhere, so it is caught only when hot and only by 1.2 dB to 2.0 dB.
+     - The mechanism is slow settling at 2 uA of memory current when hot. If later sizing removes the margin the fault becomes a listed miss, and the design is never weakened to catch it.
+     - No covering test yet (``half_bias`` fault, on the pending list).
+
+The reviewer did not check extracted parasitics, layout rules, the regulated rail's own design, booster start-up, mismatch with the booster in place, or the ring checker.
+
+Review of the booster and bias revision
+---------------------------------------
+
+The booster and the bias source were then revised after probes of both. One reviewer who had no part in the revision drove the second schematic probe of the cell with copies of the real gate waveforms of the single-gate booster probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - high
+     - The boosted gate stayed on 1.9 ns (ff, 1.3 V, -40 C) to 4.2 ns (ss, 1.1 V, -40 C) after its pin fell, so the gate switch sampled the input after it had been steered away. The gain was -0.18 at ss, 1.1 V, -40 C and -0.20 at tt. VH arrived 3.1 ns to 7.9 ns after the rising edge, and the input pin reached 6.7 V to 22.6 V at tt.
+     - Every switch opens on its own pin's edge with no delay in the turn-off path, the precharge ends before the rising edge, and the lowest VH is found again with the booster's real waveforms.
+     - No covering test yet. ``benches/transfer.sp`` and ``benches/settle.sp`` print the gain, the settling error and the input pin's extremes, but they drive the gate pins from ideal sources with this timing until the booster is in the schematic, and they are not in signoff yet.
+   * - 32
+     - high
+     - A dummy on a booster of its own reached ``vdd`` before the gate switch opened and was kicked by 0.36 V to 0.42 V after it, during the hold. The gain fell to 0.968 at ff, 1.3 V, 85 C and at tt, and the 7 mV ripple goal, measured from the kick's peak, did not see it. Driving the dummy as the exact complement of the real gate restored 0.993 to 0.998.
+     - The dummy is the exact complement of the gate switch's real boosted gate, with its boost finished before the hold. Its ripple is measured from the gate switch's real opening, and the switch-to-dummy ratio sweep is redone with this drive.
+     - No covering test yet. The booster bench's ripple window, the transfer bench's ``gain`` with the booster in the schematic and the ratio sweep will carry it.
+   * - 33
+     - medium
+     - The 0.1 V junction goal failed at every corner. A p+ diffusion rose 0.30 V to 0.72 V over its well at power-on (X starts at 0 V), 0.13 V to 0.17 V at the precharge gate's driver when the kick fell, 0.07 V to 0.14 V at the rising edge, and 0.105 V to 0.142 V in the Miller overshoot of plain logic.
+     - The goal bounds only what harms. No p+ diffusion rises more than 0.1 V over its well for longer than 1 ns in a period once ``vdd`` is in range, or more than 0.5 V during the ramp. The lag of the precharge gate is fixed by a stronger driver or a slower fall of the bottom plate.
+     - No covering test yet. The booster bench will print the junction figure, judged by its goal in signoff.
+
+The reviewer did not check the booster's current once gates share a boosted node, the regulated rail, start-up of the bias branches, the mismatch of the ``ibias`` pin margin (estimated at 0.309 V for the lowest of 30 samples), extracted parasitics, layout or area. The whole-cell booster probes that followed, and the goals that still fail in them, are described in Changes to the plan, section Clock booster.
