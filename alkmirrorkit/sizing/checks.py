@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+
+from . import cell as cells
+from . import hand, runner
+from .runner import SizingError
+
+SAMPLES = 30
+
+
+def _cell(changes, vh, current, gates):
+    """The cell under test with ideal gate levels, `current` into its input and its output held."""
+    levels = {"gin": "{vh}", "gsw": "{vh}", "gdum": "0", "gout": "0", **gates}
+    lines = [
+        cells.cell_netlist(changes),
+        "xdut iin iout ibias gin gsw gdum gout vdd vss si_memory",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "iref ibias 0 2.5u",
+        "vout iout 0 0.5",
+        f"iinput 0 iin {current:.6g}",
+    ]
+    lines += [f"v{pin} {pin} 0 {level}" for pin, level in levels.items()]
+    lines.append(f".param vh = {vh:.6g}")
+    return lines
+
+
+def injection_deck(vh, current=0.0, changes=None):
+    """The gate switch opens and the dummy closes at 5 ns; the held gate is read before and 3 ns after."""
+    lines = _cell(
+        changes,
+        vh,
+        current,
+        {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)"},
+    )
+    lines += [
+        ".control",
+        "tran 0.01n 8.2n 0 0.02n",
+        "meas tran before find v(xdut.ng) at=4.9n",
+        "meas tran after find v(xdut.ng) at=8.2n",
+        "let gate_step = after - before",
+        "print gate_step",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def step_deck(vh, current=0.0, step=0.5e-6, changes=None):
+    """A small input step in the sample phase; the held gate's time constant from its 63% point."""
+    lines = _cell(changes, vh, 0.0, {})
+    lines[-1 - 4 - 1] = f"iinput 0 iin PWL(0 {current:.6g} 5n {current:.6g} 5.02n {current + step:.6g})"
+    lines += [
+        ".control",
+        "tran 0.005n 25n 0 0.01n",
+        "meas tran start find v(xdut.ng) at=4.99n",
+        "meas tran final find v(xdut.ng) at=25n",
+        "let target = start + 0.6321 * (final - start)",
+        "meas tran crossing when v(xdut.ng)=target cross=1",
+        "let tau = crossing - 5.01n",
+        "print tau",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def drain_step_deck(vh, node, step=0.1, changes=None):
+    """The memory gate held on its capacitor while the cell node, forced through the input switch, steps by `step`.
+
+    The current is read 52 ns after the step, once the kicked cascode gates have recovered."""
+    lines = [
+        cells.cell_netlist(changes),
+        "xdut iin iout ibias gin gsw gdum gout vdd vss si_memory",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "iref ibias 0 2.5u",
+        "vout iout 0 0.5",
+        f"vin iin 0 PWL(0 {node:.6g} 8n {node:.6g} 8.2n {node + step:.6g})",
+        "vgin gin 0 {vh}",
+        "vgout gout 0 0",
+        "vgsw gsw 0 PULSE({vh} 0 5n 0.2n 0.2n 1 2)",
+        "vgdum gdum 0 PULSE(0 {vh} 5n 0.2n 0.2n 1 2)",
+        f".param vh = {vh:.6g}",
+        ".control",
+        "tran 0.01n 60n 0 0.1n",
+        "meas tran before find i(vin) at=7.9n",
+        "meas tran after find i(vin) at=60n",
+        "meas tran node_before find v(xdut.nd) at=7.9n",
+        "meas tran node_after find v(xdut.nd) at=60n",
+        "let conductance = -(after - before) / (node_after - node_before)",
+        "print conductance",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def offset_deck(vh, changes=None):
+    """A shortened transfer: zero input, the output current at the end of the third output phase."""
+    text = cells.deck("transfer", changes, params={"vh": vh})
+    text = text.replace("tran 0.05n 1000n 0 0.25n", "tran 0.05n 150n 0 0.25n")
+    start = text.index("* end of the last output phase of each level")
+    end = text.index(".endc")
+    body = "meas tran held find i(vmeas) at=149.8n\nlet offset_na = held * 1e9\nprint offset_na\n"
+    text = text[:start] + body + text[end:]
+    return text.replace("vlevel level 0 PWL(0 -8 199.9n -8 200n -4 399.9n -4 400n 0 599.9n 0 600n 4 799.9n 4 800n 8)", "vlevel level 0 0")
+
+
+def simulated_offset_sigma(corner, vh, changes=None, samples=SAMPLES, workers=4, base=None):
+    deck = offset_deck(vh, changes)
+    runs = [
+        runner.Run(f"offset_{corner.name}_{seed}", deck, corner, seed=seed, mismatch=True, expect=("offset_na",))
+        for seed in range(1, samples + 1)
+    ]
+    results = runner.run_all(runs, workers=workers, base=base or f"{runner.RUNS}/checks")
+    values = np.array([result.figure("offset_na") for result in results])
+    if len(values) != samples:
+        raise SizingError(f"{len(values)} of {samples} mismatch samples ran")
+    return float(np.std(values, ddof=1)), values
+
+
+def compare(hand_value, simulated):
+    if simulated == 0 or not math.isfinite(simulated) or not math.isfinite(hand_value):
+        raise SizingError(f"no ratio of hand {hand_value} to simulation {simulated}")
+    return hand_value / simulated

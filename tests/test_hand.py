@@ -1,0 +1,110 @@
+import math
+
+import pytest
+
+from alkmirrorkit import description
+from alkmirrorkit.errors import KitError
+from alkmirrorkit.sizing import checks, hand, runner
+from alkmirrorkit.sizing.runner import SizingError
+
+from conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def block():
+    return description.load(ROOT / "cells" / "si_memory.yaml")
+
+
+@pytest.fixture(scope="module")
+def compared(block, tmp_path_factory):
+    base = tmp_path_factory.mktemp("hand")
+    return {name: (value, simulated, ratio) for name, value, simulated, ratio in hand.comparisons(runner.corner("tt"), block, base=str(base))}
+
+
+def within(ratio, factor):
+    return 1 / factor <= ratio <= factor
+
+
+def test_injection_against_a_switch_opening(compared):
+    value, simulated, ratio = compared["held gate step at switch opening, mV"]
+    assert value > 0 and simulated > 0
+    assert within(ratio, 1.5)
+
+
+def test_time_constant_against_a_step_response(compared):
+    assert within(compared["time constant, ns"][2], 1.3)
+
+
+def test_drain_conductance_against_a_held_gate_step(compared):
+    value, simulated, ratio = compared["drain conductance with the gate held, uS"]
+    assert value > 0 and simulated > 0
+    assert within(ratio, 1.5)
+
+
+def test_offset_sigma_against_monte_carlo(compared):
+    assert within(compared["offset sigma, 30 mismatch samples, nA"][2], 1.5)
+
+
+def test_kit_mismatch_coefficient(monkeypatch, tmp_path):
+    assert hand.mismatch_coefficient() == pytest.approx(5.456e-3)
+    with pytest.raises(SizingError, match="no threshold mismatch coefficient for nokit_fet"):
+        hand.mismatch_coefficient("nokit_fet")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SizingError, match="model file not found"):
+        hand.mismatch_coefficient()
+
+
+def point(**values):
+    base = {
+        "memory_gm": 4e-4,
+        "memory_cgg": 90e-15,
+        "hold_c": 150e-15,
+        "gate_switch_gds": 2.5e-4,
+        "input_switch_gds": 6e-4,
+    }
+    base.update(values)
+    return hand.Point(runner.corner("tt"), 20e-6, 1.584, base)
+
+
+def test_missing_figure_is_an_error():
+    with pytest.raises(SizingError, match="no figure memory_cgg"):
+        hand.held_capacitance(hand.Point(runner.corner("tt"), 20e-6, 1.584, {"hold_c": 1e-13}))
+
+
+def test_noise_by_hand():
+    current, range_db = hand.noise(point())
+    voltage = math.sqrt(1.380649e-23 * 300.15 / 240e-15)
+    assert current == pytest.approx(4e-4 * voltage)
+    assert range_db == pytest.approx(20 * math.log10(8e-6 / math.sqrt(2) / current))
+
+
+def test_switch_that_does_not_conduct():
+    assert hand.switch_resistance(point(gate_switch_gds=0.0), "gate_switch") == math.inf
+
+
+def test_settling_thd_comes_from_signal_dependent_settling():
+    # with gm fixed the settling is linear and leaves no harmonics; with gm following the current it does
+    constant = hand.settling_thd(lambda current: 1e-4, 250e-15, 4e3, 10e-6)
+    slow = hand.settling_thd(lambda current: 2e-5 * current / 10e-6, 250e-15, 4e3, 10e-6)
+    fast = hand.settling_thd(lambda current: 2e-4 * current / 10e-6, 250e-15, 4e3, 10e-6)
+    assert constant < -200
+    assert fast < slow < -20
+
+
+def test_area_lines(block):
+    lines = {line: (gate, estimate, budget) for line, gate, estimate, budget in hand.area_lines(block)}
+    assert lines["memory and cascode"][0] == pytest.approx(40.0)
+    assert lines["switches and dummy"][0] == pytest.approx(2 * 2.0 * 0.35 + (0.84 + 0.48) * 0.35)
+    assert lines["bias source, cascode and reference"][0] == pytest.approx(20 * 2 * 1.0 + 16 * 2.0)
+    assert all(estimate == pytest.approx(3 * gate) for gate, estimate, _ in lines.values())
+
+
+def test_supply_sum_by_hand(block):
+    assert hand.supply_sum(point(pcg_diode_id=-0.4e-6), block) == pytest.approx(2.5e-6 * 10 + 0.4e-6)
+
+
+def test_compare_refuses_nonsense():
+    with pytest.raises(SizingError):
+        checks.compare(1.0, 0.0)
+    with pytest.raises(SizingError):
+        checks.compare(float("nan"), 1.0)
