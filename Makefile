@@ -6,7 +6,7 @@ BLOCKS := $(sort $(shell grep -l '^kind: block' $(CELLS)))
 LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck bench test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level bench sweep test pytest pending misses clean
 
 all: views
 
@@ -46,8 +46,17 @@ cellsweep: venv
 	if [ -n "$$refused" ]; then echo "refused:$$refused"; exit 1; fi; \
 	exit $$judged
 
+size: venv views
+	$(RUN) size
+
+level: venv
+	$(RUN) level
+
 bench: venv
 	$(RUN) bench --runs 8 $(LAYOUTS) $(SWEEP)
+
+sweep: venv
+	$(RUN) sweep --workers 4
 
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

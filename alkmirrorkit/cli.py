@@ -59,6 +59,12 @@ def main(argv=None):
     bench_parser.add_argument("--repeat", type=int, default=5, help="runs of each step; the median is reported")
     bench_parser.add_argument("--out", default="build/bench")
     bench_parser.add_argument("--runs", type=int, default=0, help="also time this many ngspice runs of each way of loading the models")
+    size_parser = commands.add_parser("size", help="hand analysis of the memory cell at every corner")
+    size_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
+    level_parser = commands.add_parser("level", help="lowest switch gate level at every corner")
+    level_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
+    sweep_parser = commands.add_parser("sweep", help="sweep the memory cell's gate switch against its dummy at tt")
+    sweep_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
     arguments = parser.parse_args(argv)
 
     try:
@@ -77,6 +83,21 @@ def main(argv=None):
             from . import bench
 
             return bench.run(arguments.descriptions, arguments.repeat, arguments.out, arguments.runs)
+        elif arguments.command == "size":
+            from .sizing import hand
+
+            hand.study(commit(), "make size", arguments.workers)
+            print("hand   build/sizing/hand.md")
+        elif arguments.command == "level":
+            from .sizing import level
+
+            level.study(commit(), "make level", arguments.workers)
+            print("level  build/sizing/level.md")
+        elif arguments.command == "sweep":
+            # the sweep loads matplotlib, which the other commands do not need
+            from .sizing import sweep
+
+            return sweep.run(arguments.workers)
     except AlkError as error:
         print(f"alkmirrorkit: error: {error}", file=sys.stderr)
         return 1
@@ -97,6 +118,16 @@ def check_rings(paths, ring, folder):
         print(verdict.line())
         failed += not verdict.passed
     return 1 if failed else 0
+
+
+def commit():
+    import subprocess
+
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise AlkError(f"cannot name the commit: {result.stderr.strip()}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def check(paths):

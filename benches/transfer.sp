@@ -1,6 +1,7 @@
 si_memory transfer: five held levels from -8 uA to +8 uA, gain, offset and supply current
 
 .param vh = {1.32 * vdd}
+.param vdum_on = {vh}
 .param vdump = 0.5
 .param vref = 2.5u
 .param cpin = 20f
@@ -22,7 +23,7 @@ cpin iin 0 {cpin}
 * clocks: the input and gate switches close at the start of the gap before the sample phase
 vgin gin 0 PULSE(0 {vh} 0.2n 0.2n 0.2n 24.6n 50n)
 vgsw gsw 0 PULSE(0 {vh} 0.2n 0.2n 0.2n 23.6n 50n)
-vgdum gdum 0 PULSE({vh} 0 0.2n 0.2n 0.2n 23.6n 50n)
+vgdum gdum 0 PULSE({vdum_on} 0 0.2n 0.2n 0.2n 23.6n 50n)
 vgout gout 0 PULSE(0 {vh} 28n 0.2n 0.2n 21.8n 50n)
 
 * load: a second cell in its sample phase, on its own supply

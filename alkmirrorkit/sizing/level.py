@@ -1,0 +1,145 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cell as cells
+from . import runner
+from .runner import SizingError
+
+GAIN = (0.98, 1.02)
+SETTLING_PCT = 0.5
+BIAS_PIN = 0.3
+CEILING = 1.8
+STEPS = 7
+WIDTHS = (2.0, 4.0)
+
+
+@dataclass
+class Search:
+    corner: runner.Corner
+    width: float
+    low: float
+    high: float
+    passed: dict = field(default_factory=dict)
+    failed: dict = field(default_factory=dict)
+
+    @property
+    def level(self):
+        return self.high if self.passed else None
+
+
+def judge(transfer, settle, vdd):
+    """Every reason a pair of transfer and settle figures misses a row, empty when all are met."""
+    misses = []
+    if not GAIN[0] <= transfer["gain"] <= GAIN[1]:
+        misses.append(f"gain {transfer['gain']:.4f}")
+    if settle["error_pct"] > SETTLING_PCT:
+        misses.append(f"settling {settle['error_pct']:.3f}%")
+    low = min(transfer["iin_min"], settle["iin_min"])
+    high = max(transfer["iin_max"], settle["iin_max"])
+    if low < 0.0 or high > vdd:
+        misses.append(f"input pin {low:.2f} V to {high:.2f} V")
+    if min(transfer["ibias_min"], settle["ibias_min"]) < BIAS_PIN:
+        misses.append(f"ibias pin {min(transfer['ibias_min'], settle['ibias_min']):.3f} V")
+    return misses
+
+
+def changes_for(width):
+    return {"input_switch": {"w": width}, "output_switch": {"w": width}}
+
+
+def _runs(search, vh):
+    name = f"{search.corner.name}_{search.width:g}u_{vh:.4f}"
+    changes = changes_for(search.width)
+    expect = ("gain", "iin_min", "iin_max", "ibias_min")
+    return [
+        runner.Run(f"transfer_{name}", cells.deck("transfer", changes, {"vh": f"{vh:.4f}"}), search.corner, expect=expect),
+        runner.Run(
+            f"settle_{name}",
+            cells.deck("settle", changes, {"vh": f"{vh:.4f}"}),
+            search.corner,
+            expect=("error_pct", "iin_min", "iin_max", "ibias_min"),
+        ),
+    ]
+
+
+def lowest_levels(corners, widths=WIDTHS, steps=STEPS, workers=4, base=None):
+    """Bisect VH at each corner and input switch width, every search stepping together, bounded by a step count."""
+    base = base or f"{runner.RUNS}/level"
+    searches = [Search(corner, width, corner.vdd, CEILING) for corner in corners for width in widths]
+
+    # the ceiling must pass, or the corner has no level inside the bound
+    active = searches
+    for step in range(steps + 1):
+        levels = [search.high if step == 0 else round((search.low + search.high) / 2, 4) for search in active]
+        runs = [run for search, vh in zip(active, levels) for run in _runs(search, vh)]
+        results = runner.run_all(runs, workers=workers, base=base)
+        for index, (search, vh) in enumerate(zip(active, levels)):
+            transfer, settle = results[2 * index].figures, results[2 * index + 1].figures
+            misses = judge(transfer, settle, search.corner.vdd)
+            if not misses:
+                search.passed[vh] = (transfer, settle)
+                search.high = vh
+            else:
+                search.failed[vh] = misses
+                search.low = vh
+        active = [search for search in active if search.passed]
+    return searches
+
+
+def report(searches, commit, command):
+    widths = sorted({search.width for search in searches})
+    lines = [
+        "# Lowest switch level",
+        "",
+        f"Written by `{command}` on commit {commit}. For each corner and input and output switch width, VH was "
+        f"bisected {STEPS} times between vdd and {CEILING} V with ideal gate drivers, the input and gate switches "
+        "closing at the start of the gap before the sample phase. A level passes when the transfer bench's gain "
+        f"lies within {GAIN[0]} to {GAIN[1]}, the settle bench's error is at most {SETTLING_PCT}%, the input pin "
+        f"stays within the rails and the ibias pin at {BIAS_PIN} V or more in both. The level shown is the lowest "
+        "that passed, so the true lowest lies below it by at most the last bisection step.",
+        "",
+        "| corner | " + " | ".join(f"{width:g} um: VH V, VH/vdd, gain, settling %, pin max V" for width in widths) + " |",
+        "|---|" + "---|" * len(widths),
+    ]
+    corners = []
+    for search in searches:
+        if search.corner not in corners:
+            corners.append(search.corner)
+    for corner in corners:
+        cells_text = []
+        for width in widths:
+            search = next(item for item in searches if item.corner == corner and item.width == width)
+            if search.level is None:
+                reasons = "; ".join(search.failed.get(CEILING, ["not reached"]))
+                cells_text.append(f"none up to {CEILING} V ({reasons})")
+                continue
+            transfer, settle = search.passed[search.level]
+            pin = max(transfer["iin_max"], settle["iin_max"])
+            cells_text.append(
+                f"{search.level:.3f}, {search.level / corner.vdd:.3f}, {transfer['gain']:.4f}, "
+                f"{settle['error_pct']:.3f}, {pin:.2f}"
+            )
+        lines.append(f"| {corner.name} | " + " | ".join(cells_text) + " |")
+    lines.append("")
+    for width in widths:
+        found = [search for search in searches if search.width == width]
+        if any(search.level is None for search in found):
+            lines.append(f"With {width:g} um switches some corner has no level up to {CEILING} V.")
+            continue
+        worst = max(found, key=lambda search: search.level / search.corner.vdd)
+        lines.append(
+            f"With {width:g} um switches the highest ratio needed is {worst.level / worst.corner.vdd:.3f} vdd at "
+            f"{worst.corner.name}; a level that scales with the supply at that ratio reaches "
+            f"{worst.level / worst.corner.vdd * 1.3:.3f} V at 1.3 V, against the {CEILING} V bound."
+        )
+    return "\n".join(lines) + "\n"
+
+
+def study(commit, command="make level", workers=4, out="build/sizing"):
+    searches = lowest_levels(runner.corners(), workers=workers)
+    text = report(searches, commit, command)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "level.md").write_text(text)
+    if not searches:
+        raise SizingError("no search ran")
+    return text

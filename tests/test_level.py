@@ -1,0 +1,69 @@
+import pytest
+
+from alkmirrorkit.sizing import level, runner
+
+
+def figures(gain=1.0, error=0.1, low=0.3, high=0.7, bias=0.5):
+    transfer = {"gain": gain, "iin_min": low, "iin_max": high, "ibias_min": bias}
+    settle = {"error_pct": error, "iin_min": low, "iin_max": high, "ibias_min": bias}
+    return transfer, settle
+
+
+@pytest.mark.parametrize(
+    "values, missed",
+    [
+        ({"gain": 0.98}, None),
+        ({"gain": 0.9799}, "gain 0.9799"),
+        ({"gain": 1.02}, None),
+        ({"gain": 1.0201}, "gain 1.0201"),
+        ({"error": 0.5}, None),
+        ({"error": 0.5001}, "settling 0.500%"),
+        ({"low": 0.0}, None),
+        ({"low": -0.001}, "input pin"),
+        ({"high": 1.1}, None),
+        ({"high": 1.101}, "input pin"),
+        ({"bias": 0.3}, None),
+        ({"bias": 0.2999}, "ibias pin 0.300 V"),
+    ],
+)
+def test_each_row_just_past_its_limit(values, missed):
+    transfer, settle = figures(**values)
+    misses = level.judge(transfer, settle, 1.1)
+    if missed is None:
+        assert misses == []
+    else:
+        assert len(misses) == 1 and missed in misses[0]
+
+
+def test_worse_of_the_two_decks_counts():
+    transfer, settle = figures()
+    settle["iin_max"] = 1.2
+    assert "input pin" in level.judge(transfer, settle, 1.1)[0]
+    transfer, settle = figures()
+    transfer["ibias_min"] = 0.25
+    assert "ibias pin 0.250 V" in level.judge(transfer, settle, 1.1)[0]
+
+
+def search(name, width, found):
+    corner = runner.corner(name)
+    item = level.Search(corner, width, corner.vdd, level.CEILING)
+    if found is not None:
+        item.high = found
+        item.passed[found] = figures()
+    else:
+        item.failed[level.CEILING] = ["gain 0.5000"]
+    return item
+
+
+def test_report_names_the_worst_corner_in_both_orders():
+    first = [search("tt", 2.0, 1.5), search("ss_1v1_m40", 2.0, 1.6)]
+    text = level.report(first, "abc", "make level")
+    assert "1.455 vdd at ss_1v1_m40" in text
+    second = [search("ss_1v1_m40", 2.0, 1.6), search("tt", 2.0, 1.5)]
+    assert "1.455 vdd at ss_1v1_m40" in level.report(second, "abc", "make level")
+
+
+def test_report_says_when_a_corner_has_no_level():
+    text = level.report([search("tt", 2.0, 1.5), search("ss_1v1_m40", 2.0, None)], "abc", "make level")
+    assert "none up to 1.8 V (gain 0.5000)" in text
+    assert "some corner has no level" in text
