@@ -26,8 +26,8 @@ def within(ratio, factor):
 
 
 def test_injection_against_a_switch_opening(compared):
-    value, simulated, ratio = compared["held gate step at switch opening, mV"]
-    assert value > 0 and simulated > 0
+    value, simulated, ratio = compared["held gate step at switch opening, dummy held off, mV"]
+    assert value < 0 and simulated < 0
     assert within(ratio, 1.5)
 
 
@@ -94,7 +94,7 @@ def test_settling_thd_comes_from_signal_dependent_settling():
 def test_area_lines(block):
     lines = {line: (gate, estimate, budget) for line, gate, estimate, budget in hand.area_lines(block)}
     assert lines["memory and cascode"][0] == pytest.approx(40.0)
-    assert lines["switches and dummy"][0] == pytest.approx(2 * 2.0 * 0.35 + (0.84 + 0.48) * 0.35)
+    assert lines["switches and dummy"][0] == pytest.approx(2 * 4.0 * 0.35 + (0.735 + 0.42) * 0.35)
     assert lines["bias source, cascode and reference"][0] == pytest.approx(20 * 2 * 1.0 + 16 * 2.0)
     assert all(estimate == pytest.approx(3 * gate) for gate, estimate, _ in lines.values())
 

@@ -67,3 +67,13 @@ def test_report_says_when_a_corner_has_no_level():
     text = level.report([search("tt", 2.0, 1.5), search("ss_1v1_m40", 2.0, None)], "abc", "make level")
     assert "none up to 1.8 V (gain 0.5000)" in text
     assert "some corner has no level" in text
+
+
+def test_thd_line_just_past_the_limit():
+    inside = search("tt", 2.0, 1.5)
+    inside.thd = -40.0
+    assert "every level found also meets the THD row" in level.report([inside], "abc", "make level")
+    outside = search("tt", 2.0, 1.5)
+    outside.thd = -39.9
+    assert "misses the THD row at tt (2 um)" in level.report([outside], "abc", "make level")
+    assert "-39.9" in level.report([outside], "abc", "make level")

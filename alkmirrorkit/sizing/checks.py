@@ -26,14 +26,10 @@ def _cell(changes, vh, current, gates):
     return lines
 
 
-def injection_deck(vh, current=0.0, changes=None):
-    """The gate switch opens and the dummy closes at 5 ns; the held gate is read before and 3 ns after."""
-    lines = _cell(
-        changes,
-        vh,
-        current,
-        {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)"},
-    )
+def injection_deck(vh, current=0.0, changes=None, dummy_on=True):
+    """The gate switch opens at 5 ns, and the dummy closes unless held off; the held gate is read before and after."""
+    dummy = "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)" if dummy_on else "0"
+    lines = _cell(changes, vh, current, {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": dummy})
     lines += [
         ".control",
         "tran 0.01n 8.2n 0 0.02n",

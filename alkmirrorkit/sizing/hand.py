@@ -147,8 +147,10 @@ def channel_charge(point, device, overdrive=None):
     return gate * max(overdrive, 0.0)
 
 
-def injection(point):
-    """Charge left on the held gate as the gate switch opens and its dummy closes, after equations (1) to (4)."""
+def injection(point, dummy_on=True):
+    """Charge left on the held gate as the gate switch opens and its dummy closes, after equations (1) to (4).
+
+    With dummy_on false the dummy stays off, as its gate is held low, and only its overlaps load the gate."""
     vh = point.vh
     cg = held_capacitance(point)
     switch = channel_charge(point, "gate_switch")
@@ -162,7 +164,9 @@ def injection(point):
     dummy_overlap = point["dummy_cgso"] + point["dummy_cgdo"]
 
     # half the switch's channel and its held-side overlap leave the gate, the dummy's channel and overlaps return
-    charge = -switch / 2 + dummy - switch_overlap * vh + dummy_overlap * vh
+    charge = -switch / 2 - switch_overlap * vh
+    if dummy_on:
+        charge += dummy + dummy_overlap * vh
     step = charge / (cg + switch_overlap + dummy_overlap)
     return {
         "switch_charge": switch,
@@ -517,7 +521,7 @@ def comparisons(corner, block, workers=4, base=None):
     vh = vh_nominal(corner)
     point = operating_points([corner], vh_nominal, currents=(BIAS,), workers=workers, base=f"{base}/op")[0]
     runs = [
-        runner.Run("injection", checks.injection_deck(vh), corner, expect=("gate_step",)),
+        runner.Run("injection", checks.injection_deck(vh, dummy_on=False), corner, expect=("gate_step",)),
         runner.Run("step", checks.step_deck(vh), corner, expect=("tau",)),
         runner.Run("drain", checks.drain_step_deck(vh, point["v_nd"]), corner, expect=("conductance",)),
     ]
@@ -526,7 +530,11 @@ def comparisons(corner, block, workers=4, base=None):
     switch = block.part("gate_switch").description
     hand_sigma = offset_sigma(point, mismatch_coefficient(), switch.w, switch.dummy_w, switch.l)
     pairs = [
-        ("held gate step at switch opening, mV", injection(point)["gate_step"] * 1e3, injected.figure("gate_step") * 1e3),
+        (
+            "held gate step at switch opening, dummy held off, mV",
+            injection(point, dummy_on=False)["gate_step"] * 1e3,
+            injected.figure("gate_step") * 1e3,
+        ),
         ("time constant, ns", time_constant(point) * 1e9, step.figure("tau") * 1e9),
         ("drain conductance with the gate held, uS", drain_conductance(point) * 1e6, drain.figure("conductance") * 1e6),
         ("offset sigma, 30 mismatch samples, nA", hand_sigma * 1e9, sigma),

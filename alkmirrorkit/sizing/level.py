@@ -1,3 +1,4 @@
+import importlib.util
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -6,6 +7,7 @@ from . import runner
 from .runner import SizingError
 
 GAIN = (0.98, 1.02)
+THD_DBC = -40.0
 SETTLING_PCT = 0.5
 BIAS_PIN = 0.3
 CEILING = 1.8
@@ -21,6 +23,7 @@ class Search:
     high: float
     passed: dict = field(default_factory=dict)
     failed: dict = field(default_factory=dict)
+    thd: float = None
 
     @property
     def level(self):
@@ -86,6 +89,33 @@ def lowest_levels(corners, widths=WIDTHS, steps=STEPS, workers=4, base=None):
     return searches
 
 
+def fft_post(path="benches/fft.py"):
+    spec = importlib.util.spec_from_file_location("fft_post", path)
+    if spec is None or not Path(path).is_file():
+        raise SizingError(f"{path}: fft post script not found")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def distortion(searches, workers=4, base=None):
+    """THD from the fft bench at each search's level, which the bisection itself does not judge."""
+    base = base or f"{runner.RUNS}/level_fft"
+    found = [search for search in searches if search.level is not None]
+    runs = [
+        runner.Run(
+            f"fft_{search.corner.name}_{search.width:g}u_{search.level:.4f}",
+            cells.deck("fft", changes_for(search.width), {"vh": f"{search.level:.4f}"}),
+            search.corner,
+        )
+        for search in found
+    ]
+    post = fft_post()
+    for search, result in zip(found, runner.run_all(runs, workers=workers, base=base)):
+        search.thd = post.figures(post.read_record(result.folder / "fft_clean.txt"))["thd_dbc"]
+    return searches
+
+
 def report(searches, commit, command):
     widths = sorted({search.width for search in searches})
     lines = [
@@ -98,7 +128,7 @@ def report(searches, commit, command):
         f"stays within the rails and the ibias pin at {BIAS_PIN} V or more in both. The level shown is the lowest "
         "that passed, so the true lowest lies below it by at most the last bisection step.",
         "",
-        "| corner | " + " | ".join(f"{width:g} um: VH V, VH/vdd, gain, settling %, pin max V" for width in widths) + " |",
+        "| corner | " + " | ".join(f"{width:g} um: VH V, VH/vdd, gain, settling %, pin max V, THD dBc" for width in widths) + " |",
         "|---|" + "---|" * len(widths),
     ]
     corners = []
@@ -115,12 +145,24 @@ def report(searches, commit, command):
                 continue
             transfer, settle = search.passed[search.level]
             pin = max(transfer["iin_max"], settle["iin_max"])
+            thd = "not run" if search.thd is None else f"{search.thd:.1f}"
             cells_text.append(
                 f"{search.level:.3f}, {search.level / corner.vdd:.3f}, {transfer['gain']:.4f}, "
-                f"{settle['error_pct']:.3f}, {pin:.2f}"
+                f"{settle['error_pct']:.3f}, {pin:.2f}, {thd}"
             )
         lines.append(f"| {corner.name} | " + " | ".join(cells_text) + " |")
     lines.append("")
+    over = [search for search in searches if search.thd is not None and search.thd > THD_DBC]
+    if any(search.thd is not None for search in searches):
+        lines.append(
+            "The THD column is one run of the fft bench at the level found, which the bisection does not judge; "
+            + (
+                "every level found also meets the THD row."
+                if not over
+                else "it misses the THD row at " + ", ".join(f"{item.corner.name} ({item.width:g} um)" for item in over) + "."
+            )
+        )
+        lines.append("")
     for width in widths:
         found = [search for search in searches if search.width == width]
         if any(search.level is None for search in found):
@@ -136,7 +178,7 @@ def report(searches, commit, command):
 
 
 def study(commit, command="make level", workers=4, out="build/sizing"):
-    searches = lowest_levels(runner.corners(), workers=workers)
+    searches = distortion(lowest_levels(runner.corners(), workers=workers), workers=workers)
     text = report(searches, commit, command)
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "level.md").write_text(text)
