@@ -69,11 +69,7 @@ def test_report_says_when_a_corner_has_no_level():
     assert "some corner has no level" in text
 
 
-def test_thd_line_just_past_the_limit():
-    inside = search("tt", 2.0, 1.5)
-    inside.thd = -40.0
-    assert "every level found also meets the THD row" in level.report([inside], "abc", "make level")
-    outside = search("tt", 2.0, 1.5)
-    outside.thd = -39.9
-    assert "misses the THD row at tt (2 um)" in level.report([outside], "abc", "make level")
-    assert "-39.9" in level.report([outside], "abc", "make level")
+def test_thd_just_past_the_limit():
+    transfer, settle = figures()
+    assert level.judge(transfer, settle, 1.1, thd=-40.0) == []
+    assert level.judge(transfer, settle, 1.1, thd=-39.9) == ["THD -39.9 dBc"]

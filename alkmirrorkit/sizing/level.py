@@ -30,9 +30,11 @@ class Search:
         return self.high if self.passed else None
 
 
-def judge(transfer, settle, vdd):
-    """Every reason a pair of transfer and settle figures misses a row, empty when all are met."""
+def judge(transfer, settle, vdd, thd=None):
+    """Every reason the transfer, settle and fft figures miss a row, empty when all are met."""
     misses = []
+    if thd is not None and thd > THD_DBC:
+        misses.append(f"THD {thd:.1f} dBc")
     if not GAIN[0] <= transfer["gain"] <= GAIN[1]:
         misses.append(f"gain {transfer['gain']:.4f}")
     if settle["error_pct"] > SETTLING_PCT:
@@ -62,6 +64,7 @@ def _runs(search, vh):
             search.corner,
             expect=("error_pct", "iin_min", "iin_max", "ibias_min"),
         ),
+        runner.Run(f"fft_{name}", cells.deck("fft", changes, {"vh": f"{vh:.4f}"}), search.corner),
     ]
 
 
@@ -71,16 +74,20 @@ def lowest_levels(corners, widths=WIDTHS, steps=STEPS, workers=4, base=None):
     searches = [Search(corner, width, corner.vdd, CEILING) for corner in corners for width in widths]
 
     # the ceiling must pass, or the corner has no level inside the bound
+    post = fft_post()
     active = searches
     for step in range(steps + 1):
         levels = [search.high if step == 0 else round((search.low + search.high) / 2, 4) for search in active]
         runs = [run for search, vh in zip(active, levels) for run in _runs(search, vh)]
         results = runner.run_all(runs, workers=workers, base=base)
         for index, (search, vh) in enumerate(zip(active, levels)):
-            transfer, settle = results[2 * index].figures, results[2 * index + 1].figures
-            misses = judge(transfer, settle, search.corner.vdd)
+            transfer, settle, fft = results[3 * index : 3 * index + 3]
+            thd = post.figures(post.read_record(fft.folder / "fft_clean.txt"))["thd_dbc"]
+            transfer, settle = transfer.figures, settle.figures
+            misses = judge(transfer, settle, search.corner.vdd, thd)
             if not misses:
                 search.passed[vh] = (transfer, settle)
+                search.thd = thd
                 search.high = vh
             else:
                 search.failed[vh] = misses
@@ -98,24 +105,6 @@ def fft_post(path="benches/fft.py"):
     return module
 
 
-def distortion(searches, workers=4, base=None):
-    """THD from the fft bench at each search's level, which the bisection itself does not judge."""
-    base = base or f"{runner.RUNS}/level_fft"
-    found = [search for search in searches if search.level is not None]
-    runs = [
-        runner.Run(
-            f"fft_{search.corner.name}_{search.width:g}u_{search.level:.4f}",
-            cells.deck("fft", changes_for(search.width), {"vh": f"{search.level:.4f}"}),
-            search.corner,
-        )
-        for search in found
-    ]
-    post = fft_post()
-    for search, result in zip(found, runner.run_all(runs, workers=workers, base=base)):
-        search.thd = post.figures(post.read_record(result.folder / "fft_clean.txt"))["thd_dbc"]
-    return searches
-
-
 def report(searches, commit, command):
     widths = sorted({search.width for search in searches})
     lines = [
@@ -124,9 +113,11 @@ def report(searches, commit, command):
         f"Written by `{command}` on commit {commit}. For each corner and input and output switch width, VH was "
         f"bisected {STEPS} times between vdd and {CEILING} V with ideal gate drivers, the input and gate switches "
         "closing at the start of the gap before the sample phase. A level passes when the transfer bench's gain "
-        f"lies within {GAIN[0]} to {GAIN[1]}, the settle bench's error is at most {SETTLING_PCT}%, the input pin "
-        f"stays within the rails and the ibias pin at {BIAS_PIN} V or more in both. The level shown is the lowest "
-        "that passed, so the true lowest lies below it by at most the last bisection step.",
+        f"lies within {GAIN[0]} to {GAIN[1]}, the settle bench's error is at most {SETTLING_PCT}%, the fft bench's "
+        f"THD is at most {THD_DBC:g} dBc, the input pin stays within the rails and the ibias pin at {BIAS_PIN} V "
+        "or more. The offset and supply rows do not depend on the level in the hand analysis and were not part of "
+        "the search. The level shown is the lowest that passed, so the true lowest lies below it by at most the "
+        "last bisection step.",
         "",
         "| corner | " + " | ".join(f"{width:g} um: VH V, VH/vdd, gain, settling %, pin max V, THD dBc" for width in widths) + " |",
         "|---|" + "---|" * len(widths),
@@ -152,17 +143,6 @@ def report(searches, commit, command):
             )
         lines.append(f"| {corner.name} | " + " | ".join(cells_text) + " |")
     lines.append("")
-    over = [search for search in searches if search.thd is not None and search.thd > THD_DBC]
-    if any(search.thd is not None for search in searches):
-        lines.append(
-            "The THD column is one run of the fft bench at the level found, which the bisection does not judge; "
-            + (
-                "every level found also meets the THD row."
-                if not over
-                else "it misses the THD row at " + ", ".join(f"{item.corner.name} ({item.width:g} um)" for item in over) + "."
-            )
-        )
-        lines.append("")
     for width in widths:
         found = [search for search in searches if search.width == width]
         if any(search.level is None for search in found):
@@ -178,7 +158,7 @@ def report(searches, commit, command):
 
 
 def study(commit, command="make level", workers=4, out="build/sizing"):
-    searches = distortion(lowest_levels(runner.corners(), workers=workers), workers=workers)
+    searches = lowest_levels(runner.corners(), workers=workers)
     text = report(searches, commit, command)
     Path(out).mkdir(parents=True, exist_ok=True)
     (Path(out) / "level.md").write_text(text)

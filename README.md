@@ -30,7 +30,10 @@ make test
 | `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
 | `make signoff` | the sign-off run |
 | `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell |
-| `make bench` | the time to write each cell's GDS and netlist (median of 5) and the shape count of each GDS, as a table; a benchmark, not a test |
+| `make bench` | the time to write each cell's GDS and netlist (median of 5) and the shape count of each GDS, and the time of 8 ngspice runs with the kit's model files included directly against the same runs through the kit's `.lib`, as tables; a benchmark, not a test |
+| `make size` | the memory cell's hand analysis at every corner, `build/sizing/hand.md` |
+| `make sweep` | the switch-to-dummy ratio sweep at tt, `build/sizing/sweep.md` and `sweep.png` |
+| `make level` | the lowest switch gate level at every corner, `build/sizing/level.md` |
 | `make cellsweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
 | `make test` | tests, views, ring check, sign-off, sweep, open rows and known misses |
 
