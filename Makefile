@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
-BLOCKS := $(sort $(shell grep -l '^kind: block' $(CELLS)))
+BLOCKS := $(sort $(shell grep -lE '^kind: (block|netlist)' $(CELLS)))
 LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
@@ -17,7 +17,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check '.[test]'
 	touch $@
 
-# blocks are not drawn yet, so they get their schematic only
+# blocks and hand-written netlists are not drawn yet, so they get their schematic only
 views: venv
 	$(RUN) build --views gds,spice $(LAYOUTS)
 	$(RUN) build --views spice $(BLOCKS)

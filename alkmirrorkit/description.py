@@ -9,7 +9,7 @@ from .errors import DescriptionError
 
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 KITS = ("sky130A",)
-KINDS = ("device", "mirror", "pair", "array", "switch", "cap", "block")
+KINDS = ("device", "mirror", "pair", "array", "switch", "cap", "netlist", "block")
 PRIMITIVE_KINDS = ("device", "mirror", "pair", "array", "switch")
 RINGS = ("ptap", "ntap", "double")
 RINGS_OF = {"n": ("ptap",), "p": ("ntap", "double")}
@@ -177,6 +177,8 @@ def from_mapping(data, source=""):
         return _block(cell, data, source)
     if data.get("kind") == "cap":
         return _cap(cell, data, source)
+    if data.get("kind") == "netlist":
+        return _netlist(cell, data, source)
     unknown = sorted(set(data) - set(REQUIRED) - set(OPTIONAL))
     if unknown:
         _fail(cell, unknown[0], f"unknown key; known keys: {', '.join(sorted(set(REQUIRED) | set(OPTIONAL)))}")
@@ -463,3 +465,41 @@ def _block(cell, data, source):
     if unused:
         _fail(cell, "ports", f"port {unused[0]} reaches no part")
     return Block(cell, list(ports), parts, kit, source=source)
+
+
+NETLIST_KEYS = ("cell", "kind", "kit", "file", "subckt")
+
+
+@dataclass
+class Netlist:
+    """A hand-written subcircuit, taken as it stands into a block's schematic."""
+
+    cell: str
+    path: Path
+    subckt: str
+    ports: list
+    text: str
+    kit: str = "sky130A"
+    kind: str = "netlist"
+    source: str = ""
+    auto: bool = False
+
+
+def _netlist(cell, data, source):
+    unknown = sorted(set(data) - set(NETLIST_KEYS))
+    if unknown:
+        _fail(cell, unknown[0], f"unknown key; known keys for a netlist: {', '.join(NETLIST_KEYS)}")
+    for key in ("file", "subckt"):
+        if not isinstance(data.get(key), str):
+            _fail(cell, key, "missing key or not a string")
+    path = Path(data["file"])
+    if not path.is_file():
+        _fail(cell, "file", f"{path} not found")
+    text = path.read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(data['subckt'])}\s+([^\n]*)$", text)
+    if not match:
+        _fail(cell, "subckt", f"{path} has no subcircuit {data['subckt']!r}")
+    ports = match.group(1).split()
+    if not ports or not all(NET_RE.match(port) for port in ports):
+        _fail(cell, "subckt", f"{data['subckt']}: ports {' '.join(ports)!r} are not plain net names")
+    return Netlist(cell, path, data["subckt"], ports, text, data.get("kit", "sky130A"), source=source)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from . import rules as rule_table
@@ -88,6 +89,8 @@ def write(description):
         return write_block(description)
     if description.kind == "cap":
         return write_cap(description)
+    if description.kind == "netlist":
+        return write_netlist(description)
     model = MODEL.get(description.device)
     if model is None:
         raise DescriptionError(f"{description.cell}: device: no model for {description.device!r}")
@@ -109,6 +112,13 @@ def write_cap(description):
         f"XC top bottom {CAP_MODEL} w={unit} l={unit} m={count}\n"
         ".ends\n"
     )
+
+
+def write_netlist(description):
+    # the top subcircuit takes the part's cell name; its own helpers keep theirs
+    pattern = re.compile(rf"(?im)^(\.subckt\s+){re.escape(description.subckt)}(\s)")
+    text = pattern.sub(rf"\g<1>{description.cell}\g<2>", description.text, count=1)
+    return text if text.endswith("\n") else text + "\n"
 
 
 def write_block(block):

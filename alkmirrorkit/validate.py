@@ -72,6 +72,8 @@ def validate(description):
             except DescriptionError as error:
                 raise DescriptionError(f"{cell}: parts.{part.name}: {str(error).split(': ', 1)[1]}") from None
         return description
+    if description.kind == "netlist":
+        return description
     if description.kind == "cap":
         steps = description.unit / table.grid
         if abs(steps - round(steps)) > 1e-6:

@@ -1,16 +1,13 @@
 si_memory transfer: five held levels from -8 uA to +8 uA, gain, offset and supply current
 
-.param vh = {1.32 * vdd}
-.param vdum_on = {vh}
 .param vdump = 0.5
 .param vref = 2.5u
 .param cpin = 20f
 
-* cell under test, with its reference; the gate pins take ideal levels until the switch drive is in the cell
+* cell under test and its reference
 vsupply vdd 0 {vdd}
 vground vss 0 0
 iref ibias 0 {vref}
-xdut iin iout ibias gin gsw gdum gout vdd vss si_memory
 
 * input steered make-before-break between the pin and a dump near the node voltage
 vlevel level 0 PWL(0 -8 199.9n -8 200n -4 399.9n -4 400n 0 599.9n 0 600n 4 799.9n 4 800n 8)
@@ -20,34 +17,34 @@ bdump 0 dump I = v(level) * 1u * (1 - v(steer))
 vdumped dump 0 {vdump}
 cpin iin 0 {cpin}
 
-* clocks: the input and gate switches close at the start of the gap before the sample phase
-vgin gin 0 PULSE(0 {vh} 0.2n 0.2n 0.2n 24.6n 50n)
-vgsw gsw 0 PULSE(0 {vh} 0.2n 0.2n 0.2n 23.6n 50n)
-vgdum gdum 0 PULSE({vdum_on} 0 0.2n 0.2n 0.2n 23.6n 50n)
-vgout gout 0 PULSE(0 {vh} 28n 0.2n 0.2n 21.8n 50n)
-
 * load: a second cell in its sample phase, on its own supply
 vload vddl 0 {vdd}
 irefl ibiasl 0 {vref}
 vmeas iout liin 0
-xload liin lout ibiasl lgin lgsw lgdum lgout vddl vss si_memory
 vloaddump lout 0 {vdump}
-vlgin lgin 0 PULSE(0 {vh} 25.2n 0.2n 0.2n 24.6n 50n)
-vlgsw lgsw 0 PULSE(0 {vh} 25.2n 0.2n 0.2n 23.6n 50n)
-vlgdum lgdum 0 PULSE({vh} 0 25.2n 0.2n 0.2n 23.6n 50n)
-vlgout lgout 0 PULSE(0 {vh} 3n 0.2n 0.2n 21.8n 50n)
+
+* cell and load, driven by their clocks
+xdut iin iout ibias phi1 phi1a phi2 vdd vss si_memory
+vphi1 phi1 0 PULSE(0 {vdd} 3n 0.2n 0.2n 21.8n 50n)
+vphi1a phi1a 0 PULSE(0 {vdd} 3n 0.2n 0.2n 20.8n 50n)
+vphi2 phi2 0 PULSE(0 {vdd} 28n 0.2n 0.2n 21.8n 50n)
+xload liin lout ibiasl lphi1 lphi1a lphi2 vddl vss si_memory
+vlphi1 lphi1 0 PULSE(0 {vdd} 28n 0.2n 0.2n 21.8n 50n)
+vlphi1a lphi1a 0 PULSE(0 {vdd} 28n 0.2n 0.2n 20.8n 50n)
+vlphi2 lphi2 0 PULSE(0 {vdd} 3n 0.2n 0.2n 21.8n 50n)
+* end of cell and load
 
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
 .control
 set num_threads=1
 tran 0.05n 1000n 0 0.25n
 
-* end of the last output phase of each level
-meas tran out1 find i(vmeas) at=199.8n
-meas tran out2 find i(vmeas) at=399.8n
-meas tran out3 find i(vmeas) at=599.8n
-meas tran out4 find i(vmeas) at=799.8n
-meas tran out5 find i(vmeas) at=999.8n
+* end of the last output phase of each level, just before the load's gate switch opens
+meas tran out1 find i(vmeas) at=198.8n
+meas tran out2 find i(vmeas) at=398.8n
+meas tran out3 find i(vmeas) at=598.8n
+meas tran out4 find i(vmeas) at=798.8n
+meas tran out5 find i(vmeas) at=998.8n
 meas tran charge integ i(vsupply) from=200n to=1000n
 meas tran pin_low min v(iin) from=50n to=1000n
 meas tran pin_high max v(iin) from=50n to=1000n

@@ -288,7 +288,8 @@ def test_automatic_pattern_keys(capsys):
 
 def test_committed_block(root):
     block = validate(description.load(root / "cells" / "si_memory.yaml"))
-    assert block.ports == ["iin", "iout", "ibias", "gin", "gsw", "gdum", "gout", "vdd", "vss"]
+    assert block.ports == ["iin", "iout", "ibias", "phi1", "phi1a", "phi2", "vdd", "vss"]
+    assert block.part("booster").description.ports == ["phi1", "phi1a", "phi2", "gin", "gsw", "gdum", "gout", "vdd", "vss"]
     assert block.part("memory").description.cascode.gate == "ncg"
     assert block.part("bias_mirror").description.pattern[0].count("A") == 2
     assert block.part("hold").description.ports == ["top", "bottom"]
@@ -337,3 +338,19 @@ def test_cap_limits():
     refused(changed_mapping(CAP, w=2.0), "probe: w: unknown key")
     with pytest.raises(DescriptionError, match="probe: unit: 8.503 um is off the 0.005 um grid"):
         validate(description.from_mapping(changed_mapping(CAP, unit=8.503)))
+
+
+NETLIST = {"cell": "probe", "kind": "netlist", "file": "cells/clock_booster.spice", "subckt": "clock_booster"}
+
+
+def test_netlist_part(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    cell = description.from_mapping(NETLIST)
+    assert cell.ports[:3] == ["phi1", "phi1a", "phi2"]
+    refused(changed_mapping(NETLIST, subckt="nosuch"), "probe: subckt:", "no subcircuit 'nosuch'")
+    refused(changed_mapping(NETLIST, file="cells/absent.spice"), "probe: file:", "not found")
+    refused(changed_mapping(NETLIST, file=None), "probe: file: missing key")
+    refused(changed_mapping(NETLIST, w=1.0), "probe: w: unknown key")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt probe A+ b\n.ends\n")
+    refused(changed_mapping(NETLIST, file=str(garbled), subckt="probe"), "probe: subckt:", "not plain net names")

@@ -32,7 +32,7 @@ def stubbed(monkeypatch, figures):
         return results
 
     # the decks are not simulated here, and each costs the bias mirror's pattern search
-    monkeypatch.setattr(sweep.cell, "deck", lambda name, changes, params: f"{name} {changes} {params}")
+    monkeypatch.setattr(sweep.cell, "deck", lambda name, changes, params, ideal=False: f"{name} {changes} {params} {ideal}")
     monkeypatch.setattr(sweep.runner, "run_many", run_many)
     return [Point(0.42, 2.0), Point(0.48, 1.75), Point(0.42, 2.0, dummy_on=False)]
 
@@ -102,7 +102,7 @@ def test_grid_on_5_nm():
 
 
 def test_dummy_held_off_by_its_param():
-    on, off = (cell.deck("transfer", point.changes(), point.params()) for point in (Point(0.48, 2.0),
+    on, off = (cell.deck("transfer", point.changes(), point.params(), ideal=True) for point in (Point(0.48, 2.0),
                                                                                      Point(0.48, 2.0, False)))
     assert ".param vdum_on = 0\n.end" in off
     assert ".param vdum_on = 0" not in on
@@ -164,12 +164,12 @@ def test_report_and_plot(tmp_path):
 
 def test_transfer_agrees_with_settle(root, tmp_path):
     committed = {part["name"]: part for part in yaml.safe_load((root / cell.CELL).read_text())["parts"]}
-    point = Point(0.48, 1.75)
+    point = Point(0.42, 1.75)
     assert (point.switch_w, point.dummy_w) == (committed["gate_switch"]["w"], committed["gate_switch"]["dummy_w"])
 
     corner = runner.corner("tt")
     [transfer] = sweep.runs([point], corner)
-    settle = Run("settle", cell.deck("settle", point.changes()), corner, expect=("rise_final", "fall_final"))
+    settle = Run("settle", cell.deck("settle", point.changes(), ideal=True), corner, expect=("rise_final", "fall_final"))
     held, settled = runner.check(runner.run_many([transfer, settle], workers=2, base=tmp_path))
 
     low, high = sweep.LEVELS[0], sweep.LEVELS[-1]

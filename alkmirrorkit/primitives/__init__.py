@@ -12,7 +12,7 @@ GENERATORS = {
 
 def draw(description):
     generator = GENERATORS.get(description.kind)
-    if description.kind in ("block", "cap"):
+    if description.kind in ("block", "cap", "netlist"):
         raise LayoutError(f"{description.cell}: kind: a {description.kind} is not drawn yet")
     if generator is None:
         raise LayoutError(f"{description.cell}: kind: no generator for {description.kind!r}")

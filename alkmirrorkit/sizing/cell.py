@@ -20,9 +20,36 @@ def load_mapping(path=CELL):
     return yaml.safe_load(path.read_text())
 
 
-def sized(changes=None, path=CELL):
-    """The memory cell with some parts' values changed, e.g. {"gate_switch": {"w": 1.0}}."""
+GATES = ["gin", "gsw", "gdum", "gout"]
+DRIVE = "booster"
+
+# the study's benches drive the switch gates directly, at ideal levels, in place of the cell's own drive
+IDEAL_DRIVE = """xdut iin iout ibias gin gsw gdum gout vdd vss si_memory
+vgin gin 0 PULSE(0 {vh} 0.2n 0.2n 0.2n 24.6n 50n)
+vgsw gsw 0 PULSE(0 {vh} 0.2n 0.2n 0.2n 23.6n 50n)
+vgdum gdum 0 PULSE({vdum_on} 0 0.2n 0.2n 0.2n 23.6n 50n)
+vgout gout 0 PULSE(0 {vh} 28n 0.2n 0.2n 21.8n 50n)
+xload liin lout ibiasl lgin lgsw lgdum lgout vddl vss si_memory
+vlgin lgin 0 PULSE(0 {vh} 25.2n 0.2n 0.2n 24.6n 50n)
+vlgsw lgsw 0 PULSE(0 {vh} 25.2n 0.2n 0.2n 23.6n 50n)
+vlgdum lgdum 0 PULSE({vh} 0 25.2n 0.2n 0.2n 23.6n 50n)
+vlgout lgout 0 PULSE(0 {vh} 3n 0.2n 0.2n 21.8n 50n)
+.param vh = {1.32 * vdd}
+.param vdum_on = {vh}
+"""
+DRIVE_START = "* cell and load, driven by their clocks"
+DRIVE_END = "* end of cell and load"
+
+
+def sized(changes=None, path=CELL, ideal=False):
+    """The memory cell with some parts' values changed, e.g. {"gate_switch": {"w": 1.0}}.
+
+    With ideal set, the switch drive is left out and the switch gates become pins."""
     data = copy.deepcopy(load_mapping(path))
+    if ideal:
+        data["parts"] = [part for part in data["parts"] if part.get("name") != DRIVE]
+        data["ports"] = [port for port in data["ports"] if port not in ("phi1", "phi1a", "phi2")]
+        data["ports"][3:3] = GATES
     names = [part.get("name") for part in data["parts"]]
     for name, values in (changes or {}).items():
         if name not in names:
@@ -31,8 +58,8 @@ def sized(changes=None, path=CELL):
     return validate(descriptions.from_mapping(data, str(path)))
 
 
-def cell_netlist(changes=None, path=CELL):
-    return netlist.write(sized(changes, path))
+def cell_netlist(changes=None, path=CELL, ideal=False):
+    return netlist.write(sized(changes, path, ideal))
 
 
 def bench(name, folder=BENCHES):
@@ -42,12 +69,17 @@ def bench(name, folder=BENCHES):
     return path.read_text()
 
 
-def deck(name, changes=None, params=None, path=CELL, folder=BENCHES):
+def deck(name, changes=None, params=None, path=CELL, folder=BENCHES, ideal=False):
     """A bench deck with the cell's netlist in front and its parameters overridden at the end."""
     text = bench(name, folder)
     title, body = text.split("\n", 1)
+    if ideal:
+        start, end = body.find(DRIVE_START), body.find(DRIVE_END)
+        if start < 0 or end < start:
+            raise SizingError(f"bench {name}: no block between '{DRIVE_START}' and '{DRIVE_END}'")
+        body = body[: start + len(DRIVE_START)] + "\n" + IDEAL_DRIVE + body[end:]
     overrides = "".join(f".param {key} = {value}\n" for key, value in (params or {}).items())
     body, count = re.subn(r"(?im)^\.end\s*\Z", overrides + ".end\n", body.rstrip() + "\n")
     if count != 1:
         raise SizingError(f"bench {name}: no closing .end line")
-    return cell_netlist(changes, path) + body
+    return cell_netlist(changes, path, ideal) + body

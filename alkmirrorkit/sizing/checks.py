@@ -13,7 +13,7 @@ def _cell(changes, vh, current, gates):
     """The cell under test with ideal gate levels, `current` into its input and its output held."""
     levels = {"gin": "{vh}", "gsw": "{vh}", "gdum": "0", "gout": "0", **gates}
     lines = [
-        cells.cell_netlist(changes),
+        cells.cell_netlist(changes, ideal=True),
         "xdut iin iout ibias gin gsw gdum gout vdd vss si_memory",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -67,7 +67,7 @@ def drain_step_deck(vh, node, step=0.1, changes=None):
 
     The current is read 52 ns after the step, once the kicked cascode gates have recovered."""
     lines = [
-        cells.cell_netlist(changes),
+        cells.cell_netlist(changes, ideal=True),
         "xdut iin iout ibias gin gsw gdum gout vdd vss si_memory",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -95,11 +95,11 @@ def drain_step_deck(vh, node, step=0.1, changes=None):
 
 def offset_deck(vh, changes=None):
     """A shortened transfer: zero input, the output current at the end of the third output phase."""
-    text = cells.deck("transfer", changes, params={"vh": vh})
+    text = cells.deck("transfer", changes, params={"vh": vh}, ideal=True)
     text = text.replace("tran 0.05n 1000n 0 0.25n", "tran 0.05n 150n 0 0.25n")
     start = text.index("* end of the last output phase of each level")
     end = text.index(".endc")
-    body = "meas tran held find i(vmeas) at=149.8n\nlet offset_na = held * 1e9\nprint offset_na\n"
+    body = "meas tran held find i(vmeas) at=148.8n\nlet offset_na = held * 1e9\nprint offset_na\n"
     text = text[:start] + body + text[end:]
     return text.replace("vlevel level 0 PWL(0 -8 199.9n -8 200n -4 399.9n -4 400n 0 599.9n 0 600n 4 799.9n 4 800n 8)", "vlevel level 0 0")
 

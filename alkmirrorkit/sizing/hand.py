@@ -71,7 +71,7 @@ def mismatch_coefficient(device="nfet_01v8_lvt", kit="sky130A"):
 def op_deck(current, vh, changes=None):
     """The cell held in its sample phase at DC, with `current` driven into its input."""
     lines = [
-        cells.cell_netlist(changes),
+        cells.cell_netlist(changes, ideal=True),
         ".param vh = 1.4",
         "xdut iin iout ibias gin gsw gdum gout vdd vss si_memory",
         "vsupply vdd 0 {vdd}",

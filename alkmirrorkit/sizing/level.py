@@ -57,14 +57,14 @@ def _runs(search, vh):
     changes = changes_for(search.width)
     expect = ("gain", "iin_min", "iin_max", "ibias_min")
     return [
-        runner.Run(f"transfer_{name}", cells.deck("transfer", changes, {"vh": f"{vh:.4f}"}), search.corner, expect=expect),
+        runner.Run(f"transfer_{name}", cells.deck("transfer", changes, {"vh": f"{vh:.4f}"}, ideal=True), search.corner, expect=expect),
         runner.Run(
             f"settle_{name}",
-            cells.deck("settle", changes, {"vh": f"{vh:.4f}"}),
+            cells.deck("settle", changes, {"vh": f"{vh:.4f}"}, ideal=True),
             search.corner,
             expect=("error_pct", "iin_min", "iin_max", "ibias_min"),
         ),
-        runner.Run(f"fft_{name}", cells.deck("fft", changes, {"vh": f"{vh:.4f}"}), search.corner),
+        runner.Run(f"fft_{name}", cells.deck("fft", changes, {"vh": f"{vh:.4f}"}, ideal=True), search.corner),
     ]
 
 

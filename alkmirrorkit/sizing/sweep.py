@@ -92,7 +92,7 @@ def measured(result, point):
 
 
 def runs(points, corner):
-    return [runner.Run(point.name, cell.deck("transfer", point.changes(), point.params()), corner, expect=FIGURES)
+    return [runner.Run(point.name, cell.deck("transfer", point.changes(), point.params(), ideal=True), corner, expect=FIGURES)
             for point in points]
 
 

@@ -1,0 +1,225 @@
+Sizing study
+============
+
+The memory cell is sized on its schematic, ``cells/si_memory.yaml``, with ideal gate levels standing in for the switch drive, which is not in the cell yet. The study starts from the plan's second schematic probe and changes it where its own runs showed a reason. Every figure below names the command that made it and the commit it ran on. The runs use the kit's model files directly, one ngspice thread each, through ``alkmirrorkit.sizing.runner``.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Change from the second probe, and why
+   * - memory, and its cascode
+     - 8 fingers of 5/0.5 um each
+     - none
+   * - gate switch and dummy
+     - 0.735/0.35 um and 0.42/0.35 um
+     - 1.75:1 on the minimum dummy, the ratio sweep's optimum (0.84/0.48 um before)
+   * - input and output switches
+     - 4/0.35 um
+     - a lower switch level at the slow cold corner and more THD margin (2/0.35 um before)
+   * - held-gate capacitor
+     - MIM, 8.5 by 8.5 um
+     - none
+   * - bias mirror
+     - pfet units of two 1/1 um fingers, 2 reference, 16 output and 2 for the cascode bias
+     - 8:1 as the plan's budget (10:1 in the probe)
+   * - bias cascode
+     - 16 fingers of 2/1 um
+     - none
+   * - cascode gate biases
+     - as the probe
+     - none
+
+Hand analysis
+-------------
+
+``make size`` on commit 9760b84, with uncommitted changes to the README and the pending list only, wrote ``build/sizing/hand.md``. Its operating points are ngspice ``op`` runs of the cell held in its sample phase at VH = 1.32 vdd, at every corner and at 12 uA and 28 uA of memory current. The bias comes out at 16.2 uA to 19.8 uA instead of 20 uA, because the mirror's output has less drain-source voltage than its diode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range over the 13 corners
+   * - memory gate voltage
+     - 0.420 V (ff, 1.1 V, 85 C, 11.6 uA) to 0.592 V (ss, 1.3 V, -40 C, 25.3 uA)
+   * - smallest saturation margin
+     - 55 mV for the bias source at ss, 1.1 V, -40 C, and 58 mV for the memory cascode at ff, 1.3 V, 85 C
+   * - ``ibias`` pin
+     - 0.352 V (ss, 1.1 V, -40 C) to 0.932 V
+   * - sample-phase time constant
+     - 0.42 ns to 1.51 ns
+   * - kick on the memory cascode gate at full scale
+     - 8.6 mV to 24.9 mV, recovering in a few ns
+   * - offset sigma, gm sigma(Q)/CG
+     - 10.0 nA to 36.7 nA
+   * - conductance gain error
+     - 0.29% to 1.01% (ff, 1.1 V, 85 C)
+   * - supply without the switch drive
+     - 21.7 uA to 26.3 uA
+   * - dynamic range from kT/C
+     - 37.3 dB to 47.0 dB
+
+The time constant that the step response shows is CG/gm of the diode-connected memory, plus the gate switch resistance times the cell node's own capacitance. The plan's CG(1/gm + Ron), which puts the switch in series with the held gate, came out twice the simulated value. A step on the cell node with the gate held also kicks the memory cascode's gate through the cascode's drain overlap, and the memory's drain follows. That kick accounts for half the current change a few ns after the step, and it recovers before the end of a phase, so the gain error is counted once the cascode gates have recovered.
+
+Each hand figure was compared with a second simulation at tt in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - Simulation
+     - Hand over simulation
+   * - held gate step as the gate switch opens, dummy held off
+     - -2.41 mV
+     - -2.61 mV
+     - 0.92
+   * - sample-phase time constant
+     - 0.735 ns
+     - 0.729 ns
+     - 1.01
+   * - current change per volt on the cell node with the gate held
+     - 0.746 uS
+     - 0.682 uS
+     - 1.09
+   * - offset sigma, 30 mismatch samples
+     - 21.5 nA
+     - 28.6 nA
+     - 0.75
+
+The injection comparison holds the dummy off, because with the dummy working the net step is a small difference of two charges that the hand formula cannot resolve. The hand offset counts only the threshold spread of the gate switch and the dummy. The remaining 18 nA rms of the Monte Carlo is not accounted for.
+
+The area at three times the gate area is 363 um^2 for the memory, switches, bias and cascode biases against 384 um^2 budgeted for those lines. The switches exceed their 6 um^2 line at 10 um^2 with the 4 um input and output switches, and the bias lines have the slack. The switch drive and the ring are not drawn.
+
+With the bias mirror at half its ratio, the settling of each sample at the gm of its own current predicts a THD of -46.0 dBc at ss, 1.1 V, 85 C and -64.6 dBc at ff, 1.3 V, 85 C. If the simulation agrees, the cell meets the -40 dBc row at half bias, and the half-bias fault would not be caught by that row.
+
+The stretch row for dynamic range asks for 54 dB. kT/C noise alone would need about 11 pF on the held gate at the largest gm, and CG/gm would then be tens of ns against the 22 ns phase.
+
+Switch-to-dummy ratio
+---------------------
+
+``make sweep`` (``alkmirrorkit sweep --workers 7``) at tt on commit 9760b84 ran the transfer bench over dummy widths from 0.42 um to 1.2 um and ratios from 1 to 3. The error is the largest deviation of the held output from the input over the five levels, as a share of the 8 uA full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Switch
+     - Dummy
+     - Error
+   * - optimum, 1.75:1
+     - 0.735 um
+     - 0.42 um
+     - 0.84%
+   * - best at 2:1
+     - 0.84 um
+     - 0.42 um
+     - 1.61%
+   * - dummy gate held at 0, 2:1
+     - 0.84 um
+     - 0.42 um
+     - 21.6%
+   * - first reference's optimum, 0.8 um process, compared only
+     - 2.9 um
+     - 1.45 um, 2:1
+     -
+
+At every dummy width 1.75:1 was best and 2:1 next, and the error grew with the dummy width. The offset changes sign between the two, near 1.88:1 by interpolation, which was not simulated. The sweep's error at the second probe's sizes agreed within 0.002 percentage points with the same measure from the settle bench's settled outputs.
+
+Lowest switch level
+-------------------
+
+``make level`` bisected VH seven times at every corner, for 2 um and 4 um input and output switches, with ideal gate drivers, until the transfer, settle and fft benches met the gain, settling and THD rows with the input pin inside the rails and the ``ibias`` pin at 0.3 V or more. It ran on the code of commit d2f0e65, which was committed while the run went on; its report names commit 9760b84 with uncommitted changes. The levels below are the lowest that passed, within the last bisection step of about 6 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 um switches
+     - 4 um switches
+   * - tt
+     - 1.308 V (1.090 vdd)
+     - 1.266 V (1.055 vdd)
+   * - tt, 1.1 V, -40 C
+     - 1.363 V (1.239 vdd)
+     - 1.330 V (1.209 vdd)
+   * - ss, 1.1 V, -40 C
+     - 1.433 V (1.303 vdd)
+     - 1.401 V (1.273 vdd)
+   * - ss, 1.1 V, 85 C
+     - 1.308 V (1.189 vdd)
+     - 1.286 V (1.169 vdd)
+   * - ff, 1.1 V, -40 C
+     - 1.313 V (1.194 vdd)
+     - 1.270 V (1.154 vdd)
+   * - every 1.3 V corner
+     - 1.304 V to 1.437 V
+     - 1.304 V to 1.398 V
+
+With 4 um switches a level that scales with the supply must lie between 1.273 vdd, for ss, 1.1 V, -40 C, and 1.385 vdd, where it reaches 1.8 V at 1.3 V. The 4 um switches were kept for that wider window. A first run that judged gain and settling only found the same level at ss, 1.1 V, -40 C, but its level at ff, 1.1 V, -40 C gave -35.5 dBc of THD, so the search now judges THD too.
+
+Switch drive
+------------
+
+The cell's own switch drive, ``cells/clock_booster.spice``, is a schematic written by hand and taken into ``cells/si_memory.yaml`` as a part. The cell's ports are now the plan's, and the benches drive ``phi1``, ``phi1a`` and ``phi2`` at vdd from ideal sources. The studies above still drive the switch gates directly, through the same benches with the drive left out.
+
+The input and gate switches share a node x1 and the output switch has its own node x2. Each node rests at vdd, precharged through a pfet whose well is the node and whose gate is the switch gate it serves. The switch gates are driven by inverters that run from the node, so they rise to vdd at once, and the node is then kicked through a MIM capacitor whose bottom plate rises two stages after the gate. The bottom plate falls slowly, over about 10 ns, so the precharge pfet, which turns on as the gates fall, holds the node at vdd as the kick is withdrawn. A latch set by ``phi2`` and cleared by ``phi1`` closes the input and gate switches when ``phi2`` falls, at the start of the gap before the sample phase, and each opens on its own pin's falling edge through one gate and its driver. The dummy has a node xd of its own, precharged in that gap and kicked when ``phi1`` rises, so it is already at its level when the gate switch opens; a level shifter from xd then drives the dummy as the complement of the gate switch. A MOS capacitor on the gate switch's small gate keeps its driver's input edge from lifting the gate past the node.
+
+``benches/booster.sp`` runs the drive with the four switches as loads, from a 1 us supply ramp with every node at 0 V. The transfer, settle and fft benches run the whole cell. The runs below were made with ``alkmirrorkit.sizing.runner`` at every corner on the working tree of this change; they are not yet part of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the 13 corners
+     - Bound
+   * - switch level, lowest over the input, gate and output switches
+     - 1.217 vdd (ff, 1.3 V, 85 C); 1.278 vdd at ss, 1.1 V, -40 C
+     - what the corner needs (see above)
+   * - dummy level over the gate switch level
+     - 0.947 to 0.980
+     -
+   * - highest node or gate, and so the largest gate-to-terminal voltage
+     - 1.736 V (ss, 1.3 V, -40 C)
+     - 1.8 V
+   * - p+ over its n-well for more than 0.1 V, per period
+     - 0.85 ns (ff, 1.1 V, 85 C)
+     - 1 ns
+   * - p+ over its n-well during the ramp
+     - 0.481 V (ss, 1.3 V, -40 C)
+     - 0.5 V
+   * - dummy gate ripple in the hold
+     - 4.56 mV (ff, 1.3 V, 85 C)
+     - 7 mV
+   * - periods after the ramp to the final level
+     - 0
+     - 20
+   * - drive current
+     - 8.2 uA to 13.2 uA
+     -
+   * - gain
+     - 0.9914 (ss, 1.1 V, -40 C)
+     - 0.98 to 1.02
+   * - settling error
+     - 0.460% (ss, 1.1 V, -40 C)
+     - 0.5%
+   * - THD
+     - -51.3 dBc (ss, 1.1 V, -40 C)
+     - -40 dBc
+   * - supply current, drive included
+     - 39.46 uA (ff, 1.3 V, 85 C)
+     - 40 uA
+   * - input pin, highest
+     - 1.827 V in the settle bench at ss, 1.1 V, -40 C, and 1.154 V at tt, 1.1 V, -40 C
+     - vdd
+   * - ``ibias`` pin, lowest
+     - 0.351 V (ss, 1.1 V, -40 C)
+     - 0.3 V
+
+The input pin leaves the rails at the two cold 1.1 V corners on the full-scale step. There the logic and the kick bring the input switch to its level about 4 ns after ``phi2`` falls, 1 ns after the sample phase starts, while the node has risen during the gap, so the switch cannot carry the +8 uA when the input arrives. Faster logic and a stronger driver for the input switch gate cured the pin at one try, but lowered the switch level and raised the supply to 41.0 uA at ff, 1.3 V, 85 C, so that change was not kept. The supply row has 0.54 uA of margin. The offset row was not simulated with the drive in place.
+
+The transfer bench reads the output current 1.2 ns before the end of the output phase, just before the load cell's gate switch opens. After that the load holds what it sampled, and the current through the probe is the load's, with the load's own injection in it; read at the end of the phase, the cell with a real drive in its load showed a gain of 0.977 where the same cell into an ideally driven load showed 0.9997 at tt.
