@@ -63,6 +63,8 @@ def main(argv=None):
     size_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
     level_parser = commands.add_parser("level", help="lowest switch gate level at every corner")
     level_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
+    booster_parser = commands.add_parser("booster", help="clock booster level and current against hand figures")
+    booster_parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     sweep_parser = commands.add_parser("sweep", help="sweep the memory cell's gate switch against its dummy at tt")
     sweep_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
     arguments = parser.parse_args(argv)
@@ -93,6 +95,11 @@ def main(argv=None):
 
             level.study(commit(), "make level", arguments.workers)
             print("level  build/sizing/level.md")
+        elif arguments.command == "booster":
+            from .sizing import booster
+
+            booster.study(commit(), "make booster", arguments.workers)
+            print("booster  build/sizing/booster.md")
         elif arguments.command == "sweep":
             # the sweep loads matplotlib, which the other commands do not need
             from .sizing import sweep

@@ -1,0 +1,237 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import runner
+from .runner import SizingError
+
+BOOSTER = "cells/clock_booster.spice"
+BENCH = "benches/booster.sp"
+FREQUENCY = 20e6
+AGREEMENT = (0.67, 1.5)
+FIGURES = ("in_level", "sw_level", "dum_level", "out_level", "current_ua")
+
+# gate oxide and overlap of the kit's nlowvt and plowvt models (combined continuous models_fet)
+EPSILON_OX = 3.9 * 8.854e-12
+OXIDE = {"n": 4.148e-9, "p": 4.23e-9}
+OVERLAP = {"n": 2.39e-10, "p": 1.0e-10}
+
+
+def oxide(kind):
+    """Gate oxide capacitance in F/um^2."""
+    return EPSILON_OX / OXIDE[kind] * 1e-12
+
+
+def gate(kind, w, l, channel=True):
+    """Gate capacitance of one device, in F: the channel if it is on, and both overlaps."""
+    return oxide(kind) * w * l * channel + 2 * OVERLAP[kind] * 1e-6 * w
+
+
+def mim_density(corner, kit="sky130A", pdk_root=None):
+    """Area (F/um^2) and perimeter (F/um) capacitance of the metal-3 MIM capacitor at a corner's cap setting."""
+    path = runner.model_folder(kit, pdk_root) / f"rescap/res_{corner.res}__cap_{corner.cap}__lin.spice"
+    if not path.is_file():
+        raise SizingError(f"{path}: not found")
+    text = path.read_text()
+    values = []
+    for name in ("camimc", "cpmimc"):
+        found = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", text)
+        if not found:
+            raise SizingError(f"{path}: no {name}")
+        values.append(float(found.group(1)))
+    return tuple(values)
+
+
+def mim(w, l, density):
+    area, perimeter = density
+    return area * w * l + perimeter * 2 * (w + l)
+
+
+@dataclass(frozen=True)
+class Node:
+    """One boosted node: its kick and reservoir capacitors, its own parasitics and what it charges each period."""
+    name: str
+    gates: tuple
+    kick: float
+    reservoir: float
+    parasitic: float
+    load: float
+
+
+def nodes(corner, kit="sky130A", pdk_root=None):
+    """The three boosted nodes of the clock booster, sizes as drawn in its netlist."""
+    density = mim_density(corner, kit, pdk_root)
+    driver_drains = 0.5e-15
+    kickdrive_input = gate("p", 1.68, 0.35) + gate("n", 0.84, 0.35)
+    shifter = gate("p", 0.42, 1.0) + gate("p", 0.42, 0.5)
+
+    # the precharge pfet's gate is its node's own output, off while boosted: overlap only
+    gin = gate("n", 4, 0.35) + kickdrive_input + gate("p", 4, 0.5, channel=False) + driver_drains
+    gsw = gate("n", 0.735, 0.35) + gate("n", 1, 1) + driver_drains
+    gout = gate("n", 4, 0.35) + kickdrive_input + gate("p", 4, 0.5, channel=False) + driver_drains
+    gdum = gate("n", 0.42, 0.35) + shifter
+    pd = gate("p", 4, 0.5) + gate("p", 0.84, 0.35) + gate("n", 0.42, 0.35) + shifter
+
+    # n-well under each node's pfets and the precharge device's vdd-side junction
+    well = 3e-15
+    return [
+        Node("x1", ("gin", "gsw"), mim(5.9, 5.9, density), mim(7, 7, density), well, gin + gsw),
+        Node("xd", ("gdum",), mim(5.4, 5.4, density), mim(8, 8, density), well, gdum + pd),
+        Node("x2", ("gout",), mim(5, 5, density), mim(6, 6, density), well, gout),
+    ]
+
+
+def refilled_level(vdd, node):
+    """The node's level after the kick, with its gates already charged to vdd through the precharge device.
+
+    This is the upper bound. Part of each gate's charge comes from the node itself before the
+    precharge device turns off, which lowers the real level towards shared_level."""
+    total = node.kick + node.reservoir + node.parasitic + node.load
+    if total <= 0:
+        raise SizingError(f"{node.name}: no capacitance")
+    return vdd + vdd * node.kick / total
+
+
+def shared_level(vdd, node):
+    """The level with every gate charged from the node alone, starting at 0 V: the lower bound."""
+    total = node.kick + node.reservoir + node.parasitic + node.load
+    if total <= 0:
+        raise SizingError(f"{node.name}: no capacitance")
+    return vdd * (2 * node.kick + node.reservoir + node.parasitic) / total
+
+
+def node_charge(vdd, level, node):
+    """Charge drawn from vdd each period: the kick capacitor's bottom plate from 0 to vdd against the node's
+    swing, and the gates' charge at the boosted level, which is dumped to ground when they fall."""
+    return node.kick * (2 * vdd - level) + node.load * level
+
+
+def logic_charge(vdd):
+    """The latch, gap logic and kick drivers: every internal node rises once a period from vdd."""
+    nor_input = gate("p", 1.68, 0.35) + gate("n", 0.42, 0.35)
+    inverter_input = gate("p", 0.84, 0.35) + gate("n", 0.42, 0.35)
+    driver_input = gate("p", 1, 0.5) + gate("n", 1, 0.35)
+    small_driver_input = gate("p", 0.42, 0.5) + gate("n", 1, 0.35)
+    loads = {
+        "q": nor_input,
+        "qb": 2 * nor_input,
+        "t": 2 * nor_input + inverter_input + gate("n", 1.5, 0.5),
+        "inb": driver_input,
+        "swb": small_driver_input + inverter_input + gate("n", 1, 0.5),
+        "swa": gate("n", 1.5, 0.5),
+        "outb": driver_input,
+        "tb": gate("n", 1, 0.5),
+        "kick1 mid": gate("p", 2, 0.35) + gate("n", 0.42, 2),
+        "kick2 mid": gate("p", 2, 0.35) + gate("n", 0.42, 2),
+        "gap mid": gate("p", 2, 0.35) + gate("n", 0.42, 0.5),
+    }
+    return sum(loads.values()) * vdd, loads
+
+
+@dataclass(frozen=True)
+class Hand:
+    corner: str
+    levels: dict
+    bounds: dict
+    charges: dict
+    current_ua: float
+
+
+def hand(corner, levels=None, kit="sky130A", pdk_root=None):
+    """Hand levels of the three nodes and the booster's supply current at a corner.
+
+    The current is taken at the given levels (the simulated ones, so that a wrong level does not hide in
+    the current) or at the refilled levels; leakage is left out, which the comparison at ff, 1.3 V, 85 C bounds."""
+    vdd = corner.vdd
+    found = {}
+    bounds = {}
+    charges = {}
+    for node in nodes(corner, kit, pdk_root):
+        found[node.name] = refilled_level(vdd, node)
+        bounds[node.name] = (shared_level(vdd, node), found[node.name])
+        level = (levels or {}).get(node.name, found[node.name])
+        charges[node.name] = node_charge(vdd, level, node)
+    charges["logic"], _ = logic_charge(vdd)
+    current = sum(charges.values()) * FREQUENCY
+    return Hand(corner.name, found, bounds, charges, current * 1e6)
+
+
+def agrees(simulated, calculated, name, bounds=AGREEMENT):
+    """Simulated over hand in the agreement window, which a factor of 2 either way misses."""
+    for value, what in ((simulated, "simulated"), (calculated, "hand")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{name}: {what} value is not a number ({value!r})")
+    if calculated <= 0:
+        raise SizingError(f"{name}: hand value {calculated:.4g} is not positive")
+    ratio = simulated / calculated
+    return bounds[0] <= ratio <= bounds[1], ratio
+
+
+def bench_deck(booster=BOOSTER, bench=BENCH):
+    for path in (booster, bench):
+        if not Path(path).is_file():
+            raise SizingError(f"{path}: not found")
+    return Path(booster).read_text() + Path(bench).read_text().split("\n", 1)[1]
+
+
+def simulate(corner_names=("tt", "ff_1v3_85"), workers=2, base="build/sizing/runs/booster"):
+    runs = [runner.Run(name, bench_deck(), runner.corner(name), expect=FIGURES) for name in corner_names]
+    results = runner.run_many(runs, workers, base)
+    runner.check(results)
+    return {result.run.name: result for result in results}
+
+
+def comparisons(results):
+    """The x2 node's boost at tt and the booster's current at ff, 1.3 V, 85 C against the hand figures."""
+    rows = []
+
+    tt = runner.corner("tt")
+    figures = results["tt"]
+    calculated = hand(tt)
+    simulated_boost = figures.figure("out_level") - tt.vdd
+    hand_boost = calculated.levels["x2"] - tt.vdd
+    ok, ratio = agrees(simulated_boost, hand_boost, "boost of x2 at tt")
+    rows.append(("boost of the output switch gate over vdd at tt (V)", hand_boost, simulated_boost, ratio, ok))
+
+    fast = runner.corner("ff_1v3_85")
+    figures = results["ff_1v3_85"]
+    levels = {"x1": figures.figure("in_level"), "xd": figures.figure("dum_level"), "x2": figures.figure("out_level")}
+    calculated = hand(fast, levels)
+    simulated_current = figures.figure("current_ua")
+    ok, ratio = agrees(simulated_current, calculated.current_ua, "booster current at ff_1v3_85")
+    rows.append(("booster supply current at ff, 1.3 V, 85 C (uA)", calculated.current_ua, simulated_current, ratio, ok))
+    return rows, hand(tt), calculated
+
+
+def report(rows, typical, fast, command, commit):
+    lines = [
+        "# Clock booster against hand figures",
+        "",
+        f"Made by `{command}` at commit {commit}, from `{BENCH}` at tt and ff_1v3_85 (own runner, one thread a run).",
+        "",
+        "| figure | hand | simulated | simulated / hand | within 0.67 to 1.5 |",
+        "|---|---|---|---|---|",
+    ]
+    for name, calculated, simulated, ratio, ok in rows:
+        lines.append(f"| {name} | {calculated:.4g} | {simulated:.4g} | {ratio:.3f} | {'yes' if ok else 'NO'} |")
+    lines += ["", "Hand levels at tt, refilled (upper) and shared (lower) bounds:", "",
+              "| node | lower (V) | upper (V) |", "|---|---|---|"]
+    for name, (lower, upper) in typical.bounds.items():
+        lines.append(f"| {name} | {lower:.3f} | {upper:.3f} |")
+    lines += ["", "Charge a period at ff, 1.3 V, 85 C, at the simulated levels:", "", "| part | fC |", "|---|---|"]
+    for name, charge in fast.charges.items():
+        lines.append(f"| {name} | {charge * 1e15:.1f} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def study(commit, command="make booster", workers=2, out="build/sizing"):
+    rows, typical, fast = comparisons(simulate(workers=workers))
+    text = report(rows, typical, fast, command, commit)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "booster.md").write_text(text)
+    failed = [row[0] for row in rows if not row[4]]
+    if failed:
+        raise SizingError("hand and simulation disagree: " + "; ".join(failed))
+    return text

@@ -1,0 +1,89 @@
+import math
+
+import pytest
+
+from alkmirrorkit.sizing import booster, runner
+from alkmirrorkit.sizing.runner import SizingError
+
+
+def test_oxide_capacitance_by_hand():
+    # 3.9 * 8.854e-12 / 4.148e-9 = 8.325e-3 F/m^2
+    assert booster.oxide("n") == pytest.approx(8.325e-15, rel=1e-3)
+    assert booster.gate("n", 4, 0.35) == pytest.approx(8.325e-15 * 1.4 + 2 * 0.239e-15 * 4, rel=1e-3)
+    assert booster.gate("p", 4, 0.5, channel=False) == pytest.approx(0.8e-15)
+
+
+def test_divider_by_hand():
+    node = booster.Node("x", ("g",), kick=1e-15, reservoir=1e-15, parasitic=0, load=1e-15)
+    assert booster.refilled_level(1.2, node) == pytest.approx(1.6)
+    assert booster.shared_level(1.2, node) == pytest.approx(1.2)
+    # bottom plate 1 fF x (2.4 - 1.6) V, gate 1 fF x 1.6 V
+    assert booster.node_charge(1.2, 1.6, node) == pytest.approx(2.4e-15)
+
+
+def test_divider_without_capacitance_fails():
+    with pytest.raises(SizingError, match="no capacitance"):
+        booster.refilled_level(1.2, booster.Node("x", (), 0, 0, 0, 0))
+
+
+def test_agreement_window_edges():
+    assert booster.agrees(1.5, 1.0, "f") == (True, 1.5)
+    assert not booster.agrees(1.5001, 1.0, "f")[0]
+    assert booster.agrees(0.67, 1.0, "f")[0]
+    assert not booster.agrees(0.6699, 1.0, "f")[0]
+
+
+def test_agreement_catches_a_factor_of_two_both_ways():
+    assert not booster.agrees(2.0, 1.0, "f")[0]
+    assert not booster.agrees(1.0, 2.0, "f")[0]
+
+
+@pytest.mark.parametrize("simulated, calculated", [(math.nan, 1.0), (1.0, math.inf), ("1.0", 1.0), (1.0, 0.0), (None, 1.0)])
+def test_agreement_refuses_garbled_values(simulated, calculated):
+    with pytest.raises(SizingError):
+        booster.agrees(simulated, calculated, "f")
+
+
+def test_mim_density_read_from_the_kit():
+    area, perimeter = booster.mim_density(runner.corner("tt"))
+    assert area == pytest.approx(2.0e-15)
+    assert perimeter == pytest.approx(0.19e-15)
+    assert booster.mim(5, 5, (area, perimeter)) == pytest.approx(53.8e-15)
+
+
+def test_mim_density_missing_or_garbled(tmp_path):
+    corner = runner.corner("tt")
+    with pytest.raises(SizingError, match="not found"):
+        booster.mim_density(corner, pdk_root=tmp_path)
+    folder = tmp_path / "sky130A/libs.tech/combined/rescap"
+    folder.mkdir(parents=True)
+    (folder / "res_typical__cap_typical__lin.spice").write_text(".param\n+ cpmimc = 0.19e-15\n")
+    with pytest.raises(SizingError, match="no camimc"):
+        booster.mim_density(corner, pdk_root=tmp_path)
+
+
+def _result(name, figures, error=None):
+    run = runner.Run(name, "", runner.corner(name))
+    return runner.Result(run, None, "run.log", figures, error)
+
+
+def test_comparison_with_a_missing_figure_fails():
+    results = {"tt": _result("tt", {"out_level": 1.51}), "ff_1v3_85": _result("ff_1v3_85", {"in_level": 1.58})}
+    with pytest.raises(SizingError, match="printed no figure"):
+        booster.comparisons(results)
+
+
+def test_comparison_with_a_failed_run_fails():
+    results = {"tt": _result("tt", {}, error="ngspice exited 1"), "ff_1v3_85": _result("ff_1v3_85", {})}
+    with pytest.raises(SizingError, match="failed"):
+        booster.comparisons(results)
+
+
+def test_comparison_flags_a_doubled_current():
+    figures = {"in_level": 1.58, "dum_level": 1.52, "out_level": 1.595}
+    good = {"tt": _result("tt", {"out_level": 1.514}), "ff_1v3_85": _result("ff_1v3_85", {**figures, "current_ua": 10.0})}
+    rows, _, fast = booster.comparisons(good)
+    assert [row[4] for row in rows] == [True, True]
+    doubled = {**good, "ff_1v3_85": _result("ff_1v3_85", {**figures, "current_ua": 2 * fast.current_ua})}
+    rows, _, _ = booster.comparisons(doubled)
+    assert [row[4] for row in rows] == [True, False]
