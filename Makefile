@@ -6,7 +6,7 @@ BLOCKS := $(sort $(shell grep -lE '^kind: (block|netlist)' $(CELLS)))
 LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level bench sweep test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level booster bench sweep optimise test pytest pending misses clean
 
 all: views
 
@@ -52,11 +52,17 @@ size: venv views
 level: venv
 	$(RUN) level
 
+booster: venv
+	$(RUN) booster
+
 bench: venv
 	$(RUN) bench --runs 8 $(LAYOUTS) $(SWEEP)
 
 sweep: venv
 	$(RUN) sweep --workers 4
+
+optimise: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.optimise --workers 4
 
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

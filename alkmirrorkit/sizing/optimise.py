@@ -1,0 +1,420 @@
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.stats import qmc
+
+from .. import rules as rule_table
+from ..errors import AlkError
+from ..primitives import mirror
+from . import cell, runner
+from .runner import SizingError
+from .sweep import snap
+
+TRIALS = 40
+SEED = 20
+RUNS = "build/sizing/runs/optimise"
+REPORT = "build/sizing/optimise.md"
+PARTS = ("device", "mirror", "pair", "array", "switch")
+
+BENCHES = ("transfer", "settle")
+EXPECT = {
+    "transfer": ("gain", "supply_ua", "iin_min", "iin_max"),
+    "settle": ("error_pct", "iin_min", "iin_max"),
+}
+FIGURES = ("vdd", "gain", "supply_ua", "error_pct", "iin_min", "iin_max")
+
+# limits rows the search binds
+AREA = "area_um2"
+BOUND = {
+    "gain": ("transfer.gain", "gain"),
+    "settling": ("settle.error_pct", "error_pct"),
+    "supply_current": ("transfer.supply_ua", "supply_ua"),
+    "area": ("si_memory.area_um2", AREA),
+}
+
+# the area estimate leaves out the ring, the routing and the booster, so its margin is wide. the benches run
+# with ideal gate levels, so the supply margin holds back the drive's own 13.2 uA (booster bench, ff, 1.3 V, 85 C)
+MARGINS = {"gain": 0.002, "settling": 0.05, "supply_current": 13.5, "area": 50.0, "pin_low": 0.05, "pin_high": 0.05}
+
+
+@dataclass(frozen=True)
+class Variable:
+    name: str
+    low: float
+    high: float
+    unit: str
+
+
+VARIABLES = (
+    Variable("memory_w", 2.0, 8.0, "um"),
+    Variable("memory_l", 0.35, 1.0, "um"),
+    Variable("switch_w", 2.0, 6.0, "um"),
+    Variable("dummy_w", 0.42, 1.0, "um"),
+    Variable("ratio", 1.5, 2.5, ""),
+    Variable("source_w", 0.5, 2.0, "um"),
+    Variable("cascode_w", 1.0, 3.0, "um"),
+    Variable("vref_ua", 2.0, 3.0, "uA"),
+)
+
+
+@dataclass(frozen=True)
+class Point:
+    trial: int
+    memory_w: float
+    memory_l: float
+    switch_w: float
+    dummy_w: float
+    ratio: float
+    source_w: float
+    cascode_w: float
+    vref_ua: float
+
+    @property
+    def name(self):
+        return f"trial{self.trial:03d}"
+
+    @property
+    def gate_switch_w(self):
+        return snap(self.ratio * self.dummy_w)
+
+    def changes(self):
+        return {
+            "memory": {"w": self.memory_w, "l": self.memory_l},
+            "gate_switch": {"w": self.gate_switch_w, "dummy_w": self.dummy_w},
+            "input_switch": {"w": self.switch_w},
+            "output_switch": {"w": self.switch_w},
+            "bias_mirror": {"w": self.source_w},
+            "bias_cascode": {"w": self.cascode_w},
+        }
+
+    def params(self):
+        return {"vref": f"{self.vref_ua:g}u"}
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    unit: str
+    low: float = None
+    high: float = None
+    margin: float = 0.0
+    to_vdd: bool = False
+
+    def limits(self, vdd):
+        return self.low, vdd if self.to_vdd else self.high
+
+    def slack(self, value, vdd):
+        low, high = self.limits(vdd)
+        sides = []
+        if low is not None:
+            sides.append(value - low - self.margin)
+        if high is not None:
+            sides.append(high - self.margin - value)
+        return min(sides)
+
+
+@dataclass(frozen=True)
+class Worst:
+    row: Row
+    corner: str
+    value: float
+    slack: float
+
+    @property
+    def met(self):
+        return self.slack >= 0
+
+
+@dataclass(frozen=True)
+class Trial:
+    point: Point
+    area_um2: float
+    worst: tuple
+
+    @property
+    def feasible(self):
+        return all(worst.met for worst in self.worst)
+
+
+def limit_rows(path=runner.LIMITS, margins=MARGINS):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: limits not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML ({error})") from None
+
+    specs = {spec.get("name"): spec for spec in table.get("spec", [])}
+    rows = []
+    for name, (figure, key) in BOUND.items():
+        spec = specs.get(name)
+        if spec is None:
+            raise SizingError(f"{path}: no [[spec]] named {name}")
+        if spec.get("figure") != figure:
+            raise SizingError(f"{path}: {name} is judged on {spec.get('figure')!r}, the search measures {figure}")
+        if "min" not in spec and "max" not in spec:
+            raise SizingError(f"{path}: {name} has neither min nor max")
+        rows.append(Row(name, key, spec.get("unit", ""), spec.get("min"), spec.get("max"), margins[name]))
+
+    rows.append(Row("pin_low", "iin_min", "V", low=0.0, margin=margins["pin_low"]))
+    rows.append(Row("pin_high", "iin_max", "V", margin=margins["pin_high"], to_vdd=True))
+    return rows
+
+
+def sample(trials=TRIALS, seed=SEED, variables=VARIABLES):
+    if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
+        raise SizingError(f"trials: expected at least 1, got {trials!r}")
+    unit = qmc.LatinHypercube(d=len(variables), seed=seed).random(n=trials)
+    scaled = qmc.scale(unit, [variable.low for variable in variables], [variable.high for variable in variables])
+
+    points = []
+    for index, values in enumerate(scaled):
+        chosen = {}
+        for variable, value in zip(variables, values):
+            chosen[variable.name] = round(float(value), 3) if variable.unit != "um" else snap(float(value))
+        points.append(Point(index, **chosen))
+    return points
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{what} is not a finite number ({value!r})")
+    return float(value)
+
+
+def judge(point, measured, rows):
+    """The worst corner of each row for one trial, from what its evaluation measured."""
+    if not isinstance(measured, dict) or not isinstance(measured.get("corners"), dict) or not measured["corners"]:
+        raise SizingError(f"{point.name}: the evaluation returned no corners ({measured!r})")
+    area = number(measured.get(AREA), f"{point.name}: {AREA}")
+
+    figures = {}
+    for corner, values in measured["corners"].items():
+        if not isinstance(values, dict):
+            raise SizingError(f"{point.name} at {corner}: no figures ({values!r})")
+        missing = [name for name in FIGURES if name not in values]
+        if missing:
+            raise SizingError(f"{point.name} at {corner}: no figure {', '.join(missing)}")
+        figures[corner] = {name: number(values[name], f"{point.name} at {corner}: {name}") for name in FIGURES}
+
+    worst = []
+    for row in rows:
+        if row.figure == AREA:
+            found = [("estimate", area, row.slack(area, None))]
+        else:
+            found = [(corner, values[row.figure], row.slack(values[row.figure], values["vdd"]))
+                     for corner, values in figures.items()]
+        corner, value, slack = min(found, key=lambda entry: entry[2])
+        worst.append(Worst(row, corner, value, slack))
+    return Trial(point, area, tuple(worst))
+
+
+def search(evaluate, rows, trials=TRIALS, seed=SEED, progress=None):
+    """Every trial judged in turn; the first evaluation that fails stops the search."""
+    judged = []
+    for point in sample(trials, seed):
+        try:
+            measured = evaluate(point)
+        except AlkError as error:
+            raise SizingError(f"{point.name}: {error}") from None
+        judged.append(judge(point, measured, rows))
+        if progress:
+            progress(judged[-1])
+    return judged
+
+
+def chosen(trials):
+    feasible = [trial for trial in trials if trial.feasible]
+    if not feasible:
+        return None
+    return min(feasible, key=lambda trial: (trial.area_um2, trial.point.trial))
+
+
+def planned_area(block, kit="sky130A"):
+    """Core area from the generator's planned rows and the caps' unit size, without ring or routing."""
+    table = rule_table.load(kit)
+    total = 0.0
+    for part in block.parts:
+        description = part.description
+        if description.kind == "cap":
+            total += description.unit ** 2 * description.rows * description.columns
+            continue
+        if description.kind not in PARTS:
+            raise SizingError(f"{block.cell}: part {part.name} is a {description.kind}, which has no planned size")
+
+        # a row spans its diffusion strips; above it sits the gate strap, below it the dummy pads
+        for _, row, dimensions in mirror.planned(description, table):
+            length = row.strips[-1][1] - row.strips[0][0]
+            height = max(row.strip_widths) + 2 * (dimensions.strap_gap + dimensions.pad)
+            total += length * height
+    return total
+
+
+def simulate(point, corners, workers=runner.WORKERS, base=RUNS):
+    changes, params = point.changes(), point.params()
+    decks = {bench: cell.deck(bench, changes, params, ideal=True) for bench in BENCHES}
+    pairs = [(bench, corner) for corner in corners for bench in BENCHES]
+    runs = [runner.Run(f"{bench}_{corner.name}", decks[bench], corner, expect=EXPECT[bench]) for bench, corner in pairs]
+    results = runner.run_many(runs, workers, f"{base}/{point.name}")
+
+    names = [run.name for run in runs]
+    returned = [result.run.name for result in results]
+    if returned != names:
+        missing = sorted(set(names) - set(returned))
+        raise SizingError(f"{len(returned)} results for {len(names)} runs (missing {', '.join(missing) or 'none'})")
+    runner.check(results)
+
+    measured = {corner.name: {"vdd": corner.vdd} for corner in corners}
+    for result, (bench, corner) in zip(results, pairs):
+        values = measured[corner.name]
+        for name in EXPECT[bench]:
+            value = number(result.figure(name), f"run {result.run.name}: {name}")
+            if name == "iin_min":
+                value = min(value, values.get(name, value))
+            elif name == "iin_max":
+                value = max(value, values.get(name, value))
+            values[name] = value
+    return {AREA: planned_area(cell.sized(changes, ideal=True)), "corners": measured}
+
+
+def evaluator(corners, workers=runner.WORKERS, base=RUNS):
+    return lambda point: simulate(point, corners, workers, base)
+
+
+def shown(worst):
+    row = worst.row
+    places = {"gain": 4, "settling": 3, "supply_current": 1, "area": 0}.get(row.name, 3)
+    return f"{worst.value:.{places}f} {worst.corner}"
+
+
+def sizes(point):
+    return (f"{point.memory_w:.3f} | {point.memory_l:.3f} | {point.switch_w:.3f} | {point.gate_switch_w:.3f} | "
+            f"{point.dummy_w:.3f} | {point.ratio:.3f} | {point.source_w:.3f} | {point.cascode_w:.3f} | "
+            f"{point.vref_ua:.3f}")
+
+
+SIZE_HEADER = ("memory W | memory L | in/out switch W | gate switch W | dummy W | ratio | bias source W | "
+               "bias cascode W | vref uA")
+
+
+def table(trials, rows):
+    lines = [
+        f"| trial | {SIZE_HEADER} | area estimate um^2 | " + " | ".join(row.name for row in rows) + " | feasible |",
+        "|---:|" + "---:|" * 10 + "---|" * len(rows) + "---|",
+    ]
+    for trial in trials:
+        worst = " | ".join(("" if each.met else "**") + shown(each) + ("" if each.met else "**") for each in trial.worst)
+        lines.append(f"| {trial.point.trial} | {sizes(trial.point)} | {trial.area_um2:.0f} | {worst} | "
+                     f"{'yes' if trial.feasible else 'no'} |")
+    return lines
+
+
+def limit_text(row):
+    low, high = row.limits("vdd")
+    parts = []
+    if low is not None:
+        parts.append(f"at least {low:g} + {row.margin:g}")
+    if high is not None:
+        parts.append(f"at most {high if isinstance(high, str) else format(high, 'g')} - {row.margin:g}")
+    return " and ".join(parts) + (f" {row.unit}" if row.unit else "")
+
+
+def report(trials, rows, corners, command, seed, path=REPORT):
+    best = chosen(trials)
+    lines = [
+        "# Memory cell sizing search",
+        "",
+        f"Command: `{command}`. {len(trials)} trials of a Latin hypercube with seed {seed}, at "
+        f"{len(corners)} corner{'s' * (len(corners) != 1)} ({', '.join(corner.name for corner in corners)}). Benches `benches/transfer.sp` "
+        "and `benches/settle.sp` with the switch gates driven at the ideal levels (VH = 1.32 vdd).",
+        "",
+        "The area is an estimate from the planned part sizes: each part's rows as the generator plans them "
+        "(strip length by widest finger plus gate strap and dummy pads) and the hold cap's units. It leaves out "
+        "the guard rings, the routing between parts and the clock booster; it is not a layout.",
+        "",
+        "A row is met when its worst corner figure clears its limit by the margin:",
+        "",
+    ]
+    lines += [f"- {row.name} (`{row.figure}`): {limit_text(row)}" for row in rows]
+    lines += [
+        "",
+        "Each row's column gives the worst figure and its corner; a figure in bold misses its limit or margin. "
+        "Widths and lengths are in um, on the 5 nm grid; the gate switch is the ratio times the dummy width.",
+        "",
+    ]
+    if best is None:
+        lines += ["No trial met every row.", ""]
+    else:
+        lines += [
+            "## Chosen point",
+            "",
+            f"The least area estimate of the trials meeting every row: trial {best.point.trial}.",
+            "",
+            f"| {SIZE_HEADER} | area estimate um^2 |",
+            "|" + "---:|" * 10,
+            f"| {sizes(best.point)} | {best.area_um2:.0f} |",
+            "",
+        ]
+    lines += ["## Every trial", ""] + table(trials, rows)
+
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(trials=TRIALS, seed=SEED, corner_names=None, workers=runner.WORKERS, base=RUNS, report_path=REPORT,
+        evaluate=None):
+    corners = runner.corners()
+    if corner_names:
+        corners = [runner.corner(name) for name in corner_names]
+    rows = limit_rows()
+    print(f"optimise: {trials} trials, {len(BENCHES) * len(corners)} runs each, on "
+          f"{runner.worker_count(workers)} workers", flush=True)
+
+    def progress(trial):
+        print(f"{trial.point.name}: area estimate {trial.area_um2:.0f} um^2, "
+              f"{'feasible' if trial.feasible else 'infeasible'}", flush=True)
+
+    judged = search(evaluate or evaluator(corners, workers, base), rows, trials, seed, progress)
+    command = f"python -m alkmirrorkit.sizing.optimise --trials {trials} --seed {seed} --workers {workers}"
+    if corner_names:
+        command += f" --corners {','.join(corner_names)}"
+    written = report(judged, rows, corners, command, seed, report_path)
+    for line in table(judged, rows):
+        print(line)
+
+    best = chosen(judged)
+    print(f"report {written}")
+    if best is None:
+        print("optimise: no trial met every row")
+        return 1
+    print(f"chosen: {best.point.name}, area estimate {best.area_um2:.0f} um^2")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.optimise",
+                                     description="seeded sizing search over the memory cell")
+    parser.add_argument("--trials", type=int, default=TRIALS, help="points of the Latin hypercube")
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--corners", default="", help="corner names, comma separated; every corner when left out")
+    parser.add_argument("--workers", type=int, default=runner.WORKERS, help="ngspice runs at a time")
+    arguments = parser.parse_args(argv)
+
+    names = [name for name in arguments.corners.split(",") if name]
+    try:
+        return run(arguments.trials, arguments.seed, names or None, arguments.workers)
+    except AlkError as error:
+        print(f"optimise: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

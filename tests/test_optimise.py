@@ -1,0 +1,165 @@
+import math
+
+import pytest
+
+from alkmirrorkit.sizing import optimise
+from alkmirrorkit.sizing.optimise import Point, Row, Trial, Worst
+from alkmirrorkit.sizing.runner import SizingError
+
+GOOD = {"vdd": 1.2, "gain": 1.0, "supply_ua": 25.0, "error_pct": 0.2, "iin_min": 0.3, "iin_max": 0.9}
+EXACT = [
+    Row("gain", "gain", "A/A", low=0.98, high=1.02),
+    Row("settling", "error_pct", "%", high=0.5),
+    Row("area", "area_um2", "um^2", high=650),
+    Row("pin_high", "iin_max", "V", to_vdd=True),
+]
+
+
+@pytest.fixture(autouse=True)
+def at_root(root, monkeypatch):
+    monkeypatch.chdir(root)
+
+
+def measured(area=400.0, **figures):
+    return {"area_um2": area, "corners": {"tt": dict(GOOD, **figures), "ss_1v1_85": dict(GOOD, vdd=1.1)}}
+
+
+def fake(point):
+    return measured(area=300 + 40 * point.memory_w * point.memory_l, error_pct=0.1 + 0.1 * point.ratio)
+
+
+def worst(trial, name):
+    return next(each for each in trial.worst if each.row.name == name)
+
+
+def point(index):
+    return Point(index, 5.0, 0.5, 4.0, 0.42, 1.75, 1.0, 2.0, 2.5)
+
+
+# seeded search
+
+def test_seeded_search_repeats():
+    rows = optimise.limit_rows()
+    first = optimise.search(fake, rows, trials=6, seed=3)
+    second = optimise.search(fake, rows, trials=6, seed=3)
+    assert first == second
+    assert optimise.chosen(first) == optimise.chosen(second)
+    assert len({trial.point for trial in first}) == 6
+
+
+def test_other_seed_other_trials():
+    assert optimise.sample(4, seed=3) != optimise.sample(4, seed=4)
+
+
+def test_sizes_on_the_grid_and_inside_bounds():
+    for each in optimise.sample(8, seed=1):
+        for variable in optimise.VARIABLES:
+            value = getattr(each, variable.name)
+            assert variable.low - 0.005 <= value <= variable.high + 0.005
+            if variable.unit == "um":
+                assert round(value * 1000) % 5 == 0
+        assert round(each.gate_switch_w * 1000) % 5 == 0
+
+
+# limits
+
+@pytest.mark.parametrize("figures, name, met", [
+    ({"error_pct": 0.5001}, "settling", False),
+    ({"error_pct": 0.4999}, "settling", True),
+    ({"gain": 0.9799}, "gain", False),
+    ({"gain": 0.9801}, "gain", True),
+    ({"gain": 1.0201}, "gain", False),
+    ({"iin_max": 1.2001}, "pin_high", False),
+    ({"iin_max": 1.1999}, "pin_high", True),
+])
+def test_limit_edges(figures, name, met):
+    trial = optimise.judge(point(0), measured(**figures), EXACT)
+    assert worst(trial, name).met is met
+    assert trial.feasible is met
+
+
+def test_area_edge():
+    assert not optimise.judge(point(0), measured(area=650.01), EXACT).feasible
+    assert optimise.judge(point(0), measured(area=649.99), EXACT).feasible
+
+
+def test_margin_shrinks_the_limit():
+    rows = [Row("settling", "error_pct", "%", high=0.5, margin=0.05)]
+    assert not optimise.judge(point(0), measured(error_pct=0.46), rows).feasible
+    assert optimise.judge(point(0), measured(error_pct=0.44), rows).feasible
+
+
+def test_worst_corner_is_named():
+    trial = optimise.judge(point(0), measured(iin_max=0.95), EXACT)
+    pin = worst(trial, "pin_high")
+    assert (pin.corner, pin.value) == ("ss_1v1_85", 0.9)
+    assert worst(trial, "pin_high").met
+
+
+def test_rows_from_the_limits():
+    rows = {row.name: row for row in optimise.limit_rows()}
+    assert (rows["gain"].low, rows["gain"].high) == (0.98, 1.02)
+    assert rows["settling"].high == 0.5
+    assert rows["supply_current"].high == 40
+    assert rows["area"].high == 650
+
+
+# choice
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_area_either_order(order):
+    trials = [Trial(point(0), 500.0, ()), Trial(point(1), 420.0, ())][::order]
+    assert optimise.chosen(trials).point.trial == 1
+
+
+def test_infeasible_smaller_area_passed_over():
+    missed = Worst(EXACT[1], "tt", 0.6, -0.1)
+    trials = [Trial(point(0), 300.0, (missed,)), Trial(point(1), 420.0, ())]
+    assert optimise.chosen(trials).point.trial == 1
+    assert optimise.chosen(trials[:1]) is None
+
+
+# failures
+
+def test_failed_evaluation_is_an_error():
+    def failing(point):
+        raise SizingError("2 of 26 runs failed")
+
+    with pytest.raises(SizingError, match="trial000: 2 of 26 runs failed"):
+        optimise.search(failing, optimise.limit_rows(), trials=3, seed=1)
+
+
+@pytest.mark.parametrize("broken", [
+    {"error_pct": math.nan},
+    {"gain": "0.99"},
+    {"gain": None},
+    {"supply_ua": True},
+])
+def test_garbled_figure_is_an_error(broken):
+    with pytest.raises(SizingError, match="not a finite number"):
+        optimise.judge(point(0), measured(**broken), optimise.limit_rows())
+
+
+def test_missing_figure_is_an_error():
+    values = measured()
+    del values["corners"]["tt"]["error_pct"]
+    with pytest.raises(SizingError, match="no figure error_pct"):
+        optimise.judge(point(0), values, optimise.limit_rows())
+
+
+@pytest.mark.parametrize("values", [None, {}, {"area_um2": 400.0, "corners": {}}, {"corners": {"tt": GOOD}}])
+def test_empty_evaluation_is_an_error(values):
+    with pytest.raises(SizingError):
+        optimise.judge(point(0), values, optimise.limit_rows())
+
+
+# report
+
+def test_report_names_its_command_and_choice(tmp_path):
+    path = tmp_path / "optimise.md"
+    assert optimise.run(trials=4, seed=2, corner_names=["tt"], report_path=path, evaluate=fake) == 0
+    text = path.read_text()
+    assert "`python -m alkmirrorkit.sizing.optimise --trials 4 --seed 2 --workers 4 --corners tt`" in text
+    assert "## Chosen point" in text
+    assert "not a layout" in text
+    assert text.count("| yes |") + text.count("| no |") == 4
