@@ -34,7 +34,7 @@ vlphi1a lphi1a 0 PULSE(0 {vdd} 28n 0.2n 0.2n 20.8n 50n)
 vlphi2 lphi2 0 PULSE(0 {vdd} 3n 0.2n 0.2n 21.8n 50n)
 * end of cell and load
 
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
+.option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-15
 .control
 set num_threads=1
 tran 0.05n 700n 0 0.25n

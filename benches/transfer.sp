@@ -10,7 +10,7 @@ vground vss 0 0
 iref ibias 0 {vref}
 
 * input steered make-before-break between the pin and a dump near the node voltage
-vlevel level 0 PWL(0 -8 199.9n -8 200n -4 399.9n -4 400n 0 599.9n 0 600n 4 799.9n 4 800n 8)
+vlevel level 0 PWL(0 -8 149.9n -8 150n -4 199.9n -4 200n 0 249.9n 0 250n 4 299.9n 4 300n 8)
 vsteer steer 0 PULSE(0 1 3n 0.4n 0.4n 21n 50n)
 binput 0 iin I = v(level) * 1u * v(steer)
 bdump 0 dump I = v(level) * 1u * (1 - v(steer))
@@ -34,27 +34,27 @@ vlphi1a lphi1a 0 PULSE(0 {vdd} 28n 0.2n 0.2n 20.8n 50n)
 vlphi2 lphi2 0 PULSE(0 {vdd} 3n 0.2n 0.2n 21.8n 50n)
 * end of cell and load
 
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
+.option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-15
 .control
 set num_threads=1
-tran 0.05n 1000n 0 0.25n
+tran 0.05n 350n 0 0.25n
 
 * end of the last output phase of each level, just before the load's gate switch opens
-meas tran out1 find i(vmeas) at=198.8n
-meas tran out2 find i(vmeas) at=398.8n
-meas tran out3 find i(vmeas) at=598.8n
-meas tran out4 find i(vmeas) at=798.8n
-meas tran out5 find i(vmeas) at=998.8n
-meas tran charge integ i(vsupply) from=200n to=1000n
-meas tran pin_low min v(iin) from=50n to=1000n
-meas tran pin_high max v(iin) from=50n to=1000n
-meas tran bias_low min v(ibias) from=50n to=1000n
+meas tran out1 find i(vmeas) at=148.8n
+meas tran out2 find i(vmeas) at=198.8n
+meas tran out3 find i(vmeas) at=248.8n
+meas tran out4 find i(vmeas) at=298.8n
+meas tran out5 find i(vmeas) at=348.8n
+meas tran charge integ i(vsupply) from=100n to=350n
+meas tran pin_low min v(iin) from=50n to=350n
+meas tran pin_high max v(iin) from=50n to=350n
+meas tran bias_low min v(ibias) from=50n to=350n
 
 * least-squares line through the five levels, -8 to 8 uA
 let slope = (-8 * out1 - 4 * out2 + 4 * out4 + 8 * out5) / 160u
 let gain = abs(slope)
 let offset_na = (out1 + out2 + out3 + out4 + out5) / 5 * 1e9
-let supply_ua = -charge / 800n * 1e6
+let supply_ua = -charge / 250n * 1e6
 echo "gain = $&gain"
 echo "offset_na = $&offset_na"
 echo "supply_ua = $&supply_ua"

@@ -169,7 +169,7 @@ The cell's own switch drive, ``cells/clock_booster.spice``, is a schematic writt
 
 The input and gate switches share a node x1 and the output switch has its own node x2. Each node rests at vdd, precharged through a pfet whose well is the node and whose gate is the switch gate it serves. The switch gates are driven by inverters that run from the node, so they rise to vdd at once, and the node is then kicked through a MIM capacitor whose bottom plate rises two stages after the gate. The bottom plate falls slowly, over about 10 ns, so the precharge pfet, which turns on as the gates fall, holds the node at vdd as the kick is withdrawn. A latch set by ``phi2`` and cleared by ``phi1`` closes the input and gate switches when ``phi2`` falls, at the start of the gap before the sample phase, and each opens on its own pin's falling edge through one gate and its driver. The dummy has a node xd of its own, precharged in that gap and kicked when ``phi1`` rises, so it is already at its level when the gate switch opens; a level shifter from xd then drives the dummy as the complement of the gate switch. A MOS capacitor on the gate switch's small gate keeps its driver's input edge from lifting the gate past the node.
 
-``benches/booster.sp`` runs the drive with the four switches as loads, from a 1 us supply ramp with every node at 0 V. The transfer, settle and fft benches run the whole cell. The runs below were made with ``alkmirrorkit.sizing.runner`` at every corner on the working tree of this change; they are not yet part of ``signoff run``.
+``benches/booster.sp`` runs the drive with the four switches as loads, from a 1 us supply ramp with every node at 0 V. The transfer, settle and fft benches run the whole cell. The runs below were made with ``alkmirrorkit.sizing.runner`` at every corner on the working tree of this change; the transfer and settle benches were later shortened and made part of ``signoff run``, as described below.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +220,104 @@ The input and gate switches share a node x1 and the output switch has its own no
      - 0.351 V (ss, 1.1 V, -40 C)
      - 0.3 V
 
-The input pin leaves the rails at the two cold 1.1 V corners on the full-scale step. There the logic and the kick bring the input switch to its level about 4 ns after ``phi2`` falls, 1 ns after the sample phase starts, while the node has risen during the gap, so the switch cannot carry the +8 uA when the input arrives. Faster logic and a stronger driver for the input switch gate cured the pin at one try, but lowered the switch level and raised the supply to 41.0 uA at ff, 1.3 V, 85 C, so that change was not kept. The supply row has 0.54 uA of margin. The offset row was not simulated with the drive in place.
+The input pin leaves the rails at the two cold 1.1 V corners on the full-scale step. There the logic and the kick bring the input switch to its level about 4 ns after ``phi2`` falls, 1 ns after the sample phase starts, while the node has risen during the gap, so the switch cannot carry the +8 uA when the input arrives. Faster logic and a stronger driver for the input switch gate cured the pin at one try, but lowered the switch level and raised the supply to 41.0 uA at ff, 1.3 V, 85 C, so that change was not kept. The supply row has 0.54 uA of margin at nominal sizes.
 
 The transfer bench reads the output current 1.2 ns before the end of the output phase, just before the load cell's gate switch opens. After that the load holds what it sampled, and the current through the probe is the load's, with the load's own injection in it; read at the end of the phase, the cell with a real drive in its load showed a gain of 0.977 where the same cell into an ideally driven load showed 0.9997 at tt.
+
+With the drive in place, the transfer bench was run once through ``signoff sim signoff/si_memory.toml transfer --corner tt --schematic``, in a scratch copy of the configuration with ``si_memory`` and its transfer bench added, on commit 427bcd5. It gave a gain of 0.99708, an offset of -17.9 nA and 34.37 uA of supply. Its 30 mismatch samples gave an offset sigma of 24.6 nA, but a supply current of 30.1 uA to 41.7 uA (sigma 2.9 uA), so some samples exceed 40 uA at tt, which the supply row, judged at nominal, does not see. The 31 runs took 70 minutes of CPU, about 135 s a run.
+
+Benches in the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transfer and settle benches are now ``[[bench]]`` entries of ``signoff/si_memory.toml``, with ``si_memory`` as a cell whose layout is not drawn yet, so ``signoff run`` holds the gain, settling, offset and supply rows to the schematic, drive included. To fit the offset row's 390 runs into CI, both benches run with ``reltol=1e-3``, ``abstol=1e-12`` and ``chgtol=1e-15`` in place of ``1e-4``, ``1e-13`` and ``1e-17``, and the transfer bench holds each level for one period after a start-up of two, 350 ns in all in place of 1 us. The transfer bench then took 11 s to 14 s a run. Each input level now follows the previous one by a single period, as it does in use, so the settling of a 4 uA step is in the transfer figures.
+
+The shortened benches were compared with the long ones, both from the same commit's netlist (long: the 13-corner runs above; short: ``alkmirrorkit.sizing.runner`` on the working tree of this change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, short / long
+     - Offset (nA), short / long
+     - Supply (uA), short / long
+     - Settling (%), short / long
+   * - tt
+     - 0.99677 / 0.99708
+     - -10.0 / -17.9
+     - 34.30 / 34.37
+     - 0.1186 / 0.1175
+   * - ss, 1.1 V, -40 C
+     - 0.99368 / 0.99138
+     - 21.2 / 27.7
+     - 29.72 / 29.89
+     - 0.4434 / 0.4600
+   * - ss, 1.1 V, 85 C
+     - 0.99462 / 0.99465
+     - 33.7 / 32.4
+     - 33.00 / 33.11
+     - 0.1441 / 0.1450
+   * - ff, 1.3 V, 85 C
+     - 0.99599 / 0.99604
+     - -3.1 / -5.2
+     - 39.36 / 39.46
+     - 0.1601 / 0.1599
+   * - ff, 1.1 V, -40 C
+     - 0.99677 / 0.99697
+     - -44.5 / -52.0
+     - 32.09 / 32.18
+     - not run
+   * - tt, 1.3 V, -40 C
+     - 0.99769 / 0.99789
+     - -35.6 / -44.0
+     - 34.00 / 34.09
+     - not run
+
+The offset moves by up to 8 nA, the same way at most corners, and the sigma over mismatch samples is taken about their mean. The gain moves by at most 0.0023, at ss, 1.1 V, -40 C, where the input pin leaves the rails on the full-scale step.
+
+``signoff run signoff/si_memory.toml --only spec`` with these benches, in a scratch clone of commit 427bcd5 with the two benches and the configuration of this change copied in, met every row that it could judge on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst of 13 corners
+     - Limit
+   * - gain
+     - 0.99368 (ss, 1.1 V, -40 C); 0.99368 to 0.99874
+     - 0.98 to 1.02
+   * - settling
+     - 0.443% (ss, 1.1 V, -40 C)
+     - 0.5%
+   * - offset sigma, 30 samples a corner
+     - 32.0 nA (ff, 1.3 V, -40 C); 21.4 nA to 32.0 nA
+     - 150 nA
+   * - supply current
+     - 39.36 uA (ff, 1.3 V, 85 C)
+     - 40 uA
+
+That run took 690 s on 8 cores and 81.6 minutes of CPU, about 41 minutes on two cores. The FFT bench, at several minutes a corner with the drive in place, is not in the sign-off run, so the THD row is judged only by the project runs above.
+
+Hand figures for the drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make booster`` compares two of the drive's figures with a hand calculation (``alkmirrorkit/sizing/booster.py``), and fails if the simulated figure is not within 0.67 to 1.5 times the hand one. The gate and MIM capacitances are computed from the kit's oxide thickness, overlap and MIM area and perimeter densities at the corner's cap setting.
+
+The boost of a node is the capacitive divider of the kick capacitor against the reservoir capacitor, the node's well and the gates it charges, with the gates already at vdd when the kick starts: :math:`\Delta V = V_{DD} C_k / (C_k + C_r + C_p + C_g)`. This is an upper bound, because part of the gate charge is taken from the node before its precharge pfet turns off. The lower bound takes all of it from the node. The current is the charge drawn each period by each node, :math:`C_k (2 V_{DD} - V_H) + C_g V_H`, plus every logic node charged once to vdd, at 20 MHz. Crowbar current in the slow bottom-plate drivers and leakage are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - Simulated
+     - Ratio
+   * - boost of the output switch gate over vdd at tt
+     - 0.413 V (bounds 0.238 V to 0.413 V)
+     - 0.314 V
+     - 0.760
+   * - drive current at ff, 1.3 V, 85 C, at the simulated levels
+     - 9.25 uA
+     - 13.18 uA
+     - 1.43
+
+The figures are from ``make booster`` on commit 427bcd5 with the change that added it. The current lies near the top of the window. The 3.9 uA not accounted for is taken to be crowbar current in the kick drivers, whose pull-down is a 2 um long nfet, which was not checked by a separate run.

@@ -108,3 +108,16 @@ def test_compare_refuses_nonsense():
         checks.compare(1.0, 0.0)
     with pytest.raises(SizingError):
         checks.compare(float("nan"), 1.0)
+
+
+def test_offset_deck_holds_zero_input_for_150_ns():
+    text = checks.offset_deck(1.5)
+    assert "vlevel level 0 0\n" in text
+    assert "tran 0.05n 150n 0 0.25n" in text
+    assert "meas tran held find i(vmeas) at=148.8n" in text
+
+
+def test_offset_deck_fails_when_the_transfer_bench_changes(monkeypatch):
+    monkeypatch.setattr(checks.cells, "deck", lambda *arguments, **keywords: "tran 0.05n 999n 0 0.25n\n.endc\n")
+    with pytest.raises(SizingError, match="no line"):
+        checks.offset_deck(1.5)

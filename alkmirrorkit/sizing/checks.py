@@ -93,15 +93,22 @@ def drain_step_deck(vh, node, step=0.1, changes=None):
     return "\n".join(lines) + "\n"
 
 
+def _replaced(text, old, new):
+    if old not in text:
+        raise SizingError(f"transfer bench: no line {old!r} to replace")
+    return text.replace(old, new)
+
+
 def offset_deck(vh, changes=None):
     """A shortened transfer: zero input, the output current at the end of the third output phase."""
     text = cells.deck("transfer", changes, params={"vh": vh}, ideal=True)
-    text = text.replace("tran 0.05n 1000n 0 0.25n", "tran 0.05n 150n 0 0.25n")
+    text = _replaced(text, "tran 0.05n 350n 0 0.25n", "tran 0.05n 150n 0 0.25n")
     start = text.index("* end of the last output phase of each level")
     end = text.index(".endc")
     body = "meas tran held find i(vmeas) at=148.8n\nlet offset_na = held * 1e9\nprint offset_na\n"
     text = text[:start] + body + text[end:]
-    return text.replace("vlevel level 0 PWL(0 -8 199.9n -8 200n -4 399.9n -4 400n 0 599.9n 0 600n 4 799.9n 4 800n 8)", "vlevel level 0 0")
+    level = "vlevel level 0 PWL(0 -8 149.9n -8 150n -4 199.9n -4 200n 0 249.9n 0 250n 4 299.9n 4 300n 8)"
+    return _replaced(text, level, "vlevel level 0 0")
 
 
 def simulated_offset_sigma(corner, vh, changes=None, samples=SAMPLES, workers=4, base=None):
