@@ -67,6 +67,8 @@ def main(argv=None):
     booster_parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     sweep_parser = commands.add_parser("sweep", help="sweep the memory cell's gate switch against its dummy at tt")
     sweep_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
+    sweep_parser.add_argument("--drive", choices=("ideal", "booster"), default="ideal",
+                              help="switch gates at ideal levels, or driven by the cell's own clock booster")
     arguments = parser.parse_args(argv)
 
     try:
@@ -104,7 +106,7 @@ def main(argv=None):
             # the sweep loads matplotlib, which the other commands do not need
             from .sizing import sweep
 
-            return sweep.run(arguments.workers)
+            return sweep.run(arguments.workers, ideal=arguments.drive == "ideal")
     except AlkError as error:
         print(f"alkmirrorkit: error: {error}", file=sys.stderr)
         return 1

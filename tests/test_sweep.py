@@ -176,3 +176,17 @@ def test_transfer_agrees_with_settle(root, tmp_path):
     from_transfer, _ = sweep.transfer_error([(low, held.figure("out1")), (high, held.figure("out5"))])
     from_settle, _ = sweep.transfer_error([(low, settled.figure("fall_final")), (high, settled.figure("rise_final"))])
     assert from_transfer == pytest.approx(from_settle, abs=0.05)
+
+
+def test_booster_sweep_keeps_the_drive_and_clocks_every_dummy():
+    points = sweep.grid(held=False)
+    assert all(point.dummy_on for point in points)
+    assert len(points) == len(sweep.DUMMY_WIDTHS) * len(sweep.RATIOS)
+    decks = sweep.runs(points[:1], None, ideal=False)
+    assert "phi1a" in decks[0].deck
+    assert "vgsw gsw" not in decks[0].deck
+
+
+def test_booster_sweep_refuses_a_held_dummy():
+    with pytest.raises(SizingError, match="always clocks"):
+        sweep.runs([sweep.Point(0.42, 2.0, dummy_on=False)], None, ideal=False)

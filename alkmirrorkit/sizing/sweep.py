@@ -24,6 +24,8 @@ CORNER = "tt"
 RUNS = "build/sizing/runs/sweep"
 REPORT = "build/sizing/sweep.md"
 PLOT = "build/sizing/sweep.png"
+DRIVE_REPORT = "build/sizing/sweep_drive.md"
+DRIVE_PLOT = "build/sizing/sweep_drive.png"
 
 REFERENCE_RATIO = 2.0
 REFERENCE_SWITCH_W = 2.9
@@ -65,9 +67,10 @@ class Outcome:
     offset_na: float
 
 
-def grid(dummy_widths=DUMMY_WIDTHS, ratios=RATIOS):
+def grid(dummy_widths=DUMMY_WIDTHS, ratios=RATIOS, held=True):
     points = [Point(dummy_w, ratio) for dummy_w in dummy_widths for ratio in ratios]
-    points += [Point(dummy_w, OFF_RATIO, dummy_on=False) for dummy_w in dummy_widths]
+    if held:
+        points += [Point(dummy_w, OFF_RATIO, dummy_on=False) for dummy_w in dummy_widths]
     return points
 
 
@@ -91,13 +94,16 @@ def measured(result, point):
     return Outcome(point, error_pct, worst, values["gain"], values["offset_na"])
 
 
-def runs(points, corner):
-    return [runner.Run(point.name, cell.deck("transfer", point.changes(), point.params(), ideal=True), corner, expect=FIGURES)
+def runs(points, corner, ideal=True):
+    if not ideal and not all(point.dummy_on for point in points):
+        raise SizingError("sweep: the cell's own drive always clocks the dummy")
+    return [runner.Run(point.name, cell.deck("transfer", point.changes(), point.params(), ideal=ideal), corner,
+                       expect=FIGURES)
             for point in points]
 
 
-def sweep(points, corner, workers=runner.WORKERS, base=RUNS):
-    results = runner.run_many(runs(points, corner), workers, base)
+def sweep(points, corner, workers=runner.WORKERS, base=RUNS, ideal=True):
+    results = runner.run_many(runs(points, corner, ideal), workers, base)
 
     names = [point.name for point in points]
     returned = [result.run.name for result in results]
@@ -130,7 +136,7 @@ def table(outcomes):
     return lines
 
 
-def report(outcomes, corner, command, path=REPORT):
+def report(outcomes, corner, command, path=REPORT, ideal=True):
     best = optimum(outcomes)
     at_reference = [outcome for outcome in outcomes if outcome.point.dummy_on and outcome.point.ratio == REFERENCE_RATIO]
     off = [outcome for outcome in outcomes if not outcome.point.dummy_on]
@@ -139,7 +145,8 @@ def report(outcomes, corner, command, path=REPORT):
         "# Switch-to-dummy ratio sweep",
         "",
         f"Corner {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C. Bench `benches/transfer.sp` "
-        f"with its ideal gate levels (VH = 1.32 vdd). Command: `{command}`.",
+        + ("with its ideal gate levels (VH = 1.32 vdd). " if ideal else "with the cell's own clock booster. ")
+        + f"Command: `{command}`.",
         "",
         "The error is the largest |out + in| over the five held levels (-8, -4, 0, 4 and 8 uA), in percent of the "
         "8 uA full scale. The switch width is the ratio times the dummy width on the 5 nm grid. A row with the "
@@ -205,14 +212,16 @@ def plot(outcomes, corner, path=PLOT):
     return path
 
 
-def run(workers=runner.WORKERS, base=RUNS, report_path=REPORT, plot_path=PLOT):
+def run(workers=runner.WORKERS, base=RUNS, report_path=None, plot_path=None, ideal=True):
     corner = runner.corner(CORNER)
-    points = grid()
+    points = grid(held=ideal)
+    report_path = report_path or (REPORT if ideal else DRIVE_REPORT)
+    plot_path = plot_path or (PLOT if ideal else DRIVE_PLOT)
     print(f"sweep: {len(points)} transfer runs at {corner.name} on {runner.worker_count(workers)} workers", flush=True)
-    outcomes = sweep(points, corner, workers, base)
+    outcomes = sweep(points, corner, workers, base if ideal else f"{base}_drive", ideal)
 
-    command = f"alkmirrorkit sweep --workers {workers}"
-    written = report(outcomes, corner, command, report_path)
+    command = f"alkmirrorkit sweep --workers {workers}" + ("" if ideal else " --drive booster")
+    written = report(outcomes, corner, command, report_path, ideal)
     drawn = plot(outcomes, corner, plot_path)
     for line in table(outcomes):
         print(line)
