@@ -1,7 +1,7 @@
 Sizing study
 ============
 
-The memory cell is sized on its schematic, ``cells/si_memory.yaml``, with ideal gate levels standing in for the switch drive, which is not in the cell yet. The study starts from the plan's second schematic probe and changes it where its own runs showed a reason. Every figure below names the command that made it and the commit it ran on. The runs use the kit's model files directly, one ngspice thread each, through ``alkmirrorkit.sizing.runner``.
+The memory cell is sized on its schematic, ``cells/si_memory.yaml``, first with ideal gate levels standing in for the switch drive and then with the cell's own drive, described under Switch drive. The study starts from the plan's second schematic probe and changes it where its own runs showed a reason. Every figure below names the command that made it and the commit it ran on. The runs use the kit's model files directly, one ngspice thread each, through ``alkmirrorkit.sizing.runner``.
 
 Sizes
 -----
@@ -321,3 +321,15 @@ The boost of a node is the capacitive divider of the kick capacitor against the 
      - 1.43
 
 The figures are from ``make booster`` on commit 427bcd5 with the change that added it. The current lies near the top of the window. The 3.9 uA not accounted for is taken to be crowbar current in the kick drivers, whose pull-down is a 2 um long nfet, which was not checked by a separate run.
+
+Ratio sweep with the drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``alkmirrorkit sweep --drive booster --workers 2`` repeats the switch-to-dummy sweep at tt with the cell's own clock booster driving every switch, through the shortened transfer bench, on commit b94c247. The dummy is always clocked, so the points with the dummy held at 0 are left out. The optimum is again 1.75:1 on the 0.42 um dummy, with a largest transfer error of 0.388% of full scale, a gain of 0.99677 and an offset of -10.0 nA. At 1.5:1 and 2:1 on the same dummy the error is 2.29% and 2.80%, and the offset -162 nA and +141 nA, so the ratio is as sharp with the real drive as with ideal levels. The full table is in ``build/sizing/sweep_drive.md``.
+
+Sizing search
+~~~~~~~~~~~~~
+
+``python -m alkmirrorkit.sizing.optimise --trials 12 --seed 20 --workers 3`` (``make optimise`` runs 40 trials) draws a seeded Latin hypercube over the memory width and length, the input and output switch width, the dummy width and the switch-to-dummy ratio, the bias source and cascode widths and the reference current. It runs the transfer and settle benches at all 13 corners with ideal gate levels. A trial is feasible when its worst corner meets gain, settling, the input pin inside the rails and supply current with a margin. The supply margin is 13.5 uA, which holds back the drive's own current, and the area is an estimate from the generator's planned rows (441 um^2 for the present sizes, without ring, routing or drive).
+
+On commit 5785478, 3 of 12 trials were feasible, and the least area estimate among them was 424 um^2, with a 2.87/0.54 um memory, 4.4 um switches, a 1.095 um gate switch on a 0.54 um dummy (2.03:1), a 0.55 um bias source, a 2.795 um cascode and a 2.54 uA reference. These sizes were not taken into ``cells/si_memory.yaml``. The search does not judge THD or offset, its ratio of 2.03:1 would give an offset of the order of 150 nA with the real drive (see the sweep above), and the 4% of estimated area it saves does not pay for a new run of the drive's goals at every corner. The full table is in ``build/sizing/optimise.md``.
