@@ -19,12 +19,12 @@ Review of the plan
      - high
      - Into a cascade load the cell node moves about 2i/gm plus the output switch drop between phases (83 mV at 8 uA from the first term). On a plain nfet memory the gate-drain overlap and the drain conductance turn this into a gain near 0.885.
      - Cascoded memory device with one memory gate, long-channel cascoded bias source, gain-error budget of 2 gds/gm and 2(Cc + Cwire)/CG, drain and gate straps kept apart.
-     - No covering test yet. The transfer bench ``gain`` at every corner and the hand-analysis test against a held-gate drain step come with the benches and the sizing study.
+     - The gain row on the schematic in ``signoff run`` at all 13 corners, with the clock booster (least 0.99368), and the hand-analysis test against a held-gate drain step (``tests/test_hand.py``).
    * - 2
      - high
      - An ideal input source left open while the input switch is off drives the input node tens of volts below ground and dumps charge onto the cell at the next sample phase.
      - Every bench steers the source through make-before-break ideal switches into a dump source near the node voltage.
-     - No covering test yet. Each memory-cell bench will print the input node's extremes, with a test at tt that they stay within the rails.
+     - Every memory-cell bench prints ``iin_min`` and ``iin_max``, and ``tests/test_benches.py`` holds them inside the rails at tt in the transfer and settle benches. The pin still leaves the rails in the settle bench at the two cold 1.1 V corners, which is listed in the booster's pending row.
    * - 3
      - high
      - Switch conduction was probed only at 28 uA. At 12 uA and 1.3 V the body effect leaves a 1/0.35 pfet switch at hundreds of kOhm, a time constant of 4 ns to 18 ns. A pfet memory with nfet switches reaches MOhm at ff, 85 C, 1.1 V.
@@ -34,7 +34,7 @@ Review of the plan
      - high
      - With the kit's threshold mismatch a 1/0.35 switch and 0.5/0.35 dummy on a 24 fF gate give an offset sigma of 355 nA to 420 nA against 150 nA.
      - Offset sigma gm sigma(Q)/CG in the hand analysis and as an optimiser constraint, CG raised to 100 fF to 150 fF together with settling.
-     - No covering test yet (offset_sigma row with 30 samples at every corner, hand formula against a tt Monte Carlo within a factor of 1.5).
+     - The offset_sigma row on the schematic in ``signoff run``, 30 samples at each of the 13 corners with the clock booster (at most 32.0 nA), and the hand formula against a 30-sample Monte Carlo at tt in ``tests/test_hand.py``.
    * - 5
      - medium
      - THD judged on the noisy FFT run fails at random, because trnoise does not repeat and the noise in nine harmonic bins sums near the limit.
@@ -186,7 +186,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - high
      - A capacitive booster for each gate breaks the supply row. A two-phase probe drew 10.55 uA to 10.70 uA at ff, 1.3 V, 85 C for switch widths from 0.42 um to 8 um, 3.53 uA of it leakage with the clocks stopped. Four gates then come to 16 uA to 21 uA and ``supply_ua`` to 44 uA to 49 uA against 40 uA.
      - Gates that turn on together share a boosted node and its delay logic, every pfet on a boosted node is at least 0.5 um long, and the booster has a budget of 10 uA inside the supply row.
-     - No covering test yet. The booster bench (``benches/booster.sp``, not written) will print the booster's current at every corner. ``benches/transfer.sp`` prints ``supply_ua`` but drives the gate pins from ideal sources and is not in signoff yet.
+     - ``benches/booster.sp`` prints the booster's current (8.2 uA to 13.2 uA over the 13 corners in project runs, over its 10 uA line), ``make booster`` checks it against a hand sum at ff, 1.3 V, 85 C, and the supply row holds the whole cell, booster included, in ``signoff run`` (39.36 uA at ff, 1.3 V, 85 C).
    * - 26
      - high
      - The first probe's devices at three times their 155 um^2 of gate, a ring of about 75 um^2 and four boosters of about 174 um^2 come to about 715 um^2 against 650 um^2. The bias pfets alone take about 330 um^2.
@@ -196,7 +196,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - medium
      - A capacitive boost scales with the supply. A gate boosted to 1.5 V at 1.1 V reaches 1.77 V at 1.3 V, and one boosted to 1.55 V breaks 1.8 V. A bootstrap from the cell node reaches 2.05 V to 2.12 V, because the node is at 1.01 V at the start of a phase at ss, 1.3 V, -40 C.
      - The node bootstrap is set aside. The capacitive boost is precharged exactly to ``vdd`` and sized inside its measured window, which is widened by lowering the level that the cell needs.
-     - No covering test yet. The booster bench will print the largest gate-to-terminal voltage at every corner, judged by its goal in signoff.
+     - ``benches/booster.sp`` prints the largest gate-to-terminal voltage, at most 1.736 V over the 13 corners in project runs. It is not a signoff goal yet, because the booster is not laid out.
    * - 28
      - medium
      - A short pfet leaks off a boosted dummy gate. A 0.42/0.35 pfet leaks 64 nA at ff, 1.3 V, 85 C, which lowers an 8 fF node by about 0.23 V over the dummy's 29 ns on-time. Even the earlier 50 mV bound would move the held current by an estimated 110 nA, far past the droop row.
@@ -206,7 +206,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - low
      - A real reference sink loses bias at ss, 1.1 V, -40 C. The ``ibias`` pin sat at 0.147 V there, where an nfet 4/1 mirror sinks 4.37 uA instead of 5 uA and the bias falls to about 17.5 uA. The ideal sink of the benches hides it.
      - The pin stays at 0.3 V or more at every corner, and every bench prints its voltage.
-     - Partly. ``benches/transfer.sp`` and ``benches/settle.sp`` print ``ibias_min``, ``benches/fft.sp`` does not yet, and no deck is in signoff or checked against 0.3 V at ss, 1.1 V, -40 C.
+     - Partly. ``benches/transfer.sp`` and ``benches/settle.sp`` print ``ibias_min`` and run in ``signoff run``, but no row judges it against 0.3 V. Its lowest value with the booster was 0.351 V at ss, 1.1 V, -40 C in project runs.
    * - 30
      - low
      - The half-bias fault's mechanism was misstated. Halving the output mirror on the probe gave -38.0 dBc to -38.8 dBc at 85 C and -47.8 dBc to -51.0 dBc elsewhere, so it is caught only when hot and only by 1.2 dB to 2.0 dB.
@@ -233,16 +233,16 @@ The booster and the bias source were then revised after probes of both. One revi
      - high
      - The boosted gate stayed on 1.9 ns (ff, 1.3 V, -40 C) to 4.2 ns (ss, 1.1 V, -40 C) after its pin fell, so the gate switch sampled the input after it had been steered away. The gain was -0.18 at ss, 1.1 V, -40 C and -0.20 at tt. VH arrived 3.1 ns to 7.9 ns after the rising edge, and the input pin reached 6.7 V to 22.6 V at tt.
      - Every switch opens on its own pin's edge with no delay in the turn-off path, the precharge ends before the rising edge, and the lowest VH is found again with the booster's real waveforms.
-     - No covering test yet. ``benches/transfer.sp`` and ``benches/settle.sp`` print the gain, the settling error and the input pin's extremes, but they drive the gate pins from ideal sources with this timing until the booster is in the schematic, and they are not in signoff yet.
+     - The gain and settling rows on the schematic with the clock booster in ``signoff run`` at all 13 corners. The lowest VH has not been found again with the booster's waveforms, and the input pin still leaves the rails at the two cold 1.1 V corners.
    * - 32
      - high
      - A dummy on a booster of its own reached ``vdd`` before the gate switch opened and was kicked by 0.36 V to 0.42 V after it, during the hold. The gain fell to 0.968 at ff, 1.3 V, 85 C and at tt, and the 7 mV ripple goal, measured from the kick's peak, did not see it. Driving the dummy as the exact complement of the real gate restored 0.993 to 0.998.
      - The dummy is the exact complement of the gate switch's real boosted gate, with its boost finished before the hold. Its ripple is measured from the gate switch's real opening, and the switch-to-dummy ratio sweep is redone with this drive.
-     - No covering test yet. The booster bench's ripple window, the transfer bench's ``gain`` with the booster in the schematic and the ratio sweep will carry it.
+     - The booster bench's ripple from the real opening (at most 4.56 mV in project runs), the gain row with the booster in ``signoff run``, and the ratio sweep with the booster (``alkmirrorkit sweep --drive booster``, optimum 1.75:1 again).
    * - 33
      - medium
      - The 0.1 V junction goal failed at every corner. A p+ diffusion rose 0.30 V to 0.72 V over its well at power-on (X starts at 0 V), 0.13 V to 0.17 V at the precharge gate's driver when the kick fell, 0.07 V to 0.14 V at the rising edge, and 0.105 V to 0.142 V in the Miller overshoot of plain logic.
      - The goal bounds only what harms. No p+ diffusion rises more than 0.1 V over its well for longer than 1 ns in a period once ``vdd`` is in range, or more than 0.5 V during the ramp. The lag of the precharge gate is fixed by a stronger driver or a slower fall of the bottom plate.
-     - No covering test yet. The booster bench will print the junction figure, judged by its goal in signoff.
+     - ``benches/booster.sp`` prints the junction figures: at most 0.85 ns a period over 0.1 V and 0.481 V during the ramp over the 13 corners in project runs. They are not signoff goals yet, because the booster is not laid out.
 
 The reviewer did not check the booster's current once gates share a boosted node, the regulated rail, start-up of the bias branches, the mismatch of the ``ibias`` pin margin (estimated at 0.309 V for the lowest of 30 samples), extracted parasitics, layout or area. The whole-cell booster probes that followed, and the goals that still fail in them, are described in Changes to the plan, section Clock booster.
