@@ -206,7 +206,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - low
      - A real reference sink loses bias at ss, 1.1 V, -40 C. The ``ibias`` pin sat at 0.147 V there, where an nfet 4/1 mirror sinks 4.37 uA instead of 5 uA and the bias falls to about 17.5 uA. The ideal sink of the benches hides it.
      - The pin stays at 0.3 V or more at every corner, and every bench prints its voltage.
-     - Partly. ``benches/transfer.sp`` and ``benches/settle.sp`` print ``ibias_min`` and run in ``signoff run``, but no row judges it against 0.3 V. Its lowest value with the booster was 0.351 V at ss, 1.1 V, -40 C in project runs.
+     - Partly. ``benches/transfer.sp`` and ``benches/settle.sp`` print ``ibias_min`` and run in ``signoff run``, but no row judges it against 0.3 V, and ``benches/fft.sp`` does not print it. Its lowest value with the booster was 0.351 V at ss, 1.1 V, -40 C in project runs.
    * - 30
      - low
      - The half-bias fault's mechanism was misstated. Halving the output mirror on the probe gave -38.0 dBc to -38.8 dBc at 85 C and -47.8 dBc to -51.0 dBc elsewhere, so it is caught only when hot and only by 1.2 dB to 2.0 dB.
