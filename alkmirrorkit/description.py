@@ -359,16 +359,22 @@ class Cap:
         return ["top", "bottom"]
 
 
-def _cap(cell, data, source):
-    unknown = sorted(set(data) - set(CAP_KEYS))
+def _keys(cell, data, known, required, what):
+    """Unknown and missing keys of a description, and its kit."""
+    unknown = sorted(set(data) - set(known))
     if unknown:
-        _fail(cell, unknown[0], f"unknown key; known keys for a cap: {', '.join(CAP_KEYS)}")
-    for key in ("unit", "rows", "columns"):
+        _fail(cell, unknown[0], f"unknown key; known keys for a {what}: {', '.join(known)}")
+    for key in required:
         if key not in data:
             _fail(cell, key, "missing key")
     kit = data.get("kit", "sky130A")
     if kit not in KITS:
         _fail(cell, "kit", f"unknown kit {kit!r}; allowed: {', '.join(KITS)}")
+    return kit
+
+
+def _cap(cell, data, source):
+    kit = _keys(cell, data, CAP_KEYS, ("unit", "rows", "columns"), "cap")
     unit = _number(cell, data, "unit", MIN_CAP_UNIT, MAX_CAP_UNIT)
     rows = _count(cell, data, "rows", 1, MAX_CAP_UNITS)
     columns = _count(cell, data, "columns", 1, MAX_CAP_UNITS)
@@ -406,15 +412,7 @@ class Block:
 
 
 def _block(cell, data, source):
-    unknown = sorted(set(data) - set(BLOCK_KEYS))
-    if unknown:
-        _fail(cell, unknown[0], f"unknown key; known keys for a block: {', '.join(BLOCK_KEYS)}")
-    for key in ("ports", "parts"):
-        if key not in data:
-            _fail(cell, key, "missing key")
-    kit = data.get("kit", "sky130A")
-    if kit not in KITS:
-        _fail(cell, "kit", f"unknown kit {kit!r}; allowed: {', '.join(KITS)}")
+    kit = _keys(cell, data, BLOCK_KEYS, ("ports", "parts"), "block")
     ports = data["ports"]
     if not isinstance(ports, list) or not ports or not all(isinstance(net, str) and NET_RE.match(net) for net in ports):
         _fail(cell, "ports", f"expected a list of net names, got {ports!r}")
@@ -486,9 +484,7 @@ class Netlist:
 
 
 def _netlist(cell, data, source):
-    unknown = sorted(set(data) - set(NETLIST_KEYS))
-    if unknown:
-        _fail(cell, unknown[0], f"unknown key; known keys for a netlist: {', '.join(NETLIST_KEYS)}")
+    kit = _keys(cell, data, NETLIST_KEYS, (), "netlist")
     for key in ("file", "subckt"):
         if not isinstance(data.get(key), str):
             _fail(cell, key, "missing key or not a string")
@@ -502,4 +498,4 @@ def _netlist(cell, data, source):
     ports = match.group(1).split()
     if not ports or not all(NET_RE.match(port) for port in ports):
         _fail(cell, "subckt", f"{data['subckt']}: ports {' '.join(ports)!r} are not plain net names")
-    return Netlist(cell, path, data["subckt"], ports, text, data.get("kit", "sky130A"), source=source)
+    return Netlist(cell, path, data["subckt"], ports, text, kit, source=source)

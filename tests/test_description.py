@@ -351,6 +351,7 @@ def test_netlist_part(root, tmp_path, monkeypatch):
     refused(changed_mapping(NETLIST, file="cells/absent.spice"), "probe: file:", "not found")
     refused(changed_mapping(NETLIST, file=None), "probe: file: missing key")
     refused(changed_mapping(NETLIST, w=1.0), "probe: w: unknown key")
+    refused(changed_mapping(NETLIST, kit="nokit"), "probe: kit: unknown kit 'nokit'")
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(".subckt probe A+ b\n.ends\n")
     refused(changed_mapping(NETLIST, file=str(garbled), subckt="probe"), "probe: subckt:", "not plain net names")

@@ -301,3 +301,11 @@ def test_bench_runs_below_zero(cases, tmp_path, capsys):
     assert status == 1
     assert "--runs: expected 0 or more runs, got -1" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def test_run_all_refuses_a_missing_result(monkeypatch, limits, tmp_path):
+    corner = runner.corners(limits)[0]
+    runs = [runner.Run("first", "", corner), runner.Run("second", "", corner)]
+    monkeypatch.setattr(runner, "run_many", lambda runs, *options: [runner.Result(runs[0], tmp_path, tmp_path / "run.log")])
+    with pytest.raises(SizingError, match="1 results for 2 runs \\(missing second\\)"):
+        runner.run_all(runs, base=tmp_path)

@@ -22,7 +22,7 @@ def outcome(dummy_w, ratio, error_pct, dummy_on=True):
 
 
 def stubbed(monkeypatch, figures):
-    def run_many(runs, workers, base):
+    def run_many(runs, workers, base, *options):
         results = []
         for run in runs:
             folder = Path(base) / run.name
@@ -141,7 +141,7 @@ def test_garbled_run_fails_the_sweep(monkeypatch, tmp_path, figures):
 def test_missing_result_fails_the_sweep(monkeypatch, tmp_path):
     points = stubbed(monkeypatch, lambda name: dict(GOOD))
     many = sweep.runner.run_many
-    monkeypatch.setattr(sweep.runner, "run_many", lambda runs, workers, base: many(runs, workers, base)[:-1])
+    monkeypatch.setattr(sweep.runner, "run_many", lambda runs, workers, base, *options: many(runs, workers, base)[:-1])
     with pytest.raises(SizingError, match="2 results for 3 runs"):
         sweep.sweep(points, None, base=tmp_path)
 

@@ -177,8 +177,7 @@ def bench_deck(booster=BOOSTER, bench=BENCH):
 
 def simulate(corner_names=("tt", "ff_1v3_85"), workers=2, base="build/sizing/runs/booster"):
     runs = [runner.Run(name, bench_deck(), runner.corner(name), expect=FIGURES) for name in corner_names]
-    results = runner.run_many(runs, workers, base)
-    runner.check(results)
+    results = runner.run_all(runs, workers, base)
     return {result.run.name: result for result in results}
 
 
@@ -188,9 +187,9 @@ def comparisons(results):
 
     tt = runner.corner("tt")
     figures = results["tt"]
-    calculated = hand(tt)
+    typical = hand(tt)
     simulated_boost = figures.figure("out_level") - tt.vdd
-    hand_boost = calculated.levels["x2"] - tt.vdd
+    hand_boost = typical.levels["x2"] - tt.vdd
     ok, ratio = agrees(simulated_boost, hand_boost, "boost of x2 at tt")
     rows.append(("boost of the output switch gate over vdd at tt (V)", hand_boost, simulated_boost, ratio, ok))
 
@@ -201,7 +200,7 @@ def comparisons(results):
     simulated_current = figures.figure("current_ua")
     ok, ratio = agrees(simulated_current, calculated.current_ua, "booster current at ff_1v3_85")
     rows.append(("booster supply current at ff, 1.3 V, 85 C (uA)", calculated.current_ua, simulated_current, ratio, ok))
-    return rows, hand(tt), calculated
+    return rows, typical, calculated
 
 
 def report(rows, typical, fast, command, commit):

@@ -9,8 +9,8 @@ from .runner import SizingError
 SAMPLES = 30
 
 
-def _cell(changes, vh, current, gates):
-    """The cell under test with ideal gate levels, `current` into its input and its output held."""
+def _cell(changes, vh, source, gates):
+    """The cell under test with ideal gate levels, its input driven by `source` and its output held."""
     levels = {"gin": "{vh}", "gsw": "{vh}", "gdum": "0", "gout": "0", **gates}
     lines = [
         cells.cell_netlist(changes, ideal=True),
@@ -19,7 +19,7 @@ def _cell(changes, vh, current, gates):
         "vground vss 0 0",
         "iref ibias 0 2.5u",
         "vout iout 0 0.5",
-        f"iinput 0 iin {current:.6g}",
+        source,
     ]
     lines += [f"v{pin} {pin} 0 {level}" for pin, level in levels.items()]
     lines.append(f".param vh = {vh:.6g}")
@@ -29,7 +29,7 @@ def _cell(changes, vh, current, gates):
 def injection_deck(vh, current=0.0, changes=None, dummy_on=True):
     """The gate switch opens at 5 ns, and the dummy closes unless held off; the held gate is read before and after."""
     dummy = "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)" if dummy_on else "0"
-    lines = _cell(changes, vh, current, {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": dummy})
+    lines = _cell(changes, vh, f"iinput 0 iin {current:.6g}", {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": dummy})
     lines += [
         ".control",
         "tran 0.01n 8.2n 0 0.02n",
@@ -45,8 +45,8 @@ def injection_deck(vh, current=0.0, changes=None, dummy_on=True):
 
 def step_deck(vh, current=0.0, step=0.5e-6, changes=None):
     """A small input step in the sample phase; the held gate's time constant from its 63% point."""
-    lines = _cell(changes, vh, 0.0, {})
-    lines[-1 - 4 - 1] = f"iinput 0 iin PWL(0 {current:.6g} 5n {current:.6g} 5.02n {current + step:.6g})"
+    source = f"iinput 0 iin PWL(0 {current:.6g} 5n {current:.6g} 5.02n {current + step:.6g})"
+    lines = _cell(changes, vh, source, {})
     lines += [
         ".control",
         "tran 0.005n 25n 0 0.01n",
@@ -66,19 +66,9 @@ def drain_step_deck(vh, node, step=0.1, changes=None):
     """The memory gate held on its capacitor while the cell node, forced through the input switch, steps by `step`.
 
     The current is read 52 ns after the step, once the kicked cascode gates have recovered."""
-    lines = [
-        cells.cell_netlist(changes, ideal=True),
-        "xdut iin iout ibias gin gsw gdum gout vdd vss si_memory",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "iref ibias 0 2.5u",
-        "vout iout 0 0.5",
-        f"vin iin 0 PWL(0 {node:.6g} 8n {node:.6g} 8.2n {node + step:.6g})",
-        "vgin gin 0 {vh}",
-        "vgout gout 0 0",
-        "vgsw gsw 0 PULSE({vh} 0 5n 0.2n 0.2n 1 2)",
-        "vgdum gdum 0 PULSE(0 {vh} 5n 0.2n 0.2n 1 2)",
-        f".param vh = {vh:.6g}",
+    source = f"vin iin 0 PWL(0 {node:.6g} 8n {node:.6g} 8.2n {node + step:.6g})"
+    lines = _cell(changes, vh, source, {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)"})
+    lines += [
         ".control",
         "tran 0.01n 60n 0 0.1n",
         "meas tran before find i(vin) at=7.9n",

@@ -261,14 +261,7 @@ def simulate(point, corners, workers=runner.WORKERS, base=RUNS):
     decks = {bench: cell.deck(bench, changes, params, ideal=True) for bench in BENCHES}
     pairs = [(bench, corner) for corner in corners for bench in BENCHES]
     runs = [runner.Run(f"{bench}_{corner.name}", decks[bench], corner, expect=EXPECT[bench]) for bench, corner in pairs]
-    results = runner.run_many(runs, workers, f"{base}/{point.name}")
-
-    names = [run.name for run in runs]
-    returned = [result.run.name for result in results]
-    if returned != names:
-        missing = sorted(set(names) - set(returned))
-        raise SizingError(f"{len(returned)} results for {len(names)} runs (missing {', '.join(missing) or 'none'})")
-    runner.check(results)
+    results = runner.run_all(runs, workers, f"{base}/{point.name}")
 
     measured = {corner.name: {"vdd": corner.vdd} for corner in corners}
     for result, (bench, corner) in zip(results, pairs):

@@ -335,4 +335,13 @@ def check(results):
 
 
 def run_all(runs, workers=WORKERS, base=RUNS, kit="sky130A", pdk_root=None, hang_guard=HANG_GUARD):
-    return check(run_many(runs, workers, base, kit, pdk_root, hang_guard))
+    """Every run, each with its result in order, or an error."""
+    runs = list(runs)
+    results = run_many(runs, workers, base, kit, pdk_root, hang_guard)
+
+    names = [run.name for run in runs]
+    returned = [result.run.name for result in results]
+    if returned != names:
+        missing = sorted(set(names) - set(returned))
+        raise SizingError(f"{len(returned)} results for {len(names)} runs (missing {', '.join(missing) or 'none'})")
+    return check(results)

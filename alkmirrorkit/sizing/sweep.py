@@ -103,15 +103,7 @@ def runs(points, corner, ideal=True):
 
 
 def sweep(points, corner, workers=runner.WORKERS, base=RUNS, ideal=True):
-    results = runner.run_many(runs(points, corner, ideal), workers, base)
-
-    names = [point.name for point in points]
-    returned = [result.run.name for result in results]
-    if returned != names:
-        missing = sorted(set(names) - set(returned))
-        raise SizingError(f"sweep: {len(returned)} results for {len(names)} runs (missing {', '.join(missing) or 'none'})")
-
-    runner.check(results)
+    results = runner.run_all(runs(points, corner, ideal), workers, base)
     return [measured(result, point) for result, point in zip(results, points)]
 
 
