@@ -63,6 +63,8 @@ def main(argv=None):
     size_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
     level_parser = commands.add_parser("level", help="lowest switch gate level at every corner")
     level_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
+    level_parser.add_argument("--drive", choices=("ideal", "booster"), default="ideal",
+                              help="switch gates at ideal levels, or the cell's own clock booster with smaller kicks")
     booster_parser = commands.add_parser("booster", help="clock booster level and current against hand figures")
     booster_parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     sweep_parser = commands.add_parser("sweep", help="sweep the memory cell's gate switch against its dummy at tt")
@@ -95,8 +97,12 @@ def main(argv=None):
         elif arguments.command == "level":
             from .sizing import level
 
-            level.study(commit(), "make level", arguments.workers)
-            print("level  build/sizing/level.md")
+            if arguments.drive == "booster":
+                level.drive_study(commit(), "alkmirrorkit level --drive booster", arguments.workers)
+                print("level  build/sizing/level_drive.md")
+            else:
+                level.study(commit(), "make level", arguments.workers)
+                print("level  build/sizing/level.md")
         elif arguments.command == "booster":
             from .sizing import booster
 

@@ -16,21 +16,21 @@ xdut phi1 phi1a phi2 gin gsw gdum gout vdd vss clock_booster
 
 * loads: the memory cell's switches, their channels at the memory node
 xloadin node gin node vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
-xloadsw node gsw node vss sky130_fd_pr__nfet_01v8_lvt w=0.735 l=0.35
-xloaddum node gdum node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+xloadsw node gsw node vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=0.35
+xloaddum node gdum node vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35
 xloadout node gout node vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35
 vnodes node 0 {vnode}
 
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
+.option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-15
 .control
 set num_threads=1
-tran 0.02n 2500n 0 0.1n
+tran 0.02n 1800n 0 0.1n
 
 * levels in the last period, mid-phase: the switches while on, and the dummy, apart, in the hold
-meas tran in_level find v(gin) at=2465n
-meas tran sw_level find v(gsw) at=2465n
-meas tran dum_level find v(gdum) at=2440n
-meas tran out_level find v(gout) at=2440n
+meas tran in_level find v(gin) at=1765n
+meas tran sw_level find v(gsw) at=1765n
+meas tran dum_level find v(gdum) at=1740n
+meas tran out_level find v(gout) at=1740n
 let vh_min = in_level
 if sw_level < vh_min
   let vh_min = sw_level
@@ -42,13 +42,13 @@ let vh_ratio_min = vh_min / v(vdd)[length(v(vdd)) - 1]
 let dummy_ratio = dum_level / sw_level
 
 * the highest node after the ramp sets the largest gate-to-terminal voltage, the substrate at 0 V
-meas tran x1_peak max v(xdut.x1) from=1000n to=2500n
-meas tran xd_peak max v(xdut.xd) from=1000n to=2500n
-meas tran x2_peak max v(xdut.x2) from=1000n to=2500n
-meas tran in_peak max v(gin) from=1000n to=2500n
-meas tran sw_peak max v(gsw) from=1000n to=2500n
-meas tran dum_peak max v(gdum) from=1000n to=2500n
-meas tran out_peak max v(gout) from=1000n to=2500n
+meas tran x1_peak max v(xdut.x1) from=1000n to=1800n
+meas tran xd_peak max v(xdut.xd) from=1000n to=1800n
+meas tran x2_peak max v(xdut.x2) from=1000n to=1800n
+meas tran in_peak max v(gin) from=1000n to=1800n
+meas tran sw_peak max v(gsw) from=1000n to=1800n
+meas tran dum_peak max v(gdum) from=1000n to=1800n
+meas tran out_peak max v(gout) from=1000n to=1800n
 let vh_max = in_peak
 if sw_peak > vh_max
   let vh_max = sw_peak
@@ -85,7 +85,7 @@ let junction = 1
 while junction <= 7
   let forward = junction$&junction
   meas tran ramp_peak max forward from=0 to=1000n
-  meas tran peak max forward from=1050n to=2500n
+  meas tran peak max forward from=1050n to=1800n
   if ramp_peak > forward_ramp
     let forward_ramp = ramp_peak
   end
@@ -94,7 +94,7 @@ while junction <= 7
   end
   let over = forward gt 0.1
   let period = 25
-  while period < 50
+  while period < 36
     let start = period * 50n
     let stop = start + 50n
     meas tran spent integ over from=$&start to=$&stop
@@ -110,17 +110,17 @@ end
 * falls through 0.5 V, to the end of the hold; the dummy's own rise takes that 1 ns
 meas tran opening when v(gsw)=0.5 fall=last
 let settled = opening + 1n
-meas tran ripple_low min v(gdum) from=$&settled to=2499.8n
-meas tran ripple_high max v(gdum) from=$&settled to=2499.8n
+meas tran ripple_low min v(gdum) from=$&settled to=1799.8n
+meas tran ripple_high max v(gdum) from=$&settled to=1799.8n
 let ripple_mv = (ripple_high - ripple_low) * 1e3
 
 * current over the last ten periods
-meas tran charge integ i(vsupply) from=2000n to=2500n
+meas tran charge integ i(vsupply) from=1300n to=1800n
 let current_ua = -charge / 500n * 1e6
 
 * start-up: periods after the ramp until the input switch level is within 2% of the final one, and stays there
 let startup_periods = 30
-let period = 49
+let period = 35
 while period >= 0
   let at = period * 50n + 15n
   meas tran level find v(gin) at=$&at

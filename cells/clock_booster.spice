@@ -15,9 +15,10 @@ xi4 t tb vdd vss booster_inv
 xdin inb gin x1 vss booster_xinv
 xdsw swb gsw x1 vss booster_xinv_small
 * gate capacitance on the small gate, so its driver's input edge cannot lift it past the boosted level
-xcsw vss gsw vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.265 as=0.265 pd=1.53 ps=1.53
+xcsw vss gsw vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.1325 as=0.1325 pd=1.03 ps=1.03
 xp1 x1 gin vdd x1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.06 as=1.06 pd=4.53 ps=4.53
-xk1 gin k1 vdd vss booster_kickdrive
+xi5 inb kin vdd vss booster_inv
+xk1 kin k1 vdd vss booster_kickdrive
 xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
 xr1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * xd: kicked as the sample phase starts, so the dummy rises at its full level as the gate switch opens
@@ -43,7 +44,7 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.265 as=0.265 pd=1.
 
 * the same for a small gate, with a small pull-up to keep the turn-off spike low
 .subckt booster_xinv_small in out x vss
-xp out in x x sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1113 as=0.1113 pd=0.95 ps=0.95
+xp out in x x sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.265 as=0.265 pd=1.53 ps=1.53
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.265 as=0.265 pd=1.53 ps=1.53
 .ends
 

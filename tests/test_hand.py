@@ -94,7 +94,7 @@ def test_settling_thd_comes_from_signal_dependent_settling():
 def test_area_lines(block):
     lines = {line: (gate, estimate, budget) for line, gate, estimate, budget in hand.area_lines(block)}
     assert lines["memory and cascode"][0] == pytest.approx(40.0)
-    assert lines["switches and dummy"][0] == pytest.approx(2 * 4.0 * 0.35 + (0.735 + 0.42) * 0.35)
+    assert lines["switches and dummy"][0] == pytest.approx(2 * 4.0 * 0.35 + (1.05 + 0.6) * 0.35)
     assert lines["bias source, cascode and reference"][0] == pytest.approx(20 * 2 * 1.0 + 16 * 2.0)
     assert all(estimate == pytest.approx(3 * gate) for gate, estimate, _ in lines.values())
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from alkmirrorkit.sizing import level, runner
@@ -73,3 +75,63 @@ def test_thd_just_past_the_limit():
     transfer, settle = figures()
     assert level.judge(transfer, settle, 1.1, thd=-40.0) == []
     assert level.judge(transfer, settle, 1.1, thd=-39.9) == ["THD -39.9 dBc"]
+
+
+DRIVE = """.subckt drive a b x1 x2 xd vss
+xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xr1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcd xd kd sky130_fd_pr__cap_mim_m3_1 w=5 l=4
+xc2 x2 k2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends
+"""
+
+
+def sizes(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            found[words[0]] = tuple(float(word.split("=")[1]) for word in words[4:6])
+    return found
+
+
+def test_kick_areas_scale_and_reservoirs_stay():
+    scaled = sizes(level.scaled_drive(DRIVE, 0.25))
+    assert scaled["xc1"] == (3.0, 3.0)
+    assert scaled["xcd"] == (2.5, 2.0)
+    assert scaled["xc2"] == (2.5, 2.5)
+    assert scaled["xr1"] == (7.0, 7.0)
+
+
+def test_whole_kick_keeps_the_drawn_sizes():
+    assert sizes(level.scaled_drive(DRIVE, 1.0)) == sizes(DRIVE)
+
+
+@pytest.mark.parametrize("area", [0.0, -0.1, 1.0001])
+def test_kick_area_outside_its_range_is_refused(area):
+    with pytest.raises(runner.SizingError, match="kick area factor"):
+        level.scaled_drive(DRIVE, area)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (DRIVE.replace("xc2 x2 k2", "xq2 x2 k2"), "no kick capacitor xc2"),
+        (DRIVE + "xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n", "given twice"),
+        (DRIVE.replace("w=6 l=6", "w=six l=6"), "no numeric size"),
+        ("", "no kick capacitor xc1, xc2, xcd"),
+    ],
+)
+def test_drive_without_its_kicks_is_refused(text, message):
+    with pytest.raises(runner.SizingError, match=message):
+        level.scaled_drive(text, 0.5)
+
+
+def test_drive_change_is_written_into_the_run_folder(tmp_path):
+    changes = level.drive_changes(0.5, tmp_path)
+    written = Path(changes["booster"]["file"])
+    assert written.parent == tmp_path
+    areas = {name: width * length for name, (width, length) in sizes(written.read_text()).items()}
+    drawn = {name: width * length for name, (width, length) in sizes(Path("cells/clock_booster.spice").read_text()).items()}
+    for name in level.KICKS:
+        assert areas[name] == pytest.approx(0.5 * drawn[name], rel=2e-3)

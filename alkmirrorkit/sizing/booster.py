@@ -67,10 +67,10 @@ def nodes(corner, kit="sky130A", pdk_root=None):
     shifter = gate("p", 0.42, 1.0) + gate("p", 0.42, 0.5)
 
     # the precharge pfet's gate is its node's own output, off while boosted: overlap only
-    gin = gate("n", 4, 0.35) + kickdrive_input + gate("p", 4, 0.5, channel=False) + driver_drains
-    gsw = gate("n", 0.735, 0.35) + gate("n", 1, 1) + driver_drains
+    gin = gate("n", 4, 0.35) + gate("p", 4, 0.5, channel=False) + driver_drains
+    gsw = gate("n", 1.05, 0.35) + gate("n", 0.5, 1) + driver_drains
     gout = gate("n", 4, 0.35) + kickdrive_input + gate("p", 4, 0.5, channel=False) + driver_drains
-    gdum = gate("n", 0.42, 0.35) + shifter
+    gdum = gate("n", 0.6, 0.35) + shifter
     pd = gate("p", 4, 0.5) + gate("p", 0.84, 0.35) + gate("n", 0.42, 0.35) + shifter
 
     # n-well under each node's pfets and the precharge device's vdd-side junction
@@ -112,12 +112,13 @@ def logic_charge(vdd):
     nor_input = gate("p", 1.68, 0.35) + gate("n", 0.42, 0.35)
     inverter_input = gate("p", 0.84, 0.35) + gate("n", 0.42, 0.35)
     driver_input = gate("p", 1, 0.5) + gate("n", 1, 0.35)
-    small_driver_input = gate("p", 0.42, 0.5) + gate("n", 1, 0.35)
+    small_driver_input = gate("p", 1, 0.5) + gate("n", 1, 0.35)
     loads = {
         "q": nor_input,
         "qb": 2 * nor_input,
         "t": 2 * nor_input + inverter_input + gate("n", 1.5, 0.5),
-        "inb": driver_input,
+        "inb": driver_input + inverter_input,
+        "kin": gate("p", 1.68, 0.35) + gate("n", 0.84, 0.35),
         "swb": small_driver_input + inverter_input + gate("n", 1, 0.5),
         "swa": gate("n", 1.5, 0.5),
         "outb": driver_input,

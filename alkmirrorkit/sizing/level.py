@@ -1,4 +1,6 @@
 import importlib.util
+import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -164,4 +166,142 @@ def study(commit, command="make level", workers=4, out="build/sizing"):
     (Path(out) / "level.md").write_text(text)
     if not searches:
         raise SizingError("no search ran")
+    return text
+
+
+# lowest level with the cell's own drive: every kick capacitor shrunk by one area factor
+KICKS = ("xc1", "xc2", "xcd")
+SMALLEST = 0.1
+KICK_LINE = re.compile(r"(?m)^(x\w+)(\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+)w=(\S+)\s+l=(\S+)\s*$")
+LEVEL_PROBES = """
+meas tran level_in find v(xdut.gin) at=665n
+meas tran level_sw find v(xdut.gsw) at=665n
+meas tran level_out find v(xdut.gout) at=640n
+let level_min = level_in
+if level_sw < level_min
+  let level_min = level_sw
+end
+if level_out < level_min
+  let level_min = level_out
+end
+echo "level_min = $&level_min"
+"""
+
+
+def scaled_drive(text, area):
+    """The drive's netlist with each kick capacitor's area times the factor, both sides by its square root."""
+    if not 0 < area <= 1:
+        raise SizingError(f"kick area factor {area}: must lie above 0 and at most 1")
+    found = {}
+
+    def scale(match):
+        name, middle, width, length = match.groups()
+        if name not in KICKS:
+            return match.group(0)
+        if name in found:
+            raise SizingError(f"drive netlist: kick capacitor {name} is given twice")
+        try:
+            width, length = float(width), float(length)
+        except ValueError:
+            raise SizingError(f"drive netlist: kick capacitor {name} has no numeric size: {match.group(0)!r}") from None
+        side = math.sqrt(area)
+        found[name] = (width, length)
+        return f"{name}{middle}w={round(width * side, 3):g} l={round(length * side, 3):g}"
+
+    text = KICK_LINE.sub(scale, text)
+    missing = [name for name in KICKS if name not in found]
+    if missing:
+        raise SizingError(f"drive netlist: no kick capacitor {', '.join(missing)}")
+    return text
+
+
+def drive_changes(area, folder, path=cells.CELL):
+    """A cell change that swaps the drive for one with smaller kicks, written into the run folder."""
+    parts = cells.load_mapping(path)["parts"]
+    drive = next((part for part in parts if part.get("name") == cells.DRIVE), None)
+    if drive is None or "file" not in drive:
+        raise SizingError(f"{path}: no drive part {cells.DRIVE!r} with a netlist file")
+    source = Path(drive["file"])
+    if not source.is_file():
+        raise SizingError(f"{source}: drive netlist not found")
+    target = Path(folder) / f"drive_{area:.4f}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(scaled_drive(source.read_text(), area))
+    return {cells.DRIVE: {"file": str(target)}}
+
+
+def _drive_runs(search, area, base):
+    name = f"{search.corner.name}_kick{area:.4f}"
+    changes = drive_changes(area, f"{base}/drives")
+    settle = cells.deck("settle", changes).replace("\n.endc", LEVEL_PROBES + ".endc", 1)
+    return [
+        runner.Run(f"transfer_{name}", cells.deck("transfer", changes), search.corner,
+                   expect=("gain", "iin_min", "iin_max", "ibias_min")),
+        runner.Run(f"settle_{name}", settle, search.corner,
+                   expect=("error_pct", "iin_min", "iin_max", "ibias_min", "level_min")),
+    ]
+
+
+def lowest_drive(corners, steps=STEPS - 1, workers=4, base=None):
+    """Bisect the kick area between SMALLEST and the drawn size at each corner, judging gain, settling and pins."""
+    base = base or f"{runner.RUNS}/level_drive"
+    searches = [Search(corner, 1.0, SMALLEST, 1.0) for corner in corners]
+    active = searches
+    for step in range(steps + 1):
+        areas = [search.high if step == 0 else round((search.low + search.high) / 2, 4) for search in active]
+        runs = [run for search, area in zip(active, areas) for run in _drive_runs(search, area, base)]
+        results = runner.run_all(runs, workers=workers, base=base)
+        for index, (search, area) in enumerate(zip(active, areas)):
+            transfer, settle = results[2 * index].figures, results[2 * index + 1].figures
+            misses = judge(transfer, settle, search.corner.vdd)
+            if not misses:
+                search.passed[area] = (transfer, settle)
+                search.high = area
+            else:
+                search.failed[area] = misses
+                search.low = area
+        active = [search for search in active if search.passed]
+    return searches
+
+
+def drive_report(searches, commit, command):
+    lines = [
+        "# Lowest switch level with the clock booster",
+        "",
+        f"Written by `{command}` on commit {commit}. At each corner the area of every kick capacitor of the "
+        f"cell's own drive (xc1, xc2 and xcd, in the cell and in the load) was bisected {STEPS - 1} times "
+        f"between {SMALLEST} and 1 times its drawn area. A size passes when the transfer bench's gain lies within "
+        f"{GAIN[0]} to {GAIN[1]}, the settle bench's error is at most {SETTLING_PCT}%, the input pin stays within "
+        f"the rails and the ibias pin at {BIAS_PIN} V or more. THD was not judged, because the fft bench takes "
+        "minutes a corner with the drive. The level is the lowest of the input, gate and output switch gates in "
+        "the settle bench's last period.",
+        "",
+        "| corner | lowest passing area | its level V | its level / vdd | drawn level V | drawn level / vdd | settling % at the lowest | pin max V at the lowest |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for search in searches:
+        vdd = search.corner.vdd
+        if 1.0 not in search.passed:
+            reasons = "; ".join(search.failed.get(1.0, ["not run"]))
+            lines.append(f"| {search.corner.name} | none: the drawn size fails ({reasons}) | | | | | | |")
+            continue
+        drawn = search.passed[1.0][1]["level_min"]
+        transfer, settle = search.passed[search.high]
+        level = settle["level_min"]
+        below = " or less" if search.high == SMALLEST else ""
+        pin = max(transfer["iin_max"], settle["iin_max"])
+        lines.append(
+            f"| {search.corner.name} | {search.high:g}{below} | {level:.3f} | {level / vdd:.3f} | {drawn:.3f} | "
+            f"{drawn / vdd:.3f} | {settle['error_pct']:.3f} | {pin:.3f} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def drive_study(commit, command="alkmirrorkit level --drive booster", workers=4, out="build/sizing"):
+    searches = lowest_drive(runner.corners(), workers=workers)
+    if not searches:
+        raise SizingError("no search ran")
+    text = drive_report(searches, commit, command)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "level_drive.md").write_text(text)
     return text
