@@ -6,7 +6,7 @@ BLOCKS := $(sort $(shell grep -lE '^kind: (block|netlist)' $(CELLS)))
 LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level booster bench sweep optimise test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster bench sweep optimise test pytest pending misses clean
 
 all: views
 
@@ -51,6 +51,9 @@ size: venv views
 
 level: venv
 	$(RUN) level
+
+level-drive: venv
+	$(RUN) level --drive booster
 
 booster: venv
 	$(RUN) booster

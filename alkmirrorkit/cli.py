@@ -98,7 +98,7 @@ def main(argv=None):
             from .sizing import level
 
             if arguments.drive == "booster":
-                level.drive_study(commit(), "alkmirrorkit level --drive booster", arguments.workers)
+                level.drive_study(commit(), "make level-drive", arguments.workers)
                 print("level  build/sizing/level_drive.md")
             else:
                 level.study(commit(), "make level", arguments.workers)

@@ -16,8 +16,8 @@ Sizes
      - 8 fingers of 5/0.5 um each
      - none
    * - gate switch and dummy
-     - 0.735/0.35 um and 0.42/0.35 um
-     - 1.75:1 on the minimum dummy, the ratio sweep's optimum (0.84/0.48 um before)
+     - 1.05/0.35 um and 0.6/0.35 um
+     - 1.75:1, the ratio sweep's optimum, on a 0.6 um dummy so that the gate switch conducts soon enough to keep the input pin inside the rails (see Input pin in the sample phase); 0.735/0.42 um before, 0.84/0.48 um in the probe
    * - input and output switches
      - 4/0.35 um
      - a lower switch level at the slow cold corner and more THD margin (2/0.35 um before)
@@ -167,9 +167,9 @@ Switch drive
 
 The cell's own switch drive, ``cells/clock_booster.spice``, is a schematic written by hand and taken into ``cells/si_memory.yaml`` as a part. The cell's ports are now the plan's, and the benches drive ``phi1``, ``phi1a`` and ``phi2`` at vdd from ideal sources. The studies above still drive the switch gates directly, through the same benches with the drive left out.
 
-The input and gate switches share a node x1 and the output switch has its own node x2. Each node rests at vdd, precharged through a pfet whose well is the node and whose gate is the switch gate it serves. The switch gates are driven by inverters that run from the node, so they rise to vdd at once, and the node is then kicked through a MIM capacitor whose bottom plate rises two stages after the gate. The bottom plate falls slowly, over about 10 ns, so the precharge pfet, which turns on as the gates fall, holds the node at vdd as the kick is withdrawn. A latch set by ``phi2`` and cleared by ``phi1`` closes the input and gate switches when ``phi2`` falls, at the start of the gap before the sample phase, and each opens on its own pin's falling edge through one gate and its driver. The dummy has a node xd of its own, precharged in that gap and kicked when ``phi1`` rises, so it is already at its level when the gate switch opens; a level shifter from xd then drives the dummy as the complement of the gate switch. A MOS capacitor on the gate switch's small gate keeps its driver's input edge from lifting the gate past the node.
+The input and gate switches share a node x1 and the output switch has its own node x2. Each node rests at vdd, precharged through a pfet whose well is the node and whose gate is the switch gate it serves. The switch gates are driven by inverters that run from the node, so they rise to vdd at once. Node x1 is kicked through a MIM capacitor whose bottom plate is driven from the input switch driver's own input through three stages, so the kick arrives while the gates are still rising; x2's bottom plate rises two stages after the output switch gate. Each bottom plate falls slowly, over about 10 ns, so the precharge pfet, which turns on as the gates fall, holds the node at vdd as the kick is withdrawn. A latch set by ``phi2`` and cleared by ``phi1`` closes the input and gate switches when ``phi2`` falls, at the start of the gap before the sample phase, and each opens on its own pin's falling edge through one gate and its driver. The dummy has a node xd of its own, precharged in that gap and kicked when ``phi1`` rises, so it is already at its level when the gate switch opens; a level shifter from xd then drives the dummy as the complement of the gate switch. A MOS capacitor on the gate switch's gate keeps its driver's input edge from lifting the gate far past the node.
 
-``benches/booster.sp`` runs the drive with the four switches as loads, from a 1 us supply ramp with every node at 0 V. The transfer, settle and fft benches run the whole cell. The runs below were made with ``alkmirrorkit.sizing.runner`` at every corner on the working tree of this change; the transfer and settle benches were later shortened and made part of ``signoff run``, as described below.
+``benches/booster.sp`` runs the drive with the four switches as loads, from a 1 us supply ramp with every node at 0 V, and is now a ``[[bench]]`` of ``signoff run`` (see below). The transfer, settle and fft benches run the whole cell. The runs below were made with ``alkmirrorkit.sizing.runner`` at every corner on the tree of commit f306d6e, with the shortened transfer, settle and booster benches of the sign-off run and the full fft bench.
 
 .. list-table::
    :header-rows: 1
@@ -178,53 +178,82 @@ The input and gate switches share a node x1 and the output switch has its own no
      - Worst over the 13 corners
      - Bound
    * - switch level, lowest over the input, gate and output switches
-     - 1.217 vdd (ff, 1.3 V, 85 C); 1.278 vdd at ss, 1.1 V, -40 C
-     - what the corner needs (see above)
-   * - dummy level over the gate switch level
-     - 0.947 to 0.980
-     -
+     - 1.227 vdd (ff, 1.3 V, 85 C); 1.294 vdd at ss, 1.1 V, -40 C
+     - what the corner needs (see Lowest level with the drive)
    * - highest node or gate, and so the largest gate-to-terminal voltage
-     - 1.736 V (ss, 1.3 V, -40 C)
+     - 1.772 V (ss, 1.3 V, -40 C), the gate switch's gate
      - 1.8 V
    * - p+ over its n-well for more than 0.1 V, per period
-     - 0.85 ns (ff, 1.1 V, 85 C)
+     - 0.877 ns (ff, 1.3 V, 85 C)
      - 1 ns
    * - p+ over its n-well during the ramp
      - 0.481 V (ss, 1.3 V, -40 C)
      - 0.5 V
    * - dummy gate ripple in the hold
-     - 4.56 mV (ff, 1.3 V, 85 C)
+     - 4.51 mV (ff, 1.3 V, 85 C)
      - 7 mV
    * - periods after the ramp to the final level
      - 0
      - 20
    * - drive current
-     - 8.2 uA to 13.2 uA
+     - 8.2 uA to 13.6 uA
      -
    * - gain
-     - 0.9914 (ss, 1.1 V, -40 C)
+     - 0.9897 (ss, 1.1 V, -40 C)
      - 0.98 to 1.02
    * - settling error
-     - 0.460% (ss, 1.1 V, -40 C)
+     - 0.171% (ff, 1.3 V, 85 C)
      - 0.5%
    * - THD
-     - -51.3 dBc (ss, 1.1 V, -40 C)
+     - see below
      - -40 dBc
    * - supply current, drive included
-     - 39.46 uA (ff, 1.3 V, 85 C)
+     - 39.85 uA (ff, 1.3 V, 85 C)
      - 40 uA
    * - input pin, highest
-     - 1.827 V in the settle bench at ss, 1.1 V, -40 C, and 1.154 V at tt, 1.1 V, -40 C
+     - 0.931 V (ss, 1.1 V, -40 C, settle bench)
      - vdd
    * - ``ibias`` pin, lowest
      - 0.351 V (ss, 1.1 V, -40 C)
      - 0.3 V
 
-The input pin leaves the rails at the two cold 1.1 V corners on the full-scale step. There the logic and the kick bring the input switch to its level about 4 ns after ``phi2`` falls, 1 ns after the sample phase starts, while the node has risen during the gap, so the switch cannot carry the +8 uA when the input arrives. Faster logic and a stronger driver for the input switch gate cured the pin at one try, but lowered the switch level and raised the supply to 41.0 uA at ff, 1.3 V, 85 C, so that change was not kept. The supply row has 0.54 uA of margin at nominal sizes.
+The shortened booster bench stops 20 periods after the ramp in place of 30 and runs at ``reltol=1e-3``. At ss, 1.3 V, -40 C and ff, 1.3 V, 85 C it was compared with the long bench on the same netlist: the largest gate-to-terminal voltage was 1.772 V and 1.683 V against 1.778 V and 1.685 V, the p+ time over its well 0.307 ns and 0.877 ns against 0.262 ns and 0.849 ns, and the current 10.25 uA and 13.59 uA against 10.29 uA and 13.64 uA. It takes about 20 s a corner where the long one took 80 s to 90 s.
 
 The transfer bench reads the output current 1.2 ns before the end of the output phase, just before the load cell's gate switch opens. After that the load holds what it sampled, and the current through the probe is the load's, with the load's own injection in it; read at the end of the phase, the cell with a real drive in its load showed a gain of 0.977 where the same cell into an ideally driven load showed 0.9997 at tt.
 
 With the drive in place, the transfer bench was run once through ``signoff sim signoff/si_memory.toml transfer --corner tt --schematic``, in a scratch copy of the configuration with ``si_memory`` and its transfer bench added, on commit 427bcd5. It gave a gain of 0.99708, an offset of -17.9 nA and 34.37 uA of supply. Its 30 mismatch samples gave an offset sigma of 24.6 nA, but a supply current of 30.1 uA to 41.7 uA (sigma 2.9 uA), so some samples exceed 40 uA at tt, which the supply row, judged at nominal, does not see. The 31 runs took 70 minutes of CPU, about 135 s a run.
+
+Input pin in the sample phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drive of commit 6f47069 the input pin rose to 1.827 V at ss, 1.1 V, -40 C and 1.154 V at tt, 1.1 V, -40 C in the long settle bench (1.807 V and 1.146 V in the short one). When ``phi2`` falls and the output switch opens, the node holds the previous sample's current against the bias current, so after a -8 uA sample 8 uA flows into it. The gate switch does not conduct until its gate is kicked, because at that corner the held gate sits at 0.55 V and vdd alone leaves too little overdrive. The node therefore climbed to 0.96 V, where the bias cascode leaves saturation, and the input switch, whose gate then stood at 1.41 V, could not carry the +8 uA when it arrived, so the pin charged until the bias cascode's drain junction clamped it at vdd plus 0.7 V.
+
+The attempts, each run in the short settle bench at ss, 1.1 V, -40 C, with the supply at ff, 1.3 V, 85 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Pin, highest
+     - Supply
+   * - gate switch driver pull-up 0.42 um to 1 um
+     - 1.797 V
+     - not run
+   * - x1's kick driven from the input switch driver's input through an added inverter, in place of from the input switch gate
+     - 1.303 V
+     - not run
+   * - both of the above
+     - 1.228 V
+     - 39.92 uA
+   * - and the gate switch widened to 1.05 um on a 0.6 um dummy (1.75:1, so the dummy still absorbs its share)
+     - 1.074 V
+     - 39.95 uA
+   * - and the MOS capacitor on the gate switch's gate halved to 0.5 by 1 um (taken)
+     - 0.931 V
+     - 39.85 uA
+
+The kick taken from the driver's input directly, with a single-stage bottom-plate driver, gave 1.307 V, because the kick then arrived while x1's precharge pfet still conducted. Halving the cascode-gate branch to 1.25 uA (a 2:16:1 mirror, a 2.5 um diode and a 4 um long tail) saved 1.3 uA of supply but raised the settling error to 0.60% at ss, 1.1 V, 85 C, so it was not kept. The wider gate switch moved the offset at tt from -10 nA to about -50 nA, and the gain at ss, 1.1 V, -40 C from 0.9937 to 0.9897. The larger MOS capacitor had kept the gate switch's gate lower at ss, 1.3 V, -40 C (1.745 V against 1.778 V with the halved one, both in the long booster bench), so the overstress bound now has 28 mV of margin in the short bench and 22 mV in the long one.
+
 
 Benches in the sign-off run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -302,7 +331,7 @@ Hand figures for the drive
 
 ``make booster`` compares two of the drive's figures with a hand calculation (``alkmirrorkit/sizing/booster.py``), and fails if the simulated figure is not within 0.67 to 1.5 times the hand one. The gate and MIM capacitances are computed from the kit's oxide thickness, overlap and MIM area and perimeter densities at the corner's cap setting.
 
-The boost of a node is the capacitive divider of the kick capacitor against the reservoir capacitor, the node's well and the gates it charges, with the gates already at vdd when the kick starts: :math:`\Delta V = V_{DD} C_k / (C_k + C_r + C_p + C_g)`. This is an upper bound, because part of the gate charge is taken from the node before its precharge pfet turns off. The lower bound takes all of it from the node. The current is the charge drawn each period by each node, :math:`C_k (2 V_{DD} - V_H) + C_g V_H`, plus every logic node charged once to vdd, at 20 MHz. Crowbar current in the slow bottom-plate drivers and leakage are left out.
+The boost of a node is the capacitive divider of the kick capacitor against the reservoir capacitor, the node's well and the gates it charges, with the gates already at vdd when the kick starts: :math:`\Delta V = V_{DD} C_k / (C_k + C_r + C_p + C_g)`. This is an upper bound, because part of the gate charge is taken from the node before its precharge pfet turns off. The lower bound takes all of it from the node. The current is the charge drawn each period by each node, :math:`C_k (2 V_{DD} - V_H) + C_g V_H`, plus every logic node charged once to vdd, at 20 MHz, plus the drive's leakage. The leakage is the mean supply current of two operating points of the booster bench with the supply steady and the clocks held in the sample and in the output phase, because lvt leakage at ff, 85 C is not small enough to leave out. Crowbar current in the slow bottom-plate drivers is left out.
 
 .. list-table::
    :header-rows: 1
@@ -316,16 +345,16 @@ The boost of a node is the capacitive divider of the kick capacitor against the 
      - 0.314 V
      - 0.760
    * - drive current at ff, 1.3 V, 85 C, at the simulated levels
-     - 9.25 uA
-     - 13.18 uA
-     - 1.43
+     - 12.02 uA, of which 2.75 uA leakage
+     - 13.59 uA
+     - 1.13
 
-The figures are from ``make booster`` on commit 427bcd5 with the change that added it. The current lies near the top of the window. The 3.9 uA not accounted for is taken to be crowbar current in the kick drivers, whose pull-down is a 2 um long nfet, which was not checked by a separate run.
+The figures are from ``make booster`` on commit f306d6e, with the shortened booster bench. On commit 427bcd5, before the kick was moved and the gate switch widened, they were 0.413 V against 0.314 V and 9.25 uA against 13.18 uA, with the leakage left out of the hand sum, which put the current near the top of the window.
 
 Ratio sweep with the drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``alkmirrorkit sweep --drive booster --workers 2`` repeats the switch-to-dummy sweep at tt with the cell's own clock booster driving every switch, through the shortened transfer bench, on commit b94c247. The dummy is always clocked, so the points with the dummy held at 0 are left out. The optimum is again 1.75:1 on the 0.42 um dummy, with a largest transfer error of 0.388% of full scale, a gain of 0.99677 and an offset of -10.0 nA. At 1.5:1 and 2:1 on the same dummy the error is 2.29% and 2.80%, and the offset -162 nA and +141 nA, so the ratio is as sharp with the real drive as with ideal levels. The full table is in ``build/sizing/sweep_drive.md``.
+``alkmirrorkit sweep --drive booster --workers 2`` repeats the switch-to-dummy sweep at tt with the cell's own clock booster driving every switch, through the shortened transfer bench, on commit b94c247. The dummy is always clocked, so the points with the dummy held at 0 are left out. The optimum is again 1.75:1 on the 0.42 um dummy, with a largest transfer error of 0.388% of full scale, a gain of 0.99677 and an offset of -10.0 nA. At 1.5:1 and 2:1 on the same dummy the error is 2.29% and 2.80%, and the offset -162 nA and +141 nA, so the ratio is as sharp with the real drive as with ideal levels. The full table is in ``build/sizing/sweep_drive.md``. The same sweep put 1.75:1 on the 0.6 um dummy, the size taken later to keep the input pin inside the rails, at 0.504% of full scale with an offset of -23.6 nA, against 0.388% on the 0.42 um dummy. The sweep was not run again with the drive of commit f306d6e.
 
 Sizing search
 ~~~~~~~~~~~~~

@@ -68,22 +68,80 @@ def _result(name, figures, error=None):
 
 
 def test_comparison_with_a_missing_figure_fails():
-    results = {"tt": _result("tt", {"out_level": 1.51}), "ff_1v3_85": _result("ff_1v3_85", {"in_level": 1.58})}
+    results = {"tt": _result("tt", {"out_level": 1.51}), "ff_1v3_85": _result("ff_1v3_85", {"in_level": 1.58}), **_held()}
     with pytest.raises(SizingError, match="printed no figure"):
         booster.comparisons(results)
 
 
 def test_comparison_with_a_failed_run_fails():
-    results = {"tt": _result("tt", {}, error="ngspice exited 1"), "ff_1v3_85": _result("ff_1v3_85", {})}
+    results = {"tt": _result("tt", {}, error="ngspice exited 1"), "ff_1v3_85": _result("ff_1v3_85", {}), **_held()}
     with pytest.raises(SizingError, match="failed"):
         booster.comparisons(results)
 
 
+def _held(sample=2.0, output=2.0):
+    return {"ff_1v3_85_sample": _result("ff_1v3_85", {"static_ua": sample}),
+            "ff_1v3_85_output": _result("ff_1v3_85", {"static_ua": output})}
+
+
 def test_comparison_flags_a_doubled_current():
     figures = {"in_level": 1.58, "dum_level": 1.52, "out_level": 1.595}
-    good = {"tt": _result("tt", {"out_level": 1.514}), "ff_1v3_85": _result("ff_1v3_85", {**figures, "current_ua": 10.0})}
+    good = {"tt": _result("tt", {"out_level": 1.514}), "ff_1v3_85": _result("ff_1v3_85", {**figures, "current_ua": 10.0}),
+            **_held()}
     rows, _, fast = booster.comparisons(good)
     assert [row[4] for row in rows] == [True, True]
     doubled = {**good, "ff_1v3_85": _result("ff_1v3_85", {**figures, "current_ua": 2 * fast.current_ua})}
     rows, _, _ = booster.comparisons(doubled)
     assert [row[4] for row in rows] == [True, False]
+
+
+def test_leakage_is_the_mean_of_the_held_phases_and_adds_to_the_current():
+    figures = {"in_level": 1.58, "dum_level": 1.52, "out_level": 1.595, "current_ua": 10.0}
+    base = {"tt": _result("tt", {"out_level": 1.514}), "ff_1v3_85": _result("ff_1v3_85", figures)}
+    _, _, none = booster.comparisons({**base, **_held(0.0, 0.0)})
+    for sample, output in ((1.0, 3.0), (3.0, 1.0)):
+        _, _, leaky = booster.comparisons({**base, **_held(sample, output)})
+        assert leaky.leakage_ua == pytest.approx(2.0)
+        assert leaky.current_ua == pytest.approx(none.current_ua + 2.0)
+
+
+def test_missing_leakage_run_fails():
+    figures = {"in_level": 1.58, "dum_level": 1.52, "out_level": 1.595, "current_ua": 10.0}
+    results = {"tt": _result("tt", {"out_level": 1.514}), "ff_1v3_85": _result("ff_1v3_85", figures),
+               "ff_1v3_85_sample": _result("ff_1v3_85", {})}
+    with pytest.raises(SizingError, match="no leakage run ff_1v3_85_output"):
+        booster.comparisons(results)
+    results["ff_1v3_85_output"] = _result("ff_1v3_85", {"static_ua": 1.0})
+    with pytest.raises(SizingError, match="printed no figure static_ua"):
+        booster.comparisons(results)
+
+
+@pytest.mark.parametrize("leakage", [-0.001, math.nan, "2", True])
+def test_garbled_leakage_is_refused(leakage):
+    with pytest.raises(SizingError, match="leakage"):
+        booster.hand(runner.corner("tt"), leakage_ua=leakage)
+
+
+def test_static_deck_holds_the_clocks_and_steadies_the_supply(root):
+    deck = booster.static_deck("output", booster.bench_deck(root / booster.BOOSTER, root / booster.BENCH))
+    assert "vsupply vdd 0 {vdd}" in deck
+    assert "vclock1 c1 0 0\n" in deck and "vclock1a c1a 0 0\n" in deck and "vclock2 c2 0 1\n" in deck
+    assert deck.count(".control") == 1 and "\nop\n" in deck and "tran" not in deck.split(".control")[1]
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda deck: deck.replace("vclock2 c2 0 PULSE", "vclockb c2 0 PULSE"), "lines match"),
+        (lambda deck: deck.replace(".control", "* no control", 1), "no single .control"),
+    ],
+)
+def test_static_deck_of_a_changed_bench_fails(root, change, message):
+    deck = change(booster.bench_deck(root / booster.BOOSTER, root / booster.BENCH))
+    with pytest.raises(SizingError, match=message):
+        booster.static_deck("sample", deck)
+
+
+def test_static_deck_of_an_unknown_phase_fails(root):
+    with pytest.raises(SizingError, match="held state"):
+        booster.static_deck("gap", booster.bench_deck(root / booster.BOOSTER, root / booster.BENCH))

@@ -137,13 +137,16 @@ class Hand:
     bounds: dict
     charges: dict
     current_ua: float
+    leakage_ua: float = 0.0
 
 
-def hand(corner, levels=None, kit="sky130A", pdk_root=None):
+def hand(corner, levels=None, leakage_ua=0.0, kit="sky130A", pdk_root=None):
     """Hand levels of the three nodes and the booster's supply current at a corner.
 
     The current is taken at the given levels (the simulated ones, so that a wrong level does not hide in
-    the current) or at the refilled levels; leakage is left out, which the comparison at ff, 1.3 V, 85 C bounds."""
+    the current) or at the refilled levels, plus the static leakage given."""
+    if isinstance(leakage_ua, bool) or not isinstance(leakage_ua, (int, float)) or not 0 <= leakage_ua < math.inf:
+        raise SizingError(f"leakage {leakage_ua!r} uA: must be a number of 0 or more")
     vdd = corner.vdd
     found = {}
     bounds = {}
@@ -155,7 +158,7 @@ def hand(corner, levels=None, kit="sky130A", pdk_root=None):
         charges[node.name] = node_charge(vdd, level, node)
     charges["logic"], _ = logic_charge(vdd)
     current = sum(charges.values()) * FREQUENCY
-    return Hand(corner.name, found, bounds, charges, current * 1e6)
+    return Hand(corner.name, found, bounds, charges, current * 1e6 + leakage_ua, leakage_ua)
 
 
 def agrees(simulated, calculated, name, bounds=AGREEMENT):
@@ -176,8 +179,42 @@ def bench_deck(booster=BOOSTER, bench=BENCH):
     return Path(booster).read_text() + Path(bench).read_text().split("\n", 1)[1]
 
 
+# clocks held in each phase with the supply at its value: the operating point gives the leakage
+HELD = {"sample": ("1", "1", "0"), "output": ("0", "0", "1")}
+STATIC_LINES = (
+    (r"(?m)^vsupply vdd 0 PWL.*$", "vsupply vdd 0 {vdd}"),
+    (r"(?m)^vclock1 c1 0 PULSE.*$", "vclock1 c1 0 {c1}"),
+    (r"(?m)^vclock1a c1a 0 PULSE.*$", "vclock1a c1a 0 {c1a}"),
+    (r"(?m)^vclock2 c2 0 PULSE.*$", "vclock2 c2 0 {c2}"),
+)
+STATIC_CONTROL = """.control
+set num_threads=1
+op
+let static_ua = -i(vsupply) * 1e6
+echo "static_ua = $&static_ua"
+.endc
+"""
+
+
+def static_deck(state, deck):
+    """The booster bench with its supply steady and its clocks held in one phase, for an operating point."""
+    if state not in HELD:
+        raise SizingError(f"held state {state!r}: one of {', '.join(HELD)}")
+    c1, c1a, c2 = HELD[state]
+    for pattern, line in STATIC_LINES:
+        deck, count = re.subn(pattern, line.format(vdd="{vdd}", c1=c1, c1a=c1a, c2=c2), deck)
+        if count != 1:
+            raise SizingError(f"booster bench: {count} lines match {pattern!r}, where one is needed")
+    deck, count = re.subn(r"(?ms)^\.control\b.*?^\.endc\b[^\n]*\n?", STATIC_CONTROL, deck)
+    if count != 1:
+        raise SizingError("booster bench: no single .control block to replace")
+    return deck
+
+
 def simulate(corner_names=("tt", "ff_1v3_85"), workers=2, base="build/sizing/runs/booster"):
     runs = [runner.Run(name, bench_deck(), runner.corner(name), expect=FIGURES) for name in corner_names]
+    runs += [runner.Run(f"ff_1v3_85_{state}", static_deck(state, bench_deck()), runner.corner("ff_1v3_85"),
+                        expect=("static_ua",)) for state in HELD]
     results = runner.run_all(runs, workers, base)
     return {result.run.name: result for result in results}
 
@@ -197,7 +234,11 @@ def comparisons(results):
     fast = runner.corner("ff_1v3_85")
     figures = results["ff_1v3_85"]
     levels = {"x1": figures.figure("in_level"), "xd": figures.figure("dum_level"), "x2": figures.figure("out_level")}
-    calculated = hand(fast, levels)
+    missing = [f"ff_1v3_85_{state}" for state in HELD if f"ff_1v3_85_{state}" not in results]
+    if missing:
+        raise SizingError(f"no leakage run {', '.join(missing)}")
+    held = [results[f"ff_1v3_85_{state}"].figure("static_ua") for state in HELD]
+    calculated = hand(fast, levels, sum(held) / len(held))
     simulated_current = figures.figure("current_ua")
     ok, ratio = agrees(simulated_current, calculated.current_ua, "booster current at ff_1v3_85")
     rows.append(("booster supply current at ff, 1.3 V, 85 C (uA)", calculated.current_ua, simulated_current, ratio, ok))
@@ -222,7 +263,8 @@ def report(rows, typical, fast, command, commit):
     lines += ["", "Charge a period at ff, 1.3 V, 85 C, at the simulated levels:", "", "| part | fC |", "|---|---|"]
     for name, charge in fast.charges.items():
         lines.append(f"| {name} | {charge * 1e15:.1f} |")
-    lines.append("")
+    lines += ["", f"Leakage at ff, 1.3 V, 85 C, the mean of the operating points with the clocks held in the sample "
+              f"and the output phase: {fast.leakage_ua:.3g} uA. Crowbar current in the drivers is left out.", ""]
     return "\n".join(lines)
 
 

@@ -297,7 +297,7 @@ def drive_report(searches, commit, command):
     return "\n".join(lines) + "\n"
 
 
-def drive_study(commit, command="alkmirrorkit level --drive booster", workers=4, out="build/sizing"):
+def drive_study(commit, command="make level-drive", workers=4, out="build/sizing"):
     searches = lowest_drive(runner.corners(), workers=workers)
     if not searches:
         raise SizingError("no search ran")

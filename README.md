@@ -34,7 +34,8 @@ make test
 | `make size` | the memory cell's hand analysis at every corner, `build/sizing/hand.md` |
 | `make sweep` | the switch-to-dummy ratio sweep at tt, `build/sizing/sweep.md` and `sweep.png` |
 | `make level` | the lowest switch gate level at every corner, `build/sizing/level.md` |
-| `make booster` | the clock booster's boost at tt and current at ff, 1.3 V, 85 C against hand figures, `build/sizing/booster.md` |
+| `make level-drive` | the lowest switch gate level at every corner with the cell's own clock booster, its kick capacitors shrunk, `build/sizing/level_drive.md` |
+| `make booster` | the clock booster's boost at tt and current at ff, 1.3 V, 85 C (charging, logic and leakage) against hand figures, `build/sizing/booster.md` |
 | `make optimise` | the seeded sizing search over the memory cell at every corner, least planned area meeting gain, settling, supply current, area and the input pin with a margin, `build/sizing/optimise.md` |
 | `make cellsweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
 | `make test` | tests, views, ring check, sign-off, sweep, open rows and known misses |
