@@ -19,6 +19,7 @@ class Core:
     labels: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
     columns: dict = field(default_factory=dict)
+    plan: object = None
 
     def extent(self, layers=None):
         return bounds(box for layer, box, _ in self.shapes if layers is None or layer in layers)
