@@ -4,6 +4,7 @@ RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
 BLOCKS := $(sort $(shell grep -lE '^kind: (block|netlist)' $(CELLS)))
 LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
+CAPS := $(sort $(shell grep -lE '^kind: cap' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
 .PHONY: all venv gds spice views signoff cellsweep ringcheck size level booster bench sweep optimise test pytest pending misses clean
@@ -31,8 +32,9 @@ spice: venv
 signoff: views
 	signoff run signoff/si_memory.toml
 
+# a MIM capacitor has no guard ring to check
 ringcheck: gds
-	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(LAYOUTS))
+	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(filter-out $(CAPS),$(LAYOUTS)))
 
 # one build per description, so a refused one leaves the rest to be judged
 cellsweep: venv

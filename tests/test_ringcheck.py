@@ -139,7 +139,7 @@ def test_command_line(tmp_path, capsys):
 
 
 def test_committed_cells(tmp_path, capsys):
-    paths = sorted(path for path in (ROOT / "cells").glob("*.yaml") if not any(f"kind: {kind}" in path.read_text() for kind in ("block", "netlist")))
+    paths = sorted(path for path in (ROOT / "cells").glob("*.yaml") if not any(f"kind: {kind}" in path.read_text() for kind in ("block", "netlist", "cap")))
     assert cli.main(["build", "--views", "gds", "--out", str(tmp_path)] + [str(path) for path in paths]) == 0
     layouts = [str(tmp_path / "gds" / f"{path.stem}.gds") for path in paths]
     assert cli.main(["ringcheck", "--descriptions", str(ROOT / "cells")] + layouts) == 0

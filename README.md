@@ -12,6 +12,7 @@ The cells signed off so far are these.
 | `pair_matched` | two nfet_01v8_lvt devices of two units each, separate gates and drains, common source, interleaved `ABBA`, units of two 2/0.5 um fingers |
 | `array_centroid` | the same pair drawn as a two-row common-centroid array, `ABBA` over `BAAB`, with dummies at both ends of each row |
 | `switch_dummy` | the memory cell's gate switch (0.84/0.35 um) and its half-charge dummy (0.48/0.35 um) in one row, the dummy on the held side with drain and source on the held node |
+| `cap_mim` | a 2 by 2 array of 8.5 um square sky130_fd_pr__cap_mim_m3_1 units, the size of the memory cell's hold capacitor, with no ring, to sit over devices inside a block |
 
 ## Use
 
@@ -29,7 +30,7 @@ make test
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
 | `make signoff` | the sign-off run |
-| `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell |
+| `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell with a ring |
 | `make bench` | the time to write each cell's GDS and netlist (median of 5) and the shape count of each GDS, and the time of 8 ngspice runs with the kit's model files included directly against the same runs through the kit's `.lib`, as tables; a benchmark, not a test |
 | `make size` | the memory cell's hand analysis at every corner, `build/sizing/hand.md` |
 | `make sweep` | the switch-to-dummy ratio sweep at tt, `build/sizing/sweep.md` and `sweep.png` |
@@ -65,7 +66,7 @@ ring: ptap
 | Key | Meaning |
 |---|---|
 | `cell` | cell name, equal to the file name |
-| `kind` | `device`, `mirror`, `pair`, `array` or `switch` |
+| `kind` | `device`, `mirror`, `pair`, `array` or `switch`, or `cap` for a MIM capacitor (below) |
 | `kit` | `sky130A`, the default |
 | `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
 | `w`, `l` | unit finger width and length in um, on the 5 nm grid; W from 0.42 um to 20 um, L from 0.35 um to 20 um |
@@ -80,6 +81,18 @@ ring: ptap
 A row holds at most 512 gates, dummies included. A pair and an array have two devices; an array has two or more rows. A switch takes no ratio and no pattern: it is drawn as one switch unit and one dummy unit, dummy first. The centroid rule is applied to the gate positions that the layout generator plans, so a diffusion break, which widens the pitch where two devices' drains meet, counts. With one finger a unit, `ABABBA` is refused, although its letters are a third of a unit apart, because its drawn centroids are 0.78 of a unit pitch apart.
 
 A description that breaks any of these is refused with the cell and the key named, and nothing is written in any view. `check` runs the same validation as `build` and reports on every file that it is given. The ports of a mirror are `iin` (reference drain and common gate), `iout` (or `iout1`, `iout2` and so on), the cascode gate if it has a pin of its own, and the supply (`vss` for nfet rows, `vdd` for pfet rows), followed by `vss` for the outer ring of a double ring. A unit device has `d`, `g` and the supply. With a cascode row the reference is diode-connected through its cascode: `iin` is the drain of the reference cascode and the gate of the lower row. A pair and an array have the ports `d1 d2 g1 g2 s` and the supply, with device A from `d1` to `s` under `g1` and B from `d2` to `s` under `g2`. A switch has `d s g gd` and the supply: the switch from `d` to the held node `s` under `g`, and the charge dummy with drain and source on `s` under `gd`.
+
+A MIM capacitor takes only `cell`, `kind: cap`, `kit`, `unit`, `rows` and `columns`:
+
+```yaml
+cell: cap_mim
+kind: cap
+unit: 8.5
+rows: 2
+columns: 2
+```
+
+`unit` is the side of one square unit in um, from 2 um to 30 um on the 5 nm grid, and the array holds at most 64 units. The units share one metal 3 sheet as their bottom plate. Each capm plate is filled with via3 cuts under its own metal 4, and metal 4 straps join each unit to its neighbours in its row and column. The sheet runs on past the first column as a landing wide enough for a via3 that clears the capm and the top plate's metal 4. The ports are `top`, labelled on the metal 4 of the bottom left unit, and `bottom`, labelled on metal 3 at the foot of the landing. The cell has no ring and no implant, and the ring checker leaves it out.
 
 With `pattern: auto` the library places the units itself. It tries every arrangement of the units when there are at most 2,000 of them, and otherwise 2,000 drawn with a fixed seed, half of them mirrored halves, and keeps the one whose drawn centroids lie closest, then the narrowest row, then the first in alphabetical order. A ratio for which no arrangement meets the centroid rule, such as `[1, 5]`, is refused. `check` and `build` print the pattern chosen.
 
