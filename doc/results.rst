@@ -67,6 +67,33 @@ Primitives
 
 ``mirror_10to7`` kept its figures in the same run (0.7, 204.2 um^2, 29.8 fF). In the LVS of ``switch_dummy`` the charge dummy, whose drain and source are both on the held node, is kept and compared, while the row-end dummies, with every terminal on the supply, are dropped.
 
+MIM capacitor
+-------------
+
+``cap_mim`` is a 2 by 2 array of 8.5 um units, each the size of the memory cell's hold capacitor. Two by two rather than one unit puts the shared metal 3 bottom sheet and the metal 4 straps between top plates in front of DRC and LVS, which a single unit would not. ``signoff run signoff/si_memory.toml --only drc,lvs,pex`` on commit 33c734d found it clean in DRC (KLayout deck and Magic's full rules), matched in LVS with sizes (four 8.5 by 8.5 um units against ``m=4``) and extracted it. The run ended ``SIGNOFF PARTIAL``, as every run with ``--only`` does.
+
+The hand value takes the kit's MIM densities at tt from ``res_typical__cap_typical__lin.spice`` (2.0 fF/um^2 of area, 0.19 fF/um of perimeter) through ``booster.mim``. The extracted figures come from ``signoff extract signoff/si_memory.toml cap_mim`` on the same commit, whose netlist is kept as ``tests/fixtures/cap_mim.extracted.spice``. Its four devices are valued with the same densities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - hand, four units of 8.5 by 8.5 um
+     - 603.8 fF
+   * - extracted devices
+     - 603.8 fF
+   * - extracted wiring from top to bottom
+     - 28.8 fF
+   * - extracted top to bottom in all
+     - 632.6 fF, 4.8% over the hand value
+   * - extracted wiring from bottom and from top to the substrate
+     - 7.3 fF and 2.5 fF
+   * - cell area
+     - 344.1 um^2
+
+The wiring between the plates is where the two nets face each other outside the capm, at the edges of the metal 4 plates and under the straps. ``tests/test_cap_extraction.py`` reads the fixture and holds the extracted total within 10% of the hand value. The capacitor has not been simulated, and it is not yet placed in a block.
+
 Generator sweep
 ---------------
 
