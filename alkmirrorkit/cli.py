@@ -124,7 +124,9 @@ def check_rings(paths, ring, folder):
     for path in paths:
         name = Path(path).stem
         try:
-            declared = ring or descriptions.load(Path(folder) / f"{name}.yaml").ring
+            declared = ring or getattr(descriptions.load(Path(folder) / f"{name}.yaml"), "ring", None)
+            if declared is None:
+                raise AlkError("the description declares no ring")
             verdict = ringcheck.check(path, declared)
         except AlkError as error:
             print(f"ring   {name}  FAIL: {error}")

@@ -122,3 +122,10 @@ def test_bad_description_writes_nothing(tmp_path, capsys, values, message):
     assert cli.main(["build", "--views", "gds,spice", "--out", str(out), str(path)]) == 1
     assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_ring_checker_refuses_a_capacitor(tmp_path, capsys):
+    assert cli.main(["build", "--views", "gds", "--out", str(tmp_path), str(ROOT / "cells" / "cap_mim.yaml")]) == 0
+    capsys.readouterr()
+    assert cli.main(["ringcheck", "--descriptions", str(ROOT / "cells"), str(tmp_path / "gds" / "cap_mim.gds")]) == 1
+    assert capsys.readouterr().out.strip() == "ring   cap_mim  FAIL: the description declares no ring"
