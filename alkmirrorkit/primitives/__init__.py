@@ -1,5 +1,5 @@
 from ..errors import LayoutError
-from . import cap, mirror
+from . import cap, channel, mirror
 
 GENERATORS = {
     "device": mirror.draw,
@@ -8,12 +8,13 @@ GENERATORS = {
     "array": mirror.draw,
     "switch": mirror.draw,
     "cap": cap.draw,
+    "netlist": channel.draw,
 }
 
 
 def draw(description):
     generator = GENERATORS.get(description.kind)
-    if description.kind in ("block", "netlist"):
+    if description.kind == "block":
         raise LayoutError(f"{description.cell}: kind: a {description.kind} is not drawn yet")
     if generator is None:
         raise LayoutError(f"{description.cell}: kind: no generator for {description.kind!r}")

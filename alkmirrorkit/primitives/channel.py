@@ -1,0 +1,942 @@
+import math
+from dataclasses import dataclass, field
+
+from ..description import Cap
+from ..errors import LayoutError
+from ..geometry import Canvas, cuts_along
+from . import cap
+from .row import Dimensions
+
+MOS_MODELS = {
+    "sky130_fd_pr__nfet_01v8_lvt": "n",
+    "sky130_fd_pr__pfet_01v8_lvt": "p",
+}
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+IMPLANTS = {
+    "n": ("baseNSDM", "allnactivenontap", "nsdm.drawing"),
+    "p": ("basePSDM", "allpactivenontap", "psdm.drawing"),
+}
+TAP_IMPLANTS = {
+    "ptap": ("basePSDM", "allpactivetap", "psdm.drawing"),
+    "ntap": ("baseNSDM", "allnactivetap", "nsdm.drawing"),
+}
+
+
+@dataclass
+class Mos:
+    name: str
+    polarity: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+
+
+@dataclass
+class Mim:
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+
+
+@dataclass
+class Pin:
+    net: str
+    column: int
+    side: str
+    owner: str
+    y: float = 0.0
+
+
+@dataclass
+class Placed:
+    device: object
+    gate_column: int = 0
+    segment: str = ""
+    pins: list = field(default_factory=list)
+    diff: tuple = None
+    tied: dict = field(default_factory=dict)
+
+
+@dataclass
+class Slot:
+    net: str
+    column: int
+    segment: str
+
+
+@dataclass
+class Segment:
+    net: str
+    items: list = field(default_factory=list)
+    slots: list = field(default_factory=list)
+    left: float = 0.0
+    right: float = 0.0
+
+
+@dataclass
+class PlacedCap:
+    device: Mim
+    plan: object
+    landing: int
+    x: float = 0.0
+    y: float = 0.0
+
+
+@dataclass
+class Group:
+    net: str
+    caps: list = field(default_factory=list)
+    island: int = None
+    riser: float = None
+
+
+@dataclass
+class ChannelPlan:
+    cell: str
+    ground: str
+    nfets: list
+    segments: list
+    groups: list
+    points: list
+    tracks: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
+
+    @property
+    def devices(self):
+        placed = [item for segment in self.segments for item in segment.items]
+        return placed + self.nfets
+
+    def pins(self):
+        found = [pin for item in self.devices for pin in item.pins]
+        for segment in self.segments:
+            found.extend(Pin(slot.net, slot.column, "top", f"slot {slot.net}") for slot in segment.slots)
+        for slot in self.ground_slots:
+            found.append(Pin(slot.net, slot.column, "bottom", f"slot {slot.net}"))
+        return found + self.points
+
+    ground_slots: list = field(default_factory=list)
+
+
+# netlist reading
+
+
+def _statements(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuits(text):
+    found = {}
+    current = None
+    for line in _statements(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = ([word for word in words[2:] if "=" not in word], [])
+            found[words[1]] = current
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(words)
+    return found
+
+
+def _value(cell, name, text):
+    try:
+        return float(text)
+    except ValueError:
+        raise LayoutError(f"{cell}: {name}: size {text!r} is not a number in um") from None
+
+
+def flatten(cell, text, top):
+    """The devices of subcircuit top, with instance paths as names and inner nets as path/net."""
+    found = subcircuits(text)
+    if top not in found:
+        raise LayoutError(f"{cell}: no subcircuit {top!r}")
+    devices = []
+
+    def expand(name, nets, prefix):
+        ports, body = found[name]
+        for words in body:
+            element = words[0]
+            if element[0].lower() != "x":
+                raise LayoutError(f"{cell}: {prefix}{element}: only subcircuit instances are drawn")
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            model, terminals = plain[-1], plain[:-1]
+            path = f"{prefix}{element}"
+            local = [nets.get(net, f"{prefix}{net}") for net in terminals]
+            if model in found:
+                inner_ports = found[model][0]
+                if len(inner_ports) != len(local):
+                    raise LayoutError(f"{cell}: {path}: {len(local)} nets for the {len(inner_ports)} ports of {model}")
+                expand(model, dict(zip(inner_ports, local)), f"{path}/")
+                continue
+            for key in ("m", "nf", "mult"):
+                if key in parameters and _value(cell, path, parameters[key]) != 1:
+                    raise LayoutError(f"{cell}: {path}: {key}={parameters[key]}, but every device is drawn as one finger")
+            if model in MOS_MODELS:
+                if len(local) != 4:
+                    raise LayoutError(f"{cell}: {path}: a transistor needs four nets, got {len(local)}")
+                w = _value(cell, path, parameters.get("w", ""))
+                l = _value(cell, path, parameters.get("l", ""))
+                devices.append(Mos(path, MOS_MODELS[model], *local, w, l))
+            elif model == MIM_MODEL:
+                if len(local) != 2:
+                    raise LayoutError(f"{cell}: {path}: a MIM capacitor needs two nets, got {len(local)}")
+                w = _value(cell, path, parameters.get("w", ""))
+                l = _value(cell, path, parameters.get("l", ""))
+                devices.append(Mim(path, *local, w, l))
+            else:
+                raise LayoutError(f"{cell}: {path}: no drawing for {model}")
+
+    ports = found[top][0]
+    expand(top, {port: port for port in ports}, "")
+    touched = set()
+    for device in devices:
+        if isinstance(device, Mos):
+            touched.update((device.drain, device.gate, device.source, device.bulk))
+        else:
+            touched.update((device.top, device.bottom))
+    for port in ports:
+        if port not in touched:
+            raise LayoutError(f"{cell}: port {port} reaches no device")
+    return ports, devices
+
+
+# pitches of the routing
+
+
+class Pitches:
+    def __init__(self, rules):
+        snap_up = rules.snap_up
+        border1, self.via1, _ = rules.squares("VIA1")
+        border2, self.via2, _ = rules.squares("VIA2")
+        border3, self.via3, _ = rules.squares("VIA3")
+        self.m1_space = rules["met1.2"]
+        self.m2_space = rules["met2.2"]
+        self.stub = snap_up(self.via1 + 2 * border1)
+        self.via1_end = border1 + rules["met2.5 - met2.4"]
+        self.m1_via_end = border1 + rules["via.5a - via.4a"]
+        self.pad2 = snap_up(self.via2 + 2 * border2)
+        self.pad2_long = snap_up(self.via2 + 2 * (border2 + rules["via2.4a - via2.4"]))
+        self.column = snap_up(max(self.stub + self.m2_space, (self.stub + self.pad2) / 2 + self.m2_space))
+        reach = self.via1 / 2 + self.via1_end
+        self.reach = reach
+        self.track = snap_up(max(self.stub + self.m1_space, reach + self.m2_space + self.pad2_long / 2))
+
+        # a met3 island holding via2 and via3 at the well strip, and the met4 riser above it
+        m3_over_via2 = border2 + rules["met3.4"]
+        m3_over_via3 = border3 + rules["via3.5 - via3.4"]
+        self.island = snap_up(max(self.via2 + 2 * m3_over_via2, self.via3 + 2 * m3_over_via3, math.sqrt(rules["met3.6"]) + rules.grid))
+        self.m3_over_via2 = m3_over_via2
+        self.riser = snap_up(max(rules["met4.1"], self.via3 + 2 * (border3 + rules["met4.3 - via3.4"])))
+        self.capm_to_metal3 = rules["capm.11"]
+        self.capm_to_via2 = border2 + rules["capm.8 - via2.4"]
+        self.wide_m3_space = rules["met3.3d"]
+        self.m4_space = rules["met4.5b"]
+
+
+# placement
+
+
+def _column_of(x, pitch):
+    return int(round(x / pitch))
+
+
+class Planner:
+    def __init__(self, cell, kit, ports, devices, rules):
+        self.cell = cell
+        self.rules = rules
+        self.ports = ports
+        self.pitches = Pitches(rules)
+        self.mos = [device for device in devices if isinstance(device, Mos)]
+        self.mims = [device for device in devices if isinstance(device, Mim)]
+        nfets = [device for device in self.mos if device.polarity == "n"]
+        pfets = [device for device in self.mos if device.polarity == "p"]
+        if not nfets:
+            raise LayoutError(f"{cell}: no nfet, so no substrate tap net")
+        grounds = sorted({device.bulk for device in nfets})
+        if len(grounds) > 1:
+            raise LayoutError(f"{cell}: nfet bulks on {', '.join(grounds)}; one substrate net is drawn")
+        self.ground = grounds[0]
+        self.nfets = nfets
+        self.pfets = pfets
+        self.dims = {}
+
+    def dimensions(self, device):
+        key = (device.polarity, device.w, device.l)
+        if key not in self.dims:
+            self.dims[key] = Dimensions(self.rules, device.w, device.l, device.polarity)
+        return self.dims[key]
+
+    def pin_offsets(self, device):
+        dims = self.dimensions(device)
+        pitch = self.pitches.column
+        to_contact = device.l / 2 + dims.cut_to_gate + dims.cut / 2
+        steps = max(1, math.ceil(to_contact / pitch - 1e-6))
+        return steps
+
+    def wells(self):
+        counts = {}
+        for device in self.pfets:
+            counts[device.bulk] = counts.get(device.bulk, 0) + 1
+        order = list(dict.fromkeys(device.bulk for device in self.pfets))
+        if not order:
+            return None, []
+        main = max(order, key=lambda net: (counts[net], -order.index(net)))
+        return main, [net for net in order if net != main]
+
+    def plan(self):
+        pitch = self.pitches.column
+        main, boosted = self.wells()
+        groups = self._groups(boosted)
+        self._pack_groups(groups)
+
+        # the main well is cut into parts so that each boosted well comes under its capacitors
+        segments = []
+        main_devices = [device for device in self.pfets if device.bulk == main]
+        chunks = [[] for _ in range(len(boosted) + 1)]
+        targets = [self._group_centre(group) for group in groups]
+        widths = [self._estimate([device for device in self.pfets if device.bulk == net]) for net in boosted]
+        budget = []
+        cursor = 0.0
+        for target, width in zip(targets, widths):
+            budget.append(max(0.0, target - width / 2 - cursor))
+            cursor = max(cursor, target + width / 2)
+        part = 0
+        used = 0.0
+        for device in main_devices:
+            step = self._estimate([device])
+            while part < len(budget) and used + step > budget[part] and (chunks[part] or budget[part] < step):
+                part += 1
+                used = 0.0
+            chunks[part].append(device)
+            used += step
+        for index, chunk in enumerate(chunks):
+            if chunk:
+                segments.append(Segment(main, [Placed(device, segment=main) for device in chunk]))
+            if index < len(boosted):
+                net = boosted[index]
+                segments.append(Segment(net, [Placed(device, segment=net) for device in self.pfets if device.bulk == net]))
+
+        # strip nets needed in the channel get a slot in every segment of theirs
+        pin_nets = self._channel_nets()
+        for segment in segments:
+            parts = sum(1 for other in segments if other.net == segment.net)
+            if segment.net in pin_nets or parts > 1:
+                segment.slots.append(Slot(segment.net, 0, segment.net))
+
+        self._place_pfets(segments, targets, main)
+        points = self._place_groups(groups, segments)
+        plan = ChannelPlan(self.cell, self.ground, [], segments, groups, points)
+        if self.ground in pin_nets:
+            plan.ground_slots.append(Slot(self.ground, 0, self.ground))
+        self._place_nfets(plan)
+        self._route(plan)
+        return plan
+
+    def _estimate(self, devices):
+        total = 0.0
+        for device in devices:
+            dims = self.dimensions(device)
+            total += max(2 * dims.end + device.l + dims.gap, (2 * self.pin_offsets(device) + 1) * self.pitches.column)
+        return total
+
+    def _channel_nets(self):
+        nets = set()
+        for device in self.mos:
+            strip = self.ground if device.polarity == "n" else device.bulk
+            nets.add(device.gate)
+            nets.update(net for net in (device.drain, device.source) if net != strip)
+        return nets
+
+    def _groups(self, boosted):
+        groups = {net: Group(net) for net in boosted}
+        for device in self.mims:
+            if device.top not in groups:
+                raise LayoutError(
+                    f"{self.cell}: {device.name}: top plate on {device.top}, but a MIM is drawn only with its top plate on a boosted well"
+                )
+            if abs(device.w - device.l) > 1e-9:
+                raise LayoutError(f"{self.cell}: {device.name}: a MIM is drawn square, not {device.w} by {device.l} um")
+            groups[device.top].caps.append(device)
+        return [group for group in groups.values()]
+
+    def _cap_plan(self, device):
+        return cap.plan(Cap(f"{self.cell}_{device.name}", device.w, 1, 1), self.rules)
+
+    def _cap_frame(self, device):
+        # sheet and plate around the bottom via2 column at x = 0
+        pitches = self.pitches
+        snap_up = self.rules.snap_up
+        half = pitches.pad2 / 2
+        plate_left = snap_up(half + pitches.capm_to_via2)
+        plate_right = plate_left + device.w
+        sheet_left = -snap_up(pitches.via2 / 2 + pitches.m3_over_via2)
+        sheet_right = plate_right + self.rules["capm.3"]
+        return sheet_left, plate_left, plate_right, sheet_right
+
+    def _pack_groups(self, groups):
+        pitch = self.pitches.column
+        cursor = 0.0
+        for group in groups:
+            placed = []
+            for device in group.caps:
+                sheet_left, _, plate_right, sheet_right = self._cap_frame(device)
+                column = math.ceil((cursor - sheet_left) / pitch - 1e-6)
+                placed.append(PlacedCap(device, self._cap_plan(device), column))
+                cursor = column * pitch + plate_right + self.pitches.capm_to_metal3 + self.pitches.wide_m3_space
+            group.caps = placed
+
+    def _group_centre(self, group):
+        pitch = self.pitches.column
+        left = group.caps[0].landing * pitch
+        last = group.caps[-1]
+        right = last.landing * pitch + self._cap_frame(last.device)[3]
+        return (left + right) / 2
+
+    def _place_pfets(self, segments, targets, main):
+        pitch = self.pitches.column
+        rules = self.rules
+        well_gap = 2 * rules["diff/tap.8"] + rules["nwell.2a"]
+        used = -1
+        diff_right = None
+        boosted = 0
+        for index, segment in enumerate(segments):
+            if diff_right is not None and segment.net != segments[index - 1].net:
+                floor = diff_right + well_gap
+            else:
+                floor = None
+            if segment.net != main and boosted < len(targets):
+                width = self._estimate([item.device for item in segment.items])
+                start = targets[boosted] - width / 2
+                floor = max(floor or start, start)
+                boosted += 1
+            used, diff_right = self._place_items(segment, segment.items, used, diff_right, floor)
+            for slot in segment.slots:
+                used += 1
+                slot.column = used
+            segment.left = self.rules.snap(min([item.diff[0] for item in segment.items] + [slot.column * pitch - pitch / 2 for slot in segment.slots]))
+            segment.right = self.rules.snap(max([item.diff[2] for item in segment.items] + [slot.column * pitch + pitch / 2 for slot in segment.slots]))
+            diff_right = max(diff_right, segment.right) if diff_right is not None else segment.right
+
+    def _place_items(self, owner, items, used, diff_right, floor=None, check=None):
+        pitch = self.pitches.column
+        for item in items:
+            device = item.device
+            dims = self.dimensions(device)
+            steps = self.pin_offsets(device)
+            half = dims.end + device.l / 2
+            column = used + 1 + steps
+            while True:
+                gx = column * pitch
+                left = gx - half
+                if diff_right is not None and left < diff_right + dims.gap - 1e-9:
+                    column += 1
+                    continue
+                if floor is not None and left < floor - 1e-9:
+                    column += 1
+                    continue
+                item.gate_column = column
+                self._pins(item, steps)
+                if check is not None and not check(item):
+                    column += 1
+                    continue
+                break
+            item.diff = (self.rules.snap(gx - half), 0.0, self.rules.snap(gx + half), device.w)
+            diff_right = item.diff[2]
+            used = max(pin.column for pin in item.pins) if item.pins else column
+        return used, diff_right
+
+    def _pins(self, item, steps):
+        device = item.device
+        strip = self.ground if device.polarity == "n" else device.bulk
+        side = "bottom" if device.polarity == "n" else "top"
+        column = item.gate_column
+        item.pins = [Pin(device.gate, column, side, device.name)]
+        item.tied = {}
+        for role, net, offset in (("source", device.source, -steps), ("drain", device.drain, steps)):
+            item.tied[role] = net == strip
+            if net != strip:
+                item.pins.append(Pin(net, column + offset, side, device.name))
+
+    def _place_groups(self, groups, segments):
+        pitch = self.pitches.column
+        points = []
+        slot_columns = {slot.column for segment in segments for slot in segment.slots}
+        for group in groups:
+            strips = [segment for segment in segments if segment.net == group.net]
+            allowed = []
+            for segment in strips:
+                low = math.ceil((segment.left + pitch) / pitch)
+                high = math.floor((segment.right - pitch) / pitch)
+                allowed.extend(column for column in range(low, high + 1) if column not in slot_columns)
+            if not allowed:
+                raise LayoutError(f"{self.cell}: the {group.net} well has no room for its capacitor contact")
+            plates = []
+            for placed in group.caps:
+                _, plate_left, plate_right, _ = self._cap_frame(placed.device)
+                metal = placed.plan.units[0].metal
+                base = placed.landing * pitch + plate_left - placed.plan.units[0].plate[0]
+                plates.append((base + metal[0], base + metal[2]))
+                if placed.device.bottom != self.ground:
+                    points.append(Pin(placed.device.bottom, placed.landing, "point", placed.device.name))
+            half = self.pitches.riser / 2
+            best = None
+            for column in allowed:
+                x = column * pitch
+                for left, right in plates:
+                    riser = min(max(x, left + half), right - half)
+                    distance = abs(riser - x)
+                    if best is None or distance < best[0]:
+                        best = (distance, column, self.rules.snap(riser))
+            group.island = best[1]
+            group.riser = best[2]
+        return points
+
+    def _place_nfets(self, plan):
+        pitch = self.pitches.column
+        places = {}
+        for item in plan.devices:
+            for pin in item.pins:
+                places.setdefault(pin.net, []).append(pin.column * pitch)
+        for point in plan.points:
+            places.setdefault(point.net, []).append(point.column * pitch)
+        order = []
+        last = 0.0
+        for device in self.nfets:
+            xs = [x for net in (device.gate, device.drain, device.source) if net != self.ground for x in places.get(net, [])]
+            target = sum(xs) / len(xs) if xs else last
+            last = target
+            order.append((target, len(order), device))
+        order.sort(key=lambda entry: (entry[0], entry[1]))
+        plan.nfets = [Placed(device, segment=self.ground) for _, _, device in order]
+        top = [pin for pin in plan.pins() if pin.side in ("top", "point")]
+
+        def acyclic(item):
+            pins = top + [pin for other in plan.nfets if other.diff is not None for pin in other.pins] + item.pins
+            return _order_of(_constraints(pins)) is not None
+
+        used = -1
+        diff_right = None
+        for item in plan.nfets:
+            target = next(entry[0] for entry in order if entry[2] is item.device)
+            floor = target - self._estimate([item.device]) / 2
+            used, diff_right = self._place_items(self.ground, [item], used, diff_right, floor, acyclic)
+        for slot in plan.ground_slots:
+            used += 1
+            slot.column = used
+
+    def _route(self, plan):
+        pitches = self.pitches
+        pins = plan.pins()
+        spans = {}
+        for pin in pins:
+            x = pin.column * pitches.column
+            low, high = spans.get(pin.net, (x, x))
+            spans[pin.net] = (min(low, x), max(high, x))
+        end = pitches.via1 / 2 + pitches.m1_via_end
+        shortest = self.rules.snap_up(self.rules["met1.6"] / pitches.stub)
+        for net, (low, high) in spans.items():
+            left, right = low - end, high + end
+            grow = max(0.0, shortest - (right - left)) / 2
+            spans[net] = (self.rules.snap(left - grow), self.rules.snap(right + grow))
+        above = _constraints(pins)
+        order = _order_of(above)
+        if order is None:
+            raise LayoutError(f"{self.cell}: the channel's vertical constraints form a cycle")
+        tracks = {}
+        rows = []
+        remaining = [net for net in order]
+        while remaining:
+            placed = set(tracks)
+            ready = [net for net in remaining if all(before in placed for before in above.get(net, ()))]
+            ready.sort(key=lambda net: spans[net][0])
+            row = []
+            for net in ready:
+                left, right = spans[net]
+                if all(left >= other_right + pitches.m1_space - 1e-9 or right <= other_left - pitches.m1_space + 1e-9
+                       for other_left, other_right in (spans[other] for other in row)):
+                    row.append(net)
+            for net in row:
+                tracks[net] = len(rows)
+            rows.append(row)
+            remaining = [net for net in remaining if net not in tracks]
+        plan.tracks = tracks
+        plan.spans = spans
+
+
+def _constraints(pins):
+    """Net a must run above net b wherever a top stub, a point or a bottom stub share a column."""
+    columns = {}
+    for pin in pins:
+        columns.setdefault(pin.column, {"top": set(), "point": set(), "bottom": set()})[pin.side].add(pin.net)
+    above = {}
+    for pin in pins:
+        above.setdefault(pin.net, set())
+    for sides in columns.values():
+        for upper, lower in (("top", "point"), ("top", "bottom"), ("point", "bottom")):
+            for first in sides[upper]:
+                for second in sides[lower]:
+                    if first != second:
+                        above[second].add(first)
+        if len(sides["point"]) > 1:
+            above.setdefault("", set())
+            return {"": {""}}
+    return above
+
+
+def _order_of(above):
+    order = []
+    done = set()
+    pending = dict(above)
+    while pending:
+        ready = [net for net, befores in pending.items() if befores <= done]
+        if not ready:
+            return None
+        for net in sorted(ready):
+            order.append(net)
+            done.add(net)
+            del pending[net]
+    return order
+
+
+# drawing
+
+
+class Drawer:
+    def __init__(self, canvas, planner, plan):
+        self.canvas = canvas
+        self.rules = canvas.rules
+        self.planner = planner
+        self.plan = plan
+        self.pitches = planner.pitches
+        rules = self.rules
+        self.strip = canvas.snap_up(rules["licon.1"] + 2 * rules["licon.7"])
+        self.tap_gap = canvas.snap_up(max(
+            rules["diff/tap.3"],
+            rules.bloat(*IMPLANTS["n"][:2]) + rules.bloat(*TAP_IMPLANTS["ptap"][:2]),
+            rules.bloat(*IMPLANTS["p"][:2]) + rules.bloat(*TAP_IMPLANTS["ntap"][:2]),
+        ))
+        self.pad_half = canvas.snap_up((rules["mcon.1"] + 2 * rules["met1.5"]) / 2 + 0.02)
+        self.shapes = []
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        snap = self.canvas.snap
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.canvas.box(layer, *box)
+        self.shapes.append((layer, box, net))
+        return box
+
+    def square(self, layer, x, y, size, net=None):
+        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+    def x(self, column):
+        return self.canvas.snap(column * self.pitches.column)
+
+    # devices in their own frame: diffusion from y = 0 up to w, strip below, channel above
+
+    def gate_middle(self, device):
+        dims = self.planner.dimensions(device)
+        return device.w + dims.strap_gap + dims.poly_over_cut + dims.cut / 2
+
+    def reach(self, device):
+        return self.gate_middle(device) + self.pad_half
+
+    def pad_middle(self, device):
+        dims = self.planner.dimensions(device)
+        cuts = self._cuts(device)
+        highest = self.gate_middle(device) - 2 * self.pad_half - dims.m1_space
+        return self.canvas.snap_down(min(cuts[-1] + dims.cut / 2, highest))
+
+    def _cuts(self, device):
+        dims = self.planner.dimensions(device)
+        cuts = cuts_along(0.0, device.w, dims.cut, dims.cut_space, dims.diff_over_cut_end, self.canvas.grid)
+        if not cuts:
+            raise LayoutError(f"{self.plan.cell}: {device.name}: width {device.w} um holds no diffusion contact")
+        return cuts
+
+    def device(self, item, place):
+        device = item.device
+        dims = self.planner.dimensions(device)
+        canvas = self.canvas
+        gx = self.x(item.gate_column)
+        half_l = device.l / 2
+        left, _, right, _ = item.diff
+        cut = dims.cut
+
+        def at(x0, y0, x1, y1):
+            a, b = place(y0), place(y1)
+            return x0, a, x1, b
+
+        self.box("diff.drawing", *at(left, 0.0, right, device.w))
+        pad_top = device.w + dims.strap_gap + dims.pad
+        self.box("poly.drawing", *at(gx - half_l, -dims.poly_endcap, gx + half_l, pad_top))
+        contact = device.w + dims.strap_gap + dims.poly_over_cut
+        middle = contact + cut / 2
+        self.box("licon1.drawing", *at(gx - cut / 2, contact, gx + cut / 2, contact + cut))
+        grow = dims.npc_grow
+        self.box("npc.drawing", *at(gx - cut / 2 - grow, contact - grow, gx + cut / 2 + grow, contact + cut + grow))
+        reach = cut / 2 + dims.li_over_cut + canvas.grid * 2
+        self.box("li1.drawing", *at(gx - reach, contact, gx + reach, contact + cut), device.gate)
+        self.box("mcon.drawing", *at(gx - cut / 2, contact, gx + cut / 2, contact + cut))
+        stub = self.pitches.stub
+        self.box("met1.drawing", *at(gx - stub / 2, middle - self.pad_half, gx + stub / 2, middle + self.pad_half), device.gate)
+        via = self.pitches.via1
+        self.box("via.drawing", *at(gx - via / 2, middle - via / 2, gx + via / 2, middle + via / 2))
+        item.pins[0].y = place(middle)
+
+        # source on the left, drain on the right, each tied down to the strip or lifted to a pin
+        cuts = self._cuts(device)
+        pad_middle = self.pad_middle(device)
+        shortest = canvas.snap_up(self.rules["li.6"] / cut) + canvas.grid
+        pins = {pin.net: pin for pin in item.pins[1:]}
+        for role, net, contact_x in (
+            ("source", device.source, gx - half_l - dims.cut_to_gate - cut),
+            ("drain", device.drain, gx + half_l + dims.cut_to_gate),
+        ):
+            contact_x = canvas.snap(contact_x)
+            for y in cuts:
+                self.box("licon1.drawing", *at(contact_x, y, contact_x + cut, y + cut))
+            low = cuts[0] - dims.li_over_cut
+            high = cuts[-1] + cut + dims.li_over_cut
+            if item.tied[role]:
+                low = -self.tap_gap - self.strip / 2
+            else:
+                low = min(low, pad_middle - cut / 2, high - shortest)
+            self.box("li1.drawing", *at(contact_x, low, contact_x + cut, high), net)
+            if item.tied[role]:
+                continue
+            pin = next(pin for pin in item.pins[1:] if pin.net == net and pin.column != item.gate_column
+                       and (pin.column < item.gate_column) == (role == "source"))
+            px = self.x(pin.column)
+            centre = contact_x + cut / 2
+            self.box("mcon.drawing", *at(contact_x, pad_middle - cut / 2, contact_x + cut, pad_middle + cut / 2))
+            enclose = cut / 2 + dims.m1_over_mcon
+            self.box("met1.drawing", *at(min(px - stub / 2, centre - enclose), pad_middle - self.pad_half,
+                                         max(px + stub / 2, centre + enclose), pad_middle + self.pad_half), net)
+            self.box("via.drawing", *at(px - via / 2, pad_middle - via / 2, px + via / 2, pad_middle + via / 2))
+            pin.y = place(pad_middle)
+        del pins
+
+    def tap_strip(self, kind, net, left, right, bottom):
+        rules = self.rules
+        top = bottom + self.strip
+        self.box("tap.drawing", left, bottom, right, top)
+        self.box("li1.drawing", left, bottom, right, top, net)
+        self.box("met1.drawing", left, bottom, right, top, net)
+        bloat = rules.bloat(*TAP_IMPLANTS[kind][:2])
+        self.box(TAP_IMPLANTS[kind][2], left - bloat, bottom - bloat, right + bloat, top + bloat)
+        cut = rules["licon.1"]
+        across = self.canvas.snap((bottom + top - cut) / 2)
+        for x in cuts_along(left, right, cut, rules["licon.2"], rules["licon.7"], self.canvas.grid):
+            self.canvas.box("licon1.drawing", x, across, x + cut, across + cut)
+        mcon = rules["mcon.1"]
+        for x in cuts_along(left, right, mcon, rules["mcon.2"], rules["met1.5"], self.canvas.grid):
+            self.canvas.box("mcon.drawing", x, across, x + mcon, across + mcon)
+        return (left, bottom, right, top)
+
+    def stub(self, column, low, high, net):
+        half = self.pitches.stub / 2
+        x = self.x(column)
+        return self.box("met2.drawing", x - half, low, x + half, high, net)
+
+    def via1(self, column, y):
+        half = self.pitches.via1 / 2
+        x = self.x(column)
+        self.box("via.drawing", x - half, y - half, x + half, y + half)
+
+    def stack(self, x, y, net, up_to="met3"):
+        # via1 and via2 stacked on one met2 pad, with met3 over via2
+        pitches = self.pitches
+        self.square("via.drawing", x, y, pitches.via1)
+        self.box("met2.drawing", x - pitches.pad2 / 2, y - pitches.pad2_long / 2, x + pitches.pad2 / 2, y + pitches.pad2_long / 2, net)
+        self.square("via2.drawing", x, y, pitches.via2)
+
+
+def _extent(boxes):
+    boxes = list(boxes)
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes), max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
+def layout(description, canvas):
+    ports, devices = flatten(description.cell, description.text, description.subckt)
+    planner = Planner(description.cell, description.kit, ports, devices, canvas.rules)
+    plan = planner.plan()
+    draw_plan(canvas, planner, plan, ports)
+    return plan
+
+
+def draw_plan(canvas, planner, plan, ports):
+    drawer = Drawer(canvas, planner, plan)
+    rules = canvas.rules
+    pitches = planner.pitches
+    snap_up = canvas.snap_up
+
+    # heights: substrate strip, nfets, channel, pfets, well strips
+    nfet_base = drawer.strip + drawer.tap_gap
+    nfet_reach = max(drawer.reach(item.device) for item in plan.nfets)
+    count = max(plan.tracks.values()) + 1 if plan.tracks else 0
+    lowest = snap_up(nfet_base + nfet_reach + pitches.m1_space + pitches.stub / 2)
+    track_y = {net: canvas.snap(lowest + (count - 1 - index) * pitches.track) for net, index in plan.tracks.items()}
+    channel_top = lowest + (count - 1) * pitches.track + pitches.stub / 2
+    pfets = [item for segment in plan.segments for item in segment.items]
+    pfet_reach = max([drawer.reach(item.device) for item in pfets] or [0.0])
+    pfet_base = snap_up(channel_top + pitches.m1_space + pfet_reach)
+    well_strip = pfet_base + drawer.tap_gap
+    strip_middle = canvas.snap(well_strip + drawer.strip / 2)
+    ground_middle = canvas.snap(drawer.strip / 2)
+
+    for item in plan.nfets:
+        drawer.device(item, lambda y, base=nfet_base: canvas.snap(base + y))
+    for item in pfets:
+        drawer.device(item, lambda y, base=pfet_base: canvas.snap(base - y))
+
+    # stubs from every pin to its track
+    reach = pitches.reach
+    for pin in plan.pins():
+        if pin.side == "point":
+            continue
+        y = track_y[pin.net]
+        if pin.owner.startswith("slot"):
+            start = strip_middle if pin.side == "top" else ground_middle
+            drawer.via1(pin.column, start)
+        else:
+            start = pin.y
+        if pin.side == "top":
+            drawer.stub(pin.column, y - reach, start + reach, pin.net)
+        else:
+            drawer.stub(pin.column, start - reach, y + reach, pin.net)
+        drawer.via1(pin.column, y)
+    tracks = {}
+    for net, y in track_y.items():
+        left, right = plan.spans[net]
+        tracks[net] = drawer.box("met1.drawing", left, y - pitches.stub / 2, right, y + pitches.stub / 2, net)
+
+    # implants, threshold and wells
+    lvtn = rules.grow("LVTN")
+    for items, polarity in ((plan.nfets, "n"), (pfets, "p")):
+        if not items:
+            continue
+        diffs = [box for layer, box, _ in drawer.shapes if layer == "diff.drawing" and
+                 ((box[1] >= nfet_base - 1e-9) if polarity == "n" else (box[3] <= pfet_base + 1e-9)) and
+                 ((box[3] <= channel_top) if polarity == "n" else (box[1] >= channel_top))]
+        region = _extent(diffs)
+        bloat = rules.bloat(*IMPLANTS[polarity][:2])
+        drawer.box(IMPLANTS[polarity][2], region[0] - bloat, region[1] - bloat, region[2] + bloat, region[3] + bloat)
+        drawer.box("lvtn.drawing", region[0] - lvtn, region[1] - lvtn, region[2] + lvtn, region[3] + lvtn)
+
+    enclosure = max(rules["diff/tap.8"], rules["diff/tap.10"])
+    strips = {}
+    for segment in plan.segments:
+        box = drawer.tap_strip("ntap", segment.net, segment.left, segment.right, well_strip)
+        strips.setdefault(segment.net, box)
+        low = min(pfet_base - item.device.w for item in segment.items) if segment.items else well_strip
+        drawer.box("nwell.drawing", segment.left - enclosure, low - enclosure, segment.right + enclosure, box[3] + enclosure)
+
+    # capacitors, top-aligned below the well strips
+    plate_top = canvas.snap_down(strip_middle - pitches.island / 2 - pitches.capm_to_metal3)
+    drops = []
+    for group in plan.groups:
+        metals = []
+        for placed in group.caps:
+            metals.append(_capacitor(drawer, planner, placed, plate_top, track_y, ground_middle, drops))
+        for first, second in zip(metals, metals[1:]):
+            low = max(first[1], second[1])
+            high = min(first[3], second[3])
+            middle = canvas.snap((low + high) / 2)
+            half = snap_up(max(cap.STRAP_WIDTH, rules["met4.1"]) / 2)
+            drawer.box("met4.drawing", first[2], middle - half, second[0], middle + half, group.net)
+        island_x = drawer.x(group.island)
+        riser = group.riser
+        half = pitches.riser / 2
+        source = next(metal for metal in metals if metal[0] + half - 1e-9 <= riser <= metal[2] - half + 1e-9)
+        drawer.box("met4.drawing", riser - half, source[3] - half, riser + half, strip_middle + half, group.net)
+        if abs(riser - island_x) > 1e-9:
+            drawer.box("met4.drawing", riser - half, strip_middle - half, island_x + half, strip_middle + half, group.net)
+        drawer.square("met3.drawing", island_x, strip_middle, pitches.island, group.net)
+        drawer.square("via3.drawing", island_x, strip_middle, pitches.via3)
+        drawer.stack(island_x, strip_middle, group.net)
+
+    # substrate strip across the whole cell
+    everything = _extent(box for _, box, _ in drawer.shapes)
+    left, right = everything[0], everything[2]
+    drawer.tap_strip("ptap", plan.ground, left, right, 0.0)
+    for x in drops:
+        drawer.stack(x, ground_middle, plan.ground)
+
+    # port labels on metal 1: strips for the supplies, tracks for the rest
+    for port in ports:
+        if port in tracks:
+            box = tracks[port]
+        elif port == plan.ground:
+            box = (left, 0.0, right, drawer.strip)
+        elif port in strips:
+            box = strips[port]
+        else:
+            raise LayoutError(f"{plan.cell}: port {port} has no metal to carry its label")
+        canvas.label("met1", port, *box)
+        plan.labels[port] = ("met1", box)
+    for name in ("li1.drawing", "met1.drawing", "met2.drawing", "met3.drawing", "met4.drawing", "nwell.drawing"):
+        canvas.merge(name)
+    return drawer
+
+
+def _capacitor(drawer, planner, placed, plate_top, track_y, ground_middle, drops):
+    canvas = drawer.canvas
+    rules = drawer.rules
+    pitches = planner.pitches
+    device = placed.device
+    sheet_left, plate_left, plate_right, sheet_right = planner._cap_frame(device)
+    x = drawer.x(placed.landing)
+    unit = placed.plan.units[0]
+    dx = canvas.snap(x + plate_left - unit.plate[0])
+    dy = canvas.snap(plate_top - unit.plate[3])
+
+    def shift(box):
+        return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+    plate = shift(unit.plate)
+    placed.x, placed.y = plate[0], plate[1]
+    margin = rules["capm.3"]
+    sheet = drawer.box("met3.drawing", x + sheet_left, plate[1] - margin, x + sheet_right, plate[3] + margin, device.bottom)
+    drawer.box("capm.drawing", *plate, device.top)
+    metal = drawer.box("met4.drawing", *shift(unit.metal), device.top)
+    for cut in unit.cuts:
+        drawer.box("via3.drawing", *shift(cut))
+
+    # bottom plate: down to the substrate strip, or onto its net's track in the channel
+    half = -sheet_left
+    if device.bottom == planner.ground:
+        target = ground_middle
+        drops.append(x)
+    else:
+        target = track_y[device.bottom]
+        drawer.stack(x, target, device.bottom)
+    if target - half < sheet[1]:
+        drawer.box("met3.drawing", x - half, target - half, x + half, sheet[1], device.bottom)
+    elif target + half > sheet[3]:
+        drawer.box("met3.drawing", x - half, sheet[3], x + half, target + half, device.bottom)
+    return metal
+
+
+def draw(description):
+    canvas = Canvas(description.cell, description.kit)
+    layout(description, canvas)
+    return canvas
