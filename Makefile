@@ -2,9 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
-BLOCKS := $(sort $(shell grep -lE '^kind: (block|netlist)' $(CELLS)))
+BLOCKS := $(sort $(shell grep -lE '^kind: block' $(CELLS)))
 LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
-CAPS := $(sort $(shell grep -lE '^kind: cap' $(CELLS)))
+RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
 .PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster bench sweep optimise test pytest pending misses clean
@@ -18,7 +18,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check '.[test]'
 	touch $@
 
-# blocks and hand-written netlists are not drawn yet, so they get their schematic only
+# blocks are not drawn yet, so they get their schematic only
 views: venv
 	$(RUN) build --views gds,spice $(LAYOUTS)
 	$(RUN) build --views spice $(BLOCKS)
@@ -32,9 +32,9 @@ spice: venv
 signoff: views
 	signoff run signoff/si_memory.toml
 
-# a MIM capacitor has no guard ring to check
+# a MIM capacitor and a channel-routed netlist have no guard ring to check
 ringcheck: gds
-	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(filter-out $(CAPS),$(LAYOUTS)))
+	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(filter-out $(RINGLESS),$(LAYOUTS)))
 
 # one build per description, so a refused one leaves the rest to be judged
 cellsweep: venv
