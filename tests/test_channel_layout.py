@@ -1,0 +1,222 @@
+import pytest
+import yaml
+
+from alkmirrorkit import cli, description, rules
+from alkmirrorkit.errors import LayoutError
+from alkmirrorkit.geometry import Canvas
+from alkmirrorkit.primitives import channel
+
+from conftest import ROOT
+
+BOOSTER = ROOT / "cells" / "clock_booster.yaml"
+
+
+@pytest.fixture(scope="module")
+def booster():
+    cell = description.load(BOOSTER)
+    canvas = Canvas(cell.cell, cell.kit)
+    plan = channel.layout(cell, canvas)
+    return cell, canvas, plan
+
+
+def schematic_sizes(cell):
+    _, devices = channel.flatten(cell.cell, cell.text, cell.subckt)
+    return devices
+
+
+def test_flattened_devices():
+    cell = description.load(BOOSTER)
+    devices = schematic_sizes(cell)
+    mos = [device for device in devices if isinstance(device, channel.Mos)]
+    mims = [device for device in devices if isinstance(device, channel.Mim)]
+    assert sum(device.polarity == "n" for device in mos) == 28
+    assert sum(device.polarity == "p" for device in mos) == 30
+    by_name = {device.name: device for device in devices}
+    assert (by_name["xp1"].w, by_name["xp1"].l, by_name["xp1"].bulk) == (4.0, 0.5, "x1")
+    assert (by_name["xcsw"].drain, by_name["xcsw"].gate, by_name["xcsw"].source) == ("vss", "gsw", "vss")
+    assert (by_name["xk1/xbn"].w, by_name["xk1/xbn"].l) == (0.42, 2.0)
+    assert (by_name["xl1/xpb"].source, by_name["xl1/xpb"].drain) == ("xl1/mid", "q")
+    assert [(mim.name, mim.top, mim.bottom, mim.w) for mim in mims] == [
+        ("xc1", "x1", "k1", 5.9),
+        ("xr1", "x1", "vss", 7.0),
+        ("xcd", "xd", "kd", 5.4),
+        ("xrd", "xd", "vss", 8.0),
+        ("xc2", "x2", "k2", 5.0),
+        ("xr2", "x2", "vss", 6.0),
+    ]
+
+
+def test_every_device_drawn_once_at_its_size(booster):
+    cell, _, plan = booster
+    devices = schematic_sizes(cell)
+    drawn = {item.device.name: item for item in plan.devices}
+    mos = [device for device in devices if isinstance(device, channel.Mos)]
+    assert sorted(drawn) == sorted(device.name for device in mos)
+    planner = channel.Planner(cell.cell, cell.kit, cell.ports, devices, rules.load())
+    for device in mos:
+        left, bottom, right, top = drawn[device.name].diff
+        assert top - bottom == pytest.approx(device.w)
+        assert right - left == pytest.approx(2 * planner.dimensions(device).end + device.l)
+    caps = [placed.device.name for group in plan.groups for placed in group.caps]
+    assert caps == ["xc1", "xr1", "xcd", "xrd", "xc2", "xr2"]
+    for group in plan.groups:
+        for placed in group.caps:
+            plate = placed.plan.units[0].plate
+            assert (plate[2] - plate[0], plate[3] - plate[1]) == pytest.approx((placed.device.w, placed.device.l))
+
+
+def test_pfets_sit_in_the_well_of_their_bulk(booster):
+    _, _, plan = booster
+    members = {}
+    for segment in plan.segments:
+        for item in segment.items:
+            assert item.device.bulk == segment.net
+            members.setdefault(segment.net, set()).add(item.device.name)
+    assert members["x1"] == {"xp1", "xdin/xp", "xdsw/xp"}
+    assert members["xd"] == {"xpd", "xsdum/xp1", "xsdum/xp2", "xspd/xp1", "xspd/xp2"}
+    assert members["x2"] == {"xp2", "xdout/xp"}
+    assert len(members["vdd"]) == 20
+    assert [segment.net for segment in plan.segments] == ["vdd", "x1", "vdd", "xd", "vdd", "x2"]
+    for first, second in zip(plan.segments, plan.segments[1:]):
+        assert first.right < second.left
+
+
+def test_rows_keep_their_order(booster):
+    _, _, plan = booster
+    rows = [[item for segment in plan.segments for item in segment.items], plan.nfets]
+    for items in rows:
+        columns = [pin.column for item in items for pin in sorted(item.pins, key=lambda pin: pin.column)]
+        assert columns == sorted(columns)
+        assert len(set(columns)) == len(columns)
+        for first, second in zip(items, items[1:]):
+            assert first.diff[2] < second.diff[0]
+
+
+def test_tied_terminals_and_pins(booster):
+    _, _, plan = booster
+    for item in plan.devices:
+        device = item.device
+        strip = plan.ground if device.polarity == "n" else device.bulk
+        nets = [pin.net for pin in item.pins]
+        assert nets[0] == device.gate
+        for role, net in (("source", device.source), ("drain", device.drain)):
+            assert item.tied[role] == (net == strip)
+            assert (net in nets[1:]) == (net != strip)
+        side = {"n": "bottom", "p": "top"}[device.polarity]
+        assert {pin.side for pin in item.pins} == {side}
+
+
+def test_channel_routing(booster):
+    _, _, plan = booster
+    pins = plan.pins()
+    assert set(plan.tracks) == {pin.net for pin in pins}
+    pitch = channel.Pitches(rules.load()).column
+    for pin in pins:
+        left, right = plan.spans[pin.net]
+        assert left < pin.column * pitch < right
+    rows = {}
+    for net, track in plan.tracks.items():
+        rows.setdefault(track, []).append(plan.spans[net])
+    for spans in rows.values():
+        spans.sort()
+        for first, second in zip(spans, spans[1:]):
+            assert first[1] < second[0]
+
+    # a column shared by two nets puts the top side's net on the higher track
+    order = {"top": 0, "point": 1, "bottom": 2}
+    columns = {}
+    for pin in pins:
+        columns.setdefault(pin.column, []).append(pin)
+    for shared in columns.values():
+        for first in shared:
+            for second in shared:
+                if first.net != second.net and order[first.side] < order[second.side]:
+                    assert plan.tracks[first.net] < plan.tracks[second.net]
+
+
+def test_slots_and_capacitor_contacts(booster):
+    _, _, plan = booster
+    slots = [(slot.net, segment.net) for segment in plan.segments for slot in segment.slots]
+    assert slots == [("vdd", "vdd")] * 3
+    assert plan.ground_slots == []
+    pitch = channel.Pitches(rules.load()).column
+    for group in plan.groups:
+        assert {placed.device.top for placed in group.caps} == {group.net}
+        wells = [segment for segment in plan.segments if segment.net == group.net]
+        assert any(segment.left < group.island * pitch < segment.right for segment in wells)
+    points = {(point.net, point.owner) for point in plan.points}
+    assert points == {("k1", "xc1"), ("kd", "xcd"), ("k2", "xc2")}
+
+
+def test_port_labels_in_the_top_cell(booster):
+    cell, canvas, plan = booster
+    assert canvas.top.child_cells() == 0
+    found = {}
+    for shape in canvas.top.shapes(canvas.index("met1.label")).each():
+        found[shape.text.string] = (shape.text.x * 0.001, shape.text.y * 0.001)
+    assert set(found) == set(cell.ports)
+    for net, (x, y) in found.items():
+        metal, box = plan.labels[net]
+        assert metal == "met1"
+        assert box[0] <= x <= box[2] and box[1] <= y <= box[3]
+    assert plan.labels["vss"][1][1] == 0.0
+    assert set(plan.labels) - {"vdd", "vss"} <= set(plan.tracks)
+
+
+PROBE = """.subckt probe a y vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+{extra}
+.ends
+"""
+
+
+def probe(tmp_path, extra="", ports=None):
+    text = PROBE.format(extra=extra)
+    if ports:
+        text = text.replace(".subckt probe a y vdd vss", f".subckt probe {ports}")
+    path = tmp_path / "probe.spice"
+    path.write_text(text)
+    return {"cell": "probe", "kind": "netlist", "file": str(path), "subckt": "probe"}
+
+
+def test_a_small_netlist_is_drawn(tmp_path):
+    cell = description.from_mapping(probe(tmp_path))
+    canvas = Canvas(cell.cell, cell.kit)
+    plan = channel.layout(cell, canvas)
+    assert [item.device.name for item in plan.devices] == ["xp", "xn"]
+    assert set(plan.labels) == {"a", "y", "vdd", "vss"}
+
+
+@pytest.mark.parametrize(
+    "extra, ports, message",
+    [
+        ("xr y vss sky130_fd_pr__res_high_po_0p35 l=2", None, "probe: xr: no drawing for sky130_fd_pr__res_high_po_0p35"),
+        ("xh y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", None, "probe: xh: no drawing for sky130_fd_pr__nfet_01v8"),
+        ("xm y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2", None, "probe: xm: m=2, but every device is drawn as one finger"),
+        ("xs y a missing_cell", None, "probe: xs: no drawing for missing_cell"),
+        ("", "a y en vdd vss", "probe: port en reaches no device"),
+        ("xc y vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5", None, "probe: xc: top plate on y, but a MIM is drawn only with its top plate on a boosted well"),
+        ("rb y vss 1k", None, "probe: rb: only subcircuit instances are drawn"),
+    ],
+)
+def test_refused_netlists(tmp_path, capsys, extra, ports, message):
+    mapping = probe(tmp_path, extra, ports)
+    cell = description.from_mapping(mapping)
+    with pytest.raises(LayoutError, match=message.replace("(", r"\(")):
+        channel.layout(cell, Canvas(cell.cell, cell.kit))
+
+    # the command line writes nothing for it
+    path = tmp_path / "probe.yaml"
+    path.write_text(yaml.safe_dump(mapping))
+    out = tmp_path / "build"
+    assert cli.main(["build", "--views", "gds", "--out", str(out), str(path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_two_substrate_nets_are_refused(tmp_path):
+    mapping = probe(tmp_path, "xn2 y a vss2 vss2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35", "a y vdd vss vss2")
+    cell = description.from_mapping(mapping)
+    with pytest.raises(LayoutError, match="probe: nfet bulks on vss, vss2; one substrate net is drawn"):
+        channel.layout(cell, Canvas(cell.cell, cell.kit))
