@@ -94,6 +94,123 @@ The hand value takes the kit's MIM densities at tt from ``res_typical__cap_typic
 
 The wiring between the plates is where the two nets face each other outside the capm, at the edges of the metal 4 plates and under the straps. ``tests/test_cap_extraction.py`` reads the fixture and holds the extracted total within 10% of the hand value. The capacitor has not been simulated, and it is not yet placed in a block.
 
+Clock booster layout
+--------------------
+
+``clock_booster`` is drawn from its hand-written netlist by ``alkmirrorkit/primitives/channel.py``. Each of the 58 transistors is one finger on its own diffusion island. The 28 nfets form one row over a p-tap strip on ``vss``, and the 30 pfets form one row of n-wells under their n-tap strips. Three wells on ``vdd`` hold the logic pfets, and the wells on ``x1``, ``xd`` and ``x2`` each hold the pfets whose bulk is that node, tied to it by its own strip. Between the rows runs a channel of 13 metal 1 tracks, and every pin reaches its track on a metal 2 column. The six MIM capacitors are drawn from the unit plan of ``cap.py`` in three pairs, one a boosted node, over the pfets and the channel. The top plates of a pair are strapped on metal 4 and dropped to their node's n-tap strip, a kick plate's bottom lands on its net's track, and a reservoir's bottom drops to the p-tap strip.
+
+``signoff run signoff/si_memory.toml --only drc,lvs,pex`` on commit bccc6f2 found the cell clean in DRC (KLayout deck and Magic's full rules), matched 64 devices and 9 ports in LVS with sizes, and extracted 208.4 fF of wiring. The run ended ``SIGNOFF PARTIAL``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cell area, 50.34 by 14.45 um
+     - 727.4 um^2, against the plan's 80 um^2 for the booster's devices
+   * - drawn diffusion
+     - 62.5 um^2
+   * - n-wells on ``x1``, ``xd`` and ``x2``
+     - 23.5, 41.3 and 15.3 um^2
+   * - MIM plates, all over the rows
+     - 238.0 um^2
+
+The cell is set by the six capacitors in a single row and by the channel, not by the devices. It is about nine times the plan's line, so the drive has to be packed more densely, or its capacitors spread over the memory cell, before ``si_memory`` can meet its 540 um^2.
+
+The table compares each boosted node's and switch gate's capacitance in the schematic with the wiring capacitance that Magic extracted on it. The schematic's values are the tt figures of ``alkmirrorkit/sizing/booster.py``. They give the MIM pair for a node, and for a gate the switch that the bench hangs on it with the booster's own gates on that pin. The wiring is the sum of the capacitors on each net in ``build/extracted/clock_booster.spice`` from ``signoff extract signoff/si_memory.toml clock_booster`` on the same commit. The extracted MIM devices have the schematic's sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Schematic, gate and MIM
+     - Extracted wiring
+   * - ``x1``
+     - 177.4 fF (74.1 fF kick, 103.3 fF reservoir)
+     - 14.8 fF, 9.2 fF of it to ``vss`` and 3.3 fF to ``k1``
+   * - ``xd``
+     - 196.5 fF (62.4 fF kick, 134.1 fF reservoir)
+     - 19.4 fF, 12.7 fF of it to ``vss``
+   * - ``x2``
+     - 130.4 fF (53.8 fF kick, 76.6 fF reservoir)
+     - 10.9 fF, 6.8 fF of it to ``vss``
+   * - ``gin``
+     - 14.9 fF
+     - 6.0 fF
+   * - ``gsw``
+     - 8.5 fF
+     - 5.7 fF, 1.7 fF of it to ``swb``
+   * - ``gdum``
+     - 7.4 fF
+     - 5.3 fF, 1.2 fF of it to ``xsdum_outb``
+   * - ``gout``
+     - 22.9 fF
+     - 7.6 fF, 1.8 fF of it to ``xk2_mid``
+
+``signoff sim signoff/si_memory.toml booster --corner tt,ss_1v3_m40,ff_1v3_85`` ran the booster bench on the extracted netlist, and the same command with ``--schematic`` on the schematic, both on commit 3964a9a, whose layout is the one judged above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, extracted
+     - tt, schematic
+     - ss, 1.3 V, -40 C, extracted
+     - ss, 1.3 V, -40 C, schematic
+     - ff, 1.3 V, 85 C, extracted
+     - ff, 1.3 V, 85 C, schematic
+   * - ``vh_ratio_min``
+     - 1.211
+     - 1.262
+     - 1.233
+     - 1.284
+     - 1.182
+     - 1.227
+   * - ``gate_terminal_max`` (V, at most 1.8)
+     - 1.559
+     - 1.614
+     - 1.711
+     - 1.772
+     - 1.630
+     - 1.683
+   * - ``forward_ns`` (at most 1.0)
+     - 1.478
+     - 0.592
+     - 1.335
+     - 0.307
+     - 1.570
+     - 0.877
+   * - ``forward_ramp`` (V, at most 0.5)
+     - 0.314
+     - 0.271
+     - 0.507
+     - 0.480
+     - 0.176
+     - 0.162
+   * - ``ripple_mv`` (at most 7)
+     - 67.0
+     - 0.2
+     - 79.5
+     - 0.2
+     - 29.1
+     - 4.5
+   * - ``current_ua``
+     - 17.03
+     - 9.77
+     - 18.03
+     - 10.25
+     - 21.71
+     - 13.59
+   * - ``startup_periods`` (at most 20)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+On the extracted netlist the drive meets the overstress and start-up bounds at these three corners, and misses the ripple, the p+ forward time, and at ss, 1.3 V, -40 C the forward ramp. The wiring lowers the switch levels by 49 mV to 67 mV and the dummy's by 127 mV to 142 mV. It also slows the gate switch's edges. The wiring on ``gsw`` nearly doubles its load, and 1.7 fF of it couples ``gsw`` to its own driver's input ``swb``. At tt ``gsw`` had reached 0.90 V 2.5 ns into its rise, where the schematic had reached 1.53 V, and it was still at 0.42 V 2.5 ns into its fall, where the schematic was at 0 V. The dummy rises with the gate switch's fall, so it is still settling when the ripple window opens 1 ns after that edge, and the row measures the tail of that rise. The other ten corners were not simulated on the extracted netlist, and the layout has not been placed in ``si_memory`` or simulated in the transfer, settle or fft benches.
+
 Generator sweep
 ---------------
 
