@@ -706,7 +706,6 @@ class Drawer:
         cuts = self._cuts(device)
         pad_middle = self.pad_middle(device)
         shortest = canvas.snap_up(self.rules["li.6"] / cut) + canvas.grid
-        pins = {pin.net: pin for pin in item.pins[1:]}
         for role, net, contact_x in (
             ("source", device.source, gx - half_l - dims.cut_to_gate - cut),
             ("drain", device.drain, gx + half_l + dims.cut_to_gate),
@@ -733,7 +732,6 @@ class Drawer:
                                          max(px + stub / 2, centre + enclose), pad_middle + self.pad_half), net)
             self.box("via.drawing", *at(px - via / 2, pad_middle - via / 2, px + via / 2, pad_middle + via / 2))
             pin.y = place(pad_middle)
-        del pins
 
     def tap_strip(self, kind, net, left, right, bottom):
         rules = self.rules
