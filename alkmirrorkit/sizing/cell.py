@@ -22,6 +22,7 @@ def load_mapping(path=CELL):
 
 GATES = ["gin", "gsw", "gdum", "gout"]
 DRIVE = "booster"
+HELD_DRIVE = {"file": "benches/held_drive.spice", "subckt": "held_drive"}
 
 # the study's benches drive the switch gates directly, at ideal levels, in place of the cell's own drive
 IDEAL_DRIVE = """xdut iin iout ibias gin gsw gdum gout vdd vss si_memory
@@ -41,11 +42,19 @@ DRIVE_START = "* cell and load, driven by their clocks"
 DRIVE_END = "* end of cell and load"
 
 
-def sized(changes=None, path=CELL, ideal=False):
+def sized(changes=None, path=CELL, ideal=False, held=False):
     """The memory cell with some parts' values changed, e.g. {"gate_switch": {"w": 1.0}}.
 
-    With ideal set, the switch drive is left out and the switch gates become pins."""
+    With ideal set, the switch drive is left out and the switch gates become pins. With held set, the drive
+    keeps its pins but holds the input and gate switches at vh and the others off."""
+    if ideal and held:
+        raise SizingError("a cell's drive is either left out (ideal) or held, not both")
     data = copy.deepcopy(load_mapping(path))
+    if held:
+        drives = [part for part in data["parts"] if part.get("name") == DRIVE]
+        if len(drives) != 1:
+            raise SizingError(f"{data['cell']}: no single part named {DRIVE!r} to hold")
+        drives[0].update(HELD_DRIVE)
     if ideal:
         data["parts"] = [part for part in data["parts"] if part.get("name") != DRIVE]
         data["ports"] = [port for port in data["ports"] if port not in ("phi1", "phi1a", "phi2")]
@@ -58,8 +67,8 @@ def sized(changes=None, path=CELL, ideal=False):
     return validate(descriptions.from_mapping(data, str(path)))
 
 
-def cell_netlist(changes=None, path=CELL, ideal=False):
-    return netlist.write(sized(changes, path, ideal))
+def cell_netlist(changes=None, path=CELL, ideal=False, held=False):
+    return netlist.write(sized(changes, path, ideal, held))
 
 
 def bench(name, folder=BENCHES):
@@ -69,7 +78,7 @@ def bench(name, folder=BENCHES):
     return path.read_text()
 
 
-def deck(name, changes=None, params=None, path=CELL, folder=BENCHES, ideal=False):
+def deck(name, changes=None, params=None, path=CELL, folder=BENCHES, ideal=False, held=False):
     """A bench deck with the cell's netlist in front and its parameters overridden at the end."""
     text = bench(name, folder)
     title, body = text.split("\n", 1)
@@ -82,4 +91,4 @@ def deck(name, changes=None, params=None, path=CELL, folder=BENCHES, ideal=False
     body, count = re.subn(r"(?im)^\.end\s*\Z", overrides + ".end\n", body.rstrip() + "\n")
     if count != 1:
         raise SizingError(f"bench {name}: no closing .end line")
-    return cell_netlist(changes, path, ideal) + body
+    return cell_netlist(changes, path, ideal, held) + body
