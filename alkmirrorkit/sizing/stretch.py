@@ -1,0 +1,272 @@
+import argparse
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from ..errors import AlkError
+from . import booster, cell, hand, runner
+from .optimise import Row, Worst, number
+from .runner import SizingError
+
+RUNS = "build/sizing/runs/stretch"
+REPORT = "build/sizing/stretch.md"
+
+# stretch rows of the locked limits and the bench figure each is judged on
+SPECS = {"dynamic_range": ("noise", "dynamic_range_db"), "droop": ("droop", "droop_pct")}
+FIGURES = {
+    "noise": ("noise_na", "dynamic_range_db", "trnoise_na", "noise_low_na", "noise_zero_na", "noise_high_na",
+              "gm_zero_us", "iin_min", "iin_max", "ibias_min"),
+    "droop": ("droop_pct", "high_pct", "low_pct", "iin_min", "iin_max", "ibias_min"),
+    "drive": ("gate_v", "overdrive_v", "switch_kohm"),
+}
+PINS = (
+    Row("input pin, lowest", "iin_min", "V", low=0.0),
+    Row("input pin, highest", "iin_max", "V", to_vdd=True),
+    Row("ibias pin, lowest", "ibias_min", "V", low=0.3),
+)
+
+# the bench's noise over the plain kT/C figure; the bias source, its reference and the cascodes add their own
+NOISE_AGREEMENT = (1.2, 1.8)
+
+GATE_SWITCH = "@m.xdut.xgate_switch.xma.msky130_fd_pr__nfet_01v8_lvt"
+
+
+def spec_rows(path=runner.LIMITS, specs=SPECS):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: limits not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML ({error})") from None
+
+    found = {spec.get("name"): spec for spec in table.get("spec", [])}
+    rows = {}
+    for name, (bench, figure) in specs.items():
+        spec = found.get(name)
+        if spec is None:
+            raise SizingError(f"{path}: no [[spec]] named {name}")
+        if spec.get("figure") != f"{bench}.{figure}":
+            raise SizingError(f"{path}: {name} is judged on {spec.get('figure')!r}, the bench prints {bench}.{figure}")
+        low, high = spec.get("min"), spec.get("max")
+        if low is None and high is None:
+            raise SizingError(f"{path}: {name} has neither min nor max")
+        for value in (low, high):
+            if value is not None:
+                number(value, f"{path}: {name} limit")
+        rows[bench] = Row(name, figure, spec.get("unit", ""), low, high)
+    return rows
+
+
+def worst(results, row):
+    """The corner whose figure has the least slack against the row, with that slack."""
+    if not results:
+        raise SizingError(f"{row.name}: no runs to judge")
+    found = []
+    for result in results:
+        value = number(result.figure(row.figure), f"run {result.run.name}: {row.figure}")
+        found.append((result.run.corner.name, value, row.slack(value, result.run.corner.vdd)))
+    corner, value, slack = min(found, key=lambda entry: entry[2])
+    return Worst(row, corner, value, slack)
+
+
+def noise_deck(level=None):
+    params = {"vh": f"{{{level:g} * vdd}}"} if level is not None else None
+    return cell.deck("noise", params=params, held=True)
+
+
+def drive_deck():
+    """The cell with its own drive held in the sample phase at DC: the gate switch's gate and how well it conducts."""
+    text = cell.deck("noise")
+    start, end = text.index(".control"), text.index(".endc")
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "let gate_v = 0",
+        "let overdrive_v = 10",
+        "let switch_kohm = 0",
+    ]
+    for level in ("-8u", "0", "8u"):
+        lines += [
+            f"alter iinput dc = {level}",
+            "op",
+            "let gate_v[0] = v(xdut.gsw)",
+            f"let overdrive = {GATE_SWITCH}[vgs] - {GATE_SWITCH}[vth]",
+            f"let resistance = 1e-3 / {GATE_SWITCH}[gds]",
+            "if overdrive < overdrive_v",
+            "  let overdrive_v[0] = overdrive",
+            "end",
+            "if resistance > switch_kohm",
+            "  let switch_kohm[0] = resistance",
+            "end",
+        ]
+    lines += [f'echo "{name} = $&{name}"' for name in FIGURES["drive"]]
+    return text[:start] + "\n".join(lines) + "\n" + text[end:]
+
+
+def runs(corners, level=None):
+    found = []
+    decks = {"noise": noise_deck(level), "droop": cell.deck("droop"), "drive": drive_deck()}
+    for corner in corners:
+        for bench, deck in decks.items():
+            found.append(runner.Run(f"{bench}_{corner.name}", deck, corner, expect=FIGURES[bench]))
+    return found
+
+
+def noise_by_hand(point):
+    """sqrt(kT/C) times gm, C the hold capacitor and the memory gate, at the cell's operating point."""
+    current, _ = hand.noise(point)
+    return current * 1e9
+
+
+def noise_against_hand(simulated_na, hand_na, bounds=NOISE_AGREEMENT):
+    return booster.agrees(simulated_na, hand_na, "stored noise at tt against kT/C", bounds)
+
+
+def hand_point(corner, workers=2, base=RUNS):
+    return hand.operating_points([corner], hand.vh_nominal, currents=(hand.BIAS,), workers=workers,
+                                 base=f"{base}/hand")[0]
+
+
+def grouped(results):
+    benches = {}
+    for result in results:
+        bench = result.run.name.split("_", 1)[0]
+        benches.setdefault(bench, []).append(result)
+    missing = [bench for bench in FIGURES if bench not in benches]
+    if missing:
+        raise SizingError(f"no runs of {', '.join(missing)}")
+    return benches
+
+
+def by_corner(benches):
+    """The noise, droop and drive runs of each corner, in the noise runs' order."""
+    named = {bench: {result.run.corner.name: result for result in results} for bench, results in benches.items()}
+    rows = []
+    for corner in named["noise"]:
+        missing = [bench for bench in ("droop", "drive") if corner not in named[bench]]
+        if missing:
+            raise SizingError(f"{corner}: no {' or '.join(missing)} run")
+        rows.append((named["noise"][corner], named["droop"][corner], named["drive"][corner]))
+    return rows
+
+
+def judged(benches, rows):
+    found = []
+    for bench in ("noise", "droop"):
+        for row in (rows[bench], *PINS):
+            found.append((bench, worst(benches[bench], row)))
+    return found
+
+
+def _table(header, lines):
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + [
+        "| " + " | ".join(line) + " |" for line in lines]
+
+
+def report(benches, worsts, comparison, command, commit, level):
+    held = f"{level:g} vdd" if level is not None else "1.32 vdd"
+    text = [
+        "# Noise and droop benches on the memory cell schematic",
+        "",
+        f"Command: `{command}` on commit {commit}. The noise bench runs with the drive held at {held} on the "
+        "input and gate switches (`benches/held_drive.spice`), the droop bench with the cell's own clock booster. "
+        "The drive rows are the cell's own drive at DC in the noise bench's operating point.",
+        "",
+        "## Worst corner of each row",
+        "",
+    ]
+    lines = []
+    for bench, each in worsts:
+        limit = " to ".join(format(value, "g") for value in (each.row.low, each.row.high) if value is not None)
+        if each.row.to_vdd:
+            limit = "vdd"
+        lines.append((bench, each.row.name, each.corner, f"{each.value:.4g}", limit or "", "yes" if each.met else "no"))
+    text += _table(("bench", "row", "corner", "figure", "limit", "met"), lines)
+
+    text += ["", "## Every corner", ""]
+    lines = []
+    for noise, droop, drive in by_corner(benches):
+        lines.append((
+            noise.run.corner.name,
+            f"{noise.figure('noise_low_na'):.1f}",
+            f"{noise.figure('noise_zero_na'):.1f}",
+            f"{noise.figure('noise_high_na'):.1f}",
+            f"{noise.figure('dynamic_range_db'):.2f}",
+            f"{noise.figure('trnoise_na'):.1f}",
+            f"{noise.seconds:.1f}",
+            f"{droop.figure('high_pct'):.4f}",
+            f"{droop.figure('low_pct'):.4f}",
+            f"{droop.figure('iin_max'):.3f}",
+            f"{droop.seconds:.1f}",
+            f"{drive.figure('gate_v'):.3f}",
+            f"{drive.figure('overdrive_v'):+.3f}",
+            f"{drive.figure('switch_kohm'):.4g}",
+        ))
+    text += _table(("corner", "noise at -8 uA nA", "at 0 nA", "at +8 uA nA", "dynamic range dB", "trnoise nA",
+                    "noise run s", "droop at +8 uA %", "at -8 uA %", "droop input pin V", "droop run s",
+                    "own drive: gate switch gate V", "overdrive V", "switch kOhm"), lines)
+
+    simulated, calculated, ratio, met = comparison
+    text += [
+        "",
+        "## Noise at tt against kT/C",
+        "",
+        f"The bench's stored noise at zero input, {simulated:.1f} nA, against sqrt(kT/C) gm = {calculated:.1f} nA "
+        f"from an operating point at 1.32 vdd (`hand.op_deck`): {ratio:.3f}, "
+        f"{'inside' if met else 'OUTSIDE'} {NOISE_AGREEMENT[0]:g} to {NOISE_AGREEMENT[1]:g}.",
+        "",
+    ]
+    return "\n".join(text)
+
+
+def commit_name():
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if found.returncode != 0:
+        raise SizingError(f"git rev-parse failed: {found.stderr.strip()}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def run(workers=2, level=None, base=RUNS, out=REPORT):
+    corners = runner.corners()
+    rows = spec_rows()
+    results = runner.run_all(runs(corners, level), workers, base)
+    benches = grouped(results)
+
+    typical = next(result for result in benches["noise"] if result.run.corner.name == "tt")
+    point = hand_point(runner.corner("tt"), workers, base)
+    simulated, calculated = typical.figure("noise_zero_na"), noise_by_hand(point)
+    met, ratio = noise_against_hand(simulated, calculated)
+
+    command = f"python -m alkmirrorkit.sizing.stretch --workers {workers}" + (
+        f" --level {level:g}" if level is not None else "")
+    worsts = judged(benches, rows)
+    text = report(benches, worsts, (simulated, calculated, ratio, met), command, commit_name(), level)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    print(text)
+    if not met:
+        raise SizingError(f"stored noise at tt is {ratio:.3f} times kT/C, outside {NOISE_AGREEMENT}")
+    return worsts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.stretch",
+                                     description="noise and droop benches at every corner")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--level", type=float, default=None,
+                        help="held level of the input and gate switches, in vdd (1.32 when left out)")
+    parser.add_argument("--out", default=REPORT)
+    arguments = parser.parse_args(argv)
+    try:
+        run(arguments.workers, arguments.level, out=arguments.out)
+    except AlkError as error:
+        print(f"stretch: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
