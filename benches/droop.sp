@@ -10,7 +10,8 @@ vground vss 0 0
 iref ibias 0 {vref}
 
 * input steered make-before-break between the pin and a dump near the node voltage, on the stretched clock
-vlevel level 0 PWL(0 8 199.9n 8 200n -8)
+* no input in the first period, whose sample phase has no output phase before it to close the input switch early
+vlevel level 0 PWL(0 0 99.9n 0 100n 8 199.9n 8 200n -8)
 vsteer steer 0 PULSE(0 1 3n 0.4n 0.4n 21n 100n)
 binput 0 iin I = v(level) * 1u * v(steer)
 bdump 0 dump I = v(level) * 1u * (1 - v(steer))
@@ -40,10 +41,12 @@ vlphi2 lphi2 0 PULSE(0 {vdd} 3n 0.2n 0.2n 21.8n 100n)
 set num_threads=1
 tran 0.05n 400n 0 0.25n
 
-* the second period of each level, read where a normal output phase ends and 50 ns later
+* each level's last period, read where a normal output phase ends, 25 ns later and 50 ns later
 meas tran high_start find i(vmeas) at=148.8n
+meas tran high_middle find i(vmeas) at=173.8n
 meas tran high_end find i(vmeas) at=198.8n
 meas tran low_start find i(vmeas) at=348.8n
+meas tran low_middle find i(vmeas) at=373.8n
 meas tran low_end find i(vmeas) at=398.8n
 meas tran pin_low min v(iin) from=50n to=400n
 meas tran pin_high max v(iin) from=50n to=400n
@@ -55,9 +58,18 @@ let droop_pct = high_pct
 if low_pct > high_pct
   let droop_pct = low_pct
 end
+
+* the second half of the window alone, once the output's own settling has died away
+let high_late_pct = abs(high_end - high_middle) / 16u * 100
+let low_late_pct = abs(low_end - low_middle) / 16u * 100
+let late_pct = high_late_pct
+if low_late_pct > high_late_pct
+  let late_pct = low_late_pct
+end
 echo "droop_pct = $&droop_pct"
 echo "high_pct = $&high_pct"
 echo "low_pct = $&low_pct"
+echo "late_pct = $&late_pct"
 echo "iin_min = $&pin_low"
 echo "iin_max = $&pin_high"
 echo "ibias_min = $&bias_low"

@@ -17,7 +17,7 @@ SPECS = {"dynamic_range": ("noise", "dynamic_range_db"), "droop": ("droop", "dro
 FIGURES = {
     "noise": ("noise_na", "dynamic_range_db", "trnoise_na", "noise_low_na", "noise_zero_na", "noise_high_na",
               "gm_zero_us", "iin_min", "iin_max", "ibias_min"),
-    "droop": ("droop_pct", "high_pct", "low_pct", "iin_min", "iin_max", "ibias_min"),
+    "droop": ("droop_pct", "high_pct", "low_pct", "late_pct", "iin_min", "iin_max", "ibias_min"),
     "drive": ("gate_v", "overdrive_v", "switch_kohm"),
 }
 PINS = (
@@ -198,6 +198,7 @@ def report(benches, worsts, comparison, command, commit, level):
             f"{noise.seconds:.1f}",
             f"{droop.figure('high_pct'):.4f}",
             f"{droop.figure('low_pct'):.4f}",
+            f"{droop.figure('late_pct'):.4f}",
             f"{droop.figure('iin_max'):.3f}",
             f"{droop.seconds:.1f}",
             f"{drive.figure('gate_v'):.3f}",
@@ -205,7 +206,7 @@ def report(benches, worsts, comparison, command, commit, level):
             f"{drive.figure('switch_kohm'):.4g}",
         ))
     text += _table(("corner", "noise at -8 uA nA", "at 0 nA", "at +8 uA nA", "dynamic range dB", "trnoise nA",
-                    "noise run s", "droop at +8 uA %", "at -8 uA %", "droop input pin V", "droop run s",
+                    "noise run s", "droop at +8 uA %", "at -8 uA %", "second 25 ns %", "droop input pin V", "droop run s",
                     "own drive: gate switch gate V", "overdrive V", "switch kOhm"), lines)
 
     simulated, calculated, ratio, met = comparison
