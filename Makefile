@@ -6,7 +6,7 @@ BLOCKS := $(sort $(shell grep -lE '^kind: (block|netlist)' $(CELLS)))
 LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level booster bench sweep optimise test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level booster stretch bench sweep optimise test pytest pending misses clean
 
 all: views
 
@@ -54,6 +54,9 @@ level: venv
 
 booster: venv
 	$(RUN) booster
+
+stretch: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.stretch --workers 2
 
 bench: venv
 	$(RUN) bench --runs 8 $(LAYOUTS) $(SWEEP)

@@ -35,6 +35,7 @@ make test
 | `make sweep` | the switch-to-dummy ratio sweep at tt, `build/sizing/sweep.md` and `sweep.png` |
 | `make level` | the lowest switch gate level at every corner, `build/sizing/level.md` |
 | `make booster` | the clock booster's boost at tt and current at ff, 1.3 V, 85 C against hand figures, `build/sizing/booster.md` |
+| `make stretch` | the noise bench with the switch drive held at fixed levels and the droop bench at every corner, the drive's own gate switch level at DC, and the stored noise at tt against kT/C, `build/sizing/stretch.md` |
 | `make optimise` | the seeded sizing search over the memory cell at every corner, least planned area meeting gain, settling, supply current, area and the input pin with a margin, `build/sizing/optimise.md` |
 | `make cellsweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
 | `make test` | tests, views, ring check, sign-off, sweep, open rows and known misses |
