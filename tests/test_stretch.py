@@ -174,19 +174,32 @@ def at_tt(tmp_path_factory):
             runner.Run("own", cell.deck("noise"), corner),
         ]
         held, own = runner.run_many(runs, workers=2, base=base)
-        point = stretch.hand_point(corner, workers=1, base=str(base))
-    return held, own, point
+        points = stretch.hand_points(corner, workers=2, base=str(base))
+    return held, own, points
 
 
 def test_noise_at_tt_against_kt_over_c(at_tt):
-    held, _, point = at_tt
-    met, ratio = stretch.noise_against_hand(held.figure("noise_zero_na"), stretch.noise_by_hand(point))
-    assert met, ratio
+    held, _, points = at_tt
+    compared = stretch.comparisons(held, points)
+    assert [row[0] for row in compared] == ["noise_zero_na", "noise_high_na"]
+    for name, simulated, calculated, ratio, met in compared:
+        assert met, (name, ratio)
+
+
+def test_the_largest_level_is_the_compared_one_at_tt(at_tt):
+    held, _, _ = at_tt
+    assert held.figure("noise_na") == held.figure("noise_high_na")
 
 
 def test_noise_bench_transconductance_against_the_device(at_tt):
-    held, _, point = at_tt
-    assert held.figure("gm_zero_us") == pytest.approx(point["memory_gm"] * 1e6, rel=0.05)
+    held, _, points = at_tt
+    assert held.figure("gm_zero_us") == pytest.approx(points["noise_zero_na"]["memory_gm"] * 1e6, rel=0.05)
+
+
+def test_comparison_refuses_a_run_without_the_figure():
+    point = hand.Point(runner.corner("tt"), 20e-6, 1.584, {"memory_gm": 4e-4, "memory_cgg": 90e-15, "hold_c": 150e-15})
+    with pytest.raises(SizingError, match="printed no figure noise_high_na"):
+        stretch.comparisons(result("tt", noise_zero_na=75.0), {"noise_zero_na": point, "noise_high_na": point})
 
 
 def test_noise_bench_refuses_the_unclocked_drive(at_tt):

@@ -28,6 +28,7 @@ PINS = (
 
 # the bench's noise over the plain kT/C figure; the bias source, its reference and the cascodes add their own
 NOISE_AGREEMENT = (1.2, 1.8)
+COMPARED = {"noise_zero_na": 0.0, "noise_high_na": 8e-6}
 
 GATE_SWITCH = "@m.xdut.xgate_switch.xma.msky130_fd_pr__nfet_01v8_lvt"
 
@@ -124,9 +125,21 @@ def noise_against_hand(simulated_na, hand_na, bounds=NOISE_AGREEMENT):
     return booster.agrees(simulated_na, hand_na, "stored noise at tt against kT/C", bounds)
 
 
-def hand_point(corner, workers=2, base=RUNS):
-    return hand.operating_points([corner], hand.vh_nominal, currents=(hand.BIAS,), workers=workers,
-                                 base=f"{base}/hand")[0]
+def hand_points(corner, workers=2, base=RUNS):
+    """Operating points of the cell held at 1.32 vdd at each compared input, for the hand figure."""
+    currents = tuple(hand.BIAS + current for current in COMPARED.values())
+    points = hand.operating_points([corner], hand.vh_nominal, currents=currents, workers=workers, base=f"{base}/hand")
+    return dict(zip(COMPARED, points))
+
+
+def comparisons(typical, points):
+    """Each compared noise figure of the tt run beside sqrt(kT/C) gm at the same input."""
+    rows = []
+    for name, point in points.items():
+        simulated, calculated = typical.figure(name), noise_by_hand(point)
+        met, ratio = noise_against_hand(simulated, calculated)
+        rows.append((name, simulated, calculated, ratio, met))
+    return rows
 
 
 def grouped(results):
@@ -209,17 +222,19 @@ def report(benches, worsts, comparison, command, commit, level):
                     "noise run s", "droop at +8 uA %", "at -8 uA %", "second 25 ns %", "droop input pin V", "droop run s",
                     "own drive: gate switch gate V", "overdrive V", "switch kOhm"), lines)
 
-    simulated, calculated, ratio, met = comparison
     text += [
         "",
         "## Noise at tt against kT/C",
         "",
-        f"The bench's stored noise at zero input, {simulated:.1f} nA, against sqrt(kT/C) gm = {calculated:.1f} nA "
-        f"from an operating point at 1.32 vdd (`hand.op_deck`): {ratio:.3f}, "
-        f"{'inside' if met else 'OUTSIDE'} {NOISE_AGREEMENT[0]:g} to {NOISE_AGREEMENT[1]:g}.",
+        "The hand figure is sqrt(kT/C) gm from an operating point of the cell held at 1.32 vdd (`hand.op_deck`) at "
+        f"the same input. The bench over the hand figure must lie between {NOISE_AGREEMENT[0]:g} and "
+        f"{NOISE_AGREEMENT[1]:g}.",
         "",
     ]
-    return "\n".join(text)
+    lines = [(name, f"{simulated:.1f}", f"{calculated:.1f}", f"{ratio:.3f}", "yes" if met else "no")
+             for name, simulated, calculated, ratio, met in comparison]
+    text += _table(("figure", "bench nA", "hand nA", "bench over hand", "inside"), lines)
+    return "\n".join(text) + "\n"
 
 
 def commit_name():
@@ -237,19 +252,18 @@ def run(workers=2, level=None, base=RUNS, out=REPORT):
     benches = grouped(results)
 
     typical = next(result for result in benches["noise"] if result.run.corner.name == "tt")
-    point = hand_point(runner.corner("tt"), workers, base)
-    simulated, calculated = typical.figure("noise_zero_na"), noise_by_hand(point)
-    met, ratio = noise_against_hand(simulated, calculated)
+    compared = comparisons(typical, hand_points(runner.corner("tt"), workers, base))
 
     command = f"python -m alkmirrorkit.sizing.stretch --workers {workers}" + (
         f" --level {level:g}" if level is not None else "")
     worsts = judged(benches, rows)
-    text = report(benches, worsts, (simulated, calculated, ratio, met), command, commit_name(), level)
+    text = report(benches, worsts, compared, command, commit_name(), level)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(text)
-    if not met:
-        raise SizingError(f"stored noise at tt is {ratio:.3f} times kT/C, outside {NOISE_AGREEMENT}")
+    outside = [f"{name} {ratio:.3f}" for name, _, _, ratio, met in compared if not met]
+    if outside:
+        raise SizingError(f"stored noise at tt against kT/C outside {NOISE_AGREEMENT}: {', '.join(outside)}")
     return worsts
 
 
