@@ -246,6 +246,7 @@ def commit_name():
 
 
 def run(workers=2, level=None, base=RUNS, out=REPORT):
+    commit = commit_name()
     corners = runner.corners()
     rows = spec_rows()
     results = runner.run_all(runs(corners, level), workers, base)
@@ -257,7 +258,7 @@ def run(workers=2, level=None, base=RUNS, out=REPORT):
     command = f"python -m alkmirrorkit.sizing.stretch --workers {workers}" + (
         f" --level {level:g}" if level is not None else "")
     worsts = judged(benches, rows)
-    text = report(benches, worsts, compared, command, commit_name(), level)
+    text = report(benches, worsts, compared, command, commit, level)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(text)
