@@ -4,9 +4,10 @@ RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
 BLOCKS := $(sort $(shell grep -lE '^kind: (block|netlist)' $(CELLS)))
 LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
+CAPS := $(sort $(shell grep -lE '^kind: cap' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level booster stretch bench sweep optimise test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster stretch bench sweep optimise test pytest pending misses clean
 
 all: views
 
@@ -31,8 +32,9 @@ spice: venv
 signoff: views
 	signoff run signoff/si_memory.toml
 
+# a MIM capacitor has no guard ring to check
 ringcheck: gds
-	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(LAYOUTS))
+	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(filter-out $(CAPS),$(LAYOUTS)))
 
 # one build per description, so a refused one leaves the rest to be judged
 cellsweep: venv
@@ -51,6 +53,9 @@ size: venv views
 
 level: venv
 	$(RUN) level
+
+level-drive: venv
+	$(RUN) level --drive booster
 
 booster: venv
 	$(RUN) booster
