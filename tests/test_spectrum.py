@@ -146,3 +146,8 @@ def test_ngspice_failure_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(spectrum, "deck", lambda samples: "rkeep keep 0 1\n.control\nfft nothing\n.endc\n.end\n")
     with pytest.raises(SizingError, match="runs failed"):
         spectrum.ngspice_thd(tone(), base=tmp_path)
+
+
+def test_harmonic_bins_need_no_folding():
+    assert list(spectrum.HARMONIC_BINS.values()) == list(range(6, 31, 3))
+    assert max(spectrum.HARMONIC_BINS.values()) < spectrum.LENGTH // 2

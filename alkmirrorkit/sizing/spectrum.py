@@ -13,8 +13,6 @@ RUNS = "build/sizing/runs/spectrum"
 
 # harmonics 2 to 10 of bin 3 land on bins 6 to 30, below the folding bin, so none is folded here
 HARMONIC_BINS = {order: FUNDAMENTAL * order for order in ORDERS}
-if max(HARMONIC_BINS.values()) >= LENGTH // 2:
-    raise SizingError("a harmonic lies past the folding bin; the ngspice spectrum would have to be folded")
 
 
 def deck(samples):
