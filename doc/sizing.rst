@@ -366,13 +366,13 @@ On commit 5785478, 3 of 12 trials were feasible, and the least area estimate amo
 Noise and droop benches
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/noise.sp`` holds the cell in its sample phase at DC, with ``phi1`` and ``phi1a`` at vdd and ``phi2`` at 0, and integrates ngspice's noise at the memory gate from 1 kHz to 100 GHz at -8 uA, 0 and +8 uA of input. In a probe of the deck at tt, flicker noise was 0.25% of that noise power, the band from 1 Hz to 1 kHz would have added 0.12%, and the band above 10 GHz held 0.4%. The transconductance at each level is a 100 nA step of a DC sweep of the input current over the gate voltage step that it causes, so the deck reads no device name. The stored current noise is the gate noise times that transconductance. ``noise_na`` is the largest of the three levels, and ``dynamic_range_db`` sets the 5.657 uA rms of the 8 uA sine against it. ``trnoise_na`` is the amplitude that a trnoise current source with 50 ns steps needs to put the same rms into each sample. ngspice interpolates trnoise linearly between its steps, and the cell keeps the value 24 ns into a step, where the variance is 0.52^2 + 0.48^2 = 0.50 of the source's own. A check run of 4,000 steps gave 0.49.
+``benches/noise.sp`` holds the cell in its sample phase at DC, with ``phi1`` and ``phi1a`` at vdd and ``phi2`` at 0, and integrates ngspice's noise at the memory gate from 1 kHz to 100 GHz at -8 uA, 0 and +8 uA of input. In a probe of the deck at tt, flicker noise was 0.4% of that noise power, the band from 1 Hz to 1 kHz would have added 0.12%, and the band above 10 GHz held 0.6%. The transconductance at each level is a 100 nA step of a DC sweep of the input current over the gate voltage step that it causes, so the deck reads no device name. The stored current noise is the gate noise times that transconductance. ``noise_na`` is the largest of the three levels, and ``dynamic_range_db`` sets the 5.657 uA rms of the 8 uA sine against it. ``trnoise_na`` is the amplitude that a trnoise current source with 50 ns steps needs to put the same rms into each sample. ngspice interpolates trnoise linearly between its steps, and the cell keeps the value 24 ns into a step, where the variance is 0.52^2 + 0.48^2 = 0.50 of the source's own. A check run of 4,000 steps gave 0.49.
 
-Without a clock the cell's own drive cannot boost. At DC it leaves the gate switch's gate between 0.974 V and 1.300 V, at or below vdd. At ss, 1.1 V, -40 C the switch is then 0.33 V below its threshold, with 2.2 GOhm between the memory gate and the cell node, so it does not conduct and the memory gate does not follow the node. At five more corners, all cold but for ss, 1.1 V, 85 C, the switch sits below its threshold at +8 uA, with 85 kOhm to 19 MOhm. A probe of the noise analysis with the drive at DC, run on the working tree before the bench got its refusal, gave a transconductance step of 814 uS at ss, 1.1 V, -40 C against the memory device's 419 uS, and a negative one at ss, 1.1 V, 85 C and +8 uA. Where the switch still conducts (8 kOhm to 62 kOhm), the probe's stored noise at +8 uA came out up to 49% under the figure with the gate switch held at 1.25 vdd (tt, 1.1 V, 85 C), and 27% under it at tt. The bench therefore stops with an error when the gate switch's gate is less than 0.1 V above vdd. It runs with ``benches/held_drive.spice`` in place of the drive, which holds the input and gate switches at ``vh`` (1.32 vdd unless given) and the dummy and output switch off, through ``cell.deck("noise", held=True)``. With the cell's own drive it stops at every corner, so it is not a ``[[bench]]`` of the sign-off run.
+Without a clock the cell's own drive cannot boost. At DC it leaves the gate switch's gate between 0.974 V and 1.300 V, at or below vdd. At ss, 1.1 V, -40 C the switch is then 0.33 V below its threshold, with 1.6 GOhm between the memory gate and the cell node, so it does not conduct and the memory gate does not follow the node. At five more corners, all cold but for ss, 1.1 V, 85 C, the switch sits below its threshold at +8 uA, with 64 kOhm to 16 MOhm. A probe of the same analysis with the drive at DC and without the refusal gave a transconductance step of 819 uS at ss, 1.1 V, -40 C against the memory device's 419 uS, and a negative one at ss, 1.1 V, 85 C and +8 uA. Where the switch still conducts (5.9 kOhm to 46 kOhm), the probe's stored noise at +8 uA came out up to 47% under the figure with the gate switch held at 1.25 vdd (tt, 1.1 V, 85 C), and 26% under it at tt. The bench therefore stops with an error when the gate switch's gate is less than 0.1 V above vdd. It runs with ``benches/held_drive.spice`` in place of the drive, which holds the input and gate switches at ``vh`` (1.32 vdd unless given) and the dummy and output switch off, through ``cell.deck("noise", held=True)``. With the cell's own drive it stops at every corner, so it is not a ``[[bench]]`` of the sign-off run.
 
-``benches/droop.sp`` stretches the clocks of the cell under test to 100 ns periods with a 72 ns output phase, and keeps the load cell in its sample phase for the whole of that phase. After a power-on period without input it samples +8 uA for one period and -8 uA for two. In the last period of each level it reads the output current 20.8 ns into the output phase, where the transfer bench reads it, and again 50 ns later. ``droop_pct`` is the larger change as a share of the 16 uA full-scale range, and ``late_pct`` is the larger change over the second 25 ns alone. The plan's budget for the dummy gate reads full scale as the 8 uA amplitude (7 mV for 16 nA, "the droop row's 0.2%"), and on that reading every droop figure below doubles. The power-on period has no input, because its sample phase has no output phase before it to close the input switch early, and in the bench's first version a +8 uA input there drove the pin to 6.0 V at tt, 1.1 V, -40 C.
+``benches/droop.sp`` stretches the clocks of the cell under test to 100 ns periods with a 72 ns output phase, and keeps the load cell in its sample phase for the whole of that phase. After a power-on period without input it samples +8 uA for one period and -8 uA for two. In the last period of each level it reads the output current 20.8 ns into the output phase, where the transfer bench reads it, and again 50 ns later. ``droop_pct`` is the larger change as a share of the 16 uA full-scale range, and ``late_pct`` is the larger change over the second 25 ns alone. The plan's budget for the dummy gate reads full scale as the 8 uA amplitude (7 mV for 16 nA, "the droop row's 0.2%"), and on that reading every droop figure below doubles. The power-on period has no input, because its sample phase has no output phase before it to close the input switch early. In the bench's first version, on the cell of commit 6f47069, a +8 uA input there drove the pin to 6.0 V at tt, 1.1 V, -40 C.
 
-``python -m alkmirrorkit.sizing.stretch --workers 2`` (``make stretch``) on commit 0f34b43 ran both benches and the drive at DC at all 13 corners, one run folder a run under ``build/sizing/runs/stretch``, and wrote ``build/sizing/stretch.md``. The noise bench there ran with the held drive at 1.32 vdd. ``--level 1.22``, just under the drive's lowest level of 1.217 vdd, ran on commit 127ec20, whose benches are the same. Run times are one ngspice thread a run, two runs at a time.
+``python -m alkmirrorkit.sizing.stretch --workers 2`` (``make stretch``) on commit a76c6f0, which has main's wider gate switch and stronger drive, ran both benches and the drive at DC at all 13 corners, one run folder a run under ``build/sizing/runs/stretch``, and wrote ``build/sizing/stretch.md``. The noise bench there ran with the held drive at 1.32 vdd. A second run with ``--level 1.22``, just under the drive's lowest level of 1.227 vdd, followed on the same commit. Run times are one ngspice thread a run, two runs at a time, on a shared machine. The probes in this section ran on the same tree. The same run on commit 0f34b43, with the earlier cell, found a dynamic range of 34.42 dB at worst and a droop of 0.341% at ss, 1.1 V, 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -382,27 +382,27 @@ Without a clock the cell's own drive cannot boost. At DC it leaves the gate swit
      - Limit
      - Run time a corner
    * - dynamic range, held drive at 1.32 vdd
-     - 34.42 dB (ff, 1.3 V, 85 C, 107.6 nA at +8 uA); 34.42 dB to 36.38 dB
+     - 34.38 dB (ff, 1.3 V, 85 C, 108.1 nA at +8 uA); 34.38 dB to 36.30 dB
      - 54 dB, stretch
-     - 1.9 s to 4.6 s
+     - 1.9 s to 4.8 s
    * - dynamic range, held drive at 1.22 vdd
-     - 34.46 dB (ff, 1.3 V, 85 C)
+     - 34.41 dB (ff, 1.3 V, 85 C)
      - 54 dB, stretch
-     - 1.6 s to 4.4 s
+     - 2.1 s to 4.3 s
    * - trnoise amplitude for the noisy FFT run
-     - 152.0 nA (ff, 1.3 V, 85 C)
+     - 152.7 nA (ff, 1.3 V, 85 C)
      -
      -
    * - droop over 50 ns
-     - 0.341% (ss, 1.1 V, 85 C, at -8 uA); over 0.2% also at ff, 1.1 V, 85 C (0.242%) and ff, 1.3 V, 85 C (0.222%)
+     - 0.297% (ff, 1.1 V, 85 C, at +8 uA); over 0.2% also at ff, 1.3 V, 85 C (0.284%), ss, 1.1 V, 85 C (0.230%) and ss, 1.1 V, -40 C (0.2002%)
      - 0.2%, stretch
-     - 23.7 s to 29.9 s
+     - 24.1 s to 37.1 s over both runs
    * - droop over the second 25 ns
-     - 0.054% (ff, 1.3 V, 85 C)
+     - 0.083% (ff, 1.3 V, 85 C)
      -
      -
    * - input pin in the droop bench
-     - 0.181 V to 0.787 V
+     - 0.173 V to 0.727 V
      - inside the rails
      -
    * - ``ibias`` pin, both benches
@@ -410,16 +410,16 @@ Without a clock the cell's own drive cannot boost. At DC it leaves the gate swit
      - 0.3 V
      -
 
-The dynamic range misses its stretch row by 17.6 dB to 19.6 dB. The hand analysis above gave 37.3 dB to 47.0 dB from kT/C alone at 12 uA and 28 uA of memory current, and the bench's noise is 1.45 times kT/C at tt (see below). The held level hardly matters at the worst corner. At ss, 1.1 V, -40 C the noise at +8 uA falls from 85.8 nA to 70.9 nA at 1.22 vdd, because the gate switch barely conducts there at that level, while the drive reaches 1.278 vdd at that corner.
+The dynamic range misses its stretch row by 17.7 dB to 19.6 dB. The hand analysis above gave 37.3 dB to 47.0 dB from kT/C alone at 12 uA and 28 uA of memory current, and the bench's noise is 1.45 times kT/C at tt (see below). The held level hardly matters at the worst corner. At ss, 1.1 V, -40 C the noise at +8 uA falls from 86.6 nA to 71.7 nA at 1.22 vdd, because the gate switch barely conducts there at that level, while the drive reaches 1.294 vdd at that corner.
 
-Two probes of the droop deck with extra measure lines, on the working tree of this change, show two mechanisms. At ss, 1.1 V, 85 C the memory cascode gate is still recovering from the kick of the output phase's node step when the window opens (845.4 mV against 846.4 mV settled), and the held output moves by 46 nA in the next 11 ns and by 1.4 nA over the window's second half. There the droop is the tail of the output's own settling, which the transfer bench's read point also sees. At ff, 1.3 V, 85 C the dummy gate falls by 9.3 mV over the window as its node leaks, and the held output drifts steadily by about 8.6 nA every 25 ns, the case of row 28 of the design review. A second droop run at tt with ``reltol=1e-5``, ``abstol=1e-14`` and ``chgtol=1e-18`` in place of ``1e-4``, ``1e-13`` and ``1e-17`` gave 0.04918% against 0.04909%.
+Probes of the droop deck with extra measure lines show two mechanisms. At ss, 1.1 V, 85 C the memory cascode gate is still recovering from the kick of the output phase's node step when the window opens (845.6 mV against 846.4 mV settled), and the held output moves by 30 nA in the next 11 ns and by 1.1 nA over the window's second half. There the droop is the tail of the output's own settling, which the transfer bench's read point also sees. At ff, 1.1 V, 85 C, the worst corner, both act. The output recovers by 30 nA in the first 11 ns, and then drifts steadily by about 12 nA every 25 ns as the dummy gate falls by 8.7 mV over the window, the case of row 28 of the design review. A second droop run at tt with ``reltol=1e-5``, ``abstol=1e-14`` and ``chgtol=1e-18`` in place of ``1e-4``, ``1e-13`` and ``1e-17`` gave 0.04387% against 0.04384%.
 
-The droop bench is a ``[[bench]]`` of ``signoff/si_memory.toml``, since it takes under 40 s a corner with the drive. ``signoff sim signoff/si_memory.toml droop --corner tt --schematic`` on commit 51df48d gave 0.0491% in 25 s, and at ss, 1.1 V, 85 C it gave 0.341% in 24 s and reported the stretch row missed. Its 13 runs add about 5.5 minutes of CPU to ``signoff run``, about 2.7 minutes on two cores. The whole ``signoff run`` was not repeated with it.
+The droop bench is a ``[[bench]]`` of ``signoff/si_memory.toml``, since it takes under 40 s a corner with the drive. ``signoff sim signoff/si_memory.toml droop --corner tt --schematic`` on commit a76c6f0 gave 0.0438% in 34 s, and at ff, 1.1 V, 85 C it gave 0.296% in 22 s and reported the stretch row missed. Its 13 runs add about 6 minutes of CPU to ``signoff run``, about 3 minutes on two cores. The whole ``signoff run`` was not repeated with it, so its time in CI with main's booster bench also in the run was not measured.
 
 Stored noise against kT/C
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The hand figure is sqrt(kT/C) gm, with C the hold capacitor and the memory gate capacitance, both from an ``op`` run of the cell held at 1.32 vdd at the same input (``hand.op_deck``). ``tests/test_stretch.py`` compares it with the bench's noise at tt at zero input and at +8 uA, where ``noise_na`` is taken, and fails outside 1.2 to 1.8 times, which excludes a factor of 2 either way from the measured 1.45 and 1.39. The same test holds the deck's transconductance step within 5% of the device's gm. The figures are from the stretch run above.
+The hand figure is sqrt(kT/C) gm, with C the hold capacitor and the memory gate capacitance, both from an ``op`` run of the cell held at 1.32 vdd at the same input (``hand.op_deck``). ``tests/test_stretch.py`` compares it with the bench's noise at tt at zero input and at +8 uA, where ``noise_na`` is taken, and fails outside 1.2 to 1.8 times, which excludes a factor of 2 either way from the measured 1.45 and 1.40. The same test holds the deck's transconductance step within 5% of the device's gm. The figures are from the stretch run above.
 
 .. list-table::
    :header-rows: 1
@@ -440,13 +440,13 @@ The hand figure is sqrt(kT/C) gm, with C the hold capacitor and the memory gate 
      - 53.5 nA
      - 73.2 nA
    * - bench
-     - 77.5 nA (``noise_zero_na``), gm step 398 uS
-     - 101.9 nA (``noise_na``)
+     - 77.7 nA (``noise_zero_na``), gm step 398 uS
+     - 102.4 nA (``noise_na``)
    * - bench over hand
-     - 1.450
-     - 1.391
+     - 1.454
+     - 1.399
 
-A probe of the noise deck at tt with ngspice's breakdown by device, on the deck of commit 127ec20, split the 194.7 uV at the memory gate with no input. The memory device gave 140.0 uV, 1.06 times kT/C on its own and 52% of the noise power. The bias source gave 12%, its reference diode 10%, the gate switch 9%, the memory cascode 9% and the bias cascode 8%.
+A probe of the noise deck at tt with ngspice's breakdown by device split the 195 uV at the memory gate with no input. The memory device gave 139.0 uV, 1.05 times kT/C on its own and 51% of the noise power. The bias source gave 12%, its reference diode 10%, the memory cascode, the gate switch and the bias cascode 9% each.
 
 THD against ngspice's FFT
 ~~~~~~~~~~~~~~~~~~~~~~~~~
