@@ -7,7 +7,7 @@ LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster bench sweep optimise test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster stretch bench sweep optimise test pytest pending misses clean
 
 all: views
 
@@ -59,6 +59,9 @@ level-drive: venv
 
 booster: venv
 	$(RUN) booster
+
+stretch: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.stretch --workers 2
 
 bench: venv
 	$(RUN) bench --runs 8 $(LAYOUTS) $(SWEEP)
