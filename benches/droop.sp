@@ -52,16 +52,17 @@ meas tran pin_low min v(iin) from=50n to=400n
 meas tran pin_high max v(iin) from=50n to=400n
 meas tran bias_low min v(ibias) from=50n to=400n
 
-let high_pct = abs(high_end - high_start) / 16u * 100
-let low_pct = abs(low_end - low_start) / 16u * 100
+* full scale is the 8 uA peak input, as in the dynamic range row
+let high_pct = abs(high_end - high_start) / 8u * 100
+let low_pct = abs(low_end - low_start) / 8u * 100
 let droop_pct = high_pct
 if low_pct > high_pct
   let droop_pct = low_pct
 end
 
 * the second half of the window alone, once the output's own settling has died away
-let high_late_pct = abs(high_end - high_middle) / 16u * 100
-let low_late_pct = abs(low_end - low_middle) / 16u * 100
+let high_late_pct = abs(high_end - high_middle) / 8u * 100
+let low_late_pct = abs(low_end - low_middle) / 8u * 100
 let late_pct = high_late_pct
 if low_late_pct > high_late_pct
   let late_pct = low_late_pct

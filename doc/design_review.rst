@@ -201,7 +201,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - medium
      - A short pfet leaks off a boosted dummy gate. A 0.42/0.35 pfet leaks 64 nA at ff, 1.3 V, 85 C, which lowers an 8 fF node by about 0.23 V over the dummy's 29 ns on-time. Even the earlier 50 mV bound would move the held current by an estimated 110 nA, far past the droop row.
      - Ripple and drift on the dummy gate are bounded at 7 mV over its whole on-time, and pfets on boosted nodes are at least 0.5 um long.
-     - The booster bench's ripple figure, and ``benches/droop.sp``, a ``[[bench]]`` of ``signoff run``. In project runs at all 13 corners the dummy gate fell 8.7 mV over a 50 ns hold at ff, 1.1 V, 85 C, and the held output drifted by about 12 nA every 25 ns there. The droop row is missed at four corners (``doc/sizing.rst``, Noise and droop benches).
+     - The booster bench's ripple figure, and ``benches/droop.sp``, a ``[[bench]]`` of ``signoff run``. In project runs at all 13 corners the dummy gate fell 8.7 mV over a 50 ns hold at ff, 1.1 V, 85 C, and the held output drifted by about 12 nA every 25 ns there. The droop row is missed at four corners (Sizing study, Noise and droop benches).
    * - 29
      - low
      - A real reference sink loses bias at ss, 1.1 V, -40 C. The ``ibias`` pin sat at 0.147 V there, where an nfet 4/1 mirror sinks 4.37 uA instead of 5 uA and the bias falls to about 17.5 uA. The ideal sink of the benches hides it.

@@ -370,7 +370,7 @@ Noise and droop benches
 
 Without a clock the cell's own drive cannot boost. At DC it leaves the gate switch's gate between 0.974 V and 1.300 V, at or below vdd. At ss, 1.1 V, -40 C the switch is then 0.33 V below its threshold, with 1.6 GOhm between the memory gate and the cell node, so it does not conduct and the memory gate does not follow the node. At five more corners, all cold but for ss, 1.1 V, 85 C, the switch sits below its threshold at +8 uA, with 64 kOhm to 16 MOhm. A probe of the same analysis with the drive at DC and without the refusal gave a transconductance step of 819 uS at ss, 1.1 V, -40 C against the memory device's 419 uS, and a negative one at ss, 1.1 V, 85 C and +8 uA. Where the switch still conducts (5.9 kOhm to 46 kOhm), the probe's stored noise at +8 uA came out up to 47% under the figure with the gate switch held at 1.25 vdd (tt, 1.1 V, 85 C), and 26% under it at tt. The bench therefore stops with an error when the gate switch's gate is less than 0.1 V above vdd. It runs with ``benches/held_drive.spice`` in place of the drive, which holds the input and gate switches at ``vh`` (1.32 vdd unless given) and the dummy and output switch off, through ``cell.deck("noise", held=True)``. With the cell's own drive it stops at every corner, so it is not a ``[[bench]]`` of the sign-off run.
 
-``benches/droop.sp`` stretches the clocks of the cell under test to 100 ns periods with a 72 ns output phase, and keeps the load cell in its sample phase for the whole of that phase. After a power-on period without input it samples +8 uA for one period and -8 uA for two. In the last period of each level it reads the output current 20.8 ns into the output phase, where the transfer bench reads it, and again 50 ns later. ``droop_pct`` is the larger change as a share of the 16 uA full-scale range, and ``late_pct`` is the larger change over the second 25 ns alone. The plan's budget for the dummy gate reads full scale as the 8 uA amplitude (7 mV for 16 nA, "the droop row's 0.2%"), and on that reading every droop figure below doubles. The power-on period has no input, because its sample phase has no output phase before it to close the input switch early. In the bench's first version, on the cell of commit 6f47069, a +8 uA input there drove the pin to 6.0 V at tt, 1.1 V, -40 C.
+``benches/droop.sp`` stretches the clocks of the cell under test to 100 ns periods with a 72 ns output phase, and keeps the load cell in its sample phase for the whole of that phase. After a power-on period without input it samples +8 uA for one period and -8 uA for two. In the last period of each level it reads the output current 20.8 ns into the output phase, where the transfer bench reads it, and again 50 ns later. ``droop_pct`` is the larger change as a share of full scale, taken as the 8 uA amplitude as in the dynamic range row and the plan's budget for the dummy gate (7 mV for 16 nA, "the droop row's 0.2%"), and ``late_pct`` is the larger change over the second 25 ns alone. The first runs below divided by the 16 uA range and are given as they were run. The power-on period has no input, because its sample phase has no output phase before it to close the input switch early. In the bench's first version, on the cell of commit 6f47069, a +8 uA input there drove the pin to 6.0 V at tt, 1.1 V, -40 C.
 
 ``python -m alkmirrorkit.sizing.stretch --workers 2`` (``make stretch``) on commit a76c6f0, which has main's wider gate switch and stronger drive, ran both benches and the drive at DC at all 13 corners, one run folder a run under ``build/sizing/runs/stretch``, and wrote ``build/sizing/stretch.md``. The noise bench there ran with the held drive at 1.32 vdd. A second run with ``--level 1.22``, just under the drive's lowest level of 1.227 vdd, followed on the same commit. Run times are one ngspice thread a run, two runs at a time, on a shared machine. The probes in this section ran on the same tree. The same run on commit 0f34b43, with the earlier cell, found a dynamic range of 34.42 dB at worst and a droop of 0.341% at ss, 1.1 V, 85 C.
 
@@ -393,11 +393,11 @@ Without a clock the cell's own drive cannot boost. At DC it leaves the gate swit
      - 152.7 nA (ff, 1.3 V, 85 C)
      -
      -
-   * - droop over 50 ns
+   * - droop over 50 ns, share of the 16 uA range
      - 0.297% (ff, 1.1 V, 85 C, at +8 uA); over 0.2% also at ff, 1.3 V, 85 C (0.284%), ss, 1.1 V, 85 C (0.230%) and ss, 1.1 V, -40 C (0.2002%)
      - 0.2%, stretch
      - 24.1 s to 37.1 s over both runs
-   * - droop over the second 25 ns
+   * - droop over the second 25 ns, share of the 16 uA range
      - 0.083% (ff, 1.3 V, 85 C)
      -
      -
@@ -413,6 +413,52 @@ Without a clock the cell's own drive cannot boost. At DC it leaves the gate swit
 The dynamic range misses its stretch row by 17.7 dB to 19.6 dB. The hand analysis above gave 37.3 dB to 47.0 dB from kT/C alone at 12 uA and 28 uA of memory current, and the bench's noise is 1.45 times kT/C at tt (see below). The held level hardly matters at the worst corner. At ss, 1.1 V, -40 C the noise at +8 uA falls from 86.6 nA to 71.7 nA at 1.22 vdd, because the gate switch barely conducts there at that level, while the drive reaches 1.294 vdd at that corner.
 
 Probes of the droop deck with extra measure lines show two mechanisms. At ss, 1.1 V, 85 C the memory cascode gate is still recovering from the kick of the output phase's node step when the window opens (845.6 mV against 846.4 mV settled), and the held output moves by 30 nA in the next 11 ns and by 1.1 nA over the window's second half. There the droop is the tail of the output's own settling, which the transfer bench's read point also sees. At ff, 1.1 V, 85 C, the worst corner, both act. The output recovers by 30 nA in the first 11 ns, and then drifts steadily by about 12 nA every 25 ns as the dummy gate falls by 8.7 mV over the window, the case of row 28 of the design review. A second droop run at tt with ``reltol=1e-5``, ``abstol=1e-14`` and ``chgtol=1e-18`` in place of ``1e-4``, ``1e-13`` and ``1e-17`` gave 0.04387% against 0.04384%.
+
+With the 8 uA full scale, ``make stretch`` on commit 48fcc93 with that change to ``benches/droop.sp`` (committed with this section) gave the droop below. It misses 0.2% at seven corners, all but one of them hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Droop at +8 uA
+     - At -8 uA
+     - Second 25 ns alone
+   * - tt
+     - 0.022%
+     - 0.088%
+     - 0.008%
+   * - tt, 1.1 V, 85 C
+     - 0.368%
+     - 0.317%
+     - 0.009%
+   * - tt, 1.3 V, 85 C
+     - 0.292%
+     - 0.048%
+     - 0.012%
+   * - ss, 1.1 V, -40 C
+     - 0.005%
+     - 0.401%
+     - 0.004%
+   * - ss, 1.1 V, 85 C
+     - 0.406%
+     - 0.459%
+     - 0.013%
+   * - ss, 1.3 V, 85 C
+     - 0.380%
+     - 0.080%
+     - 0.006%
+   * - ff, 1.1 V, 85 C
+     - 0.593%
+     - 0.154%
+     - 0.148%
+   * - ff, 1.3 V, 85 C
+     - 0.568%
+     - 0.114%
+     - 0.167%
+   * - the other five corners
+     - at most 0.121%
+     - at most 0.193%
+     - at most 0.006%
 
 The droop bench is a ``[[bench]]`` of ``signoff/si_memory.toml``, since it takes under 40 s a corner with the drive. ``signoff sim signoff/si_memory.toml droop --corner tt --schematic`` on commit a76c6f0 gave 0.0438% in 34 s, and at ff, 1.1 V, 85 C it gave 0.296% in 22 s and reported the stretch row missed. Its 13 runs add about 6 minutes of CPU to ``signoff run``, about 3 minutes on two cores. The whole ``signoff run`` was not repeated with it, so its time in CI with main's booster bench also in the run was not measured.
 
