@@ -204,8 +204,8 @@ The input and gate switches share a node x1 and the output switch has its own no
    * - settling error
      - 0.171% (ff, 1.3 V, 85 C)
      - 0.5%
-   * - THD
-     - see below
+   * - THD, full fft bench
+     - -53.3 dBc (ss, 1.1 V, -40 C); -70.4 dBc to -53.3 dBc, SFDR at least 53.8 dB
      - -40 dBc
    * - supply current, drive included
      - 39.85 uA (ff, 1.3 V, 85 C)
@@ -325,6 +325,111 @@ The offset moves by up to 8 nA, the same way at most corners, and the sigma over
      - 40 uA
 
 That run took 690 s on 8 cores and 81.6 minutes of CPU, about 41 minutes on two cores. The FFT bench, at several minutes a corner with the drive in place, is not in the sign-off run, so the THD row is judged only by the project runs above.
+
+With the drive of commit f306d6e (the kick moved, the wider gate switch), ``signoff run signoff/si_memory.toml --only spec,goals`` in a clean clone of that commit, with the booster bench, its stretch rows and the goals above added, gave the figures below. It took 28 minutes on 8 cores shared with two other studies, so its 97.5 minutes of CPU are no measure of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst of 13 corners
+     - Limit
+   * - gain
+     - 0.98972 (ss, 1.1 V, -40 C); 0.98972 to 0.99892
+     - 0.98 to 1.02
+   * - settling
+     - 0.171% (ff, 1.3 V, 85 C)
+     - 0.5%
+   * - offset sigma, 30 samples a corner
+     - 42.5 nA (ff, 1.3 V, -40 C); 28.5 nA to 42.5 nA
+     - 150 nA
+   * - supply current
+     - 39.85 uA (ff, 1.3 V, 85 C)
+     - 40 uA
+   * - booster gate to terminal (goal)
+     - 1.772 V (ss, 1.3 V, -40 C)
+     - 1.8 V
+   * - booster p+ forward time a period (goal)
+     - 0.877 ns (ff, 1.3 V, 85 C)
+     - 1 ns
+   * - booster p+ forward during the ramp (goal)
+     - 0.480 V (ss, 1.3 V, -40 C)
+     - 0.5 V
+   * - booster dummy ripple (goal)
+     - 4.51 mV (ff, 1.3 V, 85 C)
+     - 7 mV
+   * - booster start-up (goal)
+     - 0 periods
+     - 20 periods
+
+The wider gate switch raised the offset sigma from 32.0 nA, because its own charge and its mismatch grow with its width. The THD row is judged by project runs of the full fft bench on the same commit (see Switch drive), which took 338 s to 1146 s a corner with three at a time on the shared machine.
+
+Lowest level with the drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``alkmirrorkit level --drive booster --workers 3`` (now ``make level-drive``) on commit f306d6e shrank the area of the three kick capacitors together, in the cell and in the load, and bisected that factor six times at each corner between 0.1 and 1, judging the transfer and settle benches for gain, settling and both pins. The level of a size is the lowest switch gate in the settle bench's last period. THD was not judged, because the fft bench takes many minutes a corner with the drive. The level each corner needs is the level at the lowest size that passed, and it became that corner's ``[[goal]]`` for the booster bench's ``vh_min``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level needed
+     - Level drawn
+     - Margin
+   * - tt
+     - 1.242 V
+     - 1.514 V
+     - 272 mV
+   * - tt, 1.1 V, -40 C
+     - 1.312 V
+     - 1.403 V
+     - 91 mV
+   * - tt, 1.1 V, 85 C
+     - 1.189 V
+     - 1.387 V
+     - 198 mV
+   * - tt, 1.3 V, -40 C
+     - 1.316 V
+     - 1.643 V
+     - 327 mV
+   * - tt, 1.3 V, 85 C
+     - 1.208 V
+     - 1.629 V
+     - 421 mV
+   * - ss, 1.1 V, -40 C
+     - 1.401 V
+     - 1.428 V
+     - 27 mV
+   * - ss, 1.1 V, 85 C
+     - 1.246 V
+     - 1.412 V
+     - 166 mV
+   * - ss, 1.3 V, -40 C
+     - 1.376 V
+     - 1.672 V
+     - 296 mV
+   * - ss, 1.3 V, 85 C
+     - 1.247 V
+     - 1.658 V
+     - 411 mV
+   * - ff, 1.1 V, -40 C
+     - 1.247 V
+     - 1.375 V
+     - 128 mV
+   * - ff, 1.1 V, 85 C
+     - 1.121 V
+     - 1.355 V
+     - 234 mV
+   * - ff, 1.3 V, -40 C
+     - 1.239 V
+     - 1.609 V
+     - 370 mV
+   * - ff, 1.3 V, 85 C
+     - 1.202 V
+     - 1.591 V
+     - 389 mV
+
+The slow cold 1.1 V corner sets the drive. There the input pin limits the level, at 1.081 V against the 1.1 V rail at the lowest passing size, and a kick 10% smaller already fails. The need there is the 1.401 V that the search with ideal levels found for 4 um switches. At the other corners it is lower than that search's, which also judged THD. The table is in ``build/sizing/level_drive.md``.
 
 Hand figures for the drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
