@@ -34,7 +34,7 @@ Review of the plan
      - high
      - With the kit's threshold mismatch a 1/0.35 switch and 0.5/0.35 dummy on a 24 fF gate give an offset sigma of 355 nA to 420 nA against 150 nA.
      - Offset sigma gm sigma(Q)/CG in the hand analysis and as an optimiser constraint, CG raised to 100 fF to 150 fF together with settling.
-     - The offset_sigma row on the schematic in ``signoff run``, 30 samples at each of the 13 corners with the clock booster (at most 32.0 nA), and the hand formula against a 30-sample Monte Carlo at tt in ``tests/test_hand.py``.
+     - The offset_sigma row on the schematic in ``signoff run``, 30 samples at each of the 13 corners with the clock booster (at most 42.5 nA on commit f306d6e), and the hand formula against a 30-sample Monte Carlo at tt in ``tests/test_hand.py``.
    * - 5
      - medium
      - THD judged on the noisy FFT run fails at random, because trnoise does not repeat and the noise in nine harmonic bins sums near the limit.
@@ -186,7 +186,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - high
      - A capacitive booster for each gate breaks the supply row. A two-phase probe drew 10.55 uA to 10.70 uA at ff, 1.3 V, 85 C for switch widths from 0.42 um to 8 um, 3.53 uA of it leakage with the clocks stopped. Four gates then come to 16 uA to 21 uA and ``supply_ua`` to 44 uA to 49 uA against 40 uA.
      - Gates that turn on together share a boosted node and its delay logic, every pfet on a boosted node is at least 0.5 um long, and the booster has a budget of 10 uA inside the supply row.
-     - ``benches/booster.sp`` prints the booster's current (8.2 uA to 13.2 uA over the 13 corners in project runs, over its 10 uA line), ``make booster`` checks it against a hand sum at ff, 1.3 V, 85 C, and the supply row holds the whole cell, booster included, in ``signoff run`` (39.36 uA at ff, 1.3 V, 85 C).
+     - ``benches/booster.sp`` prints the booster's current (8.2 uA to 13.6 uA over the 13 corners on commit f306d6e, over its 10 uA line), ``make booster`` checks it against a hand sum of charging, logic and leakage at ff, 1.3 V, 85 C, and the supply row holds the whole cell, booster included, in ``signoff run`` (39.85 uA at ff, 1.3 V, 85 C). On the drawn booster's own extracted netlist the current rose by about 7 uA, so the row is not expected to hold after extraction with the present layout.
    * - 26
      - high
      - The first probe's devices at three times their 155 um^2 of gate, a ring of about 75 um^2 and four boosters of about 174 um^2 come to about 715 um^2 against 650 um^2. The bias pfets alone take about 330 um^2.
@@ -196,7 +196,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - medium
      - A capacitive boost scales with the supply. A gate boosted to 1.5 V at 1.1 V reaches 1.77 V at 1.3 V, and one boosted to 1.55 V breaks 1.8 V. A bootstrap from the cell node reaches 2.05 V to 2.12 V, because the node is at 1.01 V at the start of a phase at ss, 1.3 V, -40 C.
      - The node bootstrap is set aside. The capacitive boost is precharged exactly to ``vdd`` and sized inside its measured window, which is widened by lowering the level that the cell needs.
-     - ``benches/booster.sp`` prints the largest gate-to-terminal voltage, at most 1.736 V over the 13 corners in project runs. It is not a signoff goal yet, because the booster is not laid out.
+     - ``benches/booster.sp`` prints the largest gate-to-terminal voltage, which a ``[[goal]]`` of ``signoff run`` holds to 1.8 V on the schematic at all 13 corners (at most 1.772 V on commit f306d6e).
    * - 28
      - medium
      - A short pfet leaks off a boosted dummy gate. A 0.42/0.35 pfet leaks 64 nA at ff, 1.3 V, 85 C, which lowers an 8 fF node by about 0.23 V over the dummy's 29 ns on-time. Even the earlier 50 mV bound would move the held current by an estimated 110 nA, far past the droop row.
@@ -238,11 +238,11 @@ The booster and the bias source were then revised after probes of both. One revi
      - high
      - A dummy on a booster of its own reached ``vdd`` before the gate switch opened and was kicked by 0.36 V to 0.42 V after it, during the hold. The gain fell to 0.968 at ff, 1.3 V, 85 C and at tt, and the 7 mV ripple goal, measured from the kick's peak, did not see it. Driving the dummy as the exact complement of the real gate restored 0.993 to 0.998.
      - The dummy is the exact complement of the gate switch's real boosted gate, with its boost finished before the hold. Its ripple is measured from the gate switch's real opening, and the switch-to-dummy ratio sweep is redone with this drive.
-     - The booster bench's ripple from the real opening (at most 4.56 mV in project runs), the gain row with the booster in ``signoff run``, and the ratio sweep with the booster (``alkmirrorkit sweep --drive booster``, optimum 1.75:1 again).
+     - The booster bench's ripple from the real opening, held by a ``[[goal]]`` of ``signoff run`` on the schematic (at most 4.51 mV on commit f306d6e; 29 mV to 80 mV on the drawn booster's extracted netlist at three corners), the gain row with the booster in ``signoff run``, and the ratio sweep with the booster (``alkmirrorkit sweep --drive booster``, optimum 1.75:1 again).
    * - 33
      - medium
      - The 0.1 V junction goal failed at every corner. A p+ diffusion rose 0.30 V to 0.72 V over its well at power-on (X starts at 0 V), 0.13 V to 0.17 V at the precharge gate's driver when the kick fell, 0.07 V to 0.14 V at the rising edge, and 0.105 V to 0.142 V in the Miller overshoot of plain logic.
      - The goal bounds only what harms. No p+ diffusion rises more than 0.1 V over its well for longer than 1 ns in a period once ``vdd`` is in range, or more than 0.5 V during the ramp. The lag of the precharge gate is fixed by a stronger driver or a slower fall of the bottom plate.
-     - ``benches/booster.sp`` prints the junction figures: at most 0.85 ns a period over 0.1 V and 0.481 V during the ramp over the 13 corners in project runs. They are not signoff goals yet, because the booster is not laid out.
+     - ``benches/booster.sp`` prints the junction figures, and ``[[goal]]`` entries of ``signoff run`` hold them on the schematic at all 13 corners (at most 0.877 ns a period over 0.1 V and 0.480 V during the ramp on commit f306d6e). On the drawn booster's extracted netlist the time a period reached 1.34 ns to 1.57 ns at three corners, so the goals are not yet held after extraction.
 
 The reviewer did not check the booster's current once gates share a boosted node, the regulated rail, start-up of the bias branches, the mismatch of the ``ibias`` pin margin (estimated at 0.309 V for the lowest of 30 samples), extracted parasitics, layout or area. The whole-cell booster probes that followed, and the goals that still fail in them, are described in Changes to the plan, section Clock booster.
