@@ -65,6 +65,19 @@ def test_every_device_drawn_once_at_its_size(booster):
             assert (plate[2] - plate[0], plate[3] - plate[1]) == pytest.approx((placed.device.w, placed.device.l))
 
 
+def test_one_bank_for_each_boosted_well(booster):
+    _, _, plan = booster
+    units = [sorted({item.device.name.split("/")[0] for item in bank.plan.devices}) for bank in plan.banks]
+    assert units == [
+        ["xcsw", "xdin", "xdsw", "xi5", "xin", "xk1", "xp1"],
+        ["xi2", "xi4", "xkd", "xpd", "xsdum", "xspd", "xsw"],
+        ["xdout", "xi3", "xk2", "xl1", "xl2", "xp2", "xt"],
+    ]
+    assert [[group.net for group in bank.plan.groups] for bank in plan.banks] == [["x1"], ["xd"], ["x2"]]
+    offsets = [bank.offset for bank in plan.banks]
+    assert offsets[0] == 0.0 and offsets == sorted(set(offsets))
+
+
 def test_pfets_sit_in_the_well_of_their_bulk(booster):
     _, _, plan = booster
     members = {}
@@ -76,20 +89,23 @@ def test_pfets_sit_in_the_well_of_their_bulk(booster):
     assert members["xd"] == {"xpd", "xsdum/xp1", "xsdum/xp2", "xspd/xp1", "xspd/xp2"}
     assert members["x2"] == {"xp2", "xdout/xp"}
     assert len(members["vdd"]) == 20
-    assert [segment.net for segment in plan.segments] == ["vdd", "x1", "vdd", "xd", "vdd", "x2"]
-    for first, second in zip(plan.segments, plan.segments[1:]):
-        assert first.right < second.left
+    assert [[segment.net for segment in bank.plan.segments] for bank in plan.banks] == [
+        ["vdd", "x1"], ["vdd", "xd", "vdd"], ["vdd", "x2"]]
+    for bank in plan.banks:
+        for first, second in zip(bank.plan.segments, bank.plan.segments[1:]):
+            assert first.right < second.left
 
 
 def test_rows_keep_their_order(booster):
     _, _, plan = booster
-    rows = [[item for segment in plan.segments for item in segment.items], plan.nfets]
-    for items in rows:
-        columns = [pin.column for item in items for pin in sorted(item.pins, key=lambda pin: pin.column)]
-        assert columns == sorted(columns)
-        assert len(set(columns)) == len(columns)
-        for first, second in zip(items, items[1:]):
-            assert first.diff[2] < second.diff[0]
+    for bank in plan.banks:
+        rows = [[item for segment in bank.plan.segments for item in segment.items], bank.plan.nfets]
+        for items in rows:
+            columns = [pin.column for item in items for pin in sorted(item.pins, key=lambda pin: pin.column)]
+            assert columns == sorted(columns)
+            assert len(set(columns)) == len(columns)
+            for first, second in zip(items, items[1:]):
+                assert first.diff[2] < second.diff[0]
 
 
 def test_tied_terminals_and_pins(booster):
@@ -108,42 +124,58 @@ def test_tied_terminals_and_pins(booster):
 
 def test_channel_routing(booster):
     _, _, plan = booster
-    pins = plan.pins()
-    assert set(plan.tracks) == {pin.net for pin in pins}
     pitch = channel.Pitches(rules.load()).column
-    for pin in pins:
-        left, right = plan.spans[pin.net]
-        assert left < pin.column * pitch < right
-    rows = {}
-    for net, track in plan.tracks.items():
-        rows.setdefault(track, []).append(plan.spans[net])
-    for spans in rows.values():
-        spans.sort()
-        for first, second in zip(spans, spans[1:]):
-            assert first[1] < second[0]
+    for bank in plan.banks:
+        pins = bank.plan.pins()
+        assert set(bank.plan.tracks) == {pin.net for pin in pins}
+        for pin in pins:
+            left, right = bank.plan.spans[pin.net]
+            assert left < pin.column * pitch < right
+        rows = {}
+        for net, track in bank.plan.tracks.items():
+            rows.setdefault(track, []).append(bank.plan.spans[net])
+        for spans in rows.values():
+            spans.sort()
+            for first, second in zip(spans, spans[1:]):
+                assert first[1] < second[0]
 
-    # a column shared by two nets puts the top side's net on the higher track
-    order = {"top": 0, "point": 1, "bottom": 2}
-    columns = {}
-    for pin in pins:
-        columns.setdefault(pin.column, []).append(pin)
-    for shared in columns.values():
-        for first in shared:
-            for second in shared:
-                if first.net != second.net and order[first.side] < order[second.side]:
-                    assert plan.tracks[first.net] < plan.tracks[second.net]
+        # a column shared by two nets puts the top side's net on the higher track
+        order = {"top": 0, "point": 1, "bottom": 2}
+        columns = {}
+        for pin in pins:
+            columns.setdefault(pin.column, []).append(pin)
+        for shared in columns.values():
+            for first in shared:
+                for second in shared:
+                    if first.net != second.net and order[first.side] < order[second.side]:
+                        assert bank.plan.tracks[first.net] < bank.plan.tracks[second.net]
+
+
+def test_nets_of_several_banks_take_outer_columns(booster):
+    _, _, plan = booster
+    assert sorted(plan.links) == ["phi1", "swb", "t", "vdd"]
+    inner = [pin.column for bank in plan.banks for pin in bank.plan.pins() if pin.owner != "link"]
+    for net, column in plan.links.items():
+        assert column < min(inner) or column > max(inner)
+        holders = [index for index, bank in enumerate(plan.banks) if net in bank.plan.tracks]
+        assert len(holders) > 1
+        for index in holders:
+            links = [pin for pin in plan.banks[index].plan.links if pin.net == net]
+            assert [(pin.column, pin.side) for pin in links] == [(column, "bottom" if index == holders[-1] else "top")]
+    assert len(set(plan.links.values())) == len(plan.links)
 
 
 def test_slots_and_capacitor_contacts(booster):
     _, _, plan = booster
     slots = [(slot.net, segment.net) for segment in plan.segments for slot in segment.slots]
-    assert slots == [("vdd", "vdd")] * 3
-    assert plan.ground_slots == []
+    assert slots == [("vdd", "vdd")] * 4
+    assert all(bank.plan.ground_slots == [] for bank in plan.banks)
     pitch = channel.Pitches(rules.load()).column
-    for group in plan.groups:
-        assert {placed.device.top for placed in group.caps} == {group.net}
-        wells = [segment for segment in plan.segments if segment.net == group.net]
-        assert any(segment.left < group.island * pitch < segment.right for segment in wells)
+    for bank in plan.banks:
+        for group in bank.plan.groups:
+            assert {placed.device.top for placed in group.caps} == {group.net}
+            wells = [segment for segment in bank.plan.segments if segment.net == group.net]
+            assert any(segment.left < group.island * pitch < segment.right for segment in wells)
     points = {(point.net, point.owner) for point in plan.points}
     assert points == {("k1", "xc1"), ("kd", "xcd"), ("k2", "xc2")}
 
@@ -160,7 +192,8 @@ def test_port_labels_in_the_top_cell(booster):
         assert metal == "met1"
         assert box[0] <= x <= box[2] and box[1] <= y <= box[3]
     assert plan.labels["vss"][1][1] == 0.0
-    assert set(plan.labels) - {"vdd", "vss"} <= set(plan.tracks)
+    tracks = {net for bank in plan.banks for net in bank.plan.tracks}
+    assert set(plan.labels) - {"vdd", "vss"} <= tracks
 
 
 PROBE = """.subckt probe a y vdd vss

@@ -12,6 +12,7 @@ MOS_MODELS = {
     "sky130_fd_pr__pfet_01v8_lvt": "p",
 }
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MERGED = ("li1.drawing", "met1.drawing", "met2.drawing", "met3.drawing", "met4.drawing", "nwell.drawing")
 IMPLANTS = {
     "n": ("baseNSDM", "allnactivenontap", "nsdm.drawing"),
     "p": ("basePSDM", "allpactivenontap", "psdm.drawing"),
@@ -118,9 +119,10 @@ class ChannelPlan:
             found.extend(Pin(slot.net, slot.column, "top", f"slot {slot.net}") for slot in segment.slots)
         for slot in self.ground_slots:
             found.append(Pin(slot.net, slot.column, "bottom", f"slot {slot.net}"))
-        return found + self.points
+        return found + self.points + self.links
 
     ground_slots: list = field(default_factory=list)
+    links: list = field(default_factory=list)
 
 
 # netlist reading
@@ -260,24 +262,28 @@ def _column_of(x, pitch):
 
 
 class Planner:
-    def __init__(self, cell, kit, ports, devices, rules):
+    def __init__(self, cell, kit, ports, devices, rules, ground=None, main=None, shared=()):
         self.cell = cell
         self.rules = rules
         self.ports = ports
         self.pitches = Pitches(rules)
         self.mos = [device for device in devices if isinstance(device, Mos)]
         self.mims = [device for device in devices if isinstance(device, Mim)]
-        nfets = [device for device in self.mos if device.polarity == "n"]
-        pfets = [device for device in self.mos if device.polarity == "p"]
-        if not nfets:
+        self.nfets = [device for device in self.mos if device.polarity == "n"]
+        self.pfets = [device for device in self.mos if device.polarity == "p"]
+        self.main = main
+        self.shared = set(shared)
+        self.split = False
+        self.dims = {}
+        if ground is not None:
+            self.ground = ground
+            return
+        if not self.nfets:
             raise LayoutError(f"{cell}: no nfet, so no substrate tap net")
-        grounds = sorted({device.bulk for device in nfets})
+        grounds = sorted({device.bulk for device in self.nfets})
         if len(grounds) > 1:
             raise LayoutError(f"{cell}: nfet bulks on {', '.join(grounds)}; one substrate net is drawn")
         self.ground = grounds[0]
-        self.nfets = nfets
-        self.pfets = pfets
-        self.dims = {}
 
     def dimensions(self, device):
         key = (device.polarity, device.w, device.l)
@@ -297,13 +303,19 @@ class Planner:
         for device in self.pfets:
             counts[device.bulk] = counts.get(device.bulk, 0) + 1
         order = list(dict.fromkeys(device.bulk for device in self.pfets))
+        if self.main is not None:
+            return self.main, [net for net in order if net != self.main]
         if not order:
             return None, []
         main = max(order, key=lambda net: (counts[net], -order.index(net)))
         return main, [net for net in order if net != main]
 
     def plan(self):
-        pitch = self.pitches.column
+        plan = self.place()
+        self.route(plan)
+        return plan
+
+    def place(self):
         main, boosted = self.wells()
         groups = self._groups(boosted)
         self._pack_groups(groups)
@@ -323,7 +335,7 @@ class Planner:
         used = 0.0
         for device in main_devices:
             step = self._estimate([device])
-            while part < len(budget) and used + step > budget[part] and (chunks[part] or budget[part] < step):
+            while (len(budget) > 1 or self.split) and part < len(budget) and used + step > budget[part] and (chunks[part] or budget[part] < step):
                 part += 1
                 used = 0.0
             chunks[part].append(device)
@@ -339,7 +351,7 @@ class Planner:
         pin_nets = self._channel_nets()
         for segment in segments:
             parts = sum(1 for other in segments if other.net == segment.net)
-            if segment.net in pin_nets or parts > 1:
+            if segment.net in pin_nets or parts > 1 or segment.net in self.shared:
                 segment.slots.append(Slot(segment.net, 0, segment.net))
 
         self._place_pfets(segments, targets, main)
@@ -348,7 +360,6 @@ class Planner:
         if self.ground in pin_nets:
             plan.ground_slots.append(Slot(self.ground, 0, self.ground))
         self._place_nfets(plan)
-        self._route(plan)
         return plan
 
     def _estimate(self, devices):
@@ -543,7 +554,7 @@ class Planner:
             used += 1
             slot.column = used
 
-    def _route(self, plan):
+    def route(self, plan):
         pitches = self.pitches
         pins = plan.pins()
         spans = {}
@@ -615,6 +626,165 @@ def _order_of(above):
             done.add(net)
             del pending[net]
     return order
+
+
+# banks
+
+
+@dataclass
+class Bank:
+    planner: object
+    plan: ChannelPlan
+    offset: float = 0.0
+
+
+@dataclass
+class CellPlan:
+    cell: str
+    ground: str
+    banks: list
+    links: dict = field(default_factory=dict)
+    labels: dict = field(default_factory=dict)
+
+    @property
+    def devices(self):
+        return [item for bank in self.banks for item in bank.plan.devices]
+
+    @property
+    def segments(self):
+        return [segment for bank in self.banks for segment in bank.plan.segments]
+
+    @property
+    def groups(self):
+        return [group for bank in self.banks for group in bank.plan.groups]
+
+    @property
+    def points(self):
+        return [point for bank in self.banks for point in bank.plan.points]
+
+
+def _unit(device):
+    return device.name.split("/")[0]
+
+
+def _nets(device):
+    if isinstance(device, Mim):
+        return {device.top, device.bottom}
+    return {device.drain, device.gate, device.source, device.bulk}
+
+
+def partition(devices, main, ground, estimate):
+    """Devices split into one bank a boosted well, each top-level instance kept whole."""
+    wells = list(dict.fromkeys(device.bulk for device in devices
+                               if isinstance(device, Mos) and device.polarity == "p" and device.bulk != main))
+    if len(wells) < 2:
+        return [list(devices)]
+    units = {}
+    for device in devices:
+        units.setdefault(_unit(device), []).append(device)
+
+    def nets(members):
+        return set().union(*(_nets(device) for device in members)) - {main, ground}
+
+    def widths(members):
+        mos = [device for device in members if isinstance(device, Mos)]
+        return tuple(estimate([device for device in mos if device.polarity == polarity]) for polarity in "np")
+
+    banks = [[] for _ in wells]
+    reached = [set() for _ in wells]
+    loads = [[0.0, 0.0] for _ in wells]
+
+    def assign(name, index):
+        banks[index].append(name)
+        reached[index] |= nets(units[name])
+        for side, width in enumerate(widths(units[name])):
+            loads[index][side] += width
+
+    free = []
+    for name, members in units.items():
+        homes = [device.top if isinstance(device, Mim) else device.bulk for device in members
+                 if isinstance(device, Mim) or device.polarity == "p"]
+        home = next((wells.index(net) for net in homes if net in wells), None)
+        if home is None:
+            free.append(name)
+        else:
+            assign(name, home)
+
+    # the rest follow their connections, a net of few instances binding hardest, while both rows of a bank
+    # stay within a quarter of an even share
+    fanout = {}
+    for members in units.values():
+        for net in nets(members):
+            fanout[net] = fanout.get(net, 0) + 1
+    total = [sum(widths(members)[side] for members in units.values()) for side in (0, 1)]
+    share = [1.25 * width / len(wells) for width in total]
+    while free:
+        best = None
+        for name in free:
+            size = widths(units[name])
+            for index in range(len(wells)):
+                room = all(loads[index][side] + size[side] <= share[side] + 1e-9 for side in (0, 1))
+                bond = sum(1 / (fanout[net] - 1) for net in nets(units[name]) & reached[index])
+                key = (room, bond, -sum(loads[index]), -index)
+                if best is None or key > best[0]:
+                    best = (key, name, index)
+        _, name, index = best
+        free.remove(name)
+        assign(name, index)
+    return [[device for device in devices if _unit(device) in bank] for bank in banks]
+
+
+def plan_cell(cell, kit, ports, devices, rules):
+    overall = Planner(cell, kit, ports, devices, rules)
+    main, _ = overall.wells()
+    parts = partition(devices, main, overall.ground, overall._estimate)
+    touched = [set().union(*(_nets(device) for device in part)) - {overall.ground} for part in parts]
+    shared = {net for net in set().union(*touched) if sum(net in nets for nets in touched) > 1}
+    # a bank's supply well goes whole beside its boosted well or split around it, whichever wires less
+    banks = []
+    for part in parts:
+        tries = []
+        for split in (False, True):
+            planner = Planner(cell, kit, ports, part, rules, overall.ground, main, shared)
+            planner.split = split
+            trial = planner.place()
+            planner.route(trial)
+            length = sum(right - left for left, right in trial.spans.values())
+            tries.append((max(trial.tracks.values(), default=0), length, split))
+        planner = Planner(cell, kit, ports, part, rules, overall.ground, main, shared)
+        planner.split = min(tries)[2]
+        banks.append(Bank(planner, planner.place()))
+    plan = CellPlan(cell, overall.ground, banks)
+
+    # nets in several banks run on met2 columns beyond every other column
+    present = [{pin.net for pin in bank.plan.pins()} - {overall.ground} for bank in banks]
+    columns = []
+    for bank in banks:
+        columns.extend(pin.column for pin in bank.plan.pins())
+        for group in bank.plan.groups:
+            columns.append(group.island)
+            columns.extend(placed.landing for placed in group.caps)
+    if columns:
+        left, right = min(columns), max(columns)
+        middle = (left + right) / 2
+        for net in dict.fromkeys(net for nets in present for net in sorted(nets)):
+            holders = [index for index, nets in enumerate(present) if net in nets]
+            if len(holders) < 2:
+                continue
+            spots = [pin.column for index in holders for pin in banks[index].plan.pins() if pin.net == net]
+            if sum(spots) / len(spots) < middle:
+                left -= 1
+                column = left
+            else:
+                right += 1
+                column = right
+            plan.links[net] = column
+            for index in holders:
+                side = "top" if index < holders[-1] else "bottom"
+                banks[index].plan.links.append(Pin(net, column, side, "link"))
+    for bank in banks:
+        bank.planner.route(bank.plan)
+    return plan
 
 
 # drawing
@@ -775,10 +945,86 @@ def _extent(boxes):
 
 def layout(description, canvas):
     ports, devices = flatten(description.cell, description.text, description.subckt)
-    planner = Planner(description.cell, description.kit, ports, devices, canvas.rules)
-    plan = planner.plan()
-    draw_plan(canvas, planner, plan, ports)
+    plan = plan_cell(description.cell, description.kit, ports, devices, canvas.rules)
+    draw_cell(canvas, plan, ports)
     return plan
+
+
+def _stacking(rules, pitches):
+    well_to_tap = max(rules["diff/tap.9"], rules["diff/tap.11"])
+    pairs = [
+        ("li1.drawing", "li1.drawing", rules["li.3"]),
+        ("met1.drawing", "met1.drawing", pitches.m1_space),
+        ("met2.drawing", "met2.drawing", pitches.m2_space),
+        ("met3.drawing", "met3.drawing", pitches.wide_m3_space),
+        ("met4.drawing", "met4.drawing", pitches.m4_space),
+        ("capm.drawing", "capm.drawing", rules["capm.2a"]),
+        ("poly.drawing", "poly.drawing", rules.value("poly.2", layer="allpoly")),
+        ("nwell.drawing", "nwell.drawing", rules["nwell.2a"]),
+        ("nwell.drawing", "tap.drawing", well_to_tap),
+        ("nwell.drawing", "diff.drawing", well_to_tap),
+        ("nsdm.drawing", "psdm.drawing", 0.0),
+        ("psdm.drawing", "nsdm.drawing", 0.0),
+    ]
+    space = rules.value("diff/tap.3", layer="alldifflv")
+    for lower in ("diff.drawing", "tap.drawing"):
+        for upper in ("diff.drawing", "tap.drawing"):
+            pairs.append((lower, upper, space))
+    return pairs
+
+
+def draw_cell(canvas, plan, ports):
+    owners = {}
+    for port in ports:
+        for index, bank in enumerate(plan.banks):
+            strips = {segment.net for segment in bank.plan.segments}
+            if port in bank.plan.tracks or port == plan.ground or port in strips:
+                owners[port] = index
+                break
+        else:
+            raise LayoutError(f"{plan.cell}: port {port} has no metal to carry its label")
+
+    # banks drawn alone, then stacked as close as the rules let them
+    pitches = plan.banks[0].planner.pitches
+    pairs = _stacking(canvas.rules, pitches)
+    drawers = []
+    tops = {}
+    for index, bank in enumerate(plan.banks):
+        child = canvas.child(f"{plan.cell}_bank{index}")
+        drawer = draw_plan(child, bank.planner, bank.plan, [port for port in ports if owners[port] == index])
+        extents = {name: child.extent([name]) for name in {pair[0] for pair in pairs} | {pair[1] for pair in pairs}}
+        offset = 0.0
+        for lower, upper, space in pairs:
+            if index and lower in tops and extents[upper]:
+                offset = max(offset, tops[lower] + space - extents[upper][1])
+        bank.offset = canvas.snap_up(offset)
+        for name, box in extents.items():
+            if box:
+                tops[name] = max(tops.get(name, box[3] + bank.offset), box[3] + bank.offset)
+        canvas.place(child, 0.0, bank.offset)
+        drawers.append(drawer)
+        for net, (metal, box) in bank.plan.labels.items():
+            plan.labels[net] = (metal, (box[0], box[1] + bank.offset, box[2], box[3] + bank.offset))
+    canvas.flatten()
+
+    # met2 columns of the nets shared by banks
+    half = pitches.stub / 2
+    for net, column in plan.links.items():
+        ys = [drawer.track_y[net] + bank.offset for bank, drawer in zip(plan.banks, drawers) if net in drawer.track_y]
+        x = canvas.snap(column * pitches.column)
+        canvas.box("met2.drawing", x - half, min(ys) - pitches.reach, x + half, max(ys) + pitches.reach)
+
+    # substrate strips joined by a met1 bar beyond the left edge
+    if len(plan.banks) > 1:
+        edge = canvas.extent(["met1.drawing"])[0] - pitches.m1_space
+        width = drawers[0].strip
+        strips = [(drawer.ground_strip, bank.offset) for bank, drawer in zip(plan.banks, drawers)]
+        canvas.box("met1.drawing", edge - width, strips[0][1], edge, strips[-1][1] + width)
+        for (left, bottom, _, top), offset in strips:
+            canvas.box("met1.drawing", edge - width, bottom + offset, left, top + offset)
+    for name in MERGED:
+        canvas.merge(name)
+    return drawers
 
 
 def draw_plan(canvas, planner, plan, ports):
@@ -789,7 +1035,7 @@ def draw_plan(canvas, planner, plan, ports):
 
     # heights: substrate strip, nfets, channel, pfets, well strips
     nfet_base = drawer.strip + drawer.tap_gap
-    nfet_reach = max(drawer.reach(item.device) for item in plan.nfets)
+    nfet_reach = max([drawer.reach(item.device) for item in plan.nfets] or [0.0])
     count = max(plan.tracks.values()) + 1 if plan.tracks else 0
     lowest = snap_up(nfet_base + nfet_reach + pitches.m1_space + pitches.stub / 2)
     track_y = {net: canvas.snap(lowest + (count - 1 - index) * pitches.track) for net, index in plan.tracks.items()}
@@ -812,6 +1058,9 @@ def draw_plan(canvas, planner, plan, ports):
         if pin.side == "point":
             continue
         y = track_y[pin.net]
+        if pin.owner == "link":
+            drawer.via1(pin.column, y)
+            continue
         if pin.owner.startswith("slot"):
             start = strip_middle if pin.side == "top" else ground_middle
             drawer.via1(pin.column, start)
@@ -891,8 +1140,11 @@ def draw_plan(canvas, planner, plan, ports):
             raise LayoutError(f"{plan.cell}: port {port} has no metal to carry its label")
         canvas.label("met1", port, *box)
         plan.labels[port] = ("met1", box)
-    for name in ("li1.drawing", "met1.drawing", "met2.drawing", "met3.drawing", "met4.drawing", "nwell.drawing"):
+    for name in MERGED:
         canvas.merge(name)
+    drawer.track_y = track_y
+    drawer.ground_middle = ground_middle
+    drawer.ground_strip = (left, 0.0, right, drawer.strip)
     return drawer
 
 
