@@ -52,7 +52,13 @@ Extraction cannot show that a ring is closed, so ``alkmirrorkit ringcheck`` prov
 Hand-written netlists
 ---------------------
 
-A description of kind ``netlist`` is drawn by ``primitives/channel.py``. It flattens the subcircuit, with inner nets named by instance path (``xl1/mid``), and refuses any element that is not an lvt transistor or a metal 3 MIM, a device with ``m`` or ``nf`` other than 1, a port that reaches no device, and a MIM whose top plate is not the bulk of a pfet well apart from the supply's. Every transistor is one finger on its own diffusion island. The nfets share one p-tap strip on their common bulk. The pfets are grouped into n-wells by their bulk, each well under its own n-tap strip, and the wells on the pfet supply are split so that each other well comes under its capacitors. A source or drain on its row's strip net is tied to the strip in local interconnect, and every other terminal is a pin. All pins sit on one grid of metal 2 columns, 0.41 um apart, and reach a channel of metal 1 tracks between the rows. Nets that share a track keep apart along it, and where a column holds pins of two nets the net from above takes the higher track. A strip net that the channel needs reaches it through a free column of its own. The capacitors come from the unit plan of ``cap.py``, in one group for each top net, top-aligned below the n-tap strips. A group's plates are strapped on metal 4 and rise to a metal 3 island on their well's strip. A bottom plate on the substrate net drops to the p-tap strip, and any other lands on its net's track. Port labels are on metal 1, on the strips for the supplies and on the tracks for the rest. The cell has no guard ring, so ``make ringcheck`` leaves it out.
+A description of kind ``netlist`` is drawn by ``primitives/channel.py``. It flattens the subcircuit, with inner nets named by instance path (``xl1/mid``), and refuses any element that is not an lvt transistor or a metal 3 MIM, a device with ``m`` or ``nf`` other than 1, a port that reaches no device, and a MIM whose top plate is not the bulk of a pfet well apart from the supply's.
+
+The cell is cut into banks, one for each well on a net other than the pfet supply, and a netlist with fewer than two such wells is drawn as one bank. A top-level instance stays whole. An instance with a pfet in a boosted well, or a MIM on it, goes to that well's bank, and the others are placed one at a time where their nets bind them hardest, a net weighing less the more instances it reaches, while both rows of a bank stay within a quarter of an even share of the row widths.
+
+Every transistor is one finger on its own diffusion island. In a bank the nfets share one p-tap strip on their common bulk. The pfets are grouped into n-wells by their bulk, each well under its own n-tap strip, and the supply's well is either kept whole beside the boosted well or split so that the boosted well comes under its capacitors, whichever needs fewer tracks. A source or drain on its row's strip net is tied to the strip in local interconnect, and every other terminal is a pin. All pins sit on one grid of metal 2 columns, 0.41 um apart, and reach a channel of metal 1 tracks between the rows. Nets that share a track keep apart along it, and where a column holds pins of two nets the net from above takes the higher track. A strip net that the channel needs, or that another bank needs, reaches it through a free column of its own. The capacitors come from the unit plan of ``cap.py``, in one group for each top net, top-aligned below the n-tap strips of their bank. A group's plates are strapped on metal 4 and rise to a metal 3 island on their well's strip. A bottom plate on the substrate net drops to the bank's p-tap strip, and any other lands on its net's track.
+
+The banks are drawn apart and stacked upwards as close as the spacings of their layers allow. A net with tracks in several banks gets a metal 2 column of its own outside every other column, on the side nearer its pins, and the p-tap strips are joined by a metal 1 bar left of the cell. Port labels are on metal 1, on the strips for the supplies and on the tracks for the rest, in the lowest bank that carries the net. The cell has no guard ring, so ``make ringcheck`` leaves it out.
 
 Schematic netlist
 -----------------

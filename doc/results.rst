@@ -97,57 +97,61 @@ The wiring between the plates is where the two nets face each other outside the 
 Clock booster layout
 --------------------
 
-``clock_booster`` is drawn from its hand-written netlist by ``alkmirrorkit/primitives/channel.py``. Each of the 58 transistors is one finger on its own diffusion island. The 28 nfets form one row over a p-tap strip on ``vss``, and the 30 pfets form one row of n-wells under their n-tap strips. Three wells on ``vdd`` hold the logic pfets, and the wells on ``x1``, ``xd`` and ``x2`` each hold the pfets whose bulk is that node, tied to it by its own strip. Between the rows runs a channel of 13 metal 1 tracks, and every pin reaches its track on a metal 2 column. The six MIM capacitors are drawn from the unit plan of ``cap.py`` in three pairs, one a boosted node, over the pfets and the channel. The top plates of a pair are strapped on metal 4 and dropped to their node's n-tap strip, a kick plate's bottom lands on its net's track, and a reservoir's bottom drops to the p-tap strip.
+``clock_booster`` is drawn from its hand-written netlist by ``alkmirrorkit/primitives/channel.py``, in three banks stacked one over the other, one for each boosted node. A bank is an nfet row over its own p-tap strip, a channel of metal 1 tracks, and a pfet row under n-tap strips, with the node's MIM pair side by side over the pfets and the channel. Each top-level instance stays whole in one bank. The instances with a pfet in a boosted well go to that well's bank, and the others follow their connections, so the latch and the output driver share the ``x2`` bank, the switch and dummy shifters the ``xd`` bank, and the input drivers the ``x1`` bank. Every transistor is still one finger on its own diffusion island. The four nets that two or three banks need (``phi1``, ``swb``, ``t`` and ``vdd``) run on metal 2 columns outside all other columns, and the p-tap strips are joined by a metal 1 bar at the left edge.
 
-``signoff run signoff/si_memory.toml --only drc,lvs,pex`` on commit bccc6f2 found the cell clean in DRC (KLayout deck and Magic's full rules), matched 64 devices and 9 ports in LVS with sizes, and extracted 208.4 fF of wiring. The run ended ``SIGNOFF PARTIAL``.
+``signoff run signoff/si_memory.toml --only drc,lvs,pex`` on commit 80c6301 passed DRC (KLayout deck and Magic's full rules), LVS with sizes and extraction, and the run ended ``SIGNOFF PARTIAL``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - cell area, 50.34 by 14.45 um
-     - 727.4 um^2, against the plan's 80 um^2 for the booster's devices
-   * - drawn diffusion
-     - 62.5 um^2
-   * - n-wells on ``x1``, ``xd`` and ``x2``
-     - 23.5, 41.3 and 15.3 um^2
-   * - MIM plates, all over the rows
+     - Banks, commit 80c6301
+     - Single channel, commit bccc6f2
+   * - cell
+     - 21.50 by 34.05 um, 731.9 um^2
+     - 50.34 by 14.45 um, 727.4 um^2
+   * - wiring capacitance, all nets
+     - 186.6 fF
+     - 208.4 fF
+   * - MIM plates, all over the banks
+     - 238.0 um^2
      - 238.0 um^2
 
-The cell is set by the six capacitors in a single row and by the channel, not by the devices. It is about nine times the plan's line, so the drive has to be packed more densely, or its capacitors spread over the memory cell, before ``si_memory`` can meet its 540 um^2.
+The banks did not make the cell smaller. The ``xd`` bank sets the width, because its n-well holds five pfets beside the supply pfets, and each bank is about 11.5 um tall, of which the seven tracks of its channel take 3.4 um and the 4 um precharge pfet most of the rest. The plan's 80 um^2 line for the booster's devices is still far off.
 
-The table compares each boosted node's and switch gate's capacitance in the schematic with the wiring capacitance that Magic extracted on it. The schematic's values are the tt figures of ``alkmirrorkit/sizing/booster.py``. They give the MIM pair for a node, and for a gate the switch that the bench hangs on it with the booster's own gates on that pin. The wiring is the sum of the capacitors on each net in ``build/extracted/clock_booster.spice`` from ``signoff extract signoff/si_memory.toml clock_booster`` on the same commit. The extracted MIM devices have the schematic's sizes.
+The table gives the wiring that Magic extracted on each boosted node and switch gate, the sum of the capacitors on the net in ``build/extracted/clock_booster.spice`` from ``signoff extract signoff/si_memory.toml clock_booster`` on commit 80c6301, against the same sum on commit bccc6f2.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - Schematic, gate and MIM
-     - Extracted wiring
+     - Banks
+     - Single channel
    * - ``x1``
-     - 177.4 fF (74.1 fF kick, 103.3 fF reservoir)
-     - 14.8 fF, 9.2 fF of it to ``vss`` and 3.3 fF to ``k1``
+     - 15.0 fF, 9.5 fF of it to ``vss`` and 3.3 fF to ``k1``
+     - 14.8 fF
    * - ``xd``
-     - 196.5 fF (62.4 fF kick, 134.1 fF reservoir)
-     - 19.4 fF, 12.7 fF of it to ``vss``
+     - 19.7 fF, 12.8 fF of it to ``vss`` and 2.9 fF to ``kd``
+     - 19.4 fF
    * - ``x2``
-     - 130.4 fF (53.8 fF kick, 76.6 fF reservoir)
-     - 10.9 fF, 6.8 fF of it to ``vss``
+     - 10.8 fF, 6.6 fF of it to ``vss``
+     - 10.9 fF
    * - ``gin``
-     - 14.9 fF
+     - 4.0 fF
      - 6.0 fF
    * - ``gsw``
-     - 8.5 fF
+     - 3.7 fF, 0.9 fF of it to ``swb``
      - 5.7 fF, 1.7 fF of it to ``swb``
    * - ``gdum``
-     - 7.4 fF
+     - 4.7 fF, 1.3 fF of it to ``xsdum_outb``
      - 5.3 fF, 1.2 fF of it to ``xsdum_outb``
    * - ``gout``
-     - 22.9 fF
-     - 7.6 fF, 1.8 fF of it to ``xk2_mid``
+     - 6.7 fF, 2.3 fF of it to ``outb``
+     - 7.6 fF
 
-``signoff sim signoff/si_memory.toml booster --corner tt,ss_1v3_m40,ff_1v3_85`` ran the booster bench on the extracted netlist, and the same command with ``--schematic`` on the schematic, both on commit 3964a9a, whose layout is the one judged above.
+The boosted nodes keep their wiring, because most of it is the fringe of the top plates to the bottom sheets and the n-well, which the banks do not change. The shared nets grew, ``swb`` from 14.5 fF to 16.1 fF and ``t`` from 16.9 fF to 21.0 fF, since they reach the outer columns across the whole bank.
+
+The booster bench ran on that extracted netlist with ``ROOT=$PWD BASE=/tmp/h18c_runs .venv/bin/python /work/scratch/xb.py`` at each corner, and on the schematic with ``KIND=s`` and the same command, on commit 80c6301.
 
 .. list-table::
    :header-rows: 1
@@ -160,46 +164,46 @@ The table compares each boosted node's and switch gate's capacitance in the sche
      - ff, 1.3 V, 85 C, extracted
      - ff, 1.3 V, 85 C, schematic
    * - ``vh_ratio_min``
-     - 1.211
+     - 1.215
      - 1.262
-     - 1.233
+     - 1.237
      - 1.284
-     - 1.182
+     - 1.185
      - 1.227
    * - ``gate_terminal_max`` (V, at most 1.8)
-     - 1.559
+     - 1.555
      - 1.614
-     - 1.711
+     - 1.707
      - 1.772
-     - 1.630
+     - 1.624
      - 1.683
    * - ``forward_ns`` (at most 1.0)
-     - 1.478
+     - 1.455
      - 0.592
-     - 1.335
+     - 1.390
      - 0.307
-     - 1.570
+     - 1.403
      - 0.877
    * - ``forward_ramp`` (V, at most 0.5)
-     - 0.314
+     - 0.298
      - 0.271
-     - 0.507
+     - 0.502
      - 0.480
-     - 0.176
+     - 0.193
      - 0.162
    * - ``ripple_mv`` (at most 7)
-     - 67.0
+     - 33.9
      - 0.2
-     - 79.5
+     - 37.7
      - 0.2
-     - 29.1
+     - 12.4
      - 4.5
    * - ``current_ua``
-     - 17.03
+     - 15.92
      - 9.77
-     - 18.03
+     - 16.85
      - 10.25
-     - 21.71
+     - 20.45
      - 13.59
    * - ``startup_periods`` (at most 20)
      - 0
@@ -209,7 +213,7 @@ The table compares each boosted node's and switch gate's capacitance in the sche
      - 0
      - 0
 
-On the extracted netlist the drive meets the overstress and start-up bounds at these three corners, and misses the ripple, the p+ forward time, and at ss, 1.3 V, -40 C the forward ramp. The wiring lowers the switch levels by 49 mV to 67 mV and the dummy's by 127 mV to 142 mV. It also slows the gate switch's edges. The wiring on ``gsw`` nearly doubles its load, and 1.7 fF of it couples ``gsw`` to its own driver's input ``swb``. At tt ``gsw`` had reached 0.90 V 2.5 ns into its rise, where the schematic had reached 1.53 V, and it was still at 0.42 V 2.5 ns into its fall, where the schematic was at 0 V. The dummy rises with the gate switch's fall, so it is still settling when the ripple window opens 1 ns after that edge, and the row measures the tail of that rise. The other ten corners were not simulated on the extracted netlist, and the layout has not been placed in ``si_memory`` or simulated in the transfer, settle or fft benches.
+On the extracted netlist the drive still misses the p+ forward time at all three corners, the ripple at all three, and the forward ramp at ss, 1.3 V, -40 C by 2 mV. The ripple is half that of the single channel and the current is 1.1 uA lower at tt. The forward time is junction 2, ``xd`` under ``vdd``. With the extracted capacitors on ``gdum`` and ``xsdum_outb`` taken out of that netlist, a tt run of ``/work/scratch/xb2.py``, with its paths set to this clone, gave 0.94 ns and 0.5 mV, and with those on the ``xspd`` nodes (``pd``, ``xspd_outb``, ``tb``, ``xkd_mid``) taken out it gave 1.03 ns and 23 mV. The dummy shifter draws its charge from ``xd``, so its output pair is what the layout must keep lightest. Of the 4.7 fF on ``gdum``, 1.3 fF is to ``xsdum_outb``, and the cross-coupled pfets put the pins of those two nets one column apart. The other ten corners were not simulated on the extracted netlist, and the layout has not been placed in ``si_memory`` or simulated in the transfer, settle or fft benches.
 
 Generator sweep
 ---------------
