@@ -7,7 +7,7 @@ LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster stretch bench sweep optimise test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn stretch bench sweep optimise test pytest pending misses clean
 
 all: views
 
@@ -59,6 +59,11 @@ level-drive: venv
 
 booster: venv
 	$(RUN) booster
+
+# the drawn drive is extracted through the sweep's configuration, which lists its layout
+booster-drawn: views
+	signoff extract signoff/sweep.toml clock_booster
+	$(RUN) booster --drawn build/extracted/clock_booster.spice
 
 stretch: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.stretch --workers 2

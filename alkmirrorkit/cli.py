@@ -67,6 +67,8 @@ def main(argv=None):
                               help="switch gates at ideal levels, or the cell's own clock booster with smaller kicks")
     booster_parser = commands.add_parser("booster", help="clock booster level and current against hand figures")
     booster_parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
+    booster_parser.add_argument("--drawn", metavar="NETLIST",
+                                help="run the booster bench on this extracted netlist and on the schematic at every corner")
     sweep_parser = commands.add_parser("sweep", help="sweep the memory cell's gate switch against its dummy at tt")
     sweep_parser.add_argument("--workers", type=int, default=4, help="ngspice runs at a time")
     sweep_parser.add_argument("--drive", choices=("ideal", "booster"), default="ideal",
@@ -106,8 +108,13 @@ def main(argv=None):
         elif arguments.command == "booster":
             from .sizing import booster
 
-            booster.study(commit(), "make booster", arguments.workers)
-            print("booster  build/sizing/booster.md")
+            if arguments.drawn:
+                missed, _ = booster.drawn_study(arguments.drawn, commit(), "make booster-drawn", arguments.workers)
+                print("booster  build/sizing/booster_drawn.md")
+                print(f"drawn drive: {len(missed)} goal items missed")
+            else:
+                booster.study(commit(), "make booster", arguments.workers)
+                print("booster  build/sizing/booster.md")
         elif arguments.command == "sweep":
             # the sweep loads matplotlib, which the other commands do not need
             from .sizing import sweep

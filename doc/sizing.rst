@@ -459,7 +459,7 @@ The figures are from ``make booster`` on commit f306d6e, with the shortened boos
 Ratio sweep with the drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``alkmirrorkit sweep --drive booster --workers 2`` repeats the switch-to-dummy sweep at tt with the cell's own clock booster driving every switch, through the shortened transfer bench, on commit b94c247. The dummy is always clocked, so the points with the dummy held at 0 are left out. The optimum is again 1.75:1 on the 0.42 um dummy, with a largest transfer error of 0.388% of full scale, a gain of 0.99677 and an offset of -10.0 nA. At 1.5:1 and 2:1 on the same dummy the error is 2.29% and 2.80%, and the offset -162 nA and +141 nA, so the ratio is as sharp with the real drive as with ideal levels. The full table is in ``build/sizing/sweep_drive.md``. The same sweep put 1.75:1 on the 0.6 um dummy, the size taken later to keep the input pin inside the rails, at 0.504% of full scale with an offset of -23.6 nA, against 0.388% on the 0.42 um dummy. The sweep was not run again with the drive of commit f306d6e.
+``alkmirrorkit sweep --drive booster --workers 2`` repeats the switch-to-dummy sweep at tt with the cell's own clock booster driving every switch, through the shortened transfer bench, on commit b94c247. The dummy is always clocked, so the points with the dummy held at 0 are left out. The optimum is again 1.75:1 on the 0.42 um dummy, with a largest transfer error of 0.388% of full scale, a gain of 0.99677 and an offset of -10.0 nA. At 1.5:1 and 2:1 on the same dummy the error is 2.29% and 2.80%, and the offset -162 nA and +141 nA, so the ratio is as sharp with the real drive as with ideal levels. The full table is in ``build/sizing/sweep_drive.md``. The same sweep put 1.75:1 on the 0.6 um dummy, the size taken later to keep the input pin inside the rails, at 0.504% of full scale with an offset of -23.6 nA, against 0.388% on the 0.42 um dummy. Run again with the drive of commit f306d6e (on commit 8ecc1c3, whose cell and drive are those of f306d6e), the sweep again put the optimum at 1.75:1 on every dummy width, with 0.468% on the 0.42 um dummy and 0.498% with an offset of -15.9 nA on the 0.6 um dummy that the cell uses; 1.5:1 and 2:1 on that dummy gave 3.63% and 4.14%.
 
 Sizing search
 ~~~~~~~~~~~~~

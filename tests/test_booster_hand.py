@@ -145,3 +145,69 @@ def test_static_deck_of_a_changed_bench_fails(root, change, message):
 def test_static_deck_of_an_unknown_phase_fails(root):
     with pytest.raises(SizingError, match="held state"):
         booster.static_deck("gap", booster.bench_deck(root / booster.BOOSTER, root / booster.BENCH))
+
+
+def test_goal_rows_come_from_the_configuration(root):
+    rows = {row.name: row for row in booster.goal_rows(root / booster.CONFIG)}
+    assert rows["booster_gate_terminal"].figure == "gate_terminal_max" and rows["booster_gate_terminal"].high == 1.8
+    assert rows["booster_vh_ss_1v1_m40"].corners == ("ss_1v1_m40",) and rows["booster_vh_ss_1v1_m40"].low > 1.1
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("", "no row on a booster bench figure"),
+        ("[[spec]\n", "not TOML"),
+        ('[[spec]]\nname = "a"\nfigure = "booster.x"\n', "has no bound"),
+        ('[[spec]]\nname = "a"\nfigure = "booster.x"\nmax = "1"\n', "not a number"),
+    ],
+)
+def test_garbled_configuration_fails(tmp_path, text, message):
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        booster.goal_rows(path)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(SizingError, match="cannot read"):
+        booster.goal_rows(tmp_path / "none.toml")
+
+
+def _rows():
+    return [booster.GoalRow("overstress", "gate_terminal_max", high=1.8),
+            booster.GoalRow("level", "vh_min", low=1.4, corners=("ss",))]
+
+
+@pytest.mark.parametrize(
+    "terminal, level, missed",
+    [
+        (1.8, 1.4, []),
+        (1.8001, 1.4, ["overstress"]),
+        (1.8, 1.3999, ["level"]),
+    ],
+)
+def test_goal_just_past_each_bound(terminal, level, missed):
+    figures = {"ss": {"gate_terminal_max": terminal, "vh_min": level}, "tt": {"gate_terminal_max": 1.0, "vh_min": 0.0}}
+    verdicts = booster.judge_goals(figures, _rows())
+    assert [row.name for row, _, _, met in verdicts if not met] == missed
+
+
+def test_each_corner_is_judged_whichever_is_worse():
+    for first, second in ((1.9, 1.7), (1.7, 1.9)):
+        figures = {"ss": {"gate_terminal_max": first, "vh_min": 1.5}, "tt": {"gate_terminal_max": second, "vh_min": 1.5}}
+        missed = [corner for _, corner, _, met in booster.judge_goals(figures, _rows()) if not met]
+        assert missed == (["ss"] if first > 1.8 else ["tt"])
+
+
+@pytest.mark.parametrize(
+    "figures, message",
+    [
+        ({"tt": {"gate_terminal_max": 1.0, "vh_min": 1.5}}, "no run at ss"),
+        ({"ss": {"vh_min": 1.5}}, "printed no gate_terminal_max"),
+        ({"ss": {"gate_terminal_max": math.nan, "vh_min": 1.5}}, "not a number"),
+    ],
+)
+def test_goal_with_a_missing_or_garbled_figure_fails(figures, message):
+    with pytest.raises(SizingError, match=message):
+        booster.judge_goals(figures, _rows())

@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -277,3 +278,101 @@ def study(commit, command="make booster", workers=2, out="build/sizing"):
     if failed:
         raise SizingError("hand and simulation disagree: " + "; ".join(failed))
     return text
+
+
+# the drawn drive against the goals that signoff holds its schematic to
+CONFIG = "signoff/si_memory.toml"
+DRAWN = "build/extracted/clock_booster.spice"
+
+
+@dataclass(frozen=True)
+class GoalRow:
+    name: str
+    figure: str
+    low: float = None
+    high: float = None
+    corners: tuple = None
+
+
+def goal_rows(path=CONFIG):
+    """The stretch rows on the booster bench's figures, each with its bounds and corners."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not TOML: {error}") from None
+
+    rows = []
+    for spec in data.get("spec", []):
+        figure = spec.get("figure", "")
+        if not figure.startswith("booster."):
+            continue
+        low, high = spec.get("min"), spec.get("max")
+        for bound in (low, high):
+            if bound is not None and (isinstance(bound, bool) or not isinstance(bound, (int, float))):
+                raise SizingError(f"{path}: row {spec.get('name')!r} has a bound that is not a number ({bound!r})")
+        if low is None and high is None:
+            raise SizingError(f"{path}: row {spec.get('name')!r} has no bound")
+        corners = tuple(spec["corners"]) if "corners" in spec else None
+        rows.append(GoalRow(spec.get("name", figure), figure.split(".", 1)[1], low, high, corners))
+    if not rows:
+        raise SizingError(f"{path}: no row on a booster bench figure")
+    return rows
+
+
+def bounds_text(row):
+    parts = [f"at least {row.low:g}"] * (row.low is not None) + [f"at most {row.high:g}"] * (row.high is not None)
+    return " and ".join(parts)
+
+
+def judge_goals(figures, rows):
+    """Each row at each of its corners: (row, corner, value, met). A corner or figure missing is an error."""
+    verdicts = []
+    for row in rows:
+        for corner in row.corners or sorted(figures):
+            if corner not in figures:
+                raise SizingError(f"row {row.name}: no run at {corner}")
+            if row.figure not in figures[corner]:
+                raise SizingError(f"row {row.name}: the run at {corner} printed no {row.figure}")
+            value = figures[corner][row.figure]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"row {row.name}: {row.figure} at {corner} is not a number ({value!r})")
+            met = (row.low is None or value >= row.low) and (row.high is None or value <= row.high)
+            verdicts.append((row, corner, value, met))
+    return verdicts
+
+
+def drawn_study(netlist=DRAWN, commit="", command="make booster-drawn", workers=2, out="build/sizing",
+                base="build/sizing/runs/booster_drawn"):
+    """The booster bench on the drawn drive's extracted netlist and on its schematic at every corner."""
+    rows = goal_rows()
+    names = [corner.name for corner in runner.corners()]
+    decks = {"drawn": bench_deck(booster=netlist), "schematic": bench_deck()}
+    runs = [runner.Run(f"{kind}_{name}", deck, runner.corner(name)) for kind, deck in decks.items() for name in names]
+    results = {result.run.name: result for result in runner.run_all(runs, workers, base)}
+    figures = {kind: {name: results[f"{kind}_{name}"].figures for name in names} for kind in decks}
+    verdicts = {kind: judge_goals(figures[kind], rows) for kind in decks}
+
+    shown = sorted({row.figure for row in rows})
+    lines = [
+        "# Clock booster, drawn against schematic",
+        "",
+        f"Made by `{command}` at commit {commit}: `{BENCH}` at every corner on `{netlist}` and on "
+        f"`{BOOSTER}`, judged by the booster rows and goals of `{CONFIG}`.",
+        "",
+        "| corner | " + " | ".join(f"{figure} drawn / schematic" for figure in shown) + " |",
+        "|---|" + "---|" * len(shown),
+    ]
+    for name in names:
+        cells = [f"{figures['drawn'][name][figure]:.4g} / {figures['schematic'][name][figure]:.4g}" for figure in shown]
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    lines += ["", "Missed on the drawn drive:", ""]
+    missed = [(row, corner, value) for row, corner, value, met in verdicts["drawn"] if not met]
+    lines += [f"- {row.name} at {corner}: {value:.4g}, against {bounds_text(row)}" for row, corner, value in missed] or ["- none"]
+    schematic_missed = [(row, corner) for row, corner, _, met in verdicts["schematic"] if not met]
+    lines += ["", f"Missed on the schematic: {len(schematic_missed)} of {len(verdicts['schematic'])}.", ""]
+    Path(out).mkdir(parents=True, exist_ok=True)
+    (Path(out) / "booster_drawn.md").write_text("\n".join(lines))
+    return missed, schematic_missed
