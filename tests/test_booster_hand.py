@@ -211,3 +211,9 @@ def test_each_corner_is_judged_whichever_is_worse():
 def test_goal_with_a_missing_or_garbled_figure_fails(figures, message):
     with pytest.raises(SizingError, match=message):
         booster.judge_goals(figures, _rows())
+
+
+def test_bounds_are_written_out():
+    assert booster.bounds_text(booster.GoalRow("a", "x", high=1.8)) == "at most 1.8"
+    assert booster.bounds_text(booster.GoalRow("a", "x", low=1.4)) == "at least 1.4"
+    assert booster.bounds_text(booster.GoalRow("a", "x", low=0.98, high=1.02)) == "at least 0.98 and at most 1.02"

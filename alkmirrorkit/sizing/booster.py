@@ -323,7 +323,11 @@ def goal_rows(path=CONFIG):
 
 
 def bounds_text(row):
-    parts = [f"at least {row.low:g}"] * (row.low is not None) + [f"at most {row.high:g}"] * (row.high is not None)
+    parts = []
+    if row.low is not None:
+        parts.append(f"at least {row.low:g}")
+    if row.high is not None:
+        parts.append(f"at most {row.high:g}")
     return " and ".join(parts)
 
 
