@@ -151,7 +151,7 @@ The table gives the wiring that Magic extracted on each boosted node and switch 
 
 The boosted nodes keep their wiring, because most of it is the fringe of the top plates to the bottom sheets and the n-well, which the banks do not change. The shared nets grew, ``swb`` from 14.5 fF to 16.1 fF and ``t`` from 16.9 fF to 21.0 fF, since they reach the outer columns across the whole bank.
 
-The booster bench ran on that extracted netlist with ``ROOT=$PWD BASE=/tmp/h18c_runs .venv/bin/python /work/scratch/xb.py`` at each corner, and on the schematic with ``KIND=s`` and the same command, on commit 80c6301.
+The booster bench ran on that extracted netlist and on the schematic at three corners on commit 80c6301, through a script outside the repository that built the same decks as ``make booster-drawn`` does now (below).
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,73 @@ The booster bench ran on that extracted netlist with ``ROOT=$PWD BASE=/tmp/h18c_
      - 0
      - 0
 
-On the extracted netlist the drive still misses the p+ forward time at all three corners, the ripple at all three, and the forward ramp at ss, 1.3 V, -40 C by 2 mV. The ripple is half that of the single channel and the current is 1.1 uA lower at tt. The forward time is junction 2, ``xd`` under ``vdd``. With the extracted capacitors on ``gdum`` and ``xsdum_outb`` taken out of that netlist, a tt run of ``/work/scratch/xb2.py``, with its paths set to this clone, gave 0.94 ns and 0.5 mV, and with those on the ``xspd`` nodes (``pd``, ``xspd_outb``, ``tb``, ``xkd_mid``) taken out it gave 1.03 ns and 23 mV. The dummy shifter draws its charge from ``xd``, so its output pair is what the layout must keep lightest. Of the 4.7 fF on ``gdum``, 1.3 fF is to ``xsdum_outb``, and the cross-coupled pfets put the pins of those two nets one column apart. The other ten corners were not simulated on the extracted netlist, and the layout has not been placed in ``si_memory`` or simulated in the transfer, settle or fft benches.
+On the extracted netlist the drive still misses the p+ forward time at all three corners, the ripple at all three, and the forward ramp at ss, 1.3 V, -40 C by 2 mV. The ripple is half that of the single channel and the current is 1.1 uA lower at tt. The forward time is junction 2, ``xd`` under ``vdd``. With the extracted capacitors on ``gdum`` and ``xsdum_outb`` taken out of that netlist, a tt run of the bench with each junction's time printed gave 0.94 ns and 0.5 mV, and with those on the ``xspd`` nodes (``pd``, ``xspd_outb``, ``tb``, ``xkd_mid``) taken out it gave 1.03 ns and 23 mV. The dummy shifter draws its charge from ``xd``, so its output pair is what the layout must keep lightest. Of the 4.7 fF on ``gdum``, 1.3 fF is to ``xsdum_outb``, and the cross-coupled pfets put the pins of those two nets one column apart. The other ten corners were not simulated on the extracted netlist, and the layout has not been placed in ``si_memory`` or simulated in the transfer, settle or fft benches.
+
+
+``make booster-drawn`` extracts the drawn drive through the sweep's configuration and runs the booster bench on that netlist and on the schematic at all 13 corners, judged by the same rows and bounds as the goals of the sign-off run. On commit fac6172, with the banked drawing, the schematic met all 78 items and the drawn drive missed 27. The table is in ``build/sizing/booster_drawn.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Goal
+     - Drawn, worst corner
+     - Schematic, worst corner
+     - Bound
+     - Corners missed, drawn
+   * - switch level against each corner's need
+     - 1.369 V at ss, 1.1 V, -40 C, against 1.401 V
+     - 1.424 V there
+     - the corner's need
+     - 1
+   * - p+ over its well, time a period
+     - 1.899 ns (ss, 1.1 V, -40 C)
+     - 0.877 ns (ff, 1.3 V, 85 C)
+     - 1 ns
+     - 13
+   * - p+ over its well during the ramp
+     - 0.502 V (ss, 1.3 V, -40 C)
+     - 0.481 V
+     - 0.5 V
+     - 1
+   * - dummy ripple
+     - 276 mV (ss, 1.1 V, 85 C)
+     - 4.51 mV (ff, 1.3 V, 85 C)
+     - 7 mV
+     - 12
+   * - gate to terminal
+     - 1.707 V (ss, 1.3 V, -40 C)
+     - 1.772 V
+     - 1.8 V
+     - 0
+   * - start-up
+     - 0 periods
+     - 0 periods
+     - 20 periods
+     - 0
+
+Three changes to the circuit were tried on the banked drawing, each extracted again with ``signoff extract signoff/sweep.toml clock_booster`` and run at tt, ss, 1.3 V, -40 C and ff, 1.3 V, 85 C in a scratch copy of commit b312347. None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - p+ time a period, drawn
+     - Dummy ripple, drawn
+     - Why it was not kept
+   * - the dummy's level shifter with a 0.84 um pull-up in place of 0.42 um
+     - 1.68 ns to 1.92 ns
+     - 1.5 mV to 3.4 mV
+     - the faster dummy draws ``xd`` down further in the gap
+   * - and ``xd``'s precharge pfet 6 um wide in place of 4 um
+     - 1.12 ns to 1.20 ns
+     - 2.3 mV to 3.4 mV
+     - still over 1 ns
+   * - and that pfet 8 um wide
+     - 0.58 ns to 0.83 ns, at most 0.83 ns at all 13 corners
+     - 3.7 mV to 5.8 mV at the three corners, but 10 mV to 41 mV at six other corners, the 1.1 V and the hot ones
+     - the schematic's supply reached 40.76 uA at ff, 1.3 V, 85 C, over the 40 uA row, and the drawn level at ss, 1.1 V, -40 C stayed 32 mV under its need
+
+Two more were tried on the schematic alone. Making every logic pfet 0.5 um long cut the supply by 1.0 uA but dropped the gain at ss, 1.1 V, -40 C to 0.907, and 0.5 um kick-driver pfets with a 6 um precharge pfet and both shifters' 0.84 um pull-ups raised it to 40.61 uA. The drawn drive's wiring raised its current by 6.2 uA to 6.9 uA at the three corners run, and the schematic leaves 0.15 uA of the supply row, so the drive cannot meet its goals after extraction without a lower-power design. That is left open in the clock booster's pending row.
 
 Generator sweep
 ---------------
