@@ -2,8 +2,6 @@ PYTHON ?= python3
 VENV := .venv
 RUN := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit
 CELLS := $(sort $(wildcard cells/*.yaml))
-BLOCKS := $(sort $(shell grep -lE '^kind: block' $(CELLS)))
-LAYOUTS := $(filter-out $(BLOCKS),$(CELLS))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
@@ -18,13 +16,11 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check '.[test]'
 	touch $@
 
-# blocks are not drawn yet, so they get their schematic only
 views: venv
-	$(RUN) build --views gds,spice $(LAYOUTS)
-	$(RUN) build --views spice $(BLOCKS)
+	$(RUN) build --views gds,spice $(CELLS)
 
 gds: venv
-	$(RUN) build --views gds $(LAYOUTS)
+	$(RUN) build --views gds $(CELLS)
 
 spice: venv
 	$(RUN) build --views spice $(CELLS)
@@ -34,7 +30,7 @@ signoff: views
 
 # a MIM capacitor and a channel-routed netlist have no guard ring to check
 ringcheck: gds
-	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(filter-out $(RINGLESS),$(LAYOUTS)))
+	$(RUN) ringcheck $(patsubst cells/%.yaml,build/gds/%.gds,$(filter-out $(RINGLESS),$(CELLS)))
 
 # one build per description, so a refused one leaves the rest to be judged
 cellsweep: venv
@@ -69,7 +65,7 @@ stretch: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.stretch --workers 2
 
 bench: venv
-	$(RUN) bench --runs 8 $(LAYOUTS) $(SWEEP)
+	$(RUN) bench --runs 8 $(CELLS) $(SWEEP)
 
 sweep: venv
 	$(RUN) sweep --workers 4

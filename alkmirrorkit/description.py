@@ -403,6 +403,7 @@ class Block:
     kind: str = "block"
     source: str = ""
     auto: bool = False
+    ring: str = "ptap"
 
     def part(self, name):
         for part in self.parts:

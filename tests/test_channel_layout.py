@@ -229,7 +229,7 @@ def test_a_small_netlist_is_drawn(tmp_path):
         ("xm y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 m=2", None, "probe: xm: m=2, but every device is drawn as one finger"),
         ("xs y a missing_cell", None, "probe: xs: no drawing for missing_cell"),
         ("", "a y en vdd vss", "probe: port en reaches no device"),
-        ("xc y vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5", None, "probe: xc: top plate on y, but a MIM is drawn only with its top plate on a boosted well"),
+        ("xc vdd y sky130_fd_pr__cap_mim_m3_1 w=5 l=5", None, "probe: xc: top plate on vdd, but a MIM is drawn only with its top plate on a boosted well or a channel net"),
         ("rb y vss 1k", None, "probe: rb: only subcircuit instances are drawn"),
     ],
 )

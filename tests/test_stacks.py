@@ -111,7 +111,7 @@ def test_generator_table():
     from alkmirrorkit import primitives
     from alkmirrorkit.errors import LayoutError
 
-    assert set(primitives.GENERATORS) == set(description.PRIMITIVE_KINDS) | {"cap", "netlist"}
+    assert set(primitives.GENERATORS) == set(description.PRIMITIVE_KINDS) | {"cap", "netlist", "block"}
     cell = description.from_mapping(mirror_mapping())
     cell.kind = "ladder"
     with pytest.raises(LayoutError, match="probe: kind: no generator for 'ladder'"):

@@ -9,13 +9,12 @@ GENERATORS = {
     "switch": mirror.draw,
     "cap": cap.draw,
     "netlist": channel.draw,
+    "block": channel.draw_block,
 }
 
 
 def draw(description):
     generator = GENERATORS.get(description.kind)
-    if description.kind == "block":
-        raise LayoutError(f"{description.cell}: kind: a {description.kind} is not drawn yet")
     if generator is None:
         raise LayoutError(f"{description.cell}: kind: no generator for {description.kind!r}")
     return generator(description)

@@ -1,10 +1,12 @@
 import math
 from dataclasses import dataclass, field
 
+from .. import netlist
 from ..description import Cap
 from ..errors import LayoutError
 from ..geometry import Canvas, cuts_along
 from . import cap
+from .ring import Ring
 from .row import Dimensions
 
 MOS_MODELS = {
@@ -94,6 +96,8 @@ class Group:
     caps: list = field(default_factory=list)
     island: int = None
     riser: float = None
+    well: bool = True
+    contact: int = None
 
 
 @dataclass
@@ -165,8 +169,12 @@ def _value(cell, name, text):
         raise LayoutError(f"{cell}: {name}: size {text!r} is not a number in um") from None
 
 
-def flatten(cell, text, top):
-    """The devices of subcircuit top, with instance paths as names and inner nets as path/net."""
+def flatten(cell, text, top, fingers=False):
+    """The devices of subcircuit top, with instance paths as names and inner nets as path/net.
+
+    With fingers, a device of m fingers becomes m devices, and a transistor with every terminal on one net is
+    left out, as LVS drops it.
+    """
     found = subcircuits(text)
     if top not in found:
         raise LayoutError(f"{cell}: no subcircuit {top!r}")
@@ -189,21 +197,30 @@ def flatten(cell, text, top):
                     raise LayoutError(f"{cell}: {path}: {len(local)} nets for the {len(inner_ports)} ports of {model}")
                 expand(model, dict(zip(inner_ports, local)), f"{path}/")
                 continue
+            count = 1
             for key in ("m", "nf", "mult"):
-                if key in parameters and _value(cell, path, parameters[key]) != 1:
+                if key not in parameters:
+                    continue
+                value = _value(cell, path, parameters[key])
+                if fingers and key == "m" and value == int(value) and value >= 1:
+                    count = int(value)
+                elif value != 1:
                     raise LayoutError(f"{cell}: {path}: {key}={parameters[key]}, but every device is drawn as one finger")
+            names = [path] if count == 1 else [f"{path}_{index}" for index in range(1, count + 1)]
             if model in MOS_MODELS:
                 if len(local) != 4:
                     raise LayoutError(f"{cell}: {path}: a transistor needs four nets, got {len(local)}")
                 w = _value(cell, path, parameters.get("w", ""))
                 l = _value(cell, path, parameters.get("l", ""))
-                devices.append(Mos(path, MOS_MODELS[model], *local, w, l))
+                if fingers and len(set(local)) == 1:
+                    continue
+                devices.extend(Mos(name, MOS_MODELS[model], *local, w, l) for name in names)
             elif model == MIM_MODEL:
                 if len(local) != 2:
                     raise LayoutError(f"{cell}: {path}: a MIM capacitor needs two nets, got {len(local)}")
                 w = _value(cell, path, parameters.get("w", ""))
                 l = _value(cell, path, parameters.get("l", ""))
-                devices.append(Mim(path, *local, w, l))
+                devices.extend(Mim(name, *local, w, l) for name in names)
             else:
                 raise LayoutError(f"{cell}: {path}: no drawing for {model}")
 
@@ -219,6 +236,31 @@ def flatten(cell, text, top):
         if port not in touched:
             raise LayoutError(f"{cell}: port {port} reaches no device")
     return ports, devices
+
+
+def flatten_block(block):
+    """A block's parts flattened into one list, each part opened so that its own instances and fingers stand as the block's."""
+    devices = []
+    for part in block.parts:
+        description = part.description
+        if description.kind == "netlist":
+            text, top = description.text, description.subckt
+        else:
+            text, top = netlist.write(description), description.cell
+        ports, found = flatten(block.cell, text, top, fingers=True)
+        nets = dict(zip(ports, (part.nets[port] for port in ports)))
+
+        def rename(net):
+            return nets.get(net, f"{part.name}/{net}")
+
+        for device in found:
+            device.name = f"{part.name}_{device.name}"
+            if isinstance(device, Mos):
+                device.drain, device.gate, device.source, device.bulk = map(rename, (device.drain, device.gate, device.source, device.bulk))
+            else:
+                device.top, device.bottom = rename(device.top), rename(device.bottom)
+            devices.append(device)
+    return list(block.ports), devices
 
 
 # pitches of the routing
@@ -324,7 +366,7 @@ class Planner:
         segments = []
         main_devices = [device for device in self.pfets if device.bulk == main]
         chunks = [[] for _ in range(len(boosted) + 1)]
-        targets = [self._group_centre(group) for group in groups]
+        targets = [self._group_centre(group) for group in groups if group.well]
         widths = [self._estimate([device for device in self.pfets if device.bulk == net]) for net in boosted]
         budget = []
         cursor = 0.0
@@ -379,11 +421,14 @@ class Planner:
 
     def _groups(self, boosted):
         groups = {net: Group(net) for net in boosted}
+        main, _ = self.wells()
         for device in self.mims:
-            if device.top not in groups:
+            if device.top in (self.ground, main):
                 raise LayoutError(
-                    f"{self.cell}: {device.name}: top plate on {device.top}, but a MIM is drawn only with its top plate on a boosted well"
+                    f"{self.cell}: {device.name}: top plate on {device.top}, but a MIM is drawn only with its top plate on a boosted well or a channel net"
                 )
+            if device.top not in groups:
+                groups[device.top] = Group(device.top, well=False)
             if abs(device.w - device.l) > 1e-9:
                 raise LayoutError(f"{self.cell}: {device.name}: a MIM is drawn square, not {device.w} by {device.l} um")
             groups[device.top].caps.append(device)
@@ -414,6 +459,13 @@ class Planner:
                 placed.append(PlacedCap(device, self._cap_plan(device), column))
                 cursor = column * pitch + plate_right + self.pitches.capm_to_metal3 + self.pitches.wide_m3_space
             group.caps = placed
+
+            # a channel net's plates reach its track through an island right of the last sheet
+            if not group.well:
+                last = placed[-1]
+                edge = last.landing * pitch + self._cap_frame(last.device)[2] + self.pitches.capm_to_metal3
+                group.contact = math.ceil((edge + self.pitches.island / 2) / pitch - 1e-6)
+                cursor = group.contact * pitch + self.pitches.island / 2 + self.pitches.capm_to_metal3
 
     def _group_centre(self, group):
         pitch = self.pitches.column
@@ -492,6 +544,12 @@ class Planner:
         points = []
         slot_columns = {slot.column for segment in segments for slot in segment.slots}
         for group in groups:
+            if not group.well:
+                points.append(Pin(group.net, group.contact, "point", group.caps[0].device.name))
+                for placed in group.caps:
+                    if placed.device.bottom != self.ground:
+                        points.append(Pin(placed.device.bottom, placed.landing, "point", placed.device.name))
+                continue
             strips = [segment for segment in segments if segment.net == group.net]
             allowed = []
             for segment in strips:
@@ -645,6 +703,7 @@ class CellPlan:
     banks: list
     links: dict = field(default_factory=dict)
     labels: dict = field(default_factory=dict)
+    ring: tuple = None
 
     @property
     def devices(self):
@@ -673,7 +732,7 @@ def _nets(device):
     return {device.drain, device.gate, device.source, device.bulk}
 
 
-def partition(devices, main, ground, estimate):
+def partition(devices, main, ground, estimate, slack=1.25):
     """Devices split into one bank a boosted well, each top-level instance kept whole."""
     wells = list(dict.fromkeys(device.bulk for device in devices
                                if isinstance(device, Mos) and device.polarity == "p" and device.bulk != main))
@@ -717,7 +776,7 @@ def partition(devices, main, ground, estimate):
         for net in nets(members):
             fanout[net] = fanout.get(net, 0) + 1
     total = [sum(widths(members)[side] for members in units.values()) for side in (0, 1)]
-    share = [1.25 * width / len(wells) for width in total]
+    share = [slack * width / len(wells) for width in total]
     while free:
         best = None
         for name in free:
@@ -734,10 +793,10 @@ def partition(devices, main, ground, estimate):
     return [[device for device in devices if _unit(device) in bank] for bank in banks]
 
 
-def plan_cell(cell, kit, ports, devices, rules):
+def plan_cell(cell, kit, ports, devices, rules, slack=1.25):
     overall = Planner(cell, kit, ports, devices, rules)
     main, _ = overall.wells()
-    parts = partition(devices, main, overall.ground, overall._estimate)
+    parts = partition(devices, main, overall.ground, overall._estimate, slack)
     touched = [set().union(*(_nets(device) for device in part)) - {overall.ground} for part in parts]
     shared = {net for net in set().union(*touched) if sum(net in nets for nets in touched) > 1}
     # a bank's supply well goes whole beside its boosted well or split around it, whichever wires less
@@ -762,7 +821,7 @@ def plan_cell(cell, kit, ports, devices, rules):
     for bank in banks:
         columns.extend(pin.column for pin in bank.plan.pins())
         for group in bank.plan.groups:
-            columns.append(group.island)
+            columns.append(group.island if group.well else group.contact)
             columns.extend(placed.landing for placed in group.caps)
     if columns:
         left, right = min(columns), max(columns)
@@ -1110,6 +1169,9 @@ def draw_plan(canvas, planner, plan, ports):
             middle = canvas.snap((low + high) / 2)
             half = snap_up(max(cap.STRAP_WIDTH, rules["met4.1"]) / 2)
             drawer.box("met4.drawing", first[2], middle - half, second[0], middle + half, group.net)
+        if not group.well:
+            _contact(drawer, pitches, group, metals[-1], track_y[group.net])
+            continue
         island_x = drawer.x(group.island)
         riser = group.riser
         half = pitches.riser / 2
@@ -1146,6 +1208,19 @@ def draw_plan(canvas, planner, plan, ports):
     drawer.ground_middle = ground_middle
     drawer.ground_strip = (left, 0.0, right, drawer.strip)
     return drawer
+
+
+def _contact(drawer, pitches, group, metal, y):
+    # top plate out to the right on met4, then down to its track through via3, via2 and via1
+    canvas = drawer.canvas
+    half = pitches.riser / 2
+    x = drawer.x(group.contact)
+    level = canvas.snap(min(max(y, metal[1] + half), metal[3] - half))
+    drawer.box("met4.drawing", metal[2] - half, level - half, x + half, level + half, group.net)
+    drawer.box("met4.drawing", x - half, min(y, level) - half, x + half, max(y, level) + half, group.net)
+    drawer.square("met3.drawing", x, y, pitches.island, group.net)
+    drawer.square("via3.drawing", x, y, pitches.via3)
+    drawer.stack(x, y, group.net)
 
 
 def _capacitor(drawer, planner, placed, plate_top, track_y, ground_middle, drops):
@@ -1189,4 +1264,59 @@ def _capacitor(drawer, planner, placed, plate_top, track_y, ground_middle, drops
 def draw(description):
     canvas = Canvas(description.cell, description.kit)
     layout(description, canvas)
+    return canvas
+
+
+def layout_block(block, canvas):
+    ports, devices = flatten_block(block)
+
+    # a block has many more devices than wells, so its banks are held closer to an even share
+    plan = plan_cell(block.cell, block.kit, ports, devices, canvas.rules, slack=1.1)
+    drawers = draw_cell(canvas, plan, ports)
+    plan.ring = _ring(canvas, plan, drawers)
+    return plan
+
+
+def _ring(canvas, plan, drawers):
+    rules = canvas.rules
+    ring = Ring(canvas, "ptap", plan.ground)
+    tap_bloat = rules.bloat(*TAP_IMPLANTS["ptap"][:2])
+    device_bloat = rules.bloat(*IMPLANTS["n"][:2])
+    well_bloat = rules.bloat(*TAP_IMPLANTS["ntap"][:2])
+    spacing = {
+        "diff.drawing": max(rules["diff/tap.3"], device_bloat + tap_bloat),
+        "tap.drawing": max(rules["diff/tap.3"], well_bloat + tap_bloat),
+        "nwell.drawing": max(rules["diff/tap.9"], rules["diff/tap.11"]),
+        "nsdm.drawing": tap_bloat,
+        "poly.drawing": rules["poly.5"],
+        "licon1.drawing": max(rules["licon.14"], rules["licon.9 + psdm.5a"]),
+        "li1.drawing": rules["li.3"],
+        "met1.drawing": rules["met1.2"],
+    }
+
+    # every shape is kept clear, the substrate strips too, and the strips are then joined to the ring on met1
+    boxes = []
+    for layer, space in spacing.items():
+        box = canvas.extent([layer])
+        if box:
+            boxes.append((box[0] - space, box[1] - space, box[2] + space, box[3] + space))
+    inner = _extent(boxes)
+    inner = (canvas.snap_down(inner[0]), canvas.snap_down(inner[1]), canvas.snap_up(inner[2]), canvas.snap_up(inner[3]))
+    outer = ring.draw(inner)
+
+    # p+ implant of each strip carried out to the ring's, so no narrow implant gap is left between them
+    for index, (bank, drawer) in enumerate(zip(plan.banks, drawers)):
+        left, bottom, _, top = drawer.ground_strip
+        bottom, top = bottom + bank.offset, top + bank.offset
+        canvas.box("met1.drawing", inner[0], bottom, left, top)
+        low = inner[1] if index == 0 else bottom - tap_bloat
+        canvas.box("psdm.drawing", inner[0], low, inner[2], top + tap_bloat)
+    for name in ("tap.drawing", "li1.drawing", "met1.drawing", "psdm.drawing"):
+        canvas.merge(name)
+    return outer
+
+
+def draw_block(block):
+    canvas = Canvas(block.cell, block.kit)
+    layout_block(block, canvas)
     return canvas
