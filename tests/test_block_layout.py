@@ -1,0 +1,131 @@
+from collections import Counter
+
+import pytest
+
+from alkmirrorkit import description, netlist, rules
+from alkmirrorkit.geometry import Canvas
+from alkmirrorkit.primitives import channel
+from alkmirrorkit.validate import validate
+
+from conftest import ROOT
+
+MEMORY = ROOT / "cells" / "si_memory.yaml"
+
+
+@pytest.fixture(scope="module")
+def memory():
+    block = validate(description.load(MEMORY))
+    canvas = Canvas(block.cell, block.kit)
+    plan = channel.layout_block(block, canvas)
+    return block, canvas, plan
+
+
+def schematic_fingers(block):
+    """Fingers of each model and size: the parts' own subcircuits from the schematic, each instanced once, with
+    dummies that have every terminal on one net left out, and the booster as its own netlist flattens."""
+    counts = Counter()
+    booster = block.part("booster").description
+    inside = False
+    for line in netlist.write(block).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].startswith(f"{block.cell}_") and words[1] != booster.cell
+            continue
+        if not inside or not words or "w=" not in line:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) == 5 and len(set(plain[:4])) == 1:
+            continue
+        counts[(plain[-1], float(values["w"]), float(values["l"]))] += int(values.get("m", 1))
+    _, devices = channel.flatten(booster.cell, booster.text, booster.subckt)
+    for device in devices:
+        if isinstance(device, channel.Mos):
+            model = next(model for model, polarity in channel.MOS_MODELS.items() if polarity == device.polarity)
+        else:
+            model = channel.MIM_MODEL
+        counts[(model, device.w, device.l)] += 1
+    return counts
+
+
+def test_every_finger_drawn_once_at_its_size(memory):
+    block, _, plan = memory
+    drawn = Counter()
+    for item in plan.devices:
+        device = item.device
+        model = next(model for model, polarity in channel.MOS_MODELS.items() if polarity == device.polarity)
+        drawn[(model, device.w, device.l)] += 1
+        left, _, right, top = item.diff
+        assert top == pytest.approx(device.w)
+    for group in plan.groups:
+        for placed in group.caps:
+            drawn[(channel.MIM_MODEL, placed.device.w, placed.device.l)] += 1
+    assert drawn == schematic_fingers(block)
+    assert len(plan.devices) == 138
+    names = [item.device.name for item in plan.devices]
+    assert len(set(names)) == len(names)
+    assert sum(name.startswith("memory_XMA_") for name in names) == 8
+    assert sum(name.startswith("bias_mirror_XMB_") for name in names) == 32
+
+
+def test_parts_keep_their_nets(memory):
+    _, _, plan = memory
+    devices = {item.device.name: item.device for item in plan.devices}
+    memory_finger = devices["memory_XMA_1"]
+    assert (memory_finger.drain, memory_finger.gate, memory_finger.source) == ("memory/mid_a", "ng", "vss")
+    cascode = devices["memory_XCA_8"]
+    assert (cascode.drain, cascode.gate, cascode.source) == ("nd", "ncg", "memory/mid_a")
+    switch = devices["gate_switch_XMA"]
+    assert (switch.drain, switch.gate, switch.source, switch.w, switch.l) == ("nd", "gsw", "ng", 1.05, 0.35)
+    dummy = devices["gate_switch_XMB"]
+    assert (dummy.drain, dummy.gate, dummy.source, dummy.w) == ("ng", "gdum", "ng", 0.6)
+    assert devices["booster_xl1/xpb"].source == "booster/xl1/mid"
+    assert devices["booster_xdin/xn"].drain == "gin"
+
+
+def test_wells_of_the_pfets(memory):
+    _, _, plan = memory
+    members = {}
+    for segment in plan.segments:
+        for item in segment.items:
+            assert item.device.bulk == segment.net
+            members.setdefault(segment.net, set()).add(item.device.name)
+    assert set(members) == {"vdd", "booster/x1", "booster/xd", "booster/x2"}
+    assert members["booster/x1"] == {"booster_xp1", "booster_xdin/xp", "booster_xdsw/xp"}
+    assert members["booster/x2"] == {"booster_xp2", "booster_xdout/xp"}
+    assert sum(name.startswith(("bias_mirror_", "bias_cascode_", "pcg_diode_")) for name in members["vdd"]) == 57
+    assert len(plan.banks) == 3
+
+
+def test_hold_capacitor_reaches_the_held_gate(memory):
+    _, _, plan = memory
+    holds = [(bank, group) for bank in plan.banks for group in bank.plan.groups if not group.well]
+    assert len(holds) == 1
+    bank, group = holds[0]
+    assert group.net == "ng"
+    assert [(placed.device.top, placed.device.bottom, placed.device.w) for placed in group.caps] == [("ng", "vss", 8.5)]
+    pitch = channel.Pitches(rules.load()).column
+    placed = group.caps[0]
+    plate = placed.plan.units[0].plate
+    assert group.contact * pitch > placed.landing * pitch + plate[2] - plate[0]
+    assert channel.Pin("ng", group.contact, "point", placed.device.name) in bank.plan.points
+    assert "ng" in bank.plan.tracks
+    wells = [group.net for group in plan.groups if group.well]
+    assert wells == ["booster/x1", "booster/xd", "booster/x2"]
+
+
+def test_one_ring_around_everything(memory):
+    _, canvas, plan = memory
+    assert plan.ring is not None
+    left, bottom, right, top = plan.ring
+    inside = canvas.extent(["diff.drawing", "poly.drawing", "nwell.drawing", "capm.drawing", "met4.drawing"])
+    assert left < inside[0] and bottom < inside[1] and inside[2] < right and inside[3] < top
+    assert tuple(canvas.extent(["tap.drawing"])) == pytest.approx((left, bottom, right, top))
+
+
+def test_port_labels(memory):
+    block, canvas, plan = memory
+    assert canvas.top.child_cells() == 0
+    found = {shape.text.string for shape in canvas.top.shapes(canvas.index("met1.label")).each()}
+    assert found == set(block.ports)
+    assert set(plan.labels) == set(block.ports)
