@@ -43,7 +43,7 @@ A mirror with a ``cascode`` key gets a second row above the first, in the same p
 Guard ring
 ----------
 
-The rows are drawn as a core without a ring. ``ring.wrap`` places the core as an instance and draws the rings around it for a cell that is signed off alone. The ring nearest the core carries the core's supply. Its inner edge keeps the rule distances from diffusion, implant, poly, poly contacts, local interconnect and metal 1 of every other net, and it carries tap, contacts, local interconnect and metal 1 on all four sides. The supply rails and the dummy gates of the lower row are tied to it. An ntap ring lies inside an n-well that covers the core's well and overlaps the ring by ``diff/tap.10`` (0.18 um). A double ring adds a ptap ring, labelled ``vss``, at ``diff/tap.11`` (0.13 um) outside that well. An nfet row takes a ptap ring and a pfet row an ntap or a double ring. A block places cores inside its own single ring, so that the boost capacitors of the memory cell can lie over devices.
+The rows are drawn as a core without a ring. ``ring.wrap`` places the core as an instance and draws the rings around it for a cell that is signed off alone. The ring nearest the core carries the core's supply. Its inner edge keeps the rule distances from diffusion, implant, poly, poly contacts, local interconnect and metal 1 of every other net, and it carries tap, contacts, local interconnect and metal 1 on all four sides. The supply rails and the dummy gates of the lower row are tied to it. An ntap ring lies inside an n-well that covers the core's well and overlaps the ring by ``diff/tap.10`` (0.18 um). A double ring adds a ptap ring, labelled ``vss``, at ``diff/tap.11`` (0.13 um) outside that well. An nfet row takes a ptap ring and a pfet row an ntap or a double ring. A block is drawn by the channel generator inside one ptap ring of its own (below), so that its capacitors can lie over devices.
 
 The cell written for stand-alone sign-off is flattened at the end, because extraction wants every port label on a shape of the top cell. ``alkmirrorkit.primitives.GENERATORS`` maps each ``kind`` to its generator, and the ring wrapper sees a core only through ``primitives.core.Core``: its shapes with their nets, its implant, its wells and well tap places, its supply rails and the dummy ties that reach for the ring.
 
@@ -59,6 +59,15 @@ The cell is cut into banks, one for each well on a net other than the pfet suppl
 Every transistor is one finger on its own diffusion island. In a bank the nfets share one p-tap strip on their common bulk. The pfets are grouped into n-wells by their bulk, each well under its own n-tap strip, and the supply's well is either kept whole beside the boosted well or split so that the boosted well comes under its capacitors, whichever needs fewer tracks. A source or drain on its row's strip net is tied to the strip in local interconnect, and every other terminal is a pin. All pins sit on one grid of metal 2 columns, 0.41 um apart, and reach a channel of metal 1 tracks between the rows. Nets that share a track keep apart along it, and where a column holds pins of two nets the net from above takes the higher track. A strip net that the channel needs, or that another bank needs, reaches it through a free column of its own. The capacitors come from the unit plan of ``cap.py``, in one group for each top net, top-aligned below the n-tap strips of their bank. A group's plates are strapped on metal 4 and rise to a metal 3 island on their well's strip. A bottom plate on the substrate net drops to the bank's p-tap strip, and any other lands on its net's track.
 
 The banks are drawn apart and stacked upwards as close as the spacings of their layers allow. A net with tracks in several banks gets a metal 2 column of its own outside every other column, on the side nearer its pins, and the p-tap strips are joined by a metal 1 bar left of the cell. Port labels are on metal 1, on the strips for the supplies and on the tracks for the rest, in the lowest bank that carries the net. The cell has no guard ring, so ``make ringcheck`` leaves it out.
+
+Blocks
+------
+
+A description of kind ``block`` is drawn by the same channel generator. Each part is opened into the block, a hand-written part through its own subcircuit and every other part through the schematic that ``alkmirrorkit.netlist`` writes for it, so that the part's instances stand as the block's own and its inner nets are named ``part/net``. A device of ``m`` fingers becomes ``m`` one-finger devices, which LVS merges back, and a dummy with every terminal on one net is left out, as LVS drops it from the schematic too. The banks are cut as for a hand-written netlist, but held within a tenth of an even share of the row widths, because a block has many more devices than boosted wells.
+
+A MIM whose top plate is on a net of the channel, such as the memory cell's hold capacitor on ``ng``, is placed after the well capacitors of its bank. Its top plate runs out to the right on metal 4, clear of its own capacitor by ``capm.11`` (1.34 um), and drops through via3, via2 and via1 onto its net's track. A top plate on the substrate net or on the pfet supply is refused.
+
+The block is closed by one ptap ring on the substrate net. Its inner edge keeps the rule distance from the outermost shape of every layer that the ring can touch, whatever the net, and each bank's p-tap strip is joined to it on metal 1. The p+ implant of each strip is carried out to the ring, so that no gap narrower than the implant spacing is left between them. The ring checker proves it closed with the other rings.
 
 Schematic netlist
 -----------------

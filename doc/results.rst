@@ -215,6 +215,83 @@ The booster bench ran on that extracted netlist with ``ROOT=$PWD BASE=/tmp/h18c_
 
 On the extracted netlist the drive still misses the p+ forward time at all three corners, the ripple at all three, and the forward ramp at ss, 1.3 V, -40 C by 2 mV. The ripple is half that of the single channel and the current is 1.1 uA lower at tt. The forward time is junction 2, ``xd`` under ``vdd``. With the extracted capacitors on ``gdum`` and ``xsdum_outb`` taken out of that netlist, a tt run of ``/work/scratch/xb2.py``, with its paths set to this clone, gave 0.94 ns and 0.5 mV, and with those on the ``xspd`` nodes (``pd``, ``xspd_outb``, ``tb``, ``xkd_mid``) taken out it gave 1.03 ns and 23 mV. The dummy shifter draws its charge from ``xd``, so its output pair is what the layout must keep lightest. Of the 4.7 fF on ``gdum``, 1.3 fF is to ``xsdum_outb``, and the cross-coupled pfets put the pins of those two nets one column apart. The other ten corners were not simulated on the extracted netlist, and the layout has not been placed in ``si_memory`` or simulated in the transfer, settle or fft benches.
 
+Memory cell layout
+------------------
+
+``si_memory`` is drawn whole by the channel generator, from its own schematic opened part by part and finger by finger, in three banks, one for each boosted well of the clock booster. The memory, switch and bias fingers are shared out among the banks by their connections, the 8.5 um hold MIM lies over the pfets and channel of its bank with its top plate dropped onto the ``ng`` track, and one ptap ring closes the cell. The 138 drawn transistors merge into 91 devices in LVS. Row-end dummies of the schematic, with every terminal on one net, are not drawn.
+
+``signoff run signoff/sweep.toml --only drc,lvs,pex`` on commit 7418520 judged the 58 sweep cells, ``clock_booster`` and ``si_memory``, all 60 clean, and ended ``SIGNOFF PARTIAL``. ``make ringcheck`` passed on the cell's ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - ``si_memory``
+   * - drc (KLayout deck and Magic's full rules)
+     - pass, no violation
+   * - lvs with sizes
+     - pass, 91 devices and 8 ports match, ports in the configuration's order
+   * - pex
+     - pass, 531.4 fF of wiring
+   * - area including the ring
+     - 3411.8 um^2 (68.4 by 49.9 um)
+
+The area misses the specification's 650 um^2 by 2761.8 um^2, more than five times over. Each transistor stands on its own diffusion island, so the 40 bias mirror and 16 bias cascode fingers alone fill most of a row, and the booster alone was 731.9 um^2.
+
+The wiring on the held gate is the sum of the capacitors on ``ng`` in ``build/extracted/si_memory.spice`` from ``signoff extract signoff/sweep.toml si_memory`` on commit 7418520. The hand analysis has no wiring term of its own. It takes CG as the hold capacitor and the memory gate only, 233 fF at tt and 10.5 uA in ``build/sizing/hand.md`` from ``make size`` on commit cdef177, and the gain-error budget of the design review counts 2(Cc + Cwire)/CG on top of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring on ``ng``
+     - Extracted
+   * - in all
+     - 39.9 fF, 17% of the hand CG
+   * - to ``vss``
+     - 16.2 fF
+   * - to the memory's own ``mid_a``
+     - 5.4 fF
+   * - to ``nd`` (Cc)
+     - 2.3 fF
+   * - to the switch gates ``gsw`` and ``gdum``
+     - 2.0 fF and 0.8 fF
+   * - to booster nets
+     - 10.5 fF, 5.7 fF of it to the kick node ``k1``
+
+The transfer and settle benches ran at tt with the project runner on commit cdef177, from a scratch script that is not kept in the repository. It takes the bench part of ``cell.deck`` for each bench, puts the extracted netlist in front of it in place of the schematic, and runs both decks with ``runner.run_many`` and one worker.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Extracted
+     - Schematic
+     - Limit
+   * - ``transfer.gain``
+     - 0.6531
+     - 0.9964
+     - 0.98 to 1.02
+   * - ``transfer.offset_na``
+     - 8674.7
+     - -15.9
+     -
+   * - ``transfer.supply_ua``
+     - 42.71
+     - 34.36
+     - at most 40
+   * - ``settle.error_pct``
+     - 0.415
+     - 0.106
+     - at most 0.5
+   * - input pin, transfer bench
+     - 0.274 to 0.740 V
+     - 0.244 to 0.619 V
+     -
+
+The drawn cell does not work as a memory. Two more transfer runs at tt on the same extracted netlist show why. With the capacitors from ``ng`` to booster nets taken out, the gain was 0.8675 and the offset 4.44 uA, and with every capacitor on ``ng`` taken out, 0.9987 and 2.08 uA. The switch drive's edges reach the held gate through the wiring, most of all from ``k1``. The memory fingers went to the ``x1`` bank and the hold capacitor to the ``xd`` bank, so ``ng`` runs on an outer metal 2 column between them and on a track 61 um long in the ``x1`` bank, beside the 52 um track of ``k1``. The next drawing must keep the held gate short and shielded, apart from the booster's banks. The supply rises by 8.4 uA, as the booster's own extraction showed.
+
+The other 12 corners, the droop, fft and offset benches, and mismatch were not run on the extracted netlist, and ``signoff run signoff/si_memory.toml`` still judges the cell's rows on its schematic.
+
 Generator sweep
 ---------------
 
