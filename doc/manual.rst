@@ -52,7 +52,7 @@ Extraction cannot show that a ring is closed, so ``alkmirrorkit ringcheck`` prov
 Hand-written netlists
 ---------------------
 
-A description of kind ``netlist`` is drawn by ``primitives/channel.py``. It flattens the subcircuit, with inner nets named by instance path (``xl1/mid``), and refuses any element that is not an lvt transistor or a metal 3 MIM, a device with ``m`` or ``nf`` other than 1, a port that reaches no device, and a MIM whose top plate is not the bulk of a pfet well apart from the supply's.
+A description of kind ``netlist`` is drawn by ``primitives/channel.py``. It flattens the subcircuit, with inner nets named by instance path (``xl1/mid``), and refuses any element that is not an lvt transistor or a metal 3 MIM, a device with ``m`` or ``nf`` other than 1, a port that reaches no device, and a MIM whose top plate is on the substrate net or the pfet supply.
 
 The cell is cut into banks, one for each well on a net other than the pfet supply, and a netlist with fewer than two such wells is drawn as one bank. A top-level instance stays whole. An instance with a pfet in a boosted well, or a MIM on it, goes to that well's bank, and the others are placed one at a time where their nets bind them hardest, a net weighing less the more instances it reaches, while both rows of a bank stay within a quarter of an even share of the row widths.
 
