@@ -14,6 +14,8 @@ The cells signed off so far are these.
 | `switch_dummy` | the memory cell's gate switch (0.84/0.35 um) and its half-charge dummy (0.48/0.35 um) in one row, the dummy on the held side with drain and source on the held node |
 | `cap_mim` | a 2 by 2 array of 8.5 um square sky130_fd_pr__cap_mim_m3_1 units, the size of the memory cell's hold capacitor, with no ring, to sit over devices inside a block |
 
+The memory cell's switch drive `clock_booster` and the memory cell `si_memory` itself are drawn by the channel generator and are clean in DRC, LVS and extraction in the sweep's sign-off run, but neither is signed off. The drawn drive misses its goals on its extracted netlist, and the drawn memory cell is over its area limit and does not hold its rows on its extracted netlist, so `signoff/si_memory.toml` holds both to their schematics and `signoff/pending` names what fails.
+
 ## Use
 
 On a fresh machine:
@@ -37,6 +39,7 @@ make test
 | `make level` | the lowest switch gate level at every corner, `build/sizing/level.md` |
 | `make level-drive` | the lowest switch gate level at every corner with the cell's own clock booster, its kick capacitors shrunk, `build/sizing/level_drive.md` |
 | `make booster` | the clock booster's boost at tt and current at ff, 1.3 V, 85 C (charging, logic and leakage) against hand figures, `build/sizing/booster.md` |
+| `make booster-drawn` | the booster bench on the drawn clock booster's extracted netlist and on its schematic at every corner, judged by the booster rows of `signoff/si_memory.toml`, `build/sizing/booster_drawn.md` |
 | `make stretch` | the noise bench with the switch drive held at fixed levels and the droop bench at every corner, the drive's own gate switch level at DC, and the stored noise at tt against kT/C, `build/sizing/stretch.md` |
 | `make optimise` | the seeded sizing search over the memory cell at every corner, least planned area meeting gain, settling, supply current, area and the input pin with a margin, `build/sizing/optimise.md` |
 | `make cellsweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
@@ -118,7 +121,7 @@ Closure is judged on each layer alone, so an intact strap never hides a gap in t
 | KLayout | DRC under `signoff`; the Python module writes the GDS |
 | ngspice | benches under `benches/` |
 | xschem, OpenVAF | symbols and the Verilog-A model (later views) |
-| Python 3.11 | the library, in `.venv`, with klayout, PyYAML, numpy and pytest |
+| Python 3.11 | the library, in `.venv`, with klayout, PyYAML, numpy, matplotlib, SciPy and pytest |
 
 The PDK is read from `$PDK_ROOT/sky130A`: `libs.tech/magic/sky130A.tech` for the rules and `libs.tech/klayout/tech/sky130A.lyp` for the layers. Implant, threshold-adjust and nitride-cut margins that the Magic rule deck does not check are read from the GDS output rules of the same technology file.
 
