@@ -135,3 +135,42 @@ def test_drive_change_is_written_into_the_run_folder(tmp_path):
     drawn = {name: width * length for name, (width, length) in sizes(Path("cells/clock_booster.spice").read_text()).items()}
     for name in level.KICKS:
         assert areas[name] == pytest.approx(0.5 * drawn[name], rel=2e-3)
+
+
+class _Result:
+    def __init__(self, value):
+        self.figures = {"value": value}
+
+
+def _bisect(monkeypatch, thresholds, steps):
+    calls = []
+
+    def run_all(runs, workers, base):
+        calls.append(len(runs))
+        return [_Result(run) for run in runs]
+
+    monkeypatch.setattr(runner, "run_all", run_all)
+    corner = runner.Corner("tt", "tt", 1.2, 27.0)
+    searches = [level.Search(corner, threshold, 1.0, 2.0) for threshold in thresholds]
+
+    def verdict(search, results):
+        value = results[0].figures["value"]
+        return ([] if value >= search.width else [f"below {search.width}"]), value
+
+    level.bisect(searches, lambda search, value: [value], verdict, steps, 1, "unused")
+    return searches, calls
+
+
+def test_bisection_closes_on_the_least_passing_value(monkeypatch):
+    searches, calls = _bisect(monkeypatch, [1.3, 1.7], steps=7)
+    for search, threshold in zip(searches, (1.3, 1.7)):
+        assert threshold <= search.level <= threshold + 1.0 / 2**7 + 1e-4
+        assert max(search.failed) < threshold
+    assert calls == [2] * 8
+
+
+def test_a_search_whose_top_fails_stops_with_no_level(monkeypatch):
+    searches, calls = _bisect(monkeypatch, [2.5, 1.5], steps=4)
+    assert searches[0].level is None and list(searches[0].failed) == [2.0]
+    assert searches[1].level is not None
+    assert calls == [2, 1, 1, 1, 1]

@@ -77,23 +77,37 @@ def lowest_levels(corners, widths=WIDTHS, steps=STEPS, workers=4, base=None):
 
     # the ceiling must pass, or the corner has no level inside the bound
     post = fft_post()
+
+    def verdict(search, results):
+        transfer, settle, fft = results
+        thd = post.figures(post.read_record(fft.folder / "fft_clean.txt"))["thd_dbc"]
+        misses = judge(transfer.figures, settle.figures, search.corner.vdd, thd)
+        if not misses:
+            search.thd = thd
+        return misses, (transfer.figures, settle.figures)
+
+    return bisect(searches, _runs, verdict, steps, workers, base)
+
+
+def bisect(searches, runs_for, verdict, steps, workers, base):
+    """Step every search together from the top of its range, which must pass, halving it a bounded number of times.
+
+    runs_for(search, value) gives one point's runs, and verdict(search, results) its misses and the figures kept."""
     active = searches
     for step in range(steps + 1):
-        levels = [search.high if step == 0 else round((search.low + search.high) / 2, 4) for search in active]
-        runs = [run for search, vh in zip(active, levels) for run in _runs(search, vh)]
-        results = runner.run_all(runs, workers=workers, base=base)
-        for index, (search, vh) in enumerate(zip(active, levels)):
-            transfer, settle, fft = results[3 * index : 3 * index + 3]
-            thd = post.figures(post.read_record(fft.folder / "fft_clean.txt"))["thd_dbc"]
-            transfer, settle = transfer.figures, settle.figures
-            misses = judge(transfer, settle, search.corner.vdd, thd)
+        values = [search.high if step == 0 else round((search.low + search.high) / 2, 4) for search in active]
+        batches = [runs_for(search, value) for search, value in zip(active, values)]
+        results = runner.run_all([run for batch in batches for run in batch], workers=workers, base=base)
+        start = 0
+        for search, value, batch in zip(active, values, batches):
+            misses, kept = verdict(search, results[start : start + len(batch)])
+            start += len(batch)
             if not misses:
-                search.passed[vh] = (transfer, settle)
-                search.thd = thd
-                search.high = vh
+                search.passed[value] = kept
+                search.high = value
             else:
-                search.failed[vh] = misses
-                search.low = vh
+                search.failed[value] = misses
+                search.low = value
         active = [search for search in active if search.passed]
     return searches
 
@@ -246,22 +260,12 @@ def lowest_drive(corners, steps=STEPS - 1, workers=4, base=None):
     """Bisect the kick area between SMALLEST and the drawn size at each corner, judging gain, settling and pins."""
     base = base or f"{runner.RUNS}/level_drive"
     searches = [Search(corner, 1.0, SMALLEST, 1.0) for corner in corners]
-    active = searches
-    for step in range(steps + 1):
-        areas = [search.high if step == 0 else round((search.low + search.high) / 2, 4) for search in active]
-        runs = [run for search, area in zip(active, areas) for run in _drive_runs(search, area, base)]
-        results = runner.run_all(runs, workers=workers, base=base)
-        for index, (search, area) in enumerate(zip(active, areas)):
-            transfer, settle = results[2 * index].figures, results[2 * index + 1].figures
-            misses = judge(transfer, settle, search.corner.vdd)
-            if not misses:
-                search.passed[area] = (transfer, settle)
-                search.high = area
-            else:
-                search.failed[area] = misses
-                search.low = area
-        active = [search for search in active if search.passed]
-    return searches
+
+    def verdict(search, results):
+        transfer, settle = (result.figures for result in results)
+        return judge(transfer, settle, search.corner.vdd), (transfer, settle)
+
+    return bisect(searches, lambda search, area: _drive_runs(search, area, base), verdict, steps, workers, base)
 
 
 def drive_report(searches, commit, command):
