@@ -170,7 +170,7 @@ def test_garbled_configuration_fails(tmp_path, text, message):
 
 
 def test_missing_configuration_fails(tmp_path):
-    with pytest.raises(SizingError, match="cannot read"):
+    with pytest.raises(SizingError, match="configuration not found"):
         booster.goal_rows(tmp_path / "none.toml")
 
 

@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -297,12 +296,7 @@ class GoalRow:
 def goal_rows(path=CONFIG):
     """The stretch rows on the booster bench's figures, each with its bounds and corners."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SizingError(f"{path}: cannot read: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not TOML: {error}") from None
+    data = runner.read_table(path, "configuration")
 
     rows = []
     for spec in data.get("spec", []):

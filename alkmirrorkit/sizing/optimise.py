@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -143,13 +142,7 @@ class Trial:
 
 def limit_rows(path=runner.LIMITS, margins=MARGINS):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: limits not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not TOML ({error})") from None
-
+    table = runner.read_table(path, "limits")
     specs = {spec.get("name"): spec for spec in table.get("spec", [])}
     rows = []
     for name, (figure, key) in BOUND.items():

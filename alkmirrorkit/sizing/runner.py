@@ -89,14 +89,20 @@ class Result:
         return self.figures[name]
 
 
-def corners(path=LIMITS):
+def read_table(path, what):
+    """A TOML file as a dictionary; what names it in the error of a missing file."""
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise SizingError(f"{path}: corner table not found") from None
+        raise SizingError(f"{path}: {what} not found") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not TOML ({error})") from None
+
+
+def corners(path=LIMITS):
+    path = Path(path)
+    table = read_table(path, "corner table")
 
     entries = table.get("corner")
     if not isinstance(entries, list) or not entries:

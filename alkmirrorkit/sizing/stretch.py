@@ -1,7 +1,6 @@
 import argparse
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from ..errors import AlkError
@@ -35,13 +34,7 @@ GATE_SWITCH = "@m.xdut.xgate_switch.xma.msky130_fd_pr__nfet_01v8_lvt"
 
 def spec_rows(path=runner.LIMITS, specs=SPECS):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: limits not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not TOML ({error})") from None
-
+    table = runner.read_table(path, "limits")
     found = {spec.get("name"): spec for spec in table.get("spec", [])}
     rows = {}
     for name, (bench, figure) in specs.items():
