@@ -24,7 +24,7 @@ Review of the plan
      - high
      - An ideal input source left open while the input switch is off drives the input node tens of volts below ground and dumps charge onto the cell at the next sample phase.
      - Every bench steers the source through make-before-break ideal switches into a dump source near the node voltage.
-     - Every memory-cell bench prints ``iin_min`` and ``iin_max``, and ``tests/test_benches.py`` holds them inside the rails at tt in the transfer and settle benches. The pin still leaves the rails in the settle bench at the two cold 1.1 V corners, which is listed in the booster's pending row.
+     - Every memory-cell bench prints ``iin_min`` and ``iin_max``, and ``tests/test_benches.py`` holds them inside the rails at tt in the transfer and settle benches. Since commit f306d6e the pin stays inside the rails at all 13 corners (at most 0.931 V, at ss, 1.1 V, -40 C, in the settle bench), and the lowest-level search with the drive judges it at every corner.
    * - 3
      - high
      - Switch conduction was probed only at 28 uA. At 12 uA and 1.3 V the body effect leaves a 1/0.35 pfet switch at hundreds of kOhm, a time constant of 4 ns to 18 ns. A pfet memory with nfet switches reaches MOhm at ff, 85 C, 1.1 V.
@@ -233,7 +233,7 @@ The booster and the bias source were then revised after probes of both. One revi
      - high
      - The boosted gate stayed on 1.9 ns (ff, 1.3 V, -40 C) to 4.2 ns (ss, 1.1 V, -40 C) after its pin fell, so the gate switch sampled the input after it had been steered away. The gain was -0.18 at ss, 1.1 V, -40 C and -0.20 at tt. VH arrived 3.1 ns to 7.9 ns after the rising edge, and the input pin reached 6.7 V to 22.6 V at tt.
      - Every switch opens on its own pin's edge with no delay in the turn-off path, the precharge ends before the rising edge, and the lowest VH is found again with the booster's real waveforms.
-     - The gain and settling rows on the schematic with the clock booster in ``signoff run`` at all 13 corners. The lowest VH has not been found again with the booster's waveforms, and the input pin still leaves the rails at the two cold 1.1 V corners.
+     - The gain and settling rows on the schematic with the clock booster in ``signoff run`` at all 13 corners. The lowest VH was found again with the booster's own waveforms at every corner (``make level-drive``), and ``[[goal]]`` entries of ``signoff run`` hold the drive's level to it at each corner on the schematic.
    * - 32
      - high
      - A dummy on a booster of its own reached ``vdd`` before the gate switch opened and was kicked by 0.36 V to 0.42 V after it, during the hold. The gain fell to 0.968 at ff, 1.3 V, 85 C and at tt, and the 7 mV ripple goal, measured from the kick's peak, did not see it. Driving the dummy as the exact complement of the real gate restored 0.993 to 0.998.
@@ -246,3 +246,51 @@ The booster and the bias source were then revised after probes of both. One revi
      - ``benches/booster.sp`` prints the junction figures, and ``[[goal]]`` entries of ``signoff run`` hold them on the schematic at all 13 corners (at most 0.877 ns a period over 0.1 V and 0.480 V during the ramp on commit f306d6e). On the drawn booster's extracted netlist the time a period reached 1.34 ns to 1.57 ns at three corners, so the goals are not yet held after extraction.
 
 The reviewer did not check the booster's current once gates share a boosted node, the regulated rail, start-up of the bias branches, the mismatch of the ``ibias`` pin margin (estimated at 0.309 V for the lowest of 30 samples), extracted parasitics, layout or area. The whole-cell booster probes that followed, and the goals that still fail in them, are described in Changes to the plan, section Clock booster.
+
+Review of the drawn blocks
+--------------------------
+
+The change that draws ``clock_booster`` and ``si_memory`` with the channel generator, and judges the drawn blocks in the sweep's configuration while their rows stay on the schematic (Changes to the plan, section Drawn blocks and their sign-off), was reviewed by one reviewer who had no part in it, with transfer runs of its own on the memory cell's extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 34
+     - high
+     - CI never simulates the drawn cells. On the drawn memory cell's extracted netlist, with an extracted load, the gain was 0.128 at ss, 1.1 V, -40 C (0.096 in one mismatch sample) and 0.689 at ff, 1.3 V, 85 C, where the supply was 49.23 uA, while ``signoff/pending`` quoted tt alone. The drive's p+ forward time, a latch-up risk, is held only on the schematic.
+     - The pending rows carry the reviewer's figures at those corners. The drawn drive's figures at every corner come from ``make booster-drawn``. A target of the same kind for the memory cell, and running either in CI, are not built.
+     - ``signoff/pending`` (rows of gain, supply current, the memory cell and the clock booster). No test or CI run covers the drawn cells' behaviour.
+   * - 35
+     - high
+     - The area row cannot be met while the drive is drawn finger by finger. The drawn drive alone is 731.9 um^2, over the 650 um^2 row before any memory or bias device.
+     - None yet. The drive and the memory and bias parts must be drawn from shared-diffusion rows.
+     - ``si_memory:spec:area`` in ``signoff/pending``.
+   * - 36
+     - medium
+     - The rule for moving a block into ``signoff/si_memory.toml`` cannot be met within CI's hour. A transfer run took 1.35 to 2.5 times as long on the extracted netlist as on the schematic (26.1 s against 12.7 s at tt), and the offset row's 390 runs already take most of CI's time.
+     - None yet. Where the offset row's runs on the extracted netlist are judged is still to be planned.
+     - Not covered.
+   * - 37
+     - medium
+     - In ``signoff/sweep.toml`` a drawn block's DRC, LVS or extraction failure can be made OPEN by narrowing a locked ``sweep:drc:*`` row to that block, and the lock check still passes.
+     - A test refuses any ``sweep:`` pending row that names ``clock_booster`` or ``si_memory``.
+     - ``tests/test_pending.py``.
+   * - 38
+     - low
+     - The generator does not take any netlist. It refuses ``pfet_01v8`` and ``m`` above 1, and a memory of 16 um fingers builds but breaks LU.2 in six places, which only the sign-off DRC finds.
+     - Changes to the plan now names what the generator refuses and that the latch-up distances are left to the sign-off DRC.
+     - The sign-off DRC of every drawn block in CI.
+   * - 39
+     - low
+     - The schematic that stands in for the drawn memory cell has about 11.35 um^2 and 7.6 um of junction on the cell node ``nd``, the drawn cell 21.48 um^2 and 176.4 um, about 17 fF more at zero bias.
+     - None yet. The rows held on the schematic do not see it.
+     - Not covered.
+
+The reviewer found no fault in the latch-up taps (both drawn cells pass LU.2, LU.3 and nwell.4 of Magic's full rules), in the spacing of the boosted n-wells (1.38 um at the closest against 1.27 um), or in matching for the offset row, which rests on the single-finger gate switch and dummy. The reviewer did not check the fft, droop and offset benches on the extracted netlist, its other nine corners, ``make booster-drawn``, or real gradients.
+
