@@ -163,3 +163,57 @@ def test_report_names_its_command_and_choice(tmp_path):
     assert "## Chosen point" in text
     assert "not a layout" in text
     assert text.count("| yes |") + text.count("| no |") == 4
+
+
+# the search with the cell's own drive
+
+LEVEL = Row("booster_vh_ss", "vh_min", "V", low=1.4, margin=0.01, corners=("ss_1v1_85",))
+
+
+def drive_measured(tt_level=1.5, ss_level=1.5):
+    result = measured()
+    result["corners"]["tt"]["vh_min"] = tt_level
+    result["corners"]["ss_1v1_85"]["vh_min"] = ss_level
+    return result
+
+
+@pytest.mark.parametrize("level, met", [(1.41, True), (1.4099, False)])
+def test_corner_row_just_past_its_limit(level, met):
+    trial = optimise.judge(point(0), drive_measured(ss_level=level), EXACT + [LEVEL])
+    assert worst(trial, "booster_vh_ss").met is met and worst(trial, "booster_vh_ss").corner == "ss_1v1_85"
+
+
+@pytest.mark.parametrize("tt_level, ss_level", [(1.0, 1.5), (1.5, 1.0)])
+def test_corner_row_judges_only_its_own_corner(tt_level, ss_level):
+    trial = optimise.judge(point(0), drive_measured(tt_level, ss_level), EXACT + [LEVEL])
+    assert worst(trial, "booster_vh_ss").met is (ss_level >= 1.41)
+
+
+def test_corner_row_whose_corner_was_not_run_is_an_error():
+    result = drive_measured()
+    del result["corners"]["ss_1v1_85"]
+    with pytest.raises(SizingError, match="needs ss_1v1_85, which was not run"):
+        optimise.judge(point(0), result, EXACT + [LEVEL])
+
+
+def test_drive_figure_missing_is_an_error():
+    result = measured()
+    with pytest.raises(SizingError, match="no figure vh_min"):
+        optimise.judge(point(0), result, EXACT + [LEVEL])
+
+
+def test_drive_rows_from_the_configuration():
+    rows = {row.name: row for row in optimise.drive_rows()}
+    assert rows["booster_vh_ss_1v1_m40"].corners == ("ss_1v1_m40",) and rows["booster_vh_ss_1v1_m40"].margin == 0.01
+    assert rows["booster_gate_terminal"].high == 1.8 and rows["booster_gate_terminal"].corners is None
+
+
+def test_drive_search_draws_a_seeded_kick_inside_its_bounds():
+    first = optimise.sample(6, 20, optimise.DRIVE_VARIABLES)
+    assert first == optimise.sample(6, 20, optimise.DRIVE_VARIABLES)
+    assert all(0.8 <= each.kick <= optimise.KICK_LARGEST for each in first)
+
+
+def test_drive_run_without_a_kick_is_an_error():
+    with pytest.raises(SizingError, match="kick capacitors have no size"):
+        optimise.simulate(point(0), [], drive=True)

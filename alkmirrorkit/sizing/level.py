@@ -202,10 +202,10 @@ echo "level_min = $&level_min"
 """
 
 
-def scaled_drive(text, area):
+def scaled_drive(text, area, largest=1.0):
     """The drive's netlist with each kick capacitor's area times the factor, both sides by its square root."""
-    if not 0 < area <= 1:
-        raise SizingError(f"kick area factor {area}: must lie above 0 and at most 1")
+    if not 0 < area <= largest:
+        raise SizingError(f"kick area factor {area}: must lie above 0 and at most {largest:g}")
     found = {}
 
     def scale(match):
@@ -229,7 +229,7 @@ def scaled_drive(text, area):
     return text
 
 
-def drive_changes(area, folder, path=cells.CELL):
+def drive_changes(area, folder, path=cells.CELL, largest=1.0):
     """A cell change that swaps the drive for one with smaller kicks, written into the run folder."""
     parts = cells.load_mapping(path)["parts"]
     drive = next((part for part in parts if part.get("name") == cells.DRIVE), None)
@@ -240,7 +240,7 @@ def drive_changes(area, folder, path=cells.CELL):
         raise SizingError(f"{source}: drive netlist not found")
     target = Path(folder) / f"drive_{area:.4f}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(scaled_drive(source.read_text(), area))
+    target.write_text(scaled_drive(source.read_text(), area, largest))
     return {cells.DRIVE: {"file": str(target)}}
 
 

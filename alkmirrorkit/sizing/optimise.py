@@ -9,7 +9,7 @@ from scipy.stats import qmc
 from .. import rules as rule_table
 from ..errors import AlkError
 from ..primitives import mirror
-from . import cell, runner
+from . import booster, cell, level, runner
 from .runner import SizingError
 from .sweep import snap
 
@@ -39,6 +39,14 @@ BOUND = {
 # with ideal gate levels, so the supply margin holds back the drive's own 13.2 uA (booster bench, ff, 1.3 V, 85 C)
 MARGINS = {"gain": 0.002, "settling": 0.05, "supply_current": 13.5, "area": 50.0, "pin_low": 0.05, "pin_high": 0.05}
 
+# with the cell's own drive in the benches its current is measured, so the supply margin is small; the drive's
+# goals come from the sign-off configuration, each with a margin in its own unit
+DRIVE_MARGINS = {**MARGINS, "supply_current": 0.2}
+GOAL_MARGINS = {"vh_min": 0.01, "gate_terminal_max": 0.02, "forward_ns": 0.05, "forward_ramp": 0.01,
+                "ripple_mv": 0.5, "startup_periods": 0.0}
+BOOSTER_FIGURES = ("vh_min", "gate_terminal_max", "forward_ns", "forward_ramp", "ripple_mv", "startup_periods")
+KICK_LARGEST = 1.2
+
 
 @dataclass(frozen=True)
 class Variable:
@@ -58,6 +66,7 @@ VARIABLES = (
     Variable("cascode_w", 1.0, 3.0, "um"),
     Variable("vref_ua", 2.0, 3.0, "uA"),
 )
+DRIVE_VARIABLES = VARIABLES + (Variable("kick", 0.8, KICK_LARGEST, ""),)
 
 
 @dataclass(frozen=True)
@@ -71,6 +80,7 @@ class Point:
     source_w: float
     cascode_w: float
     vref_ua: float
+    kick: float = None
 
     @property
     def name(self):
@@ -103,6 +113,7 @@ class Row:
     high: float = None
     margin: float = 0.0
     to_vdd: bool = False
+    corners: tuple = None
 
     def limits(self, vdd):
         return self.low, vdd if self.to_vdd else self.high
@@ -160,6 +171,16 @@ def limit_rows(path=runner.LIMITS, margins=MARGINS):
     return rows
 
 
+def drive_rows(path=booster.CONFIG, margins=GOAL_MARGINS):
+    """The drive's goals as rows, each corner's switch level on its own corner."""
+    rows = []
+    for goal in booster.goal_rows(path):
+        if goal.figure not in margins:
+            raise SizingError(f"{path}: row {goal.name} is on {goal.figure}, which the search has no margin for")
+        rows.append(Row(goal.name, goal.figure, "", goal.low, goal.high, margins[goal.figure], corners=goal.corners))
+    return rows
+
+
 def sample(trials=TRIALS, seed=SEED, variables=VARIABLES):
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise SizingError(f"trials: expected at least 1, got {trials!r}")
@@ -187,31 +208,36 @@ def judge(point, measured, rows):
         raise SizingError(f"{point.name}: the evaluation returned no corners ({measured!r})")
     area = number(measured.get(AREA), f"{point.name}: {AREA}")
 
+    needed = ["vdd"] + [name for name in FIGURES if name != "vdd"]
+    needed += [row.figure for row in rows if row.figure not in needed and row.figure != AREA]
     figures = {}
     for corner, values in measured["corners"].items():
         if not isinstance(values, dict):
             raise SizingError(f"{point.name} at {corner}: no figures ({values!r})")
-        missing = [name for name in FIGURES if name not in values]
+        missing = [name for name in needed if name not in values]
         if missing:
             raise SizingError(f"{point.name} at {corner}: no figure {', '.join(missing)}")
-        figures[corner] = {name: number(values[name], f"{point.name} at {corner}: {name}") for name in FIGURES}
+        figures[corner] = {name: number(values[name], f"{point.name} at {corner}: {name}") for name in needed}
 
     worst = []
     for row in rows:
         if row.figure == AREA:
             found = [("estimate", area, row.slack(area, None))]
         else:
+            missing = [corner for corner in row.corners or () if corner not in figures]
+            if missing:
+                raise SizingError(f"{point.name}: row {row.name} needs {', '.join(missing)}, which was not run")
             found = [(corner, values[row.figure], row.slack(values[row.figure], values["vdd"]))
-                     for corner, values in figures.items()]
+                     for corner, values in figures.items() if row.corners is None or corner in row.corners]
         corner, value, slack = min(found, key=lambda entry: entry[2])
         worst.append(Worst(row, corner, value, slack))
     return Trial(point, area, tuple(worst))
 
 
-def search(evaluate, rows, trials=TRIALS, seed=SEED, progress=None):
+def search(evaluate, rows, trials=TRIALS, seed=SEED, progress=None, variables=VARIABLES):
     """Every trial judged in turn; the first evaluation that fails stops the search."""
     judged = []
-    for point in sample(trials, seed):
+    for point in sample(trials, seed, variables):
         try:
             measured = evaluate(point)
         except AlkError as error:
@@ -249,17 +275,25 @@ def planned_area(block, kit="sky130A"):
     return total
 
 
-def simulate(point, corners, workers=runner.WORKERS, base=RUNS):
+def simulate(point, corners, workers=runner.WORKERS, base=RUNS, drive=False):
     changes, params = point.changes(), point.params()
-    decks = {bench: cell.deck(bench, changes, params, ideal=True) for bench in BENCHES}
-    pairs = [(bench, corner) for corner in corners for bench in BENCHES]
-    runs = [runner.Run(f"{bench}_{corner.name}", decks[bench], corner, expect=EXPECT[bench]) for bench, corner in pairs]
+    benches, expect = BENCHES, dict(EXPECT)
+    if drive:
+        if point.kick is None:
+            raise SizingError(f"{point.name}: the drive's kick capacitors have no size")
+        changes.update(level.drive_changes(point.kick, f"{base}/{point.name}", largest=KICK_LARGEST))
+        benches, expect["booster"] = BENCHES + ("booster",), BOOSTER_FIGURES
+    decks = {bench: cell.deck(bench, changes, params, ideal=not drive) for bench in BENCHES}
+    if drive:
+        decks["booster"] = booster.bench_deck(booster=changes[cell.DRIVE]["file"])
+    pairs = [(bench, corner) for corner in corners for bench in benches]
+    runs = [runner.Run(f"{bench}_{corner.name}", decks[bench], corner, expect=expect[bench]) for bench, corner in pairs]
     results = runner.run_all(runs, workers, f"{base}/{point.name}")
 
     measured = {corner.name: {"vdd": corner.vdd} for corner in corners}
     for result, (bench, corner) in zip(results, pairs):
         values = measured[corner.name]
-        for name in EXPECT[bench]:
+        for name in expect[bench]:
             value = number(result.figure(name), f"run {result.run.name}: {name}")
             if name == "iin_min":
                 value = min(value, values.get(name, value))
@@ -269,8 +303,8 @@ def simulate(point, corners, workers=runner.WORKERS, base=RUNS):
     return {AREA: planned_area(cell.sized(changes, ideal=True)), "corners": measured}
 
 
-def evaluator(corners, workers=runner.WORKERS, base=RUNS):
-    return lambda point: simulate(point, corners, workers, base)
+def evaluator(corners, workers=runner.WORKERS, base=RUNS, drive=False):
+    return lambda point: simulate(point, corners, workers, base, drive)
 
 
 def shown(worst):
@@ -280,19 +314,26 @@ def shown(worst):
 
 
 def sizes(point):
-    return (f"{point.memory_w:.3f} | {point.memory_l:.3f} | {point.switch_w:.3f} | {point.gate_switch_w:.3f} | "
+    text = (f"{point.memory_w:.3f} | {point.memory_l:.3f} | {point.switch_w:.3f} | {point.gate_switch_w:.3f} | "
             f"{point.dummy_w:.3f} | {point.ratio:.3f} | {point.source_w:.3f} | {point.cascode_w:.3f} | "
             f"{point.vref_ua:.3f}")
+    return text if point.kick is None else f"{text} | {point.kick:.3f}"
 
 
 SIZE_HEADER = ("memory W | memory L | in/out switch W | gate switch W | dummy W | ratio | bias source W | "
                "bias cascode W | vref uA")
 
 
+def size_header(trials):
+    drive = any(trial.point.kick is not None for trial in trials)
+    return SIZE_HEADER + " | kick area" * drive, 9 + drive
+
+
 def table(trials, rows):
+    header, count = size_header(trials)
     lines = [
-        f"| trial | {SIZE_HEADER} | area estimate um^2 | " + " | ".join(row.name for row in rows) + " | feasible |",
-        "|---:|" + "---:|" * 10 + "---|" * len(rows) + "---|",
+        f"| trial | {header} | area estimate um^2 | " + " | ".join(row.name for row in rows) + " | feasible |",
+        "|---:|" + "---:|" * (count + 1) + "---|" * len(rows) + "---|",
     ]
     for trial in trials:
         worst = " | ".join(("" if each.met else "**") + shown(each) + ("" if each.met else "**") for each in trial.worst)
@@ -311,14 +352,21 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def report(trials, rows, corners, command, seed, path=REPORT):
+def report(trials, rows, corners, command, seed, path=REPORT, drive=False):
     best = chosen(trials)
+    header, count = size_header(trials)
+    benches = ("`benches/transfer.sp` and `benches/settle.sp` with the switch gates driven at the ideal levels "
+               "(VH = 1.32 vdd).")
+    if drive:
+        benches = ("`benches/transfer.sp` and `benches/settle.sp` with the cell's own clock booster, its three kick "
+                   "capacitors' area times the trial's kick factor, and `benches/booster.sp` on that drive with its "
+                   "own fixed switch loads.")
     lines = [
         "# Memory cell sizing search",
         "",
         f"Command: `{command}`. {len(trials)} trials of a Latin hypercube with seed {seed}, at "
-        f"{len(corners)} corner{'s' * (len(corners) != 1)} ({', '.join(corner.name for corner in corners)}). Benches `benches/transfer.sp` "
-        "and `benches/settle.sp` with the switch gates driven at the ideal levels (VH = 1.32 vdd).",
+        f"{len(corners)} corner{'s' * (len(corners) != 1)} ({', '.join(corner.name for corner in corners)}). "
+        f"Benches {benches}",
         "",
         "The area is an estimate from the planned part sizes: each part's rows as the generator plans them "
         "(strip length by widest finger plus gate strap and dummy pads) and the hold cap's units. It leaves out "
@@ -342,8 +390,8 @@ def report(trials, rows, corners, command, seed, path=REPORT):
             "",
             f"The least area estimate of the trials meeting every row: trial {best.point.trial}.",
             "",
-            f"| {SIZE_HEADER} | area estimate um^2 |",
-            "|" + "---:|" * 10,
+            f"| {header} | area estimate um^2 |",
+            "|" + "---:|" * (count + 1),
             f"| {sizes(best.point)} | {best.area_um2:.0f} |",
             "",
         ]
@@ -356,23 +404,29 @@ def report(trials, rows, corners, command, seed, path=REPORT):
 
 
 def run(trials=TRIALS, seed=SEED, corner_names=None, workers=runner.WORKERS, base=RUNS, report_path=REPORT,
-        evaluate=None):
+        evaluate=None, drive=False):
     corners = runner.corners()
     if corner_names:
         corners = [runner.corner(name) for name in corner_names]
-    rows = limit_rows()
-    print(f"optimise: {trials} trials, {len(BENCHES) * len(corners)} runs each, on "
+    rows = limit_rows(margins=DRIVE_MARGINS) + drive_rows() if drive else limit_rows()
+    if drive:
+        run_names = {corner.name for corner in corners}
+        rows = [row for row in rows if row.corners is None or set(row.corners) <= run_names]
+    print(f"optimise: {trials} trials, {(len(BENCHES) + drive) * len(corners)} runs each, on "
           f"{runner.worker_count(workers)} workers", flush=True)
 
     def progress(trial):
         print(f"{trial.point.name}: area estimate {trial.area_um2:.0f} um^2, "
               f"{'feasible' if trial.feasible else 'infeasible'}", flush=True)
 
-    judged = search(evaluate or evaluator(corners, workers, base), rows, trials, seed, progress)
+    variables = DRIVE_VARIABLES if drive else VARIABLES
+    judged = search(evaluate or evaluator(corners, workers, base, drive), rows, trials, seed, progress, variables)
     command = f"python -m alkmirrorkit.sizing.optimise --trials {trials} --seed {seed} --workers {workers}"
     if corner_names:
         command += f" --corners {','.join(corner_names)}"
-    written = report(judged, rows, corners, command, seed, report_path)
+    if drive:
+        command += " --drive booster"
+    written = report(judged, rows, corners, command, seed, report_path, drive)
     for line in table(judged, rows):
         print(line)
 
@@ -392,11 +446,16 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--corners", default="", help="corner names, comma separated; every corner when left out")
     parser.add_argument("--workers", type=int, default=runner.WORKERS, help="ngspice runs at a time")
+    parser.add_argument("--drive", choices=("ideal", "booster"), default="ideal",
+                        help="ideal switch levels, or the cell's own clock booster with its kick capacitors varied")
+    parser.add_argument("--report", default=REPORT, help="where the report is written")
     arguments = parser.parse_args(argv)
 
     names = [name for name in arguments.corners.split(",") if name]
+    drive = arguments.drive == "booster"
     try:
-        return run(arguments.trials, arguments.seed, names or None, arguments.workers)
+        return run(arguments.trials, arguments.seed, names or None, arguments.workers,
+                   RUNS + "_drive" * drive, arguments.report, drive=drive)
     except AlkError as error:
         print(f"optimise: error: {error}", file=sys.stderr)
         return 1
