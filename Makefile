@@ -5,7 +5,7 @@ CELLS := $(sort $(wildcard cells/*.yaml))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn stretch bench sweep optimise test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise test pytest pending misses clean
 
 all: views
 
@@ -60,6 +60,12 @@ booster: venv
 booster-drawn: views
 	signoff extract signoff/sweep.toml clock_booster
 	$(RUN) booster --drawn build/extracted/clock_booster.spice
+
+# transfer and settle on the drawn memory cell's extracted netlist beside its schematic
+CORNERS ?= tt
+memory-drawn: views
+	signoff extract signoff/sweep.toml si_memory
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.drawn --corners $(CORNERS)
 
 stretch: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.stretch --workers 2

@@ -94,7 +94,51 @@ def test_wells_of_the_pfets(memory):
     assert members["booster/x1"] == {"booster_xp1", "booster_xdin/xp", "booster_xdsw/xp"}
     assert members["booster/x2"] == {"booster_xp2", "booster_xdout/xp"}
     assert sum(name.startswith(("bias_mirror_", "bias_cascode_", "pcg_diode_")) for name in members["vdd"]) == 57
-    assert len(plan.banks) == 3
+    assert len(plan.banks) == 4
+
+
+def test_held_parts_in_a_bank_of_their_own(memory):
+    block, _, plan = memory
+    assert channel.held_parts(block) == ["memory", "gate_switch", "hold"]
+    held = plan.banks[0].plan
+    parts = {item.device.name.rsplit("_", 1)[0] if item.device.name.startswith("memory_") else item.device.name
+             for item in held.devices}
+    assert parts == {"memory_XMA", "memory_XCA", "gate_switch_XMA", "gate_switch_XMB"}
+    assert held.segments == []
+    assert [group.net for group in held.groups] == ["ng"]
+    for bank in plan.banks[1:]:
+        assert not any(item.device.name.startswith(("memory_", "gate_switch_")) for item in bank.plan.devices)
+        assert "ng" not in bank.plan.tracks
+    assert "ng" not in plan.links
+
+
+def test_held_gate_route(memory):
+    _, _, plan = memory
+    held = plan.banks[0].plan
+    order = [item.device.name for item in held.nfets]
+    assert [name.rsplit("_", 1)[0] for name in order[:8]] == ["memory_XMA"] * 8
+    assert order[8:10] == ["gate_switch_XMB", "gate_switch_XMA"]
+    assert [name.rsplit("_", 1)[0] for name in order[10:]] == ["memory_XCA"] * 8
+
+    # the track ends at the gate switch, and no drive net runs beside it or shares its bank's channel
+    left, right = held.spans["ng"]
+    switch = next(item for item in held.nfets if item.device.name == "gate_switch_XMA")
+    assert right <= switch.diff[2]
+    assert all(not net.startswith("booster/") for net in held.tracks)
+    row = held.tracks["ng"]
+    beside = [net for net, track in held.tracks.items() if abs(track - row) == 1]
+    for net in beside:
+        low, high = held.spans[net]
+        assert net == "memory/mid_a" or high <= left or low >= right
+
+    # the plate lies over the held gates, and shared nets leave on the far side
+    pitch = channel.Pitches(rules.load()).column
+    placed = held.groups[0].caps[0]
+    plate = placed.plan.units[0].plate
+    gates = [item.gate_column * pitch for item in held.nfets if item.device.gate == "ng"]
+    assert placed.landing * pitch < max(gates) and min(gates) < placed.landing * pitch + plate[2] - plate[0]
+    for net in ("nd", "gsw", "gdum", "ncg"):
+        assert plan.links[net] * pitch > right
 
 
 def test_hold_capacitor_reaches_the_held_gate(memory):

@@ -35,6 +35,7 @@ class Mos:
     bulk: str
     w: float
     l: float
+    part: str = ""
 
 
 @dataclass
@@ -44,6 +45,7 @@ class Mim:
     bottom: str
     w: float
     l: float
+    part: str = ""
 
 
 @dataclass
@@ -255,6 +257,7 @@ def flatten_block(block):
 
         for device in found:
             device.name = f"{part.name}_{device.name}"
+            device.part = part.name
             if isinstance(device, Mos):
                 device.drain, device.gate, device.source, device.bulk = map(rename, (device.drain, device.gate, device.source, device.bulk))
             else:
@@ -595,6 +598,16 @@ class Planner:
             last = target
             order.append((target, len(order), device))
         order.sort(key=lambda entry: (entry[0], entry[1]))
+
+        # a held bank runs from its capacitor's net outwards: the held gates under the plate, then the
+        # switches onto the held net, then the rest, so the held net's track ends where the others start
+        held = {group.net for group in plan.groups if not group.well}
+        if held and not self.pfets:
+            def rank(device):
+                touching = sum(net in held for net in (device.drain, device.source))
+                return 0 if device.gate in held else 1 if touching == 2 else 2 if touching else 3
+
+            order = [(0.0, index, device) for index, (_, _, device) in enumerate(sorted(order, key=lambda entry: rank(entry[2])))]
         plan.nfets = [Placed(device, segment=self.ground) for _, _, device in order]
         top = [pin for pin in plan.pins() if pin.side in ("top", "point")]
 
@@ -793,10 +806,14 @@ def partition(devices, main, ground, estimate, slack=1.25):
     return [[device for device in devices if _unit(device) in bank] for bank in banks]
 
 
-def plan_cell(cell, kit, ports, devices, rules, slack=1.25):
+def plan_cell(cell, kit, ports, devices, rules, slack=1.25, core=()):
     overall = Planner(cell, kit, ports, devices, rules)
     main, _ = overall.wells()
-    parts = partition(devices, main, overall.ground, overall._estimate, slack)
+    inside = {id(device) for device in core}
+    rest = [device for device in devices if id(device) not in inside]
+    parts = partition(rest, main, overall.ground, overall._estimate, slack)
+    if core:
+        parts.insert(0, list(core))
     touched = [set().union(*(_nets(device) for device in part)) - {overall.ground} for part in parts]
     shared = {net for net in set().union(*touched) if sum(net in nets for nets in touched) > 1}
     # a bank's supply well goes whole beside its boosted well or split around it, whichever wires less
@@ -831,7 +848,15 @@ def plan_cell(cell, kit, ports, devices, rules, slack=1.25):
             if len(holders) < 2:
                 continue
             spots = [pin.column for index in holders for pin in banks[index].plan.pins() if pin.net == net]
-            if sum(spots) / len(spots) < middle:
+            leftward = sum(spots) / len(spots) < middle
+
+            # a net shared with a held bank leaves it on the side away from the held net
+            for index in holders:
+                held = [pin.column for group in banks[index].plan.groups if not group.well
+                        for pin in banks[index].plan.pins() if pin.net == group.net and net != group.net]
+                if held:
+                    leftward = sum(held) / len(held) >= middle
+            if leftward:
                 left -= 1
                 column = left
             else:
@@ -1018,6 +1043,8 @@ def _stacking(rules, pitches):
         ("met3.drawing", "met3.drawing", pitches.wide_m3_space),
         ("met4.drawing", "met4.drawing", pitches.m4_space),
         ("capm.drawing", "capm.drawing", rules["capm.2a"]),
+        ("capm.drawing", "met3.drawing", pitches.capm_to_metal3),
+        ("met3.drawing", "capm.drawing", pitches.capm_to_metal3),
         ("poly.drawing", "poly.drawing", rules.value("poly.2", layer="allpoly")),
         ("nwell.drawing", "nwell.drawing", rules["nwell.2a"]),
         ("nwell.drawing", "tap.drawing", well_to_tap),
@@ -1156,8 +1183,10 @@ def draw_plan(canvas, planner, plan, ports):
         low = min(pfet_base - item.device.w for item in segment.items) if segment.items else well_strip
         drawer.box("nwell.drawing", segment.left - enclosure, low - enclosure, segment.right + enclosure, box[3] + enclosure)
 
-    # capacitors, top-aligned below the well strips
+    # capacitors, top-aligned below the well strips, and in a bank without them no lower than the substrate strip
     plate_top = canvas.snap_down(strip_middle - pitches.island / 2 - pitches.capm_to_metal3)
+    tallest = max([placed.device.l for group in plan.groups for placed in group.caps] or [0.0])
+    plate_top = max(plate_top, snap_up(tallest + rules["capm.3"]))
     drops = []
     for group in plan.groups:
         metals = []
@@ -1267,11 +1296,21 @@ def draw(description):
     return canvas
 
 
+def held_parts(block):
+    """Parts on the top plate net of the block's capacitor parts, with those capacitors."""
+    held = {part.nets["top"] for part in block.parts if part.description.kind == "cap"}
+    return [part.name for part in block.parts if held & set(part.nets.values())]
+
+
 def layout_block(block, canvas):
     ports, devices = flatten_block(block)
 
+    # the held gate's parts get a bank of their own, so that no drive net shares its channel
+    held = held_parts(block)
+    core = [device for device in devices if device.part in held]
+
     # a block has many more devices than wells, so its banks are held closer to an even share
-    plan = plan_cell(block.cell, block.kit, ports, devices, canvas.rules, slack=1.1)
+    plan = plan_cell(block.cell, block.kit, ports, devices, canvas.rules, slack=1.1, core=core)
     drawers = draw_cell(canvas, plan, ports)
     plan.ring = _ring(canvas, plan, drawers)
     return plan
