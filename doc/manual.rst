@@ -65,6 +65,8 @@ Blocks
 
 A description of kind ``block`` is drawn by the same channel generator. Each part is opened into the block, a hand-written part through its own subcircuit and every other part through the schematic that ``alkmirrorkit.netlist`` writes for it, so that the part's instances stand as the block's own and its inner nets are named ``part/net``. A device of ``m`` fingers becomes ``m`` one-finger devices, which LVS merges back, and a dummy with every terminal on one net is left out, as LVS drops it from the schematic too. The banks are cut as for a hand-written netlist, but held within a tenth of an even share of the row widths, because a block has many more devices than boosted wells.
 
+A block's capacitor parts and every part on their top plate's net are held apart in a bank of their own, the lowest in the stack. For the memory cell that is the memory fingers with their cascodes, the gate switch with its dummy, and the hold capacitor, all on ``ng``. The bank has no pfet and no well, and its nfets run outwards from the held net: the fingers with their gates on it first, under the capacitor's plate, then the dummy and the gate switch, then the rest. The held net's track therefore ends at the gate switch, before the tracks of the switch's drain and gates begin, and every net the bank shares with another leaves on a metal 2 column on the side away from the held net. No booster net has a track in this bank, and the next bank's p-tap strip lies between it and the booster's banks. When the bank is lower than the plate, the plate is lifted until its metal 3 sheet starts at the foot of the bank's own p-tap strip, and banks are stacked ``capm.11`` clear of each other's plates and metal 3.
+
 A MIM whose top plate is on a net of the channel, such as the memory cell's hold capacitor on ``ng``, is placed after the well capacitors of its bank. Its top plate runs out to the right on metal 4, clear of its own capacitor by ``capm.11`` (1.34 um), and drops through via3, via2 and via1 onto its net's track. A top plate on the substrate net or on the pfet supply is refused.
 
 The block is closed by one ptap ring on the substrate net. Its inner edge keeps the rule distance from the outermost shape of every layer that the ring can touch, whatever the net, and each bank's p-tap strip is joined to it on metal 1. The p+ implant of each strip is carried out to the ring, so that no gap narrower than the implant spacing is left between them. The ring checker proves it closed with the other rings.

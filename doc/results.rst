@@ -354,9 +354,140 @@ The transfer and settle benches ran at tt with the project runner on commit cdef
      - 0.244 to 0.619 V
      -
 
-The drawn cell does not work as a memory. Two more transfer runs at tt on the same extracted netlist show why. With the capacitors from ``ng`` to booster nets taken out, the gain was 0.8675 and the offset 4.44 uA, and with every capacitor on ``ng`` taken out, 0.9987 and 2.08 uA. The switch drive's edges reach the held gate through the wiring, most of all from ``k1``. The memory fingers went to the ``x1`` bank and the hold capacitor to the ``xd`` bank, so ``ng`` runs on an outer metal 2 column between them and on a track 61 um long in the ``x1`` bank, beside the 52 um track of ``k1``. The next drawing must keep the held gate short and shielded, apart from the booster's banks. The supply rises by 8.4 uA, as the booster's own extraction showed.
+The drawn cell does not work as a memory. Two more transfer runs at tt on the same extracted netlist show why. With the capacitors from ``ng`` to booster nets taken out, the gain was 0.8675 and the offset 4.44 uA, and with every capacitor on ``ng`` taken out, 0.9987 and 2.08 uA. The switch drive's edges reach the held gate through the wiring, most of all from ``k1``. The memory fingers went to the ``x1`` bank and the hold capacitor to the ``xd`` bank, so ``ng`` runs on an outer metal 2 column between them and on a track 61 um long in the ``x1`` bank, beside the 52 um track of ``k1``. The supply rises by 8.4 uA, as the booster's own extraction showed.
 
-The other 12 corners, the droop, fft and offset benches, and mismatch were not run on the extracted netlist, and ``signoff run signoff/si_memory.toml`` still judges the cell's rows on its schematic.
+Held gate in a bank of its own
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit 07a4606 the memory fingers and their cascodes, the gate switch with its dummy and the hold capacitor are drawn in a bank of their own at the foot of the cell, as the manual's section on blocks describes. The eight memory fingers stand under the hold MIM's plate, the dummy and the gate switch follow them, and the cascodes come last, so the ``ng`` track is 13.9 um long and ends at the gate switch. No booster net has a track in that bank, and ``nd``, ``gsw``, ``gdum`` and ``ncg`` leave it on the side away from ``ng``. The booster's three banks are cut as before, and ``clock_booster`` drawn alone is the same shape for shape as on commit 7a4146e.
+
+``signoff run signoff/sweep.toml --only drc,lvs,pex`` on commit 07a4606 judged the 58 sweep cells, ``clock_booster`` and ``si_memory``, all 60 clean, and ended ``SIGNOFF PARTIAL``. ``make ringcheck`` passed on the cell's ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - ``si_memory``
+     - ``clock_booster``
+   * - drc (KLayout deck and Magic's full rules)
+     - pass, no violation
+     - pass, no violation
+   * - lvs with sizes
+     - pass, 91 devices and 8 ports match
+     - pass, 64 devices and 9 ports match
+   * - pex
+     - pass, 499.2 fF of wiring
+     - pass, 186.6 fF of wiring
+   * - area
+     - 3594.7 um^2 (64.3 by 55.9 um)
+     - 731.9 um^2
+
+The area grew by 182.9 um^2 with the fourth bank and misses the specification's 650 um^2 by 2944.7 um^2. Every transistor still stands on its own diffusion island. The shared-diffusion rows for the memory, bias mirror and bias cascode fingers were not drawn in this pass.
+
+The figures below come from ``signoff extract signoff/sweep.toml si_memory`` and ``python -m alkmirrorkit.sizing.drawn`` on commit 07a4606, the two steps of ``make memory-drawn``. The script puts ``build/extracted/si_memory.spice`` in place of the schematic in the decks of ``alkmirrorkit.sizing.cell.deck``, runs the transfer and settle benches on both with ``runner.run_many`` and two workers, and sums the extracted capacitors on ``ng``. The two other corners were run with ``CORNERS=ss_1v1_m40,ff_1v3_85``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring on ``ng``
+     - First drawing
+     - Own bank
+   * - in all
+     - 39.9 fF
+     - 22.3 fF, 10% of the hand CG
+   * - to ``vss``
+     - 16.2 fF
+     - 14.0 fF
+   * - to the memory's own ``mid_a``
+     - 5.4 fF
+     - 5.9 fF
+   * - to ``nd`` (Cc)
+     - 2.3 fF
+     - 0.22 fF
+   * - to the switch gates ``gsw`` and ``gdum``
+     - 2.0 fF and 0.8 fF
+     - 0.63 fF and 1.53 fF
+   * - to ``ncg``
+     - not listed
+     - 0.03 fF
+   * - to booster nets
+     - 10.5 fF
+     - none
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Extracted
+     - Schematic
+     - Limit
+   * - ``transfer.gain``
+     - tt
+     - 0.9987
+     - 0.9964
+     - 0.98 to 1.02
+   * - ``transfer.offset_na``
+     - tt
+     - -1196.4
+     - -15.9
+     -
+   * - ``transfer.supply_ua``
+     - tt
+     - 42.85
+     - 34.36
+     - at most 40
+   * - ``settle.error_pct``
+     - tt
+     - 0.287
+     - 0.106
+     - at most 0.5
+   * - ``transfer.gain``
+     - ss, 1.1 V, -40 C
+     - 0.6059
+     - 0.9897
+     - 0.98 to 1.02
+   * - ``transfer.offset_na``
+     - ss, 1.1 V, -40 C
+     - -2432.7
+     - 6.8
+     -
+   * - ``transfer.supply_ua``
+     - ss, 1.1 V, -40 C
+     - 36.82
+     - 29.82
+     - at most 40
+   * - ``settle.error_pct``
+     - ss, 1.1 V, -40 C
+     - 28.92
+     - 0.058
+     - at most 0.5
+   * - ``transfer.gain``
+     - ff, 1.3 V, 85 C
+     - 1.0169
+     - 0.9980
+     - 0.98 to 1.02
+   * - ``transfer.offset_na``
+     - ff, 1.3 V, 85 C
+     - -1552.4
+     - -46.0
+     -
+   * - ``transfer.supply_ua``
+     - ff, 1.3 V, 85 C
+     - 49.40
+     - 39.85
+     - at most 40
+   * - ``settle.error_pct``
+     - ff, 1.3 V, 85 C
+     - 0.219
+     - 0.171
+     - at most 0.5
+
+At tt and at ff, 1.3 V, 85 C the drawn cell now works as a memory, with its gain inside the row. Its offset is about 1.2 uA at tt, 80 times the schematic's, and the supply is over its limit at both corners by the booster's wiring. At ss, 1.1 V, -40 C the cell does not settle. One more pair of runs at that corner, from a scratch script on the same extracted netlist with every capacitor on ``ng`` taken out, gave a gain of 0.7837 and a settling error of 20.85 %, with the input pin reaching 2.77 V in the transfer bench. The held gate's wiring is therefore not what fails there. The input pin rising far above the supply points at the input switch not closing, and the section on the clock booster layout already shows the drawn drive short of its switch level at this corner, but the switch gate levels were not measured in these runs.
+
+Before the memory's parts were put in order along the bank, a drawing with the same bank but the fingers in schematic order gave a gain of 0.9652 and an offset of -0.92 uA at tt, with 23.9 fF on ``ng``, 1.23 fF of it to ``nd`` and 2.92 fF to ``ncg``. Taking the ``nd`` capacitors alone out of that netlist raised the gain to 0.9770, and taking the ``gsw`` and ``gdum`` capacitors out lowered it to 0.9422, so the dummy's wiring partly offsets the switch's. Those runs were from scratch scripts on uncommitted code and are not kept.
+
+The other ten corners, the droop, fft and offset benches, and mismatch were not run on the extracted netlist, and ``signoff run signoff/si_memory.toml`` still judges the cell's rows on its schematic.
 
 Generator sweep
 ---------------
