@@ -300,7 +300,9 @@ def simulate(point, corners, workers=runner.WORKERS, base=RUNS, drive=False):
             elif name == "iin_max":
                 value = max(value, values.get(name, value))
             values[name] = value
-    return {AREA: planned_area(cell.sized(changes, ideal=True)), "corners": measured}
+    # the area estimate leaves the drive out, so its changed netlist is left out with it
+    parts = {name: values for name, values in changes.items() if name != cell.DRIVE}
+    return {AREA: planned_area(cell.sized(parts, ideal=True)), "corners": measured}
 
 
 def evaluator(corners, workers=runner.WORKERS, base=RUNS, drive=False):
