@@ -217,3 +217,10 @@ def test_drive_search_draws_a_seeded_kick_inside_its_bounds():
 def test_drive_run_without_a_kick_is_an_error():
     with pytest.raises(SizingError, match="kick capacitors have no size"):
         optimise.simulate(point(0), [], drive=True)
+
+
+def test_area_estimate_takes_a_changed_drive(tmp_path):
+    changes = point(0).changes()
+    plain = optimise.estimate_area(changes)
+    changes.update(optimise.level.drive_changes(1.1, tmp_path, largest=optimise.KICK_LARGEST))
+    assert optimise.estimate_area(changes) == plain

@@ -300,9 +300,13 @@ def simulate(point, corners, workers=runner.WORKERS, base=RUNS, drive=False):
             elif name == "iin_max":
                 value = max(value, values.get(name, value))
             values[name] = value
-    # the area estimate leaves the drive out, so its changed netlist is left out with it
+    return {AREA: estimate_area(changes), "corners": measured}
+
+
+def estimate_area(changes):
+    # the estimate leaves the drive out, so a changed drive netlist is left out with it
     parts = {name: values for name, values in changes.items() if name != cell.DRIVE}
-    return {AREA: planned_area(cell.sized(parts, ideal=True)), "corners": measured}
+    return planned_area(cell.sized(parts, ideal=True))
 
 
 def evaluator(corners, workers=runner.WORKERS, base=RUNS, drive=False):
