@@ -264,7 +264,7 @@ The change that draws ``clock_booster`` and ``si_memory`` with the channel gener
    * - 34
      - high
      - CI never simulates the drawn cells. On the drawn memory cell's extracted netlist, with an extracted load, the gain was 0.128 at ss, 1.1 V, -40 C (0.096 in one mismatch sample) and 0.689 at ff, 1.3 V, 85 C, where the supply was 49.23 uA, while ``signoff/pending`` quoted tt alone. The drive's p+ forward time, a latch-up risk, is held only on the schematic.
-     - The pending rows carry the reviewer's figures at those corners. The drawn drive's figures at every corner come from ``make booster-drawn``. A target of the same kind for the memory cell, and running either in CI, are not built.
+     - ``make booster-drawn`` runs the drive's bench on its extracted netlist at every corner, and ``make memory-drawn`` the memory cell's transfer and settle benches at the corners given. The pending rows carry their figures at tt, ss, 1.1 V, -40 C and ff, 1.3 V, 85 C after the held gate was given a bank of its own. Neither target runs in CI.
      - ``signoff/pending`` (rows of gain, supply current, the memory cell and the clock booster). No test or CI run covers the drawn cells' behaviour.
    * - 35
      - high
