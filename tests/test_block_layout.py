@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+import sys
 from collections import Counter
 
 import pytest
@@ -173,3 +177,43 @@ def test_port_labels(memory):
     found = {shape.text.string for shape in canvas.top.shapes(canvas.index("met1.label")).each()}
     assert found == set(block.ports)
     assert set(plan.labels) == set(block.ports)
+
+
+VIAS = """
+from alkmirrorkit import description
+from alkmirrorkit.geometry import Canvas
+from alkmirrorkit.primitives import channel
+from alkmirrorkit.validate import validate
+
+block = validate(description.load("cells/si_memory.yaml"))
+canvas = Canvas(block.cell, block.kit)
+channel.layout_block(block, canvas)
+print(canvas.top.shapes(canvas.index("via.drawing")).size())
+"""
+
+
+def test_gate_open_fault_leaves_out_one_via(tmp_path, memory):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    _, canvas, _ = memory
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "alkmirrorkit", copy / "alkmirrorkit", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "cells", copy / "cells")
+    applied = subprocess.run(
+        ["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "gate_open.patch")],
+        cwd=copy,
+        capture_output=True,
+        text=True,
+    )
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    result = subprocess.run(
+        [sys.executable, "-c", VIAS],
+        cwd=copy,
+        capture_output=True,
+        text=True,
+        env=dict(os.environ, PYTHONPATH=str(copy)),
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    clean = canvas.top.shapes(canvas.index("via.drawing")).size()
+    assert int(result.stdout) == clean - 1
