@@ -35,6 +35,46 @@ Planted faults
 
 One planted fault, the finger-drop patch, leaves out one finger of the middle output unit of ``mirror_10to7``. It is listed twice in ``signoff/si_memory.toml`` and caught twice: by the ratio row (0.65, 26 um of output gate over 40 um) and by LVS (output device 26 um wide in the layout against 28 um in the schematic). A second patch drops a finger of the first output unit instead. That moves the drawn centroid of the output device 0.51 of a unit pitch from the reference device's, and ``make gds`` refuses the description, as ``check`` does. Both results are from the run named above.
 
+The ``gate_open`` patch leaves out the via1 that joins the gate switch's source pin to the ``ng`` track in the channel drawer. The switch's metal 2 stub still runs up to the track, but its held-side terminal is left on a net of its own and the memory gate is never written. The fault is listed in ``signoff/sweep.toml``, where the drawn memory cell is judged, and ``make gds`` rebuilds the layouts in the fault's copy. Compared layer by layer in KLayout, the patched ``si_memory`` lacks that one 0.15 um via and differs in no other shape, and ``clock_booster`` and the other cells of ``cells/`` are unchanged. ``signoff run signoff/sweep.toml --only faults`` on commit 639c9df, with the patch and entry of commit 3258aef in the working tree, caught it in the LVS of ``si_memory``, with 46 nets in the layout against 45 in the schematic and ``ng`` unmatched.
+
+The specification names the THD row for the half-bias fault, but that row's FFT bench took 6 to 19 minutes a corner in project runs and is not in ``signoff run``. The ``half_bias`` patch gives the bias mirror's branch to the bias cascode 8 output units in place of 16 in the memory cell's description, which halves the 20 uA bias, and ``make spice`` rebuilds the schematic in the fault's copy. Its entry in ``signoff/si_memory.toml`` names the gain row instead, on the schematic, because it is the row of that run which the change fails at the most corners. The design review (section Review of the nfet switch change) found the THD row missed at half bias only at 85 C, which is where the gain row fails here too. The figures below come from the transfer and settle benches on the schematic at all 13 corners, run with the project runner on commit 639c9df from a scratch script that passes the changed ratio to ``cell.deck`` and is not kept. The clean figures from the same script equal those that ``signoff run`` gave on the pending list (least gain 0.98972 at ss, 1.1 V, -40 C, and 39.85 uA at ff, 1.3 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``transfer.gain``, 20 uA
+     - ``transfer.gain``, 10 uA
+     - ``settle.error_pct``, 10 uA
+   * - tt, 1.1 V, 85 C
+     - 0.99416
+     - 0.97692
+     - 0.594
+   * - tt, 1.3 V, 85 C
+     - 0.99667
+     - 0.97641
+     - 0.399
+   * - ss, 1.1 V, 85 C
+     - 0.99045
+     - 0.97060
+     - 0.888
+   * - ss, 1.3 V, 85 C
+     - 0.99550
+     - 0.97208
+     - 0.547
+   * - ff, 1.1 V, 85 C
+     - 0.99566
+     - 0.97989
+     - 0.413
+   * - ff, 1.3 V, 85 C
+     - 0.99798
+     - 0.97918
+     - 0.324
+
+The gain falls below its 0.98 limit at all six 85 C corners, by 0.0094 at ss, 1.1 V, 85 C and by only 0.0001 at ff, 1.1 V, 85 C. The settling error exceeds its 0.5 % limit at three of them. At the seven -40 C and 27 C corners the halved cell stays inside both rows (gain 0.98891 to 1.00316, settling error at most 0.241 %). The supply current only falls, to at most 30.18 uA against 39.85 uA, so that row cannot catch the fault. The offset row's 30-sample runs were not made with the change.
+
+``signoff run signoff/si_memory.toml --only faults`` on commit 639c9df, with this patch in the working tree and its entry then naming ``spec:gain``, simulated the planted copy and failed it with ``gain/schematic: 0.970596 A/A (at least 0.98, at most 1.02) at ss_1v1_85; 13 values from 0.9706 to 1.0032, 6 outside``. The run was stopped before its verdict, because the clean copy's run of every spec row, the offset row's 390 mismatch runs included, went on one core and would have taken hours. The entry now names ``spec:gain/schematic``, since the gain row itself stays open on the pending list without a layout, and the half-bias row stays there until a whole run reports the fault caught.
+
 Primitives
 ----------
 

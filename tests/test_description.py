@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+
 import pytest
 
 from alkmirrorkit import description
@@ -23,6 +26,23 @@ def test_committed_mirror(root):
     assert cell.ratio == [10, 7]
     assert cell.pattern[0] == cell.pattern[0][::-1]
     assert cell.l >= 1.0
+
+
+def test_half_bias_fault_halves_the_bias_branch(root, tmp_path):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    shutil.copytree(root / "cells", tmp_path / "cells")
+    applied = subprocess.run(
+        ["patch", "-p1", "-i", str(root / "tests" / "faults" / "half_bias.patch")],
+        cwd=tmp_path,
+        capture_output=True,
+        text=True,
+    )
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    clean = validate(description.load(root / "cells" / "si_memory.yaml"))
+    halved = validate(description.load(tmp_path / "cells" / "si_memory.yaml"))
+    assert halved.part("bias_mirror").description.ratio == [2, 8, 2]
+    assert clean.part("bias_mirror").description.ratio == [2, 16, 2]
 
 
 def test_case_file(cases):
