@@ -621,3 +621,40 @@ THD against ngspice's FFT
      - -72.069 dBc
 
 The test also doubles the power of one harmonic in the post script (3 dB) and reads the second harmonic from the next bin, and the comparison fails in both cases.
+
+Sizing search with the drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m alkmirrorkit.sizing.optimise --trials 12 --seed 20 --workers 5 --drive booster --report build/sizing/optimise_drive.md`` on commit e5cedc9 ran the same search with the cell's own clock booster in the transfer and settle benches and a ninth variable, the area factor of the drive's three kick capacitors, from 0.8 to 1.2. Each trial also ran ``benches/booster.sp`` on its scaled drive, with that bench's own fixed switch loads, and was held to the drive's goals as the sign-off run holds them, each corner's switch level included. With the drive's current now measured, the supply margin is 0.2 uA. Each trial took 39 runs, about 2.5 minutes on five workers.
+
+None of the 12 trials met every row. Five of them missed by one row alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Area estimate
+     - Kick area
+     - The one row missed
+   * - 2
+     - 461 um^2
+     - 0.884
+     - switch level at ss, 1.1 V, -40 C, 1.391 V against 1.401 V and its 0.01 V margin
+   * - 6
+     - 466 um^2
+     - 1.003
+     - supply, 44.0 uA at ff, 1.3 V, 85 C, with a 2.89 uA reference
+   * - 9
+     - 495 um^2
+     - 1.173
+     - gate to terminal, 1.821 V at ss, 1.3 V, -40 C
+   * - 10
+     - 471 um^2
+     - 0.971
+     - gain, 0.9701 at ff, 1.3 V, -40 C, with a 2.26:1 switch-to-dummy ratio
+   * - 11
+     - 436 um^2
+     - 0.961
+     - gain, 0.9601 at ff, 1.3 V, -40 C, with a 2.22:1 ratio
+
+The drive's level is caught between its two bounds. A kick of 0.88 leaves the slow cold 1.1 V corner short of the level it needs, and a kick of 1.17 takes the gate switch's gate past 1.8 V at the slow cold 1.3 V corner, so a level that scales with the supply leaves a window of about 10% of kick area. The present sizes, with a kick of 1, meet every row and goal on the schematic with an area estimate of 441 um^2 (Sizing search), which is less than that of every near miss, so they were kept. The table is in ``build/sizing/optimise_drive.md``.
