@@ -657,4 +657,4 @@ None of the 12 trials met every row. Five of them missed by one row alone.
      - 0.961
      - gain, 0.9601 at ff, 1.3 V, -40 C, with a 2.22:1 ratio
 
-The drive's level is caught between its two bounds. A kick of 0.88 leaves the slow cold 1.1 V corner short of the level it needs, and a kick of 1.17 takes the gate switch's gate past 1.8 V at the slow cold 1.3 V corner, so a level that scales with the supply leaves a window of about 10% of kick area. The present sizes, with a kick of 1, meet every row and goal on the schematic with an area estimate of 441 um^2 (Sizing search), which is less than that of every near miss, so they were kept. The table is in ``build/sizing/optimise_drive.md``.
+The drive's level is caught between its two bounds. A kick of 0.88 leaves the slow cold 1.1 V corner short of the level it needs, and a kick of 1.17 takes the gate switch's gate past 1.8 V at the slow cold 1.3 V corner, so a level that scales with the supply leaves a window of about 10% of kick area. The present sizes, with a kick of 1, meet every row and goal on the schematic with an area estimate of 442 um^2, less than every near miss but trial 11, whose 436 um^2 misses the gain row by 0.02, so they were kept. The table is in ``build/sizing/optimise_drive.md``.
