@@ -73,7 +73,7 @@ The specification names the THD row for the half-bias fault, but that row's FFT 
 
 The gain falls below its 0.98 limit at all six 85 C corners, by 0.0094 at ss, 1.1 V, 85 C and by only 0.0001 at ff, 1.1 V, 85 C. The settling error exceeds its 0.5 % limit at three of them. At the seven -40 C and 27 C corners the halved cell stays inside both rows (gain 0.98891 to 1.00316, settling error at most 0.241 %). The supply current only falls, to at most 30.18 uA against 39.85 uA, so that row cannot catch the fault. The offset row's 30-sample runs were not made with the change.
 
-``signoff run signoff/si_memory.toml --only faults`` on commit 639c9df, with this patch in the working tree and its entry then naming ``spec:gain``, simulated the planted copy and failed it with ``gain/schematic: 0.970596 A/A (at least 0.98, at most 1.02) at ss_1v1_85; 13 values from 0.9706 to 1.0032, 6 outside``. The run was stopped before its verdict, because the clean copy's run of every spec row, the offset row's 390 mismatch runs included, went on one core and would have taken hours. The entry now names ``spec:gain/schematic``, since the gain row itself stays open on the pending list without a layout, and the half-bias row stays there until a whole run reports the fault caught.
+``signoff run signoff/si_memory.toml --only faults`` on commit 639c9df, with this patch in the working tree and its entry then naming ``spec:gain``, simulated the planted copy and failed it with ``gain/schematic: 0.970596 A/A (at least 0.98, at most 1.02) at ss_1v1_85; 13 values from 0.9706 to 1.0032, 6 outside``. The run was stopped before its verdict, because the clean copy's run of every spec row, the offset row's 390 mismatch runs included, went on one core and would have taken hours. The entry now names ``spec:gain/schematic``, since the gain row itself stays open on the pending list without a layout. The whole ``signoff run`` of CI on a clean clone of commit 1504f4f reported it caught, with the same line, and the faults check took 151 s there for its five faults.
 
 Primitives
 ----------
