@@ -64,7 +64,7 @@ Review of the plan
      - medium
      - Half bias does not clip: at 10 uA the memory device still carries 2 uA to 18 uA. The likely mechanism is switch starvation.
      - The hand analysis predicts THD at 10 uA and names the mechanism before the fault is written; if the cell still meets the limit there, the fault stays a listed miss.
-     - No covering test yet (half_bias fault, hand-analysis report).
+     - The ``half_bias`` fault of ``signoff run``, caught by the gain row on the schematic (0.9706 at ss, 1.1 V, 85 C, below 0.98 at the six 85 C corners). It names the gain row, not THD, because the FFT bench is not in the sign-off run. The hand analysis does not predict THD at 10 uA.
    * - 11
      - high
      - A gate switch in the supply well cannot follow the node at ss and -40 C; the input switch then cannot pass 8 uA and the step error reaches 18% to 33%.
@@ -211,7 +211,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - low
      - The half-bias fault's mechanism was misstated. Halving the output mirror on the probe gave -38.0 dBc to -38.8 dBc at 85 C and -47.8 dBc to -51.0 dBc elsewhere, so it is caught only when hot and only by 1.2 dB to 2.0 dB.
      - The mechanism is slow settling at 2 uA of memory current when hot. If later sizing removes the margin the fault becomes a listed miss, and the design is never weakened to catch it.
-     - No covering test yet (``half_bias`` fault, on the pending list).
+     - The ``half_bias`` fault of ``signoff run``, caught by the gain row at the hot corners (Results, Planted faults). Its THD at half bias was not run.
 
 The reviewer did not check extracted parasitics, layout rules, the regulated rail's own design, booster start-up, mismatch with the booster in place, or the ring checker.
 
