@@ -101,6 +101,49 @@ def test_wells_of_the_pfets(memory):
     assert len(plan.banks) == 4
 
 
+def rows_of(plan):
+    for bank in plan.banks:
+        for segment in bank.plan.segments:
+            yield segment.items
+        yield bank.plan.nfets
+
+
+def test_fingers_of_a_part_share_diffusion(memory):
+    _, _, plan = memory
+    planner = plan.banks[0].planner
+    joins = Counter()
+    shared = Counter()
+    for row in rows_of(plan):
+        for first, second in zip(row, row[1:]):
+            assert ("right" in first.abutted) == ("left" in second.abutted)
+            if "right" not in first.abutted:
+                assert first.diff[2] < second.diff[0]
+                continue
+            net = first.net_on("right")
+            joins[first.device.part] += 1
+            shared[(first.device.part, net)] += 1
+            assert second.device.part == first.device.part
+            assert second.net_on("left") == net
+            assert (second.device.w, second.device.bulk) == (first.device.w, first.device.bulk)
+
+            # one contact column between the two gates, lifted to a pin unless it is the strip's net
+            column = first.gate_column + planner.pin_offsets(first.device)
+            assert second.gate_column == column + planner.pin_offsets(second.device)
+            assert second.diff[0] < first.diff[2]
+            pins = [(pin.net, pin.column) for item in (first, second) for pin in item.pins[1:] if pin.column == column]
+            assert pins == ([] if net == first.device.bulk else [(net, column)] * 2)
+    assert joins == {"bias_mirror": 37, "bias_cascode": 15}
+    assert shared == {
+        ("bias_mirror", "vdd"): 17,
+        ("bias_mirror", "xo"): 16,
+        ("bias_mirror", "ibias"): 2,
+        ("bias_mirror", "ncg"): 2,
+        ("bias_cascode", "xo"): 7,
+        ("bias_cascode", "nd"): 8,
+    }
+    assert not any(item.abutted or item.flipped for item in plan.banks[0].plan.devices)
+
+
 def test_held_parts_in_a_bank_of_their_own(memory):
     block, _, plan = memory
     assert channel.held_parts(block) == ["memory", "gate_switch", "hold"]

@@ -106,6 +106,7 @@ def test_rows_keep_their_order(booster):
             assert len(set(columns)) == len(columns)
             for first, second in zip(items, items[1:]):
                 assert first.diff[2] < second.diff[0]
+            assert not any(item.abutted or item.flipped for item in items)
 
 
 def test_tied_terminals_and_pins(booster):
@@ -219,6 +220,25 @@ def test_a_small_netlist_is_drawn(tmp_path):
     plan = channel.layout(cell, canvas)
     assert [item.device.name for item in plan.devices] == ["xp", "xn"]
     assert set(plan.labels) == {"a", "y", "vdd", "vss"}
+
+
+def test_fingers_of_a_part_abut():
+    fingers = [channel.Mos(f"xm_{index}", "p", "y", "a", "vdd", "vdd", 1.0, 1.0, "mirror") for index in range(1, 4)]
+    inverter = channel.Mos("xn", "n", "y", "a", "vss", "vss", 0.42, 0.35, "inverter")
+    plan = channel.plan_cell("probe", "sky130", ["a", "y", "vdd", "vss"], fingers + [inverter], rules.load(), share={"mirror"})
+    planner = plan.banks[0].planner
+    items = plan.segments[0].items
+    assert [item.flipped for item in items] == [False, True, False]
+    assert [item.abutted for item in items] == [{"right"}, {"left", "right"}, {"left"}]
+    steps = planner.pin_offsets(fingers[0])
+    start = items[0].gate_column
+    assert [[(pin.net, pin.column - start) for pin in item.pins] for item in items] == [
+        [("a", 0), ("y", steps)],
+        [("a", 2 * steps), ("y", steps)],
+        [("a", 4 * steps), ("y", 5 * steps)],
+    ]
+    assert items[0].diff[2] > items[1].diff[0] and items[1].diff[2] > items[2].diff[0]
+    assert not plan.banks[0].plan.nfets[0].abutted
 
 
 @pytest.mark.parametrize(

@@ -65,6 +65,15 @@ class Placed:
     pins: list = field(default_factory=list)
     diff: tuple = None
     tied: dict = field(default_factory=dict)
+    flipped: bool = False
+    abutted: set = field(default_factory=set)
+
+    def side(self, role):
+        return "left" if (role == "source") != self.flipped else "right"
+
+    def net_on(self, side):
+        device = self.device
+        return device.source if (side == "left") != self.flipped else device.drain
 
 
 @dataclass
@@ -307,8 +316,9 @@ def _column_of(x, pitch):
 
 
 class Planner:
-    def __init__(self, cell, kit, ports, devices, rules, ground=None, main=None, shared=()):
+    def __init__(self, cell, kit, ports, devices, rules, ground=None, main=None, shared=(), share=()):
         self.cell = cell
+        self.share = set(share)
         self.rules = rules
         self.ports = ports
         self.pitches = Pitches(rules)
@@ -502,13 +512,51 @@ class Planner:
             segment.right = self.rules.snap(max([item.diff[2] for item in segment.items] + [slot.column * pitch + pitch / 2 for slot in segment.slots]))
             diff_right = max(diff_right, segment.right) if diff_right is not None else segment.right
 
-    def _place_items(self, owner, items, used, diff_right, floor=None, check=None):
+    def _joinable(self, previous, item):
+        first, second = previous.device, item.device
+        if first.part not in self.share or second.part != first.part or "left" in item.abutted:
+            return False
+        return (first.w, first.bulk) == (second.w, second.bulk)
+
+    def _join(self, previous, item, check):
+        # fingers of one part abut on a shared source or drain column, either finger turned round to meet
+        device = item.device
+        turns = [previous.flipped]
+        if "left" not in previous.abutted and check is None:
+            turns.append(not previous.flipped)
+        for turn in turns:
+            meeting = previous.device.source if turn else previous.device.drain
+            for flipped in (False, True):
+                if (device.drain if flipped else device.source) != meeting:
+                    continue
+                if turn != previous.flipped:
+                    previous.flipped = turn
+                    self._pins(previous, self.pin_offsets(previous.device))
+                item.flipped = flipped
+                item.abutted = {"left"}
+                item.gate_column = previous.gate_column + self.pin_offsets(previous.device) + self.pin_offsets(device)
+                self._pins(item, self.pin_offsets(device))
+                if check is None or check(item):
+                    previous.abutted.add("right")
+                    return True
+        item.flipped = False
+        item.abutted = set()
+        return False
+
+    def _place_items(self, owner, items, used, diff_right, floor=None, check=None, previous=None):
         pitch = self.pitches.column
         for item in items:
             device = item.device
             dims = self.dimensions(device)
             steps = self.pin_offsets(device)
             half = dims.end + device.l / 2
+            if previous is not None and self._joinable(previous, item) and self._join(previous, item, check):
+                previous.diff = self._diff(previous)
+                item.diff = self._diff(item)
+                diff_right = item.diff[2]
+                used = max([pin.column for pin in item.pins] + [used])
+                previous = item
+                continue
             column = used + 1 + steps
             while True:
                 gx = column * pitch
@@ -525,10 +573,24 @@ class Planner:
                     column += 1
                     continue
                 break
-            item.diff = (self.rules.snap(gx - half), 0.0, self.rules.snap(gx + half), device.w)
+            item.diff = self._diff(item)
             diff_right = item.diff[2]
             used = max(pin.column for pin in item.pins) if item.pins else column
+            previous = item
         return used, diff_right
+
+    def _diff(self, item):
+        # a shared side ends past its contact column, so the two fingers' diffusions overlap there
+        device = item.device
+        dims = self.dimensions(device)
+        pitch = self.pitches.column
+        steps = self.pin_offsets(device)
+        gx = item.gate_column * pitch
+        half = dims.end + device.l / 2
+        shared = dims.cut / 2 + dims.diff_over_cut
+        left = (gx - steps * pitch - shared) if "left" in item.abutted else gx - half
+        right = (gx + steps * pitch + shared) if "right" in item.abutted else gx + half
+        return (self.rules.snap(left), 0.0, self.rules.snap(right), device.w)
 
     def _pins(self, item, steps):
         device = item.device
@@ -537,7 +599,8 @@ class Planner:
         column = item.gate_column
         item.pins = [Pin(device.gate, column, side, device.name)]
         item.tied = {}
-        for role, net, offset in (("source", device.source, -steps), ("drain", device.drain, steps)):
+        for role, net in (("source", device.source), ("drain", device.drain)):
+            offset = -steps if item.side(role) == "left" else steps
             item.tied[role] = net == strip
             if net != strip:
                 item.pins.append(Pin(net, column + offset, side, device.name))
@@ -617,10 +680,12 @@ class Planner:
 
         used = -1
         diff_right = None
+        previous = None
         for item in plan.nfets:
             target = next(entry[0] for entry in order if entry[2] is item.device)
             floor = target - self._estimate([item.device]) / 2
-            used, diff_right = self._place_items(self.ground, [item], used, diff_right, floor, acyclic)
+            used, diff_right = self._place_items(self.ground, [item], used, diff_right, floor, acyclic, previous)
+            previous = item
         for slot in plan.ground_slots:
             used += 1
             slot.column = used
@@ -806,7 +871,7 @@ def partition(devices, main, ground, estimate, slack=1.25):
     return [[device for device in devices if _unit(device) in bank] for bank in banks]
 
 
-def plan_cell(cell, kit, ports, devices, rules, slack=1.25, core=()):
+def plan_cell(cell, kit, ports, devices, rules, slack=1.25, core=(), share=()):
     overall = Planner(cell, kit, ports, devices, rules)
     main, _ = overall.wells()
     inside = {id(device) for device in core}
@@ -821,13 +886,13 @@ def plan_cell(cell, kit, ports, devices, rules, slack=1.25, core=()):
     for part in parts:
         tries = []
         for split in (False, True):
-            planner = Planner(cell, kit, ports, part, rules, overall.ground, main, shared)
+            planner = Planner(cell, kit, ports, part, rules, overall.ground, main, shared, share)
             planner.split = split
             trial = planner.place()
             planner.route(trial)
             length = sum(right - left for left, right in trial.spans.values())
             tries.append((max(trial.tracks.values(), default=0), length, split))
-        planner = Planner(cell, kit, ports, part, rules, overall.ground, main, shared)
+        planner = Planner(cell, kit, ports, part, rules, overall.ground, main, shared, share)
         planner.split = min(tries)[2]
         banks.append(Bank(planner, planner.place()))
     plan = CellPlan(cell, overall.ground, banks)
@@ -960,10 +1025,15 @@ class Drawer:
         cuts = self._cuts(device)
         pad_middle = self.pad_middle(device)
         shortest = canvas.snap_up(self.rules["li.6"] / cut) + canvas.grid
-        for role, net, contact_x in (
-            ("source", device.source, gx - half_l - dims.cut_to_gate - cut),
-            ("drain", device.drain, gx + half_l + dims.cut_to_gate),
-        ):
+        steps = self.planner.pin_offsets(device)
+        for role, net in (("source", device.source), ("drain", device.drain)):
+            side = item.side(role)
+            if side in item.abutted:
+                contact_x = gx + (steps if side == "right" else -steps) * self.pitches.column - cut / 2
+            elif side == "left":
+                contact_x = gx - half_l - dims.cut_to_gate - cut
+            else:
+                contact_x = gx + half_l + dims.cut_to_gate
             contact_x = canvas.snap(contact_x)
             for y in cuts:
                 self.box("licon1.drawing", *at(contact_x, y, contact_x + cut, y + cut))
@@ -977,7 +1047,7 @@ class Drawer:
             if item.tied[role]:
                 continue
             pin = next(pin for pin in item.pins[1:] if pin.net == net and pin.column != item.gate_column
-                       and (pin.column < item.gate_column) == (role == "source"))
+                       and (pin.column < item.gate_column) == (side == "left"))
             px = self.x(pin.column)
             centre = contact_x + cut / 2
             self.box("mcon.drawing", *at(contact_x, pad_middle - cut / 2, contact_x + cut, pad_middle + cut / 2))
@@ -1309,8 +1379,11 @@ def layout_block(block, canvas):
     held = held_parts(block)
     core = [device for device in devices if device.part in held]
 
+    # fingers share diffusion within a part, but the drive's netlist and the held bank are drawn as before
+    share = {part.name for part in block.parts if part.description.kind != "netlist" and part.name not in held}
+
     # a block has many more devices than wells, so its banks are held closer to an even share
-    plan = plan_cell(block.cell, block.kit, ports, devices, canvas.rules, slack=1.1, core=core)
+    plan = plan_cell(block.cell, block.kit, ports, devices, canvas.rules, slack=1.1, core=core, share=share)
     drawers = draw_cell(canvas, plan, ports)
     plan.ring = _ring(canvas, plan, drawers)
     return plan
