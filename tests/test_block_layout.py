@@ -132,7 +132,7 @@ def test_fingers_of_a_part_share_diffusion(memory):
             assert second.diff[0] < first.diff[2]
             pins = [(pin.net, pin.column) for item in (first, second) for pin in item.pins[1:] if pin.column == column]
             assert pins == ([] if net == first.device.bulk else [(net, column)] * 2)
-    assert joins == {"bias_mirror": 37, "bias_cascode": 15}
+    assert joins == {"bias_mirror": 37, "bias_cascode": 15, "memory": 14}
     assert shared == {
         ("bias_mirror", "vdd"): 17,
         ("bias_mirror", "xo"): 16,
@@ -140,8 +140,17 @@ def test_fingers_of_a_part_share_diffusion(memory):
         ("bias_mirror", "ncg"): 2,
         ("bias_cascode", "xo"): 7,
         ("bias_cascode", "nd"): 8,
+        ("memory", "vss"): 3,
+        ("memory", "memory/mid_a"): 7,
+        ("memory", "nd"): 4,
     }
-    assert not any(item.abutted or item.flipped for item in plan.banks[0].plan.devices)
+
+    # the memory and its cascode run as two unbroken rows, the switches alone between them
+    held = plan.banks[0].plan.nfets
+    assert [sorted(item.abutted) for item in held[:8]] == [["right"]] + [["left", "right"]] * 6 + [["left"]]
+    assert [item.abutted for item in held[8:10]] == [set(), set()]
+    assert [sorted(item.abutted) for item in held[10:]] == [["right"]] + [["left", "right"]] * 6 + [["left"]]
+    assert not any(item.abutted for item in plan.devices if item.device.part == "booster")
 
 
 def test_held_parts_in_a_bank_of_their_own(memory):

@@ -419,10 +419,22 @@ class Planner:
 
     def _estimate(self, devices):
         total = 0.0
+        previous = None
         for device in devices:
             dims = self.dimensions(device)
-            total += max(2 * dims.end + device.l + dims.gap, (2 * self.pin_offsets(device) + 1) * self.pitches.column)
+            steps = self.pin_offsets(device)
+            if previous is not None and self._may_join(previous, device):
+                total += 2 * steps * self.pitches.column
+            else:
+                total += max(2 * dims.end + device.l + dims.gap, (2 * steps + 1) * self.pitches.column)
+            previous = device
         return total
+
+    def _may_join(self, first, second):
+        if first.part not in self.share or second.part != first.part:
+            return False
+        same = (first.w, first.bulk, first.polarity) == (second.w, second.bulk, second.polarity)
+        return same and bool({first.source, first.drain} & {second.source, second.drain})
 
     def _channel_nets(self):
         nets = set()
@@ -513,10 +525,7 @@ class Planner:
             diff_right = max(diff_right, segment.right) if diff_right is not None else segment.right
 
     def _joinable(self, previous, item):
-        first, second = previous.device, item.device
-        if first.part not in self.share or second.part != first.part or "left" in item.abutted:
-            return False
-        return (first.w, first.bulk) == (second.w, second.bulk)
+        return "left" not in item.abutted and self._may_join(previous.device, item.device)
 
     def _join(self, previous, item, check):
         # fingers of one part abut on a shared source or drain column, either finger turned round to meet
@@ -672,6 +681,12 @@ class Planner:
 
             order = [(0.0, index, device) for index, (_, _, device) in enumerate(sorted(order, key=lambda entry: rank(entry[2])))]
         plan.nfets = [Placed(device, segment=self.ground) for _, _, device in order]
+
+        # held gates on shared diffusion are narrower than the plate, so the switches wait past its contact
+        beyond = {}
+        if held and not self.pfets:
+            contact = max(group.contact for group in plan.groups if not group.well) * pitch
+            beyond = {id(device): contact for device in self.nfets if device.gate not in held}
         top = [pin for pin in plan.pins() if pin.side in ("top", "point")]
 
         def acyclic(item):
@@ -683,7 +698,7 @@ class Planner:
         previous = None
         for item in plan.nfets:
             target = next(entry[0] for entry in order if entry[2] is item.device)
-            floor = target - self._estimate([item.device]) / 2
+            floor = max(target - self._estimate([item.device]) / 2, beyond.get(id(item.device), -math.inf))
             used, diff_right = self._place_items(self.ground, [item], used, diff_right, floor, acyclic, previous)
             previous = item
         for slot in plan.ground_slots:
@@ -872,7 +887,7 @@ def partition(devices, main, ground, estimate, slack=1.25):
 
 
 def plan_cell(cell, kit, ports, devices, rules, slack=1.25, core=(), share=()):
-    overall = Planner(cell, kit, ports, devices, rules)
+    overall = Planner(cell, kit, ports, devices, rules, share=share)
     main, _ = overall.wells()
     inside = {id(device) for device in core}
     rest = [device for device in devices if id(device) not in inside]
@@ -1380,7 +1395,7 @@ def layout_block(block, canvas):
     core = [device for device in devices if device.part in held]
 
     # fingers share diffusion within a part, but the drive's netlist and the held bank are drawn as before
-    share = {part.name for part in block.parts if part.description.kind != "netlist" and part.name not in held}
+    share = {part.name for part in block.parts if part.description.kind != "netlist"}
 
     # a block has many more devices than wells, so its banks are held closer to an even share
     plan = plan_cell(block.cell, block.kit, ports, devices, canvas.rules, slack=1.1, core=core, share=share)
