@@ -1397,8 +1397,9 @@ def layout_block(block, canvas):
     # fingers share diffusion within a part, but the drive's netlist and the held bank are drawn as before
     share = {part.name for part in block.parts if part.description.kind != "netlist"}
 
-    # a block has many more devices than wells, so its banks are held closer to an even share
-    plan = plan_cell(block.cell, block.kit, ports, devices, canvas.rules, slack=1.1, core=core, share=share)
+    # a block has many more devices than wells, and its shared rows are estimated at their own pitch, so its
+    # banks are held to within 2% of an even share
+    plan = plan_cell(block.cell, block.kit, ports, devices, canvas.rules, slack=1.02, core=core, share=share)
     drawers = draw_cell(canvas, plan, ports)
     plan.ring = _ring(canvas, plan, drawers)
     return plan
