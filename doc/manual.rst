@@ -56,16 +56,16 @@ A description of kind ``netlist`` is drawn by ``primitives/channel.py``. It flat
 
 The cell is cut into banks, one for each well on a net other than the pfet supply, and a netlist with fewer than two such wells is drawn as one bank. A top-level instance stays whole. An instance with a pfet in a boosted well, or a MIM on it, goes to that well's bank, and the others are placed one at a time where their nets bind them hardest, a net weighing less the more instances it reaches, while both rows of a bank stay within a quarter of an even share of the row widths.
 
-Every transistor is one finger on its own diffusion island. In a bank the nfets share one p-tap strip on their common bulk. The pfets are grouped into n-wells by their bulk, each well under its own n-tap strip, and the supply's well is either kept whole beside the boosted well or split so that the boosted well comes under its capacitors, whichever needs fewer tracks. A source or drain on its row's strip net is tied to the strip in local interconnect, and every other terminal is a pin. All pins sit on one grid of metal 2 columns, 0.41 um apart, and reach a channel of metal 1 tracks between the rows. Nets that share a track keep apart along it, and where a column holds pins of two nets the net from above takes the higher track. A strip net that the channel needs, or that another bank needs, reaches it through a free column of its own. The capacitors come from the unit plan of ``cap.py``, in one group for each top net, top-aligned below the n-tap strips of their bank. A group's plates are strapped on metal 4 and rise to a metal 3 island on their well's strip. A bottom plate on the substrate net drops to the bank's p-tap strip, and any other lands on its net's track.
+Every transistor is one finger. In a block, neighbouring fingers of one part in a row abut on a shared source or drain when their widths and bulks match and a terminal net meets, a finger being turned round where that makes the nets meet. The shared contact column sits on the metal 2 column between the two gates and is lifted to one pin, or tied to the strip when it is on the strip's net. Every other finger, and every finger of a hand-written netlist such as ``clock_booster``, stands on its own diffusion island. In a bank the nfets share one p-tap strip on their common bulk. The pfets are grouped into n-wells by their bulk, each well under its own n-tap strip, and the supply's well is either kept whole beside the boosted well or split so that the boosted well comes under its capacitors, whichever needs fewer tracks. A source or drain on its row's strip net is tied to the strip in local interconnect, and every other terminal is a pin. All pins sit on one grid of metal 2 columns, 0.41 um apart, and reach a channel of metal 1 tracks between the rows. Nets that share a track keep apart along it, and where a column holds pins of two nets the net from above takes the higher track. A strip net that the channel needs, or that another bank needs, reaches it through a free column of its own. The capacitors come from the unit plan of ``cap.py``, in one group for each top net, top-aligned below the n-tap strips of their bank. A group's plates are strapped on metal 4 and rise to a metal 3 island on their well's strip. A bottom plate on the substrate net drops to the bank's p-tap strip, and any other lands on its net's track.
 
 The banks are drawn apart and stacked upwards as close as the spacings of their layers allow. A net with tracks in several banks gets a metal 2 column of its own outside every other column, on the side nearer its pins, and the p-tap strips are joined by a metal 1 bar left of the cell. Port labels are on metal 1, on the strips for the supplies and on the tracks for the rest, in the lowest bank that carries the net. The cell has no guard ring, so ``make ringcheck`` leaves it out.
 
 Blocks
 ------
 
-A description of kind ``block`` is drawn by the same channel generator. Each part is opened into the block, a hand-written part through its own subcircuit and every other part through the schematic that ``alkmirrorkit.netlist`` writes for it, so that the part's instances stand as the block's own and its inner nets are named ``part/net``. A device of ``m`` fingers becomes ``m`` one-finger devices, which LVS merges back, and a dummy with every terminal on one net is left out, as LVS drops it from the schematic too. The banks are cut as for a hand-written netlist, but held within a tenth of an even share of the row widths, because a block has many more devices than boosted wells.
+A description of kind ``block`` is drawn by the same channel generator. Each part is opened into the block, a hand-written part through its own subcircuit and every other part through the schematic that ``alkmirrorkit.netlist`` writes for it, so that the part's instances stand as the block's own and its inner nets are named ``part/net``. A device of ``m`` fingers becomes ``m`` one-finger devices, which LVS merges back, and a dummy with every terminal on one net is left out, as LVS drops it from the schematic too. The banks are cut as for a hand-written netlist, but held within 2% of an even share of the row widths, because a block has many more devices than boosted wells and its abutted fingers are estimated at their shared pitch.
 
-A block's capacitor parts and every part on their top plate's net are held apart in a bank of their own, the lowest in the stack. For the memory cell that is the memory fingers with their cascodes, the gate switch with its dummy, and the hold capacitor, all on ``ng``. The bank has no pfet and no well, and its nfets run outwards from the held net: the fingers with their gates on it first, under the capacitor's plate, then the dummy and the gate switch, then the rest. The held net's track therefore ends at the gate switch, before the tracks of the switch's drain and gates begin, and every net the bank shares with another leaves on a metal 2 column on the side away from the held net. No booster net has a track in this bank, and the next bank's p-tap strip lies between it and the booster's banks. When the bank is lower than the plate, the plate is lifted until its metal 3 sheet starts at the foot of the bank's own p-tap strip, and banks are stacked ``capm.11`` clear of each other's plates and metal 3.
+A block's capacitor parts and every part on their top plate's net are held apart in a bank of their own, the lowest in the stack. For the memory cell that is the memory fingers with their cascodes, the gate switch with its dummy, and the hold capacitor, all on ``ng``. The bank has no pfet and no well, and its nfets run outwards from the held net: the fingers with their gates on it first, under the capacitor's plate, then the dummy and the gate switch, then the rest. The memory fingers on shared diffusion are narrower than the plate, so the dummy and the gate switch start past the plate's contact column. The held net's track therefore ends at the gate switch, before the tracks of the switch's drain and gates begin, and every net the bank shares with another leaves on a metal 2 column on the side away from the held net. No booster net has a track in this bank, and the next bank's p-tap strip lies between it and the booster's banks. When the bank is lower than the plate, the plate is lifted until its metal 3 sheet starts at the foot of the bank's own p-tap strip, and banks are stacked ``capm.11`` clear of each other's plates and metal 3.
 
 A MIM whose top plate is on a net of the channel, such as the memory cell's hold capacitor on ``ng``, is placed after the well capacitors of its bank. Its top plate runs out to the right on metal 4, clear of its own capacitor by ``capm.11`` (1.34 um), and drops through via3, via2 and via1 onto its net's track. A top plate on the substrate net or on the pfet supply is refused.
 

@@ -529,6 +529,71 @@ Before the memory's parts were put in order along the bank, a drawing with the s
 
 The other ten corners, the droop, fft and offset benches, and mismatch were not run on the extracted netlist, and ``signoff run signoff/si_memory.toml`` still judges the cell's rows on its schematic.
 
+Fingers on shared diffusion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From commit 247f7d0 the channel generator lets neighbouring fingers of one part abut on a shared source or drain contact column, as the manual's section on the channel generator describes. In ``si_memory`` the bias mirror's 40 fingers join in three rows, one a booster bank, and the bias cascode's 16 fingers in one row. From commit 3225e93 the memory's eight fingers and its eight cascodes also join, each set in one row of the held bank, and the dummy and the gate switch start past the hold plate's contact, so the ``ng`` track still ends at the gate switch. The booster's fingers, in its own cell and inside ``si_memory``, keep their own islands, and ``clock_booster`` drawn alone is unchanged. The device sizes and nets that LVS sees are unchanged.
+
+Each step was judged with ``signoff run signoff/sweep.toml --only drc,lvs,pex``, which judged the 58 sweep cells, ``clock_booster`` and ``si_memory``, all 60 clean, and ended ``SIGNOFF PARTIAL`` each time. ``make ringcheck`` was not run on these commits. ``signoff run signoff/sweep.toml --only faults`` on commit e64b728 still caught the ``gate_open`` fault in LVS, with ``ng`` split into two nets in the layout, and its patch applies unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - ``si_memory`` area
+     - Wiring in pex
+   * - 07a4606, above
+     - every finger on its own island
+     - 3594.7 um^2
+     - 499.2 fF
+   * - 247f7d0
+     - bias mirror and bias cascode fingers abut
+     - 3158.9 um^2
+     - 450.6 fF
+   * - 3225e93
+     - memory and cascode fingers abut
+     - 3158.9 um^2
+     - 441.8 fF
+   * - e64b728
+     - banks held within 2% of an even share
+     - 2885.5 um^2 (54.0 by 53.4 um)
+     - 425.9 fF
+
+On commit e64b728 ``si_memory`` passes LVS with 91 devices and 8 ports matching, and ``clock_booster`` with 64 devices and 9 ports and 186.6 fF of wiring, as before. Joining the memory's fingers narrowed the held bank but not the cell, whose width is set by the three booster banks, where the bias fingers share their rows with the booster's islands. The cell still misses the specification's 650 um^2, by 2235.5 um^2.
+
+``make memory-drawn`` on commit e64b728 ran the transfer and settle benches at tt only. The other corners were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Extracted
+     - Schematic
+     - Limit
+   * - ``transfer.gain``
+     - 1.012
+     - 0.9964
+     - 0.98 to 1.02
+   * - ``transfer.offset_na``
+     - -1684.7
+     - -15.9
+     -
+   * - ``transfer.supply_ua``
+     - 42.35
+     - 34.36
+     - at most 40
+   * - ``settle.error_pct``
+     - 0.320
+     - 0.106
+     - at most 0.5
+   * - wiring on ``ng``
+     - 21.24 fF, 14.13 fF of it to ``vss`` and 4.70 fF to ``mid_a``
+     -
+     -
+
+The gain is inside its row at tt and settling within its limit. The offset grew from -1.20 uA to -1.68 uA against the held bank of commit 07a4606, and the supply is still over its limit by the booster's wiring.
+
 Generator sweep
 ---------------
 
