@@ -1394,7 +1394,7 @@ def layout_block(block, canvas):
     held = held_parts(block)
     core = [device for device in devices if device.part in held]
 
-    # fingers share diffusion within a part, but the drive's netlist and the held bank are drawn as before
+    # the drive's netlist keeps its own islands, as in its own cell
     share = {part.name for part in block.parts if part.description.kind != "netlist"}
 
     # a block has many more devices than wells, and its shared rows are estimated at their own pitch, so its
