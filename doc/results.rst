@@ -594,6 +594,29 @@ On commit e64b728 ``si_memory`` passes LVS with 91 devices and 8 ports matching,
 
 The gain is inside its row at tt and settling within its limit. The offset grew from -1.20 uA to -1.68 uA against the held bank of commit 07a4606, and the supply is still over its limit by the booster's wiring.
 
+``make memory-drawn CORNERS=tt,ss_1v1_m40,ff_1v3_85`` on commit 4aaf338, which merges this drawing into main, repeated the tt figures and added the two other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.1 V, -40 C, extracted / schematic
+     - ff, 1.3 V, 85 C, extracted / schematic
+   * - ``transfer.gain``
+     - 0.7907 / 0.98972
+     - 1.0447 / 0.99798
+   * - ``transfer.offset_na``
+     - -2152.6 / 6.8
+     - -1914.1 / -46.0
+   * - ``transfer.supply_ua``
+     - 36.62 / 29.82
+     - 48.82 / 39.85
+   * - ``settle.error_pct``
+     - 17.08 / 0.058
+     - 0.361 / 0.171
+
+The gain at ff, 1.3 V, 85 C is now over its 1.02 limit, where the held bank of commit 07a4606 gave 1.0169, and the slow cold 1.1 V corner still fails, as the drawn drive's level there is short of its need.
+
 Generator sweep
 ---------------
 
