@@ -145,13 +145,9 @@ def check_rings(paths, ring, folder):
 
 
 def commit():
-    import subprocess
+    from .sizing import runner
 
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise AlkError(f"cannot name the commit: {result.stderr.strip()}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    return result.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    return runner.commit_name()
 
 
 def check(paths):

@@ -309,3 +309,11 @@ def test_run_all_refuses_a_missing_result(monkeypatch, limits, tmp_path):
     monkeypatch.setattr(runner, "run_many", lambda runs, *options: [runner.Result(runs[0], tmp_path, tmp_path / "run.log")])
     with pytest.raises(SizingError, match="1 results for 2 runs \\(missing second\\)"):
         runner.run_all(runs, base=tmp_path)
+
+
+def test_commit_is_named_and_a_folder_without_git_fails(tmp_path, monkeypatch):
+    assert runner.commit_name().split()[0].isalnum()
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(runner.SizingError, match="cannot name the commit"):
+        runner.commit_name()

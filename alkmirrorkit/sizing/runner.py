@@ -89,6 +89,15 @@ class Result:
         return self.figures[name]
 
 
+def commit_name():
+    """The checked-out commit, and whether the tree differs from it."""
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if found.returncode != 0:
+        raise SizingError(f"cannot name the commit: {found.stderr.strip()}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
 def read_table(path, what):
     """A TOML file as a dictionary; what names it in the error of a missing file."""
     path = Path(path)

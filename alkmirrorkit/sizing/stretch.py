@@ -1,5 +1,4 @@
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -230,16 +229,8 @@ def report(benches, worsts, comparison, command, commit, level):
     return "\n".join(text) + "\n"
 
 
-def commit_name():
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if found.returncode != 0:
-        raise SizingError(f"git rev-parse failed: {found.stderr.strip()}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def run(workers=2, level=None, base=RUNS, out=REPORT):
-    commit = commit_name()
+    commit = runner.commit_name()
     corners = runner.corners()
     rows = spec_rows()
     results = runner.run_all(runs(corners, level), workers, base)
