@@ -224,3 +224,48 @@ def test_area_estimate_takes_a_changed_drive(tmp_path):
     plain = optimise.estimate_area(changes)
     changes.update(optimise.level.drive_changes(1.1, tmp_path, largest=optimise.KICK_LARGEST))
     assert optimise.estimate_area(changes) == plain
+
+
+# local search around the present sizes
+
+def test_present_sizes_from_the_cell(tmp_path):
+    centre = optimise.present(variables=optimise.DRIVE_VARIABLES)
+    assert (centre.memory_w, centre.memory_l, centre.dummy_w, centre.kick) == (5.0, 0.5, 0.6, 1.0)
+    assert centre.gate_switch_w == 1.05
+    assert centre.vref_ua == 2.5
+
+
+def test_present_without_reference_fails(tmp_path):
+    bench = tmp_path / "transfer.sp"
+    bench.write_text("* no reference here\n.param vdd = 1.2\n")
+    with pytest.raises(SizingError, match="vref"):
+        optimise.present(bench=bench)
+
+
+def test_present_outside_the_range_fails():
+    tight = tuple(optimise.Variable(v.name, v.low, 4.9 if v.name == "memory_w" else v.high, v.unit)
+                  for v in optimise.VARIABLES)
+    with pytest.raises(SizingError, match="memory_w"):
+        optimise.present(variables=tight)
+
+
+@pytest.mark.parametrize("around", [0, 1, -0.1, "0.1", True])
+def test_narrowed_refuses_a_bad_fraction(around):
+    with pytest.raises(SizingError, match="around"):
+        optimise.narrowed(optimise.VARIABLES, point(0), around)
+
+
+def test_local_sample_starts_at_the_centre_and_stays_inside():
+    centre = optimise.present()
+    cut = optimise.narrowed(optimise.VARIABLES, centre, 0.1)
+    memory = next(v for v in cut if v.name == "memory_w")
+    assert (memory.low, memory.high) == pytest.approx((4.5, 5.5))
+    ratio = next(v for v in cut if v.name == "ratio")
+    assert ratio.low == 1.575 and ratio.high == pytest.approx(1.925)
+    points = optimise.sample(6, seed=2, variables=cut, centre=centre)
+    assert points[0] == centre
+    assert [each.trial for each in points] == list(range(6))
+    for each in points[1:]:
+        for variable in cut:
+            assert variable.low - 0.005 <= getattr(each, variable.name) <= variable.high + 0.005
+    assert optimise.sample(1, seed=2, variables=cut, centre=centre) == [centre]

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -181,18 +182,68 @@ def drive_rows(path=booster.CONFIG, margins=GOAL_MARGINS):
     return rows
 
 
-def sample(trials=TRIALS, seed=SEED, variables=VARIABLES):
+BENCH = "benches/transfer.sp"
+
+
+def present(path=cell.CELL, bench=BENCH, variables=VARIABLES):
+    """The cell's present sizes as a point: the description's parts, the bench's reference and a kick of 1."""
+    parts = {part.get("name"): part for part in cell.load_mapping(path).get("parts", [])}
+
+    def size(part, key):
+        if part not in parts or key not in parts[part]:
+            raise SizingError(f"{path}: no {key} for part {part}")
+        return number(parts[part][key], f"{path}: {part}.{key}")
+
+    found = re.search(r"^\.param\s+vref\s*=\s*([0-9.]+)u\s*$", Path(bench).read_text(), re.M)
+    if found is None:
+        raise SizingError(f"{bench}: no line '.param vref = <number>u'")
+    values = {
+        "memory_w": size("memory", "w"), "memory_l": size("memory", "l"), "switch_w": size("input_switch", "w"),
+        "dummy_w": size("gate_switch", "dummy_w"),
+        "ratio": round(size("gate_switch", "w") / size("gate_switch", "dummy_w"), 3),
+        "source_w": size("bias_mirror", "w"), "cascode_w": size("bias_cascode", "w"),
+        "vref_ua": float(found.group(1)),
+    }
+    if size("output_switch", "w") != values["switch_w"]:
+        raise SizingError(f"{path}: the search gives the input and output switches one width")
+    names = {variable.name for variable in variables}
+    if "kick" in names:
+        values["kick"] = 1.0
+    for variable in variables:
+        if not variable.low <= values[variable.name] <= variable.high:
+            raise SizingError(f"{path}: {variable.name} = {values[variable.name]:g} is outside the search's "
+                              f"{variable.low:g} to {variable.high:g}")
+    return Point(0, **values)
+
+
+def narrowed(variables, centre, around):
+    """Each variable's range cut to the centre's value times 1 -/+ around, inside its own range."""
+    if isinstance(around, bool) or not isinstance(around, (int, float)) or not 0 < around < 1:
+        raise SizingError(f"around: expected a fraction between 0 and 1, got {around!r}")
+    cut = []
+    for variable in variables:
+        value = getattr(centre, variable.name)
+        cut.append(Variable(variable.name, max(variable.low, value * (1 - around)),
+                            min(variable.high, value * (1 + around)), variable.unit))
+    return tuple(cut)
+
+
+def sample(trials=TRIALS, seed=SEED, variables=VARIABLES, centre=None):
+    """Latin hypercube points; with a centre, trial 0 is the centre and the hypercube fills the rest."""
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise SizingError(f"trials: expected at least 1, got {trials!r}")
-    unit = qmc.LatinHypercube(d=len(variables), seed=seed).random(n=trials)
+    drawn = trials - (centre is not None)
+    points = [] if centre is None else [centre]
+    if drawn == 0:
+        return points
+    unit = qmc.LatinHypercube(d=len(variables), seed=seed).random(n=drawn)
     scaled = qmc.scale(unit, [variable.low for variable in variables], [variable.high for variable in variables])
 
-    points = []
-    for index, values in enumerate(scaled):
+    for values in scaled:
         chosen = {}
         for variable, value in zip(variables, values):
             chosen[variable.name] = round(float(value), 3) if variable.unit != "um" else snap(float(value))
-        points.append(Point(index, **chosen))
+        points.append(Point(len(points), **chosen))
     return points
 
 
@@ -234,10 +285,10 @@ def judge(point, measured, rows):
     return Trial(point, area, tuple(worst))
 
 
-def search(evaluate, rows, trials=TRIALS, seed=SEED, progress=None, variables=VARIABLES):
+def search(evaluate, rows, trials=TRIALS, seed=SEED, progress=None, variables=VARIABLES, centre=None):
     """Every trial judged in turn; the first evaluation that fails stops the search."""
     judged = []
-    for point in sample(trials, seed, variables):
+    for point in sample(trials, seed, variables, centre):
         try:
             measured = evaluate(point)
         except AlkError as error:
@@ -358,7 +409,7 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row.unit}" if row.unit else "")
 
 
-def report(trials, rows, corners, command, seed, path=REPORT, drive=False):
+def report(trials, rows, corners, command, seed, path=REPORT, drive=False, local=None):
     best = chosen(trials)
     header, count = size_header(trials)
     benches = ("`benches/transfer.sp` and `benches/settle.sp` with the switch gates driven at the ideal levels "
@@ -374,6 +425,15 @@ def report(trials, rows, corners, command, seed, path=REPORT, drive=False):
         f"{len(corners)} corner{'s' * (len(corners) != 1)} ({', '.join(corner.name for corner in corners)}). "
         f"Benches {benches}",
         "",
+    ]
+    if local:
+        lines += [
+            "A local search: trial 0 is the cell's present sizes (cells/si_memory.yaml, the transfer bench's "
+            "reference and a kick of 1), and the hypercube fills these ranges around it:",
+            "",
+        ] + [f"- {variable.name}: {variable.low:.3f} to {variable.high:.3f} {variable.unit}".rstrip()
+             for variable in local] + [""]
+    lines += [
         "The area is an estimate from the planned part sizes: each part's rows as the generator plans them "
         "(strip length by widest finger plus gate strap and dummy pads) and the hold cap's units. It leaves out "
         "the guard rings, the routing between parts and the clock booster; it is not a layout.",
@@ -410,7 +470,7 @@ def report(trials, rows, corners, command, seed, path=REPORT, drive=False):
 
 
 def run(trials=TRIALS, seed=SEED, corner_names=None, workers=runner.WORKERS, base=RUNS, report_path=REPORT,
-        evaluate=None, drive=False):
+        evaluate=None, drive=False, around=None):
     corners = runner.corners()
     if corner_names:
         corners = [runner.corner(name) for name in corner_names]
@@ -426,13 +486,20 @@ def run(trials=TRIALS, seed=SEED, corner_names=None, workers=runner.WORKERS, bas
               f"{'feasible' if trial.feasible else 'infeasible'}", flush=True)
 
     variables = DRIVE_VARIABLES if drive else VARIABLES
-    judged = search(evaluate or evaluator(corners, workers, base, drive), rows, trials, seed, progress, variables)
+    centre = None
+    if around is not None:
+        centre = present(variables=variables)
+        variables = narrowed(variables, centre, around)
+    judged = search(evaluate or evaluator(corners, workers, base, drive), rows, trials, seed, progress, variables,
+                    centre)
     command = f"python -m alkmirrorkit.sizing.optimise --trials {trials} --seed {seed} --workers {workers}"
     if corner_names:
         command += f" --corners {','.join(corner_names)}"
     if drive:
         command += " --drive booster"
-    written = report(judged, rows, corners, command, seed, report_path, drive)
+    if around is not None:
+        command += f" --around {around:g}"
+    written = report(judged, rows, corners, command, seed, report_path, drive, variables if centre else None)
     for line in table(judged, rows):
         print(line)
 
@@ -455,13 +522,16 @@ def main(argv=None):
     parser.add_argument("--drive", choices=("ideal", "booster"), default="ideal",
                         help="ideal switch levels, or the cell's own clock booster with its kick capacitors varied")
     parser.add_argument("--report", default=REPORT, help="where the report is written")
+    parser.add_argument("--around", type=float, default=None,
+                        help="search around the cell's present sizes, each range cut to -/+ this fraction")
     arguments = parser.parse_args(argv)
 
     names = [name for name in arguments.corners.split(",") if name]
     drive = arguments.drive == "booster"
     try:
         return run(arguments.trials, arguments.seed, names or None, arguments.workers,
-                   RUNS + "_drive" * drive, arguments.report, drive=drive)
+                   RUNS + "_drive" * drive + "_local" * (arguments.around is not None), arguments.report,
+                   drive=drive, around=arguments.around)
     except AlkError as error:
         print(f"optimise: error: {error}", file=sys.stderr)
         return 1
