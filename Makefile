@@ -17,7 +17,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 views: venv
-	$(RUN) build --views gds,spice $(CELLS)
+	$(RUN) build --views gds,spice,sym,lef $(CELLS)
 
 gds: venv
 	$(RUN) build --views gds $(CELLS)
@@ -37,7 +37,7 @@ cellsweep: venv
 	rm -rf build/sweep
 	@refused=""; \
 	for description in $(SWEEP); do \
-		$(RUN) build --views gds,spice --out build/sweep $$description || refused="$$refused $$description"; \
+		$(RUN) build --views gds,spice,lef --out build/sweep $$description || refused="$$refused $$description"; \
 	done; \
 	signoff run signoff/sweep.toml; judged=$$?; \
 	$(RUN) ringcheck --descriptions tests/cases/sweep build/sweep/gds/*.gds || judged=1; \

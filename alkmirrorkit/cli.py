@@ -8,7 +8,7 @@ from .errors import AlkError
 from . import primitives
 from .validate import validate
 
-VIEWS = ("gds", "spice")
+VIEWS = ("gds", "spice", "lef", "sym")
 
 
 def read(path):
@@ -39,6 +39,17 @@ def build(paths, views, out):
             target = Path(out) / "spice" / f"{description.cell}.spice"
             netlist.save(description, target)
             print(f"spice  {target}")
+    if "sym" in views:
+        from . import symbol
+
+        for description in loaded:
+            target = symbol.save(description, Path(out) / "sym" / f"{description.cell}.sym")
+            print(f"sym    {target}")
+    if "lef" in views:
+        from . import lef
+
+        for target in lef.write([(description.cell, description.ports) for description in loaded], out):
+            print(f"lef    {target}")
 
 
 def main(argv=None):

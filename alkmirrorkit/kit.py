@@ -7,6 +7,7 @@ FILES = {
     "sky130A": {
         "technology": "sky130A/libs.tech/magic/sky130A.tech",
         "layers": "sky130A/libs.tech/klayout/tech/sky130A.lyp",
+        "magicrc": "sky130A/libs.tech/magic/sky130A.magicrc",
     }
 }
 

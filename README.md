@@ -31,6 +31,7 @@ make test
 |---|---|
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
+| `make views` | the GDS and netlist above, `build/sym/CELL.sym`, an xschem symbol with the ports as pins in the subcircuit's order (supplies on the top and bottom edges, the other ports split in order between the left and right edges; its SPICE is an `.include CELL.spice`), and `build/lef/CELL.lef`, the LEF abstract that Magic writes from the GDS with the port order read from the netlist; `signoff run` judges every LEF in its lef check |
 | `make signoff` | the sign-off run |
 | `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell with a ring |
 | `make bench` | the time to write each cell's GDS and netlist (median of 5) and the shape count of each GDS, and the time of 8 ngspice runs with the kit's model files included directly against the same runs through the kit's `.lib`, as tables; a benchmark, not a test |
@@ -43,7 +44,7 @@ make test
 | `make memory-drawn` | the transfer and settle benches on the drawn memory cell's extracted netlist beside its schematic, at tt or the corners in `CORNERS` |
 | `make stretch` | the noise bench with the switch drive held at fixed levels and the droop bench at every corner, the drive's own gate switch level at DC, and the stored noise at tt against kT/C, `build/sizing/stretch.md` |
 | `make optimise` | the seeded sizing search over the memory cell at every corner, least planned area meeting gain, settling, supply current, area and the input pin with a margin, `build/sizing/optimise.md` |
-| `make cellsweep` | the views of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS and extraction |
+| `make cellsweep` | the GDS, netlist and LEF of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS, extraction and its LEF |
 | `make test` | tests, views, ring check, sign-off, sweep, open rows and known misses |
 
 A single description can be checked or built by hand:
@@ -121,7 +122,9 @@ Closure is judged on each layer alone, so an intact strap never hides a gap in t
 | Magic, Netgen | extraction, DRC and LVS under `signoff` |
 | KLayout | DRC under `signoff`; the Python module writes the GDS |
 | ngspice | benches under `benches/` |
-| xschem, OpenVAF | symbols and the Verilog-A model (later views) |
+| Magic | also writes the LEF abstracts (`alkmirrorkit/lef.py`) |
+| xschem | netlists a test schematic that uses each generated symbol |
+| OpenVAF | the Verilog-A model (a later view) |
 | Python 3.11 | the library, in `.venv`, with klayout, PyYAML, numpy, matplotlib, SciPy and pytest |
 
 The PDK is read from `$PDK_ROOT/sky130A`: `libs.tech/magic/sky130A.tech` for the rules and `libs.tech/klayout/tech/sky130A.lyp` for the layers. Implant, threshold-adjust and nitride-cut margins that the Magic rule deck does not check are read from the GDS output rules of the same technology file.
