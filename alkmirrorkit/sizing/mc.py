@@ -1,0 +1,191 @@
+"""make mc: the transfer bench with many mismatch samples through `signoff sim`, and the offset's histogram.
+
+signoff runs the samples (its fixed seeds 1 to N) and writes each run's log; this module reads offset_na from
+every sample's log, and writes build/mc/mc.md and build/mc/offset.png. The sigma is the sample standard
+deviation (n - 1), as signoff's statistic = "sigma" takes it, and the report sets the two side by side.
+"""
+import argparse
+import csv
+import math
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+from ..errors import AlkError
+from . import runner
+from .runner import SizingError
+
+CONFIG = "signoff/si_memory.toml"
+BENCH = "transfer"
+FIGURE = "offset_na"
+ROW = "offset_sigma"
+SAMPLES = 300
+CORNER = "tt"
+OUT = "build/mc"
+FOUND = re.compile(rf"^{FIGURE}\s*=\s*(\S+)\s*$", re.M)
+SAMPLE = re.compile(r"_sample_(\d+)$")
+
+
+def figure(log):
+    """The one offset_na line of a run's log."""
+    log = Path(log)
+    if not log.is_file():
+        raise SizingError(f"{log}: not found")
+    found = FOUND.findall(log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise SizingError(f"{log}: expected one '{FIGURE} = <number>' line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SizingError(f"{log}: {FIGURE} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SizingError(f"{log}: {FIGURE} = {found[0]} is not finite")
+    return value
+
+
+def samples(folder, corner=CORNER, count=SAMPLES):
+    """offset_na of samples 1 to count of the bench at one corner, in seed order; every one must be there."""
+    folder = Path(folder)
+    found = {}
+    for run in folder.glob(f"{corner}_sample_*"):
+        number = SAMPLE.search(run.name)
+        if number:
+            found[int(number.group(1))] = run
+    missing = [str(index) for index in range(1, count + 1) if index not in found]
+    if missing:
+        raise SizingError(f"{folder}: no run of sample {', '.join(missing[:5])}{' and more' * (len(missing) > 5)}")
+    extra = sorted(set(found) - set(range(1, count + 1)))
+    if extra:
+        raise SizingError(f"{folder}: samples beyond {count}: {extra[:5]}")
+    return [figure(found[index] / "run.log") for index in range(1, count + 1)]
+
+
+def summary(values):
+    if len(values) < 2:
+        raise SizingError(f"a sigma needs at least 2 samples, got {len(values)}")
+    mean = statistics.fmean(values)
+    return {"count": len(values), "mean": mean, "sigma": statistics.stdev(values),
+            "least": min(values), "greatest": max(values)}
+
+
+def signoff_sigma(values_csv, row=ROW):
+    """signoff's own sigma of the row, from the values.csv of the same run."""
+    path = Path(values_csv)
+    if not path.is_file():
+        raise SizingError(f"{path}: not found")
+    with path.open(newline="") as handle:
+        rows = [entry for entry in csv.DictReader(handle) if entry.get("row") == row]
+    if len(rows) != 1:
+        raise SizingError(f"{path}: expected one {row} line, found {len(rows)}")
+    try:
+        return float(rows[0]["value"]), rows[0]["where"]
+    except (TypeError, ValueError):
+        raise SizingError(f"{path}: {row} value {rows[0].get('value')!r} is not a number") from None
+
+
+def limit(path=runner.LIMITS, row=ROW):
+    table = runner.read_table(path, "limits")
+    spec = next((spec for spec in table.get("spec", []) if spec.get("name") == row), None)
+    if spec is None or "max" not in spec:
+        raise SizingError(f"{path}: no [[spec]] {row} with a max")
+    return float(spec["max"])
+
+
+def histogram(values, stats, path, corner):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure_, axes = pyplot.subplots(figsize=(6.4, 4.0))
+    bins = max(10, int(math.sqrt(len(values))))
+    axes.hist(values, bins=bins, color="#4c72b0", edgecolor="white", label=f"{len(values)} samples")
+    low, high = min(values), max(values)
+    width = (high - low) / bins if high > low else 1.0
+    xs = [low + (high - low) * index / 200 for index in range(201)]
+    scale = len(values) * width / (stats["sigma"] * math.sqrt(2 * math.pi))
+    axes.plot(xs, [scale * math.exp(-0.5 * ((x - stats["mean"]) / stats["sigma"]) ** 2) for x in xs],
+              color="#c44e52", label=f"normal, mean {stats['mean']:.1f} nA, sigma {stats['sigma']:.1f} nA")
+    axes.set_xlabel("output offset (nA)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"si_memory transfer bench, mismatch at {corner}")
+    axes.legend(fontsize=8)
+    figure_.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure_.savefig(path, dpi=110)
+    pyplot.close(figure_)
+    return path
+
+
+def report(values, stats, sigma, where, bound, command, commit, corner, out):
+    out = Path(out)
+    plot = histogram(values, stats, out / "offset.png", corner)
+    lines = [
+        "# Offset of the memory cell with mismatch",
+        "",
+        f"Command: `{command}` on commit {commit}. `signoff sim` ran `benches/transfer.sp` on the schematic at "
+        f"{corner} with {stats['count']} mismatch samples (its seeds 1 to {stats['count']}); the offset is each "
+        f"sample's `{FIGURE}`, read from its run's log.",
+        "",
+        "| figure | value |",
+        "|---|---:|",
+        f"| samples | {stats['count']} |",
+        f"| mean | {stats['mean']:.2f} nA |",
+        f"| sigma (n - 1) | {stats['sigma']:.2f} nA |",
+        f"| 3 sigma | {3 * stats['sigma']:.2f} nA |",
+        f"| least | {stats['least']:.2f} nA |",
+        f"| greatest | {stats['greatest']:.2f} nA |",
+        f"| signoff's sigma of the same run ({where}) | {sigma:.2f} nA |",
+        f"| the specification's offset sigma row | at most {bound:g} nA |",
+        "",
+        f"![offset histogram]({plot.name})",
+        "",
+    ]
+    path = out / "mc.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(samples_=SAMPLES, corner=CORNER, workers=4, out=OUT, config=CONFIG, signoff="signoff"):
+    out = Path(out)
+    folder = out / "signoff"
+    command = [signoff, "sim", config, BENCH, "--corner", corner, "--samples", str(samples_), "-j", str(workers),
+               "--schematic", "--out", str(folder)]
+    print(" ".join(command), flush=True)
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise SizingError(f"{signoff}: {error}") from None
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "signoff_sim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SizingError(f"signoff sim ended with code {done.returncode}; see {out / 'signoff_sim.log'}")
+    values = samples(folder / "spec" / BENCH, corner, samples_)
+    stats = summary(values)
+    sigma, where = signoff_sigma(folder / "spec" / "values.csv")
+    if not math.isclose(sigma, stats["sigma"], rel_tol=1e-6):
+        raise SizingError(f"sigma from the logs {stats['sigma']:.6g} nA differs from signoff's {sigma:.6g} nA")
+    shown = " ".join(command[:1] + command[1:])
+    return report(values, stats, sigma, where, limit(), shown, runner.commit_name(), corner, out), stats
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.mc",
+                                     description="offset of the memory cell over mismatch samples")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--workers", type=int, default=4, help="cores for signoff sim")
+    arguments = parser.parse_args(argv)
+    try:
+        path, stats = run(arguments.samples, arguments.corner, arguments.workers)
+    except AlkError as error:
+        print(f"mc: error: {error}", file=sys.stderr)
+        return 1
+    print(f"mc: {stats['count']} samples, mean {stats['mean']:.2f} nA, sigma {stats['sigma']:.2f} nA; report {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
