@@ -1,0 +1,89 @@
+import pytest
+
+from alkmirrorkit.sizing import mc
+from alkmirrorkit.sizing.runner import SizingError
+
+from conftest import ROOT
+
+FIXTURE = ROOT / "tests" / "fixtures" / "mc_tt_3"
+
+
+def sample_runs(folder, values, corner="tt"):
+    for index, value in enumerate(values, 1):
+        run = folder / f"{corner}_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"gain = 0.99\noffset_na = {value}\n")
+    return folder
+
+
+def test_sigma_agrees_with_signoffs_own():
+    values = mc.samples(FIXTURE / "transfer", "tt", 3)
+    assert values == [-21.4671, -32.2001, -44.6978]
+    stats = mc.summary(values)
+    sigma, where = mc.signoff_sigma(FIXTURE / "values.csv")
+    assert where == "tt, sigma of 3 samples"
+    assert stats["sigma"] == pytest.approx(sigma, rel=1e-6)
+    # by hand: mean -32.7883, squared deviations 128.17 + 0.346 + 141.84 = 270.36, over 2, root 11.627
+    assert stats["mean"] == pytest.approx(-32.78833, abs=1e-4)
+    assert stats["sigma"] == pytest.approx(11.6265, abs=1e-3)
+
+
+@pytest.mark.parametrize("values", [[1.0, 5.0], [5.0, 1.0]])
+def test_least_and_greatest_in_both_orders(values):
+    stats = mc.summary(values)
+    assert (stats["least"], stats["greatest"]) == (1.0, 5.0)
+
+
+def test_one_sample_has_no_sigma():
+    with pytest.raises(SizingError, match="at least 2"):
+        mc.summary([3.0])
+
+
+def test_samples_in_seed_order(tmp_path):
+    values = [float(index) for index in range(1, 12)]
+    assert mc.samples(sample_runs(tmp_path, values), "tt", 11) == values
+
+
+def test_missing_sample_fails(tmp_path):
+    sample_runs(tmp_path, [1.0, 2.0, 3.0])
+    (tmp_path / "tt_sample_2" / "run.log").unlink()
+    with pytest.raises(SizingError, match="not found"):
+        mc.samples(tmp_path, "tt", 3)
+    with pytest.raises(SizingError, match="no run of sample 4"):
+        mc.samples(tmp_path, "tt", 4)
+
+
+def test_more_samples_than_asked_fails(tmp_path):
+    sample_runs(tmp_path, [1.0, 2.0, 3.0])
+    with pytest.raises(SizingError, match="beyond 2"):
+        mc.samples(tmp_path, "tt", 2)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gain = 1\n", "found 0"),
+    ("offset_na = 1\noffset_na = 2\n", "found 2"),
+    ("offset_na = abc\n", "not a number"),
+    ("offset_na = nan\n", "not finite"),
+])
+def test_garbled_log_fails(tmp_path, text, message):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        mc.figure(log)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("row,where,value,unit,netlist\ngain,tt,0.99,A/A,schematic\n", "found 0"),
+    ("row,where,value,unit,netlist\noffset_sigma,tt,x,nA,schematic\n", "not a number"),
+])
+def test_signoff_values_missing_or_garbled(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        mc.signoff_sigma(path)
+
+
+def test_limit_is_the_specifications():
+    assert mc.limit() == 150.0
