@@ -5,7 +5,7 @@ CELLS := $(sort $(wildcard cells/*.yaml))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc model test pytest pending misses clean
 
 all: views
 
@@ -82,6 +82,11 @@ optimise: venv
 # 300 mismatch samples of the transfer bench at tt through signoff sim, and the offset's histogram
 mc: views
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.mc --workers $(or $(WORKERS),4)
+
+# the memory cell's Verilog-A model: fitted to the drawn cell's extracted netlist at tt, compiled by OpenVAF
+model: views
+	signoff extract signoff/sweep.toml si_memory
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.model
 
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

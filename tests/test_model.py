@@ -1,0 +1,104 @@
+import json
+import math
+import re
+
+import pytest
+
+from alkmirrorkit.sizing import model
+from alkmirrorkit.sizing.runner import SizingError
+
+from conftest import ROOT
+
+RECORD = json.loads((ROOT / model.RECORD).read_text())
+
+
+@pytest.fixture(autouse=True)
+def at_root(root, monkeypatch):
+    monkeypatch.chdir(root)
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    return model.compile_model(ROOT / model.VA, tmp_path_factory.mktemp("osdi") / "si_memory.osdi")
+
+
+def test_compiled_model_agrees_with_the_extracted_cell(osdi, tmp_path):
+    """The committed card, compiled and run in the transfer and settle benches at tt, against the drawn
+    cell's extracted figures recorded by make model, each within the stated tolerance."""
+    card = (ROOT / model.CARD).read_text()
+    params = dict(re.split("=", item) for item in card.split(f"{model.MODULE} ", 1)[1].split())
+    params = {name: float(value) for name, value in params.items()}
+    assert params == pytest.approx(RECORD["params"], rel=1e-5)
+    figures = model.simulate(params, osdi, tmp_path)
+    for name, tolerance in model.TOLERANCE.items():
+        assert model.miss(name, figures[name], RECORD["extracted"][name]) <= tolerance, name
+
+
+def test_transfer_sense_and_scale(osdi, tmp_path):
+    # a plain model: unit gain, no offset, a fast track; the bench's gain is then 1 within the residual of
+    # exp(-21 ns / 1 ns) and the offset 0, not 2 or -1
+    figures = model.simulate(dict(model.START, tau=1e-9, noise=0.0), osdi, tmp_path)
+    assert figures["gain"] == pytest.approx(1.0, abs=1e-3)
+    assert abs(figures["offset_na"]) < 1.0
+    assert figures["error_pct"] < 1e-3
+    # supply: (ratio + 1) times the 2.5 uA reference
+    assert figures["supply_ua"] == pytest.approx(13 * 2.5, rel=0.01)
+
+
+def test_compile_without_openvaf_fails(tmp_path):
+    with pytest.raises(SizingError, match="noopenvaf"):
+        model.compile_model(ROOT / model.VA, tmp_path / "x.osdi", openvaf="noopenvaf")
+
+
+def test_compile_of_a_broken_model_fails(tmp_path):
+    broken = tmp_path / "broken.va"
+    broken.write_text("module broken(a); inout a; electrical a; analog begin I(a) <+ ; end endmodule\n")
+    with pytest.raises(SizingError, match="failed"):
+        model.compile_model(broken, tmp_path / "broken.osdi")
+
+
+def test_card_without_a_parameter_fails():
+    with pytest.raises(SizingError, match="tau"):
+        model.card({name: value for name, value in model.START.items() if name != "tau"})
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"gain": math.nan}, "gain"),
+    ({"offset_na": None}, "offset_na"),
+    ({"error_pct": 0.0}, "no time constant"),
+    ({"error_pct": 100.0}, "no time constant"),
+])
+def test_fit_refuses_garbled_targets(change, message, tmp_path):
+    targets = dict(RECORD["extracted"], **change)
+    with pytest.raises(SizingError, match=message):
+        model.fit(targets, tmp_path / "none.osdi", 0.0, base=tmp_path)
+
+
+def test_fit_that_does_not_converge_fails(osdi, tmp_path):
+    with pytest.raises(SizingError, match="after 1 rounds"):
+        model.fit(RECORD["extracted"], osdi, 0.0, rounds=1, base=tmp_path)
+
+
+FIGURES = {"gain": 1.0, "offset_na": 0.0, "supply_ua": 30.0, "iin_min": 0.3, "iin_max": 0.6, "ibias_min": 0.6,
+           "error_pct": 0.3}
+
+
+@pytest.mark.parametrize("low, high", [(0.99, 1.01), (1.01, 0.99)])
+def test_step_moves_gain_towards_the_target(low, high):
+    params = dict(model.START)
+    new = model.step(params, dict(FIGURES, gain=low), dict(FIGURES, gain=high))
+    assert (new["gain"] > params["gain"]) is (high > low)
+
+
+@pytest.mark.parametrize("model_error, target_error", [(0.5, 0.3), (0.3, 0.5)])
+def test_step_shortens_tau_when_the_error_is_too_large(model_error, target_error):
+    params = dict(model.START)
+    new = model.step(params, dict(FIGURES, error_pct=model_error), dict(FIGURES, error_pct=target_error))
+    assert (new["tau"] < params["tau"]) is (model_error > target_error)
+
+
+def test_step_moves_offset_and_supply():
+    params = dict(model.START)
+    new = model.step(params, FIGURES, dict(FIGURES, offset_na=-100.0, supply_ua=33.0))
+    assert new["offset"] == pytest.approx(-100e-9)
+    assert new["ratio"] == pytest.approx((params["ratio"] + 1) * 1.1 - 1)
