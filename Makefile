@@ -5,7 +5,7 @@ CELLS := $(sort $(wildcard cells/*.yaml))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc model test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc model datasheet test pytest pending misses clean
 
 all: views
 
@@ -87,6 +87,10 @@ mc: views
 model: views
 	signoff extract signoff/sweep.toml si_memory
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.model
+
+# the memory cell's datasheet from the last `make signoff` (refused if the views changed since), with plots
+datasheet: views
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.datasheet --workers $(or $(WORKERS),4)
 
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

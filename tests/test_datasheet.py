@@ -1,0 +1,92 @@
+import hashlib
+import json
+
+import pytest
+
+from alkmirrorkit.sizing import datasheet
+from alkmirrorkit.sizing.runner import SizingError
+
+VALUES = """row,where,value,unit,netlist
+gain,tt,0.996425,A/A,schematic
+gain,ss_1v1_m40,0.989725,A/A,schematic
+offset_sigma,"tt, sigma of 30 samples",20.5,nA,schematic
+offset_sigma,"ff_1v3_m40, sigma of 30 samples",42.5,nA,schematic
+"""
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain row | at least 0.98, at most 1.02 | 0.98972 | A/A | ss_1v1_m40 | 0.98972 | 0.99643 | met on the schematic |
+| offset row | at most 150 | 42.5 | nA | ff_1v3_m40 | 20.5 | 42.5 | met on the schematic |
+"""
+
+
+def files(tmp_path, values=VALUES, table=TABLE):
+    (tmp_path / "values.csv").write_text(values)
+    (tmp_path / "table.md").write_text(table)
+    return datasheet.read_values(tmp_path / "values.csv"), datasheet.read_table(tmp_path / "table.md")
+
+
+def test_values_by_row_and_corner(tmp_path):
+    values, table = files(tmp_path)
+    assert values["offset_sigma"]["ff_1v3_m40"][0] == 42.5
+    assert list(values) == ["gain", "offset_sigma"]
+    lines = datasheet.spec_lines(values, table)
+    assert "| gain | A/A | 0.99643 | 0.98972 |  |" in lines
+    assert "| offset_sigma | nA | 20.5 |  | 42.5 |" in lines
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0), (2.0, 1.0)])
+def test_extremes_in_both_orders(order):
+    per_corner = {"a": (order[0], "", "", "a"), "b": (order[1], "", "", "b")}
+    (least_corner, least), (greatest_corner, greatest) = datasheet.extremes(per_corner)
+    assert (least, greatest) == (1.0, 2.0)
+    assert least_corner == ("a" if order[0] == 1.0 else "b")
+
+
+def test_table_of_another_run_fails(tmp_path):
+    values, table = files(tmp_path, table=TABLE.replace("| 20.5 | 42.5 |", "| 20.5 | 42.7 |"))
+    with pytest.raises(SizingError, match="greatest"):
+        datasheet.agree(values, table)
+
+
+def test_table_with_a_row_less_fails(tmp_path):
+    values, table = files(tmp_path, table="\n".join(TABLE.splitlines()[:3]) + "\n")
+    with pytest.raises(SizingError, match="2 rows, table.md 1"):
+        datasheet.agree(values, table)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value\ngain,tt,1\n", "columns"),
+    ("row,where,value,unit,netlist\ngain,tt,abc,A/A,schematic\n", "not a number"),
+    ("row,where,value,unit,netlist\ngain,tt,inf,A/A,schematic\n", "finite"),
+    ("row,where,value,unit,netlist\n", "no values"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(SizingError, match=message):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(SizingError, match="make signoff"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_stale_sign_off_run_is_found(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cell.spice").write_text("* now\n")
+    digest = hashlib.sha256(b"* then\n").hexdigest()
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {"cell.spice": digest}}))
+    _, changed = datasheet.stale(tmp_path / "report.json")
+    assert changed == ["cell.spice"]
+    (tmp_path / "cell.spice").write_text("* then\n")
+    assert datasheet.stale(tmp_path / "report.json")[1] == []
+
+
+def test_waveform_columns_garbled_fail(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 1e-6\n 1e-9 x\n")
+    with pytest.raises(SizingError, match="not numbers"):
+        datasheet.read_columns(path, 1)
+    path.write_text(" 0 1e-6 3\n 1e-9 2e-6 3\n")
+    with pytest.raises(SizingError, match="columns"):
+        datasheet.read_columns(path, 1)
