@@ -5,7 +5,7 @@ CELLS := $(sort $(wildcard cells/*.yaml))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc model datasheet test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc model model-check datasheet test pytest pending misses clean
 
 all: views
 
@@ -88,6 +88,11 @@ model: views
 	signoff extract signoff/sweep.toml si_memory
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.model
 
+# the committed model card against the drawn cell's extracted netlist at tt, in the transfer and settle benches
+model-check: views
+	signoff extract signoff/sweep.toml si_memory
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.model --check --workers 2
+
 # the memory cell's datasheet from the last `make signoff` (refused if the views changed since), with plots
 datasheet: views
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.datasheet --workers $(or $(WORKERS),4)
@@ -103,7 +108,7 @@ misses:
 	@echo "known misses (tests/misses.txt):"
 	@grep -v '^#' tests/misses.txt | sed 's/^/  /'
 
-test: pytest views ringcheck signoff cellsweep pending misses
+test: pytest views ringcheck signoff cellsweep model-check pending misses
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 import json
 import math
-import re
 
 import pytest
 
@@ -25,13 +24,42 @@ def osdi(tmp_path_factory):
 def test_compiled_model_agrees_with_the_extracted_cell(osdi, tmp_path):
     """The committed card, compiled and run in the transfer and settle benches at tt, against the drawn
     cell's extracted figures recorded by make model, each within the stated tolerance."""
-    card = (ROOT / model.CARD).read_text()
-    params = dict(re.split("=", item) for item in card.split(f"{model.MODULE} ", 1)[1].split())
-    params = {name: float(value) for name, value in params.items()}
+    params = model.read_card(ROOT / model.CARD)
     assert params == pytest.approx(RECORD["params"], rel=1e-5)
     figures = model.simulate(params, osdi, tmp_path)
-    for name, tolerance in model.TOLERANCE.items():
-        assert model.miss(name, figures[name], RECORD["extracted"][name]) <= tolerance, name
+    assert model.check(RECORD["extracted"], figures) == []
+
+
+@pytest.mark.parametrize("name, step", [("gain", 0.0011), ("gain", -0.0011), ("offset_na", 5.1),
+                                        ("iin_max", -0.0051)])
+def test_check_finds_a_figure_just_past_its_tolerance(name, step):
+    targets = dict(RECORD["extracted"])
+    missed = model.check(targets, dict(targets, **{name: targets[name] + step}))
+    assert len(missed) == 1 and missed[0].startswith(name)
+
+
+@pytest.mark.parametrize("factor, missed", [(1.051, 1), (0.949, 1), (1.049, 0), (0.951, 0)])
+def test_check_holds_the_settling_error_to_five_percent_of_itself(factor, missed):
+    targets = dict(RECORD["extracted"])
+    assert len(model.check(targets, dict(targets, error_pct=targets["error_pct"] * factor))) == missed
+
+
+def test_check_without_a_figure_fails():
+    targets = dict(RECORD["extracted"])
+    with pytest.raises(SizingError, match="no figure gain"):
+        model.check(targets, {name: value for name, value in targets.items() if name != "gain"})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "no .model"),
+    (f".model {model.MODEL} {model.MODULE} gain=abc\n", "name=number"),
+    (f".model {model.MODEL} {model.MODULE} gain=1\n", "no value for offset"),
+])
+def test_garbled_card_fails(tmp_path, text, message):
+    path = tmp_path / "card.spice"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        model.read_card(path)
 
 
 def test_transfer_sense_and_scale(osdi, tmp_path):

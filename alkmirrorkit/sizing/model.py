@@ -140,17 +140,51 @@ def fit(targets, osdi, noise, rounds=ROUNDS, base=RUNS, start=START):
                       + ", ".join(f"{name} {model[name]:.5g} against {targets[name]:.5g}" for name in TOLERANCE))
 
 
-def characterise(netlist=drawn.EXTRACTED, workers=3, base=RUNS):
+def characterise(netlist=drawn.EXTRACTED, workers=3, base=RUNS, noise=True):
     """The drawn cell's figures at tt, extracted, and the stored noise at tt on the schematic, drive held."""
     text = drawn.extracted_text(netlist)
     corner = runner.corner(CORNER)
     runs = [runner.Run(f"extracted_{bench}", drawn.deck(bench, text), corner, expect=expect)
             for bench, expect in MATCHED.items()]
-    runs.append(runner.Run("schematic_noise", stretch.noise_deck(), corner, expect=("noise_zero_na",)))
+    if noise:
+        runs.append(runner.Run("schematic_noise", stretch.noise_deck(), corner, expect=("noise_zero_na",)))
     results = {result.run.name: result for result in runner.run_all(runs, workers, base)}
     targets = {name: results[f"extracted_{bench}"].figure(name) for bench, expect in MATCHED.items()
                for name in expect}
-    return targets, results["schematic_noise"].figure("noise_zero_na")
+    return targets, results["schematic_noise"].figure("noise_zero_na") if noise else None
+
+
+def read_card(path=CARD):
+    """The parameters of the committed model card."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: not found; run `make model`")
+    found = re.search(rf"(?m)^\.model\s+{MODEL}\s+{MODULE}\s+(.*)$", path.read_text())
+    if found is None:
+        raise SizingError(f"{path}: no .model {MODEL} {MODULE} line")
+    params = {}
+    for item in found.group(1).split():
+        name, _, value = item.partition("=")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise SizingError(f"{path}: parameter {item!r} is not name=number") from None
+    missing = [name for name in START if name not in params]
+    if missing:
+        raise SizingError(f"{path}: no value for {', '.join(missing)}")
+    return params
+
+
+def check(targets, figures):
+    """Each figure of the model against the extracted cell's, with its tolerance; the misses."""
+    missed = []
+    for name, tolerance in TOLERANCE.items():
+        if name not in targets or name not in figures:
+            raise SizingError(f"check: no figure {name}")
+        if not miss(name, figures[name], targets[name]) <= tolerance:
+            missed.append(f"{name} {figures[name]:.6g} against {targets[name]:.6g} (tolerance {tolerance:g}"
+                          f"{' relative' if name in RELATIVE else ''})")
+    return missed
 
 
 def write(params, model, targets, noise_na, rounds, commit, command, card_path=CARD, record_path=RECORD):
@@ -175,12 +209,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.model",
                                      description="fit and compile the memory cell's Verilog-A model")
     parser.add_argument("--compile-only", action="store_true", help="compile the model, fit nothing")
+    parser.add_argument("--check", action="store_true",
+                        help="run the committed card and the extracted cell at tt and compare, fitting nothing")
     parser.add_argument("--workers", type=int, default=3)
     arguments = parser.parse_args(argv)
     try:
         osdi = compile_model()
         print(f"model  {osdi}")
         if arguments.compile_only:
+            return 0
+        if arguments.check:
+            targets, _ = characterise(workers=arguments.workers, base=f"{RUNS}/check", noise=False)
+            figures = simulate(read_card(), osdi, f"{RUNS}/check", "card")
+            for name in TOLERANCE:
+                print(f"model  {name}: extracted {targets[name]:.6g}, model {figures[name]:.6g}")
+            missed = check(targets, figures)
+            if missed:
+                print("model: the committed card misses the extracted cell at tt: " + "; ".join(missed),
+                      file=sys.stderr)
+                return 1
+            print(f"model  the committed card agrees with the extracted cell at {CORNER} within its tolerances")
             return 0
         targets, noise_na = characterise(workers=arguments.workers)
         params, model, rounds = fit(targets, osdi, noise_na * 1e-9)

@@ -25,7 +25,7 @@ make
 make test
 ```
 
-`make` builds a virtual environment in `.venv` and writes every view of every cell in `cells/` to `build/`. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml` and the sweep, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
+`make` builds a virtual environment in `.venv` and writes every view of every cell in `cells/` to `build/`. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep and the model check, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
 
 | Target | Result |
 |---|---|
@@ -44,8 +44,12 @@ make test
 | `make memory-drawn` | the transfer and settle benches on the drawn memory cell's extracted netlist beside its schematic, at tt or the corners in `CORNERS` |
 | `make stretch` | the noise bench with the switch drive held at fixed levels and the droop bench at every corner, the drive's own gate switch level at DC, and the stored noise at tt against kT/C, `build/sizing/stretch.md` |
 | `make optimise` | the seeded sizing search over the memory cell at every corner, least planned area meeting gain, settling, supply current, area and the input pin with a margin, `build/sizing/optimise.md` |
+| `make mc` | 300 mismatch samples of the transfer bench at tt through `signoff sim`, the offset's mean, sigma and extremes beside signoff's own sigma of the same run, and a histogram, `build/mc/mc.md` and `offset.png` (`WORKERS=` sets the cores) |
+| `make model` | the memory cell's Verilog-A model (`models/si_memory.va`): the drawn cell extracted by `signoff extract`, its transfer and settle figures at tt, and the model's parameters fitted until the model prints the same figures in the same benches; writes the card `models/si_memory.model.spice` and `models/si_memory.fit.json` (committed) and compiles `build/model/si_memory.osdi` with OpenVAF |
+| `make model-check` | the committed model card and the drawn cell's extracted netlist (fresh from `signoff extract`) in the transfer and settle benches at tt; fails if a figure differs by more than the fit's tolerance (gain 0.001, offset 5 nA, supply 0.2 uA, input pin 5 mV, ibias pin 5 mV, settling error 5 % of itself); part of `make test` |
+| `make datasheet` | `build/datasheet/si_memory.md`: ports, the specification table and each corner's figure from the last `make signoff` (refused if the views have changed since), plots of the transfer curve at three corners, the settling waveform, the FFT spectrum at tt and the switch-to-dummy sweep, the model's parameters and, where `make mc` has run, the offset histogram |
 | `make cellsweep` | the GDS, netlist and LEF of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS, extraction and its LEF |
-| `make test` | tests, views, ring check, sign-off, sweep, open rows and known misses |
+| `make test` | tests, views, ring check, sign-off, sweep, model check, open rows and known misses |
 
 A single description can be checked or built by hand:
 
@@ -124,7 +128,7 @@ Closure is judged on each layer alone, so an intact strap never hides a gap in t
 | ngspice | benches under `benches/` |
 | Magic | also writes the LEF abstracts (`alkmirrorkit/lef.py`) |
 | xschem | netlists a test schematic that uses each generated symbol |
-| OpenVAF | the Verilog-A model (a later view) |
+| OpenVAF | compiles the Verilog-A model |
 | Python 3.11 | the library, in `.venv`, with klayout, PyYAML, numpy, matplotlib, SciPy and pytest |
 
 The PDK is read from `$PDK_ROOT/sky130A`: `libs.tech/magic/sky130A.tech` for the rules and `libs.tech/klayout/tech/sky130A.lyp` for the layers. Implant, threshold-adjust and nitride-cut margins that the Magic rule deck does not check are read from the GDS output rules of the same technology file.
