@@ -64,8 +64,8 @@ booster-drawn: views
 # transfer and settle on the drawn memory cell's extracted netlist beside its schematic
 CORNERS ?= tt
 memory-drawn: views
-	signoff extract signoff/sweep.toml si_memory
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.drawn --corners $(CORNERS)
+	signoff extract signoff/sweep.toml si_memory clock_booster
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.drawn --corners $(or $(CORNERS),tt) --drive build/extracted/clock_booster.spice
 
 stretch: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.stretch --workers 2

@@ -66,3 +66,39 @@ def test_garbled_capacitor_refused(value):
 def test_no_capacitor_on_the_net_refused():
     with pytest.raises(SizingError, match="no capacitor on ng"):
         drawn.wiring(EXTRACTED.replace(" ng ", " nx "))
+
+
+DRIVE = """* clock_booster, extracted by Magic
+.subckt clock_booster phi1 phi1a phi2 gin gsw gdum gout vdd vss
+X0 gin inb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+C0 x1 vss 1.5e-14
+.ends
+"""
+
+
+def test_extracted_drive_in_place_of_the_schematic_drive(at_root, tmp_path):
+    path = tmp_path / "clock_booster.spice"
+    path.write_text(DRIVE)
+    schematic = cell.deck("transfer")
+    deck = drawn.with_drive(schematic, path)
+    assert ".subckt si_memory_booster phi1 phi1a phi2 gin gsw gdum gout vdd vss\nX0 gin inb" in deck
+    assert "C0 x1 vss 1.5e-14\n.ends\n" in deck
+    assert "xdin inb gin x1 vss booster_xinv" not in deck
+    assert deck.count(".subckt si_memory_booster") == 1
+    # everything around the drive is the schematic's
+    start = schematic.index(".subckt si_memory_booster")
+    assert deck.startswith(schematic[:start])
+    assert deck.endswith(schematic[schematic.index("\n", schematic.index(".ends", start)) + 1:])
+
+
+@pytest.mark.parametrize("text, message", [
+    (DRIVE.replace("gout vdd vss", "gout vss vdd"), "ports"),
+    (DRIVE.replace("clock_booster", "other"), "no subcircuit clock_booster"),
+    (None, "not found"),
+])
+def test_wrong_drive_refused(at_root, tmp_path, text, message):
+    path = tmp_path / "clock_booster.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        drawn.with_drive(cell.deck("transfer"), path)
