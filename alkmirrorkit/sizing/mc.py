@@ -154,6 +154,8 @@ def run(samples_=SAMPLES, corner=CORNER, workers=4, out=OUT, config=CONFIG, sign
     command = [signoff, "sim", config, BENCH, "--corner", corner, "--samples", str(samples_), "-j", str(workers),
                "--schematic", "--out", str(folder)]
     print(" ".join(command), flush=True)
+    # the commit is named before the run, so that a commit made while it runs is not named
+    commit = runner.commit_name()
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
@@ -168,7 +170,7 @@ def run(samples_=SAMPLES, corner=CORNER, workers=4, out=OUT, config=CONFIG, sign
     if not math.isclose(sigma, stats["sigma"], rel_tol=1e-6):
         raise SizingError(f"sigma from the logs {stats['sigma']:.6g} nA differs from signoff's {sigma:.6g} nA")
     shown = " ".join(command[:1] + command[1:])
-    return report(values, stats, sigma, where, limit(), shown, runner.commit_name(), corner, out), stats
+    return report(values, stats, sigma, where, limit(), shown, commit, corner, out), stats
 
 
 def main(argv=None):
