@@ -617,6 +617,85 @@ The gain is inside its row at tt and settling within its limit. The offset grew 
 
 The gain at ff, 1.3 V, 85 C is now over its 1.02 limit, where the held bank of commit 07a4606 gave 1.0169, and the slow cold 1.1 V corner still fails, as the drawn drive's level there is short of its need.
 
+The drawn drive in the schematic cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make memory-drawn CORNERS=tt,ss_1v1_m40,ff_1v3_85`` on commit 3791de6 also ran the schematic memory cell with the drawn ``clock_booster``'s extracted netlist in place of its drive subcircuit. The drive alone takes most of the schematic's margin away:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt: drawn cell / schematic / schematic with the drawn drive
+     - ss, 1.1 V, -40 C
+     - ff, 1.3 V, 85 C
+   * - ``transfer.gain``
+     - 1.012 / 0.99643 / 0.93397
+     - 0.7907 / 0.98972 / 0.69591
+     - 1.0447 / 0.99798 / 0.97674
+   * - ``transfer.offset_na``
+     - -1684.7 / -15.9 / 65.6
+     - -2152.6 / 6.8 / 428.4
+     - -1914.1 / -46.0 / 47.2
+   * - ``transfer.supply_ua``
+     - 42.35 / 34.36 / 40.47
+     - 36.62 / 29.82 / 35.34
+     - 48.82 / 39.85 / 46.67
+   * - ``settle.error_pct``
+     - 0.320 / 0.106 / 0.160
+     - 17.08 / 0.058 / 0.432
+
+The drawn drive adds 6 to 7 uA of supply current at each of the three corners, and with it the gain falls to 0.934 at tt. The booster bench, run on the same extracted drive with waveforms written out (a scratch script, not kept), shows why at tt. The boosted node ``xd``, from which the dummy's gate is driven, holds 19.7 fF of wiring, 12.8 fF of it to ground. It sits at 1.35 V in the hold where the schematic's sits at 1.45 V, and the dummy gate follows it. The dummy gate rises about 0.6 ns later than on the schematic and takes 1.5 ns to settle, which the ripple goal reads as 34 mV. The p+ forward time that misses its goal is the precharge pfet's p+ at ``vdd`` over the ``xd`` well, 1.455 ns over 0.1 V in a period (0.58 ns on the schematic), while ``kd`` falls in the gap. Slowing that fall (the gap driver's pull-down from 0.5 um to 1 um long, a scratch variant) gave 1.263 ns at tt but 2.325 ns at ss, 1.1 V, -40 C, and it was not kept. The drawn drive's own current in the booster bench is 15.92 uA at tt against 9.77 uA on its schematic. The extracted netlist holds 187 fF of wiring, most of it on nets that switch each period (``t`` 21 fF, ``swb`` 16 fF, the kick plates 12 to 13 fF each), so the drive as drawn cannot meet the 40 uA supply row with the memory cell's 26 uA. A drive with fewer switching nodes, or shorter routes than the channel generator's, is needed before its goals can hold after extraction.
+
+Views of every cell
+-------------------
+
+``make views`` on commit 14ea0c9 wrote an xschem symbol (``build/sym/CELL.sym``) and a LEF abstract (``build/lef/CELL.lef``) for each of the ten cells of ``cells/``, and ``make cellsweep`` wrote the LEF of each of the 60 cells it judges. ``signoff run signoff/si_memory.toml --only lef`` passed 24 of 24 items (size, pins and metal cover of the eight library cells; the memory cell and the clock booster have no layout in that configuration), and the sweep's ``signoff run signoff/sweep.toml`` on the same commit passed 180 of 180 lef items, the drawn ``si_memory`` (54.02 by 53.435 um) and ``clock_booster`` (21.5 by 34.055 um) among them. Magic writes each abstract from the cell's GDS after reading the port order from its netlist; the abstracts keep every shape, so each port's pin carries all of its metal and the rest of the metal is obstruction. ``tests/test_views.py`` has xschem 3.4.7 netlist a schematic that places each of the ten symbols with a labelled wire on every pin, and the instance line gives the nets in the subcircuit's port order.
+
+Behavioural model
+-----------------
+
+``make model`` on commit 4a9f2f9 extracted the drawn ``si_memory`` with ``signoff extract signoff/sweep.toml si_memory``, ran the transfer and settle benches on that netlist at tt, and ran the noise bench at tt on the schematic with the drive held. It then fitted the parameters of ``models/si_memory.va`` in three rounds, each running the model in the same two benches, until every figure was within half its tolerance. The card is ``models/si_memory.model.spice``, and ``models/si_memory.fit.json`` holds the figures beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Drawn cell, extracted
+     - Model
+     - Tolerance
+   * - ``transfer.gain``
+     - 1.01204
+     - 1.01204
+     - 0.001
+   * - ``transfer.offset_na``
+     - -1684.74
+     - -1684.69
+     - 5 nA
+   * - ``transfer.supply_ua``
+     - 42.3523
+     - 42.3525
+     - 0.2 uA
+   * - ``transfer.iin_min`` / ``iin_max``
+     - 0.3243 / 0.6574 V
+     - 0.3243 / 0.6574 V
+     - 5 mV
+   * - ``transfer.ibias_min``
+     - 0.6309 V
+     - 0.6309 V
+     - 5 mV
+   * - ``settle.error_pct``
+     - 0.3198
+     - 0.3196
+     - 5 % of itself
+
+The fitted time constant is 3.64 ns, the input resistance 20.8 kOhm about 0.491 V, and the cell draws 15.9 times its reference current besides the reference itself. The stored noise, 77.7 nA at zero input, is the schematic's with the drive held, because the noise bench does not run with the cell's own drive. The model is fitted to the drawn cell, whose offset (-1.68 uA) and supply current (42.35 uA) miss their rows; it describes the cell as drawn, not the specification. ``make model-check``, part of ``make test``, extracts the cell again and holds the committed card to these tolerances. ``tests/test_model.py`` runs the committed card against the recorded figures, and a plain card (gain 1, no offset, 1 ns) against the hand figures of the bench: gain 1 within 0.001, offset under 1 nA, and a supply of 13 times the 2.5 uA reference within 1 %.
+
+Offset over 300 samples
+-----------------------
+
+``make mc WORKERS=3``, started on commit 85ddeb1 (its report names 3791de6, the commit when it ended; no cell, bench or configuration changed between the two), ran the transfer bench on the schematic at tt with 300 mismatch samples through ``signoff sim``. The offset's mean is -14.23 nA and its sigma 29.79 nA (3 sigma 89.38 nA), from -128.09 nA to 77.67 nA, against the 150 nA sigma row. The sigma that ``make mc`` takes from the 300 logs equals the one signoff wrote in its own values for the same run, to the printed digits. The histogram is ``build/mc/offset.png``; it is close to normal, with one sample at -128 nA, 3.8 sigma below the mean.
+
 Generator sweep
 ---------------
 
