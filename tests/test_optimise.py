@@ -269,3 +269,68 @@ def test_local_sample_starts_at_the_centre_and_stays_inside():
         for variable in cut:
             assert variable.low - 0.005 <= getattr(each, variable.name) <= variable.high + 0.005
     assert optimise.sample(1, seed=2, variables=cut, centre=centre) == [centre]
+
+
+# the chosen point into the cell
+
+def copies(tmp_path):
+    import shutil
+
+    for name in ("cells/si_memory.yaml", "cells/clock_booster.spice") + tuple(
+            f"benches/{bench}.sp" for bench in optimise.REFERENCE_BENCHES):
+        target = tmp_path / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(name, target)
+    return tmp_path
+
+
+CHOSEN = Point(7, 4.76, 0.52, 3.85, 0.57, 1.842, 1.05, 2.13, 2.431, 1.07)
+
+
+def report_with(tmp_path, point):
+    rows = optimise.limit_rows()
+    trial = optimise.judge(point, measured(area=431.0), rows)
+    other = optimise.judge(Point(3, 5.0, 0.5, 4.0, 0.6, 1.75, 1.0, 2.0, 2.5, 1.0), measured(area=442.0, gain=0.9),
+                           rows)
+    return optimise.report([other, trial], rows, [], "test", 20, tmp_path / "report.md", drive=True)
+
+
+def test_chosen_point_read_back_from_the_report(tmp_path):
+    assert optimise.chosen_from_report(report_with(tmp_path, CHOSEN)) == CHOSEN
+
+
+def test_report_without_a_chosen_point_fails(tmp_path):
+    rows = optimise.limit_rows()
+    trial = optimise.judge(point(0), measured(gain=0.9), rows)
+    path = optimise.report([trial], rows, [], "test", 20, tmp_path / "report.md")
+    with pytest.raises(SizingError, match="no chosen point"):
+        optimise.chosen_from_report(path)
+
+
+def test_applied_point_is_the_present_point(tmp_path, monkeypatch):
+    root = copies(tmp_path)
+    monkeypatch.chdir(root)
+    written = optimise.apply(CHOSEN)
+    assert [str(path) for path in written] == sorted(
+        ["cells/si_memory.yaml", "cells/clock_booster.spice"] + [f"benches/{bench}.sp" for bench in
+                                                                  optimise.REFERENCE_BENCHES])
+    present = optimise.present(variables=optimise.DRIVE_VARIABLES)
+    assert present == Point(0, *[getattr(CHOSEN, name) for name in (
+        "memory_w", "memory_l", "switch_w", "dummy_w")], round(CHOSEN.gate_switch_w / CHOSEN.dummy_w, 3),
+        CHOSEN.source_w, CHOSEN.cascode_w, CHOSEN.vref_ua, 1.0)
+    # the cascode's own width in the memory part is not the memory's
+    assert "cascode: {w: 5.0, l: 0.5, gate: ncg}" in (root / "cells/si_memory.yaml").read_text()
+    # kick capacitors: area times 1.07, each side times its root, on the 0.01 um grid
+    drive = (root / "cells/clock_booster.spice").read_text()
+    assert "xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1" in drive
+    assert "xr1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7" in drive
+
+
+def test_apply_without_a_reference_line_writes_nothing(tmp_path, monkeypatch):
+    root = copies(tmp_path)
+    monkeypatch.chdir(root)
+    (root / "benches/fft.sp").write_text("* no reference\n")
+    before = (root / "cells/si_memory.yaml").read_text()
+    with pytest.raises(SizingError, match="fft.sp"):
+        optimise.apply(CHOSEN)
+    assert (root / "cells/si_memory.yaml").read_text() == before

@@ -183,6 +183,7 @@ def drive_rows(path=booster.CONFIG, margins=GOAL_MARGINS):
 
 
 BENCH = "benches/transfer.sp"
+BENCHES_FOLDER = "benches"
 
 
 def present(path=cell.CELL, bench=BENCH, variables=VARIABLES):
@@ -214,6 +215,109 @@ def present(path=cell.CELL, bench=BENCH, variables=VARIABLES):
             raise SizingError(f"{path}: {variable.name} = {values[variable.name]:g} is outside the search's "
                               f"{variable.low:g} to {variable.high:g}")
     return Point(0, **values)
+
+
+# the description's keys each variable of a point sets, part by part
+APPLIED = (
+    ("memory", "w", "memory_w"), ("memory", "l", "memory_l"),
+    ("gate_switch", "w", "gate_switch_w"), ("gate_switch", "dummy_w", "dummy_w"),
+    ("input_switch", "w", "switch_w"), ("output_switch", "w", "switch_w"),
+    ("bias_mirror", "w", "source_w"), ("bias_cascode", "w", "cascode_w"),
+)
+REFERENCE_BENCHES = ("transfer", "settle", "droop", "noise", "fft")
+REFERENCE_LINE = re.compile(r"^\.param\s+vref\s*=\s*[0-9.]+u\s*$", re.M)
+MIM_GRID = 0.01
+
+
+def apply_text(text, point, path="description"):
+    """The description's text with the point's sizes in place, each part's own top-level key only."""
+    blocks = re.split(r"(?m)^(?=  - name: )", text)
+    names = [re.match(r"  - name: (\S+)", block).group(1) if block.startswith("  - name: ") else None
+             for block in blocks]
+    for part, key, variable in APPLIED:
+        if names.count(part) != 1:
+            raise SizingError(f"{path}: expected one part {part}, found {names.count(part)}")
+        index = names.index(part)
+        value = getattr(point, variable) if variable != "gate_switch_w" else point.gate_switch_w
+        block, count = re.subn(rf"(?m)^    {key}: .*$", f"    {key}: {value:g}", blocks[index])
+        if count != 1:
+            raise SizingError(f"{path}: part {part} has {count} '{key}:' lines, expected one")
+        blocks[index] = block
+    return "".join(blocks)
+
+
+def apply_reference(text, vref_ua, path="bench"):
+    found = REFERENCE_LINE.findall(text)
+    if len(found) != 1:
+        raise SizingError(f"{path}: expected one '.param vref = <number>u' line, found {len(found)}")
+    return REFERENCE_LINE.sub(f".param vref = {vref_ua:g}u", text)
+
+
+def apply_drive(text, kick):
+    """The drive's netlist with its kick capacitors scaled by the point's factor, sides on the MIM grid."""
+    scaled = level.scaled_drive(text, kick, largest=KICK_LARGEST)
+
+    def snapped(match):
+        name, middle, width, length = match.groups()
+        if name not in level.KICKS:
+            return match.group(0)
+        sides = [round(round(float(value) / MIM_GRID) * MIM_GRID, 2) for value in (width, length)]
+        return f"{name}{middle}w={sides[0]:g} l={sides[1]:g}"
+
+    return level.KICK_LINE.sub(snapped, scaled)
+
+
+def apply(point, path=cell.CELL, benches=BENCHES_FOLDER, drive=None):
+    """Write the point's sizes into the description, its reference into the benches and, with a kick other
+    than 1, its kick capacitors into the drive's netlist. Nothing is written unless every edit can be made."""
+    path = Path(path)
+    edits = {path: apply_text(path.read_text(), point, str(path))}
+    for name in REFERENCE_BENCHES:
+        bench = Path(benches) / f"{name}.sp"
+        if not bench.is_file():
+            raise SizingError(f"{bench}: not found")
+        edits[bench] = apply_reference(bench.read_text(), point.vref_ua, str(bench))
+    if point.kick is not None and point.kick != 1.0:
+        drive = Path(drive or next(part["file"] for part in cell.load_mapping(path)["parts"]
+                                    if part.get("name") == cell.DRIVE))
+        edits[drive] = apply_drive(drive.read_text(), point.kick)
+    for target, text in edits.items():
+        target.write_text(text)
+    return sorted(edits)
+
+
+def chosen_from_report(path):
+    """The chosen point of a written report, from its 'Chosen point' table."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: not found")
+    text = path.read_text()
+    found = re.search(r"(?ms)^## Chosen point\n\nThe least area estimate of the trials meeting every row: trial "
+                      r"(\d+)\.\n\n(\|.*?\|)\n\|[-:|]+\n(\|.*?\|)\n", text)
+    if found is None:
+        raise SizingError(f"{path}: no chosen point (no trial met every row, or the report is not the search's)")
+    header = [cell_.strip() for cell_ in found.group(2).strip("|").split("|")]
+    values = [cell_.strip() for cell_ in found.group(3).strip("|").split("|")]
+    expected = SIZE_HEADER.split(" | ")
+    if header[:len(expected)] != expected or len(header) != len(values):
+        raise SizingError(f"{path}: the chosen point's table has columns {header}")
+    # the table gives the gate switch's width too; the point keeps the ratio and the dummy
+    columns = ["memory_w", "memory_l", "switch_w", None, "dummy_w", "ratio", "source_w", "cascode_w", "vref_ua"]
+    columns += ["kick"] * (header[len(expected)] == "kick area")
+    chosen_values = {}
+    for name, value in zip(columns, values):
+        if name is None:
+            continue
+        try:
+            chosen_values[name] = float(value)
+        except ValueError:
+            raise SizingError(f"{path}: {name} is {value!r}, not a number") from None
+    point = Point(int(found.group(1)), **chosen_values)
+    written = float(values[3])
+    if abs(point.gate_switch_w - written) > 1e-9:
+        raise SizingError(f"{path}: gate switch {written:g} um is not the ratio times the dummy "
+                          f"({point.gate_switch_w:g} um)")
+    return point
 
 
 def narrowed(variables, centre, around):
@@ -522,10 +626,22 @@ def main(argv=None):
     parser.add_argument("--drive", choices=("ideal", "booster"), default="ideal",
                         help="ideal switch levels, or the cell's own clock booster with its kick capacitors varied")
     parser.add_argument("--report", default=REPORT, help="where the report is written")
+    parser.add_argument("--apply", metavar="REPORT",
+                        help="write the chosen point of this report into the cell, its benches and drive; run nothing")
     parser.add_argument("--around", type=float, default=None,
                         help="search around the cell's present sizes, each range cut to -/+ this fraction")
     arguments = parser.parse_args(argv)
 
+    if arguments.apply:
+        try:
+            point = chosen_from_report(arguments.apply)
+            for path in apply(point):
+                print(f"wrote {path}")
+        except AlkError as error:
+            print(f"optimise: error: {error}", file=sys.stderr)
+            return 1
+        print(f"applied trial {point.trial} of {arguments.apply}")
+        return 0
     names = [name for name in arguments.corners.split(",") if name]
     drive = arguments.drive == "booster"
     try:
