@@ -89,7 +89,11 @@ class Canvas:
         self.top.shapes(index).insert(merged)
 
     def write(self, path):
-        self.layout.write(str(path))
+        # no timestamps, so that the same description gives the same bytes, which signoff's input hashes and
+        # make datasheet's check of them rely on
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
 
 
 def bounds(boxes):

@@ -136,3 +136,11 @@ def test_magic_writes_every_port_as_a_pin(tmp_path):
     macro, (width, height), pins = lef.pins(text)
     assert (macro, pins) == ("mirror_1to4", ["iin", "iout", "vcas", "vdd", "vss"])
     assert width > 1 and height > 1
+
+
+def test_same_description_same_gds_bytes(tmp_path):
+    # no timestamps in the GDS, so signoff's input hashes and make datasheet's check of them hold across builds
+    cli.build([ROOT / "cells" / "pair_matched.yaml"], ["gds"], tmp_path / "first")
+    cli.build([ROOT / "cells" / "pair_matched.yaml"], ["gds"], tmp_path / "second")
+    first = (tmp_path / "first" / "gds" / "pair_matched.gds").read_bytes()
+    assert first == (tmp_path / "second" / "gds" / "pair_matched.gds").read_bytes()
