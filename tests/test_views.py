@@ -144,3 +144,7 @@ def test_same_description_same_gds_bytes(tmp_path):
     cli.build([ROOT / "cells" / "pair_matched.yaml"], ["gds"], tmp_path / "second")
     first = (tmp_path / "first" / "gds" / "pair_matched.gds").read_bytes()
     assert first == (tmp_path / "second" / "gds" / "pair_matched.gds").read_bytes()
+    # two builds may fall in one second, so the library's dates are read as well: BGNLIB (record 0x0102)
+    # follows the 6-byte HEADER and holds 24 bytes of modification and access time, all zero
+    assert first[6:10] == bytes([0, 28, 1, 2])
+    assert first[10:34] == bytes(24)
