@@ -90,3 +90,11 @@ def test_waveform_columns_garbled_fail(tmp_path):
     path.write_text(" 0 1e-6 3\n 1e-9 2e-6 3\n")
     with pytest.raises(SizingError, match="columns"):
         datasheet.read_columns(path, 1)
+
+
+def test_sampled_at_each_periods_instant():
+    # a ramp of 1 per ns sampled 48.8 ns into each 50 ns period, the last instant inside the waveform
+    rows = [[index * 1e-9, float(index)] for index in range(0, 151)]
+    found = datasheet.sampled(rows)
+    assert [round(time * 1e9, 3) for time, _ in found] == [48.8, 98.8, 148.8]
+    assert [value for _, value in found] == pytest.approx([48.8, 98.8, 148.8])

@@ -216,14 +216,48 @@ def transfer_plot(results, path):
     return path
 
 
+# the settle bench measures each output just before the load's gate switch opens, 48.8 ns into each period
+SAMPLED_AT = 48.8e-9
+PERIOD = 50e-9
+
+
+def sampled(rows, at=SAMPLED_AT, period=PERIOD):
+    """The waveform's value at the measuring instant of each whole period it covers, by linear interpolation."""
+    times = [row[0] for row in rows]
+    found = []
+    index = 0
+    while at + index * period <= times[-1]:
+        moment = at + index * period
+        after = next(number for number, time in enumerate(times) if time >= moment)
+        if after == 0:
+            value = rows[0][1]
+        else:
+            (t0, v0), (t1, v1) = rows[after - 1][:2], rows[after][:2]
+            value = v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+        found.append((moment, value))
+        index += 1
+    return found
+
+
 def settle_plot(rows, path):
     plot = pyplot()
-    figure, axes = plot.subplots(figsize=(9, 3.4))
-    axes.plot([row[0] * 1e9 for row in rows], [row[1] * 1e6 for row in rows], linewidth=0.8)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("current into the load (uA)")
-    axes.set_title("settle bench at tt: full-scale steps at 200 ns and 450 ns")
-    axes.grid(alpha=0.3)
+    figure, (whole, held) = plot.subplots(2, 1, figsize=(9, 5.6))
+    whole.plot([row[0] * 1e9 for row in rows], [row[1] * 1e6 for row in rows], linewidth=0.8)
+    whole.set_ylabel("current into the load (uA)")
+    whole.set_title("settle bench at tt: full-scale steps at 200 ns and 450 ns")
+    points = sampled(rows)
+    # the -8 uA output settles to its value at 448.8 ns (the ninth instant), the +8 uA one to 698.8 ns (the 14th)
+    final = {True: points[13][1], False: points[8][1]}
+    shown = [(time, (value - final[value > 0]) / 16e-6 * 100) for time, value in points[1:]]
+    held.plot([time * 1e9 for time, _ in shown], [error for _, error in shown], "o-")
+    held.axhline(0.5, color="#c44e52", linestyle="--", linewidth=0.8, label="0.5 % row")
+    held.axhline(-0.5, color="#c44e52", linestyle="--", linewidth=0.8)
+    held.set_ylim(-1, 1)
+    held.set_ylabel("output less last (% of 16 uA)")
+    held.set_xlabel("time (ns)")
+    held.legend(fontsize=7)
+    for axes in (whole, held):
+        axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plot.close(figure)
@@ -241,7 +275,7 @@ def fft_plot(samples, path):
     levels = 10 * np.log10(np.maximum(power / power[fft.FUNDAMENTAL], 1e-30))
     plot = pyplot()
     figure, axes = plot.subplots(figsize=(7, 3.4))
-    axes.bar(range(1, len(levels)), levels[1:], bottom=-150, width=0.6)
+    axes.bar(range(1, len(levels)), levels[1:] + 150, bottom=-150, width=0.6)
     axes.set_ylim(-150, 5)
     axes.set_xlabel("bin (fundamental at bin 3 of 64)")
     axes.set_ylabel("dBc")
