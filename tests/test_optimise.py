@@ -334,3 +334,28 @@ def test_apply_without_a_reference_line_writes_nothing(tmp_path, monkeypatch):
     with pytest.raises(SizingError, match="fft.sp"):
         optimise.apply(CHOSEN)
     assert (root / "cells/si_memory.yaml").read_text() == before
+
+
+def corner_logs(folder, corners):
+    for corner in corners:
+        for bench, names in optimise.CORNER_FIGURES.items():
+            run = folder / f"{bench}_{corner}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("".join(f"{name} = {index + 1}.5\n" for index, name in enumerate(names)))
+
+
+def test_corner_table_of_a_trial(tmp_path):
+    corner_logs(tmp_path, ["tt", "ff_1v3_85"])
+    lines = optimise.corner_table(tmp_path, ["tt", "ff_1v3_85"])
+    assert lines[0].startswith("| corner | transfer.gain | transfer.supply_ua |")
+    assert lines[2] == "| tt | 1.5 | 2.5 | 3.5 | 4.5 | 1.5 | 1.5 | 2.5 | 3.5 | 4.5 | 5.5 | 6.5 |"
+    assert lines[3].startswith("| ff_1v3_85 |")
+
+
+def test_corner_table_missing_or_garbled_log_fails(tmp_path):
+    corner_logs(tmp_path, ["tt"])
+    with pytest.raises(SizingError, match="not found"):
+        optimise.corner_table(tmp_path, ["tt", "ss_1v1_m40"])
+    (tmp_path / "settle_tt" / "run.log").write_text("error_pct = \n")
+    with pytest.raises(SizingError):
+        optimise.corner_table(tmp_path, ["tt"])

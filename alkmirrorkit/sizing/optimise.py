@@ -320,6 +320,28 @@ def chosen_from_report(path):
     return point
 
 
+CORNER_FIGURES = {"transfer": ("gain", "supply_ua", "iin_min", "iin_max"), "settle": ("error_pct",),
+                  "booster": BOOSTER_FIGURES}
+
+
+def corner_table(folder, corners, drive=True):
+    """Each corner's figures of one trial, read back from its runs' logs."""
+    folder = Path(folder)
+    benches = ("transfer", "settle") + ("booster",) * drive
+    header = [f"{bench}.{name}" for bench in benches for name in CORNER_FIGURES[bench]]
+    lines = ["| corner | " + " | ".join(header) + " |", "|---|" + "---:|" * len(header)]
+    for corner in corners:
+        shown = []
+        for bench in benches:
+            log = folder / f"{bench}_{corner}" / "run.log"
+            if not log.is_file():
+                raise SizingError(f"{log}: not found")
+            figures = runner.parse(log.read_text(), CORNER_FIGURES[bench])
+            shown += [f"{figures[name]:.5g}" for name in CORNER_FIGURES[bench]]
+        lines.append(f"| {corner} | " + " | ".join(shown) + " |")
+    return lines
+
+
 def narrowed(variables, centre, around):
     """Each variable's range cut to the centre's value times 1 -/+ around, inside its own range."""
     if isinstance(around, bool) or not isinstance(around, (int, float)) or not 0 < around < 1:
@@ -628,6 +650,8 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT, help="where the report is written")
     parser.add_argument("--apply", metavar="REPORT",
                         help="write the chosen point of this report into the cell, its benches and drive; run nothing")
+    parser.add_argument("--corner-table", metavar="REPORT",
+                        help="write each corner's figures of this report's chosen trial beside it; run nothing")
     parser.add_argument("--around", type=float, default=None,
                         help="search around the cell's present sizes, each range cut to -/+ this fraction")
     arguments = parser.parse_args(argv)
@@ -644,6 +668,21 @@ def main(argv=None):
         return 0
     names = [name for name in arguments.corners.split(",") if name]
     drive = arguments.drive == "booster"
+    if arguments.corner_table:
+        try:
+            point = chosen_from_report(arguments.corner_table)
+            base = RUNS + "_drive" * drive + "_local" * (arguments.around is not None)
+            corners = names or [corner.name for corner in runner.corners()]
+            lines = [f"# Chosen trial {point.trial} at each corner", "",
+                     f"Read from the runs of `{arguments.corner_table}` in `{base}/{point.name}`.", ""]
+            lines += corner_table(Path(base) / point.name, corners, drive)
+            target = Path(arguments.corner_table).with_name(Path(arguments.corner_table).stem + "_corners.md")
+            target.write_text("\n".join(lines) + "\n")
+        except AlkError as error:
+            print(f"optimise: error: {error}", file=sys.stderr)
+            return 1
+        print(f"corners {target}")
+        return 0
     try:
         return run(arguments.trials, arguments.seed, names or None, arguments.workers,
                    RUNS + "_drive" * drive + "_local" * (arguments.around is not None), arguments.report,
