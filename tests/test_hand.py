@@ -4,7 +4,7 @@ import pytest
 
 from alkmirrorkit import description
 from alkmirrorkit.errors import KitError
-from alkmirrorkit.sizing import checks, hand, runner
+from alkmirrorkit.sizing import cell, checks, hand, runner
 from alkmirrorkit.sizing.runner import SizingError
 
 from conftest import ROOT
@@ -100,7 +100,7 @@ def test_area_lines(block):
 
 
 def test_supply_sum_by_hand(block):
-    assert hand.supply_sum(point(pcg_diode_id=-0.4e-6), block) == pytest.approx(2.5e-6 * 10 + 0.4e-6)
+    assert hand.supply_sum(point(pcg_diode_id=-0.4e-6), block) == pytest.approx(cell.reference() * 10 + 0.4e-6)
 
 
 def test_compare_refuses_nonsense():

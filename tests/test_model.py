@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from alkmirrorkit.sizing import model
+from alkmirrorkit.sizing import cell, model
 from alkmirrorkit.sizing.runner import SizingError
 
 from conftest import ROOT
@@ -69,8 +69,8 @@ def test_transfer_sense_and_scale(osdi, tmp_path):
     assert figures["gain"] == pytest.approx(1.0, abs=1e-3)
     assert abs(figures["offset_na"]) < 1.0
     assert figures["error_pct"] < 1e-3
-    # supply: (ratio + 1) times the 2.5 uA reference
-    assert figures["supply_ua"] == pytest.approx(13 * 2.5, rel=0.01)
+    # supply: (ratio + 1) times the benches' reference
+    assert figures["supply_ua"] == pytest.approx(13 * cell.reference() * 1e6, rel=0.01)
 
 
 def test_compile_without_openvaf_fails(tmp_path):

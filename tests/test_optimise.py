@@ -229,10 +229,14 @@ def test_area_estimate_takes_a_changed_drive(tmp_path):
 # local search around the present sizes
 
 def test_present_sizes_from_the_cell(tmp_path):
+    from alkmirrorkit.sizing import cell
+
+    parts = {part["name"]: part for part in cell.load_mapping()["parts"]}
     centre = optimise.present(variables=optimise.DRIVE_VARIABLES)
-    assert (centre.memory_w, centre.memory_l, centre.dummy_w, centre.kick) == (5.0, 0.5, 0.6, 1.0)
-    assert centre.gate_switch_w == 1.05
-    assert centre.vref_ua == 2.5
+    assert (centre.memory_w, centre.memory_l, centre.dummy_w, centre.kick) == (
+        parts["memory"]["w"], parts["memory"]["l"], parts["gate_switch"]["dummy_w"], 1.0)
+    assert centre.gate_switch_w == parts["gate_switch"]["w"]
+    assert centre.vref_ua * 1e-6 == pytest.approx(cell.reference())
 
 
 def test_present_without_reference_fails(tmp_path):

@@ -20,6 +20,20 @@ def load_mapping(path=CELL):
     return yaml.safe_load(path.read_text())
 
 
+REFERENCE_LINE = re.compile(r"^\.param\s+vref\s*=\s*([0-9.]+)u\s*$", re.M)
+
+
+def reference(bench=f"{BENCHES}/transfer.sp"):
+    """The bias reference current of the benches, in A, from the transfer bench's '.param vref' line."""
+    path = Path(bench)
+    if not path.is_file():
+        raise SizingError(f"{path}: bench not found")
+    found = REFERENCE_LINE.findall(path.read_text())
+    if len(found) != 1:
+        raise SizingError(f"{path}: expected one '.param vref = <number>u' line, found {len(found)}")
+    return float(found[0]) * 1e-6
+
+
 GATES = ["gin", "gsw", "gdum", "gout"]
 DRIVE = "booster"
 HELD_DRIVE = {"file": "benches/held_drive.spice", "subckt": "held_drive"}

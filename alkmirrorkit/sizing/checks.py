@@ -17,7 +17,7 @@ def _cell(changes, vh, source, gates):
         "xdut iin iout ibias gin gsw gdum gout vdd vss si_memory",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        "iref ibias 0 2.5u",
+        f"iref ibias 0 {cells.reference():.6g}",
         "vout iout 0 0.5",
         source,
     ]

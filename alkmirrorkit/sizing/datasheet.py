@@ -29,7 +29,8 @@ PORTS = {
     "iin": "current input; takes the sample while phi1 is high (current into the pin is positive)",
     "iout": "current output; gives the held current while phi2 is high (the current out of the pin is the "
             "negative of the sampled input)",
-    "ibias": "bias reference: draw 2.5 uA out of this pin (a pfet diode to vdd); the cell's bias is 8 times it",
+    "ibias": "bias reference: draw {reference} uA out of this pin (a pfet diode to vdd); the cell's bias is 8 times "
+             "it",
     "phi1": "sample clock: input switch and the sample timing of the clock booster",
     "phi1a": "gate switch clock: falls before phi1, which ends the sample",
     "phi2": "output clock, not overlapping phi1",
@@ -342,7 +343,9 @@ def write(out=OUT, signoff=SIGNOFF, workers=4, commit=None, command="make datash
         "| Pin | Order | Use |",
         "|---|---:|---|",
     ]
-    lines += [f"| {port} | {index} | {PORTS[port]} |" for index, port in enumerate(ports, 1)]
+    reference = f"{cell.reference() * 1e6:g}"
+    lines += [f"| {port} | {index} | {PORTS[port].format(reference=reference)} |"
+              for index, port in enumerate(ports, 1)]
     lines += ["", "## Specification", ""] + spec_lines(values, table)
     lines += [
         "",

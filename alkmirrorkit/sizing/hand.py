@@ -76,7 +76,7 @@ def op_deck(current, vh, changes=None):
         "xdut iin iout ibias gin gsw gdum gout vdd vss si_memory",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        "iref ibias 0 2.5u",
+        f"iref ibias 0 {cells.reference():.6g}",
         "vgin gin 0 {vh}",
         "vgsw gsw 0 {vh}",
         "vgdum gdum 0 0",
@@ -273,13 +273,10 @@ def noise(point):
     return current, 20 * math.log10(FULL_SCALE / math.sqrt(2) / current)
 
 
-REFERENCE = 2.5e-6
-
-
 def supply_sum(point, block):
     """The reference times the mirror's units, plus the bias cascode's diode branch."""
     ratio = block.part("bias_mirror").description.ratio
-    return REFERENCE * sum(ratio) / ratio[0] + abs(point["pcg_diode_id"])
+    return cells.reference() * sum(ratio) / ratio[0] + abs(point["pcg_diode_id"])
 
 
 def required_capacitance(points, target_db=54.0):

@@ -195,15 +195,13 @@ def present(path=cell.CELL, bench=BENCH, variables=VARIABLES):
             raise SizingError(f"{path}: no {key} for part {part}")
         return number(parts[part][key], f"{path}: {part}.{key}")
 
-    found = re.search(r"^\.param\s+vref\s*=\s*([0-9.]+)u\s*$", Path(bench).read_text(), re.M)
-    if found is None:
-        raise SizingError(f"{bench}: no line '.param vref = <number>u'")
+    reference_ua = round(cell.reference(bench) * 1e6, 6)
     values = {
         "memory_w": size("memory", "w"), "memory_l": size("memory", "l"), "switch_w": size("input_switch", "w"),
         "dummy_w": size("gate_switch", "dummy_w"),
         "ratio": round(size("gate_switch", "w") / size("gate_switch", "dummy_w"), 3),
         "source_w": size("bias_mirror", "w"), "cascode_w": size("bias_cascode", "w"),
-        "vref_ua": float(found.group(1)),
+        "vref_ua": reference_ua,
     }
     if size("output_switch", "w") != values["switch_w"]:
         raise SizingError(f"{path}: the search gives the input and output switches one width")
