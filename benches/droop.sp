@@ -1,7 +1,7 @@
 si_memory droop: a full-scale level held for 50 ns with the output phase on, at +8 uA and then -8 uA
 
 .param vdump = 0.5
-.param vref = 2.5u
+.param vref = 2.468u
 .param cpin = 20f
 
 * cell under test and its reference

@@ -1,7 +1,7 @@
 si_memory fft: a full-scale tone in bin 3 of a 64-sample record at 20 MS/s, sampled at the end of each output phase
 
 .param vdump = 0.5
-.param vref = 2.5u
+.param vref = 2.468u
 .param cpin = 20f
 
 * cell under test and its reference

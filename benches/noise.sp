@@ -1,7 +1,7 @@
 si_memory noise: the cell held in its sample phase, stored current noise at -8 uA, 0 and +8 uA of input
 
 .param vdump = 0.5
-.param vref = 2.5u
+.param vref = 2.468u
 .param cpin = 20f
 
 * cell under test and its reference

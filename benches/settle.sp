@@ -1,7 +1,7 @@
 si_memory settling: full-scale steps both ways, first output against the output four periods later
 
 .param vdump = 0.5
-.param vref = 2.5u
+.param vref = 2.468u
 .param cpin = 20f
 
 * cell under test and its reference

@@ -1,7 +1,7 @@
 si_memory transfer: five held levels from -8 uA to +8 uA, gain, offset and supply current
 
 .param vdump = 0.5
-.param vref = 2.5u
+.param vref = 2.468u
 .param cpin = 20f
 
 * cell under test and its reference

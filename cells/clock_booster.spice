@@ -19,20 +19,20 @@ xcsw vss gsw vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.1325 as=0.1325 p
 xp1 x1 gin vdd x1 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.06 as=1.06 pd=4.53 ps=4.53
 xi5 inb kin vdd vss booster_inv
 xk1 kin k1 vdd vss booster_kickdrive
-xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
+xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w=5.82 l=5.82
 xr1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * xd: kicked as the sample phase starts, so the dummy rises at its full level as the gate switch opens
 xsdum gdum swb swa xd vss booster_shifter
 xspd pd tb t xd vss booster_shifter
 xpd xd pd vdd xd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.06 as=1.06 pd=4.53 ps=4.53
 xkd pd kd vdd vss booster_gapdrive
-xcd xd kd sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+xcd xd kd sky130_fd_pr__cap_mim_m3_1 w=5.32 l=5.32
 xrd xd vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * x2: the output switch driver runs from x2
 xdout outb gout x2 vss booster_xinv
 xp2 x2 gout vdd x2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.06 as=1.06 pd=4.53 ps=4.53
 xk2 gout k2 vdd vss booster_kickdrive
-xc2 x2 k2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc2 x2 k2 sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
 xr2 x2 vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends
 

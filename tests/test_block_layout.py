@@ -80,9 +80,9 @@ def test_parts_keep_their_nets(memory):
     cascode = devices["memory_XCA_8"]
     assert (cascode.drain, cascode.gate, cascode.source) == ("nd", "ncg", "memory/mid_a")
     switch = devices["gate_switch_XMA"]
-    assert (switch.drain, switch.gate, switch.source, switch.w, switch.l) == ("nd", "gsw", "ng", 1.05, 0.35)
+    assert (switch.drain, switch.gate, switch.source, switch.w, switch.l) == ("nd", "gsw", "ng", 1.03, 0.35)
     dummy = devices["gate_switch_XMB"]
-    assert (dummy.drain, dummy.gate, dummy.source, dummy.w) == ("ng", "gdum", "ng", 0.6)
+    assert (dummy.drain, dummy.gate, dummy.source, dummy.w) == ("ng", "gdum", "ng", 0.645)
     assert devices["booster_xl1/xpb"].source == "booster/xl1/mid"
     assert devices["booster_xdin/xn"].drain == "gin"
 

@@ -37,11 +37,11 @@ def test_flattened_devices():
     assert (by_name["xk1/xbn"].w, by_name["xk1/xbn"].l) == (0.42, 2.0)
     assert (by_name["xl1/xpb"].source, by_name["xl1/xpb"].drain) == ("xl1/mid", "q")
     assert [(mim.name, mim.top, mim.bottom, mim.w) for mim in mims] == [
-        ("xc1", "x1", "k1", 5.9),
+        ("xc1", "x1", "k1", 5.82),
         ("xr1", "x1", "vss", 7.0),
-        ("xcd", "xd", "kd", 5.4),
+        ("xcd", "xd", "kd", 5.32),
         ("xrd", "xd", "vss", 8.0),
-        ("xc2", "x2", "k2", 5.0),
+        ("xc2", "x2", "k2", 4.93),
         ("xr2", "x2", "vss", 6.0),
     ]
 
@@ -251,6 +251,8 @@ def test_fingers_of_a_part_abut():
         ("", "a y en vdd vss", "probe: port en reaches no device"),
         ("xc vdd y sky130_fd_pr__cap_mim_m3_1 w=5 l=5", None, "probe: xc: top plate on vdd, but a MIM is drawn only with its top plate on a boosted well or a channel net"),
         ("rb y vss 1k", None, "probe: rb: only subcircuit instances are drawn"),
+        ("xo y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.515", None,
+         "probe: xo: length 0.515 um is not a multiple of 0.01 um, which a gate centred on its column needs"),
     ],
 )
 def test_refused_netlists(tmp_path, capsys, extra, ports, message):
@@ -266,6 +268,12 @@ def test_refused_netlists(tmp_path, capsys, extra, ports, message):
     assert cli.main(["build", "--views", "gds", "--out", str(out), str(path)]) == 1
     assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_a_length_on_the_even_grid_is_drawn(tmp_path):
+    mapping = probe(tmp_path, "xo y a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.52", None)
+    cell = description.from_mapping(mapping)
+    channel.layout(cell, Canvas(cell.cell, cell.kit))
 
 
 def test_two_substrate_nets_are_refused(tmp_path):

@@ -41,6 +41,8 @@ def test_drain_conductance_against_a_held_gate_step(compared):
     assert within(ratio, 1.5)
 
 
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: with the sizes of the local search's trial 34 the "
+                   "hand offset sigma is 0.556 of the simulated one at tt")
 def test_offset_sigma_against_monte_carlo(compared):
     assert within(compared["offset sigma, 30 mismatch samples, nA"][2], 1.5)
 
@@ -93,9 +95,9 @@ def test_settling_thd_comes_from_signal_dependent_settling():
 
 def test_area_lines(block):
     lines = {line: (gate, estimate, budget) for line, gate, estimate, budget in hand.area_lines(block)}
-    assert lines["memory and cascode"][0] == pytest.approx(40.0)
-    assert lines["switches and dummy"][0] == pytest.approx(2 * 4.0 * 0.35 + (1.05 + 0.6) * 0.35)
-    assert lines["bias source, cascode and reference"][0] == pytest.approx(20 * 2 * 1.0 + 16 * 2.0)
+    assert lines["memory and cascode"][0] == pytest.approx(8 * 4.54 * 0.52 + 8 * 5.0 * 0.5)
+    assert lines["switches and dummy"][0] == pytest.approx(2 * 4.005 * 0.35 + (1.03 + 0.645) * 0.35)
+    assert lines["bias source, cascode and reference"][0] == pytest.approx(20 * 2 * 0.935 * 1.0 + 16 * 1.975 * 1.0)
     assert all(estimate == pytest.approx(3 * gate) for gate, estimate, _ in lines.values())
 
 

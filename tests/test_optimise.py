@@ -1,10 +1,13 @@
 import math
+import re
 
 import pytest
 
 from alkmirrorkit.sizing import optimise
 from alkmirrorkit.sizing.optimise import Point, Row, Trial, Worst
 from alkmirrorkit.sizing.runner import SizingError
+
+from conftest import ROOT
 
 GOOD = {"vdd": 1.2, "gain": 1.0, "supply_ua": 25.0, "error_pct": 0.2, "iin_min": 0.3, "iin_max": 0.9}
 EXACT = [
@@ -247,7 +250,8 @@ def test_present_without_reference_fails(tmp_path):
 
 
 def test_present_outside_the_range_fails():
-    tight = tuple(optimise.Variable(v.name, v.low, 4.9 if v.name == "memory_w" else v.high, v.unit)
+    below = optimise.present().memory_w - 0.1
+    tight = tuple(optimise.Variable(v.name, v.low, below if v.name == "memory_w" else v.high, v.unit)
                   for v in optimise.VARIABLES)
     with pytest.raises(SizingError, match="memory_w"):
         optimise.present(variables=tight)
@@ -263,9 +267,11 @@ def test_local_sample_starts_at_the_centre_and_stays_inside():
     centre = optimise.present()
     cut = optimise.narrowed(optimise.VARIABLES, centre, 0.1)
     memory = next(v for v in cut if v.name == "memory_w")
-    assert (memory.low, memory.high) == pytest.approx((4.5, 5.5))
+    assert (memory.low, memory.high) == pytest.approx((0.9 * centre.memory_w, 1.1 * centre.memory_w))
+    # the ratio's own range, 1.5 to 2.5, cuts the low side when 0.9 of the centre falls under it
     ratio = next(v for v in cut if v.name == "ratio")
-    assert ratio.low == 1.575 and ratio.high == pytest.approx(1.925)
+    assert ratio.low == pytest.approx(max(1.5, 0.9 * centre.ratio))
+    assert ratio.high == pytest.approx(min(2.5, 1.1 * centre.ratio))
     points = optimise.sample(6, seed=2, variables=cut, centre=centre)
     assert points[0] == centre
     assert [each.trial for each in points] == list(range(6))
@@ -324,10 +330,13 @@ def test_applied_point_is_the_present_point(tmp_path, monkeypatch):
         CHOSEN.source_w, CHOSEN.cascode_w, CHOSEN.vref_ua, 1.0)
     # the cascode's own width in the memory part is not the memory's
     assert "cascode: {w: 5.0, l: 0.5, gate: ncg}" in (root / "cells/si_memory.yaml").read_text()
-    # kick capacitors: area times 1.07, each side times its root, on the 0.01 um grid
+    # kick capacitors: area times 1.07, each side times its root, on the 0.01 um grid; reservoirs kept
+    before = (ROOT / "cells" / "clock_booster.spice").read_text()
+    side = float(re.search(r"(?m)^xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w=(\S+) ", before).group(1))
     drive = (root / "cells/clock_booster.spice").read_text()
-    assert "xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1" in drive
-    assert "xr1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7" in drive
+    scaled = round(round(side * 1.07 ** 0.5 / 0.01) * 0.01, 2)
+    assert f"xc1 x1 k1 sky130_fd_pr__cap_mim_m3_1 w={scaled:g} l={scaled:g}" in drive
+    assert re.search(r"(?m)^xr1 x1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7$", drive)
 
 
 def test_apply_without_a_reference_line_writes_nothing(tmp_path, monkeypatch):
@@ -363,3 +372,17 @@ def test_corner_table_missing_or_garbled_log_fails(tmp_path):
     (tmp_path / "settle_tt" / "run.log").write_text("error_pct = \n")
     with pytest.raises(SizingError):
         optimise.corner_table(tmp_path, ["tt"])
+
+
+def test_lengths_on_the_generators_grid():
+    for each in optimise.sample(12, seed=4, variables=optimise.DRIVE_VARIABLES):
+        assert round(each.memory_l * 1000) % 10 == 0
+
+
+@pytest.mark.parametrize("length, drawn, moved", [(0.515, 0.52, True), (0.525, 0.53, True), (0.52, 0.52, False)])
+def test_drawable_point(length, drawn, moved):
+    searched = Point(3, 4.54, length, 4.0, 0.645, 1.6, 0.935, 1.975, 2.468, 0.972)
+    point, changed = optimise.drawable(searched)
+    assert point.memory_l == drawn
+    assert ("memory_l" in changed) is moved
+    assert (point.memory_w, point.trial, point.kick) == (4.54, 3, 0.972)

@@ -164,7 +164,7 @@ def test_report_and_plot(tmp_path):
 
 def test_transfer_agrees_with_settle(root, tmp_path):
     committed = {part["name"]: part for part in yaml.safe_load((root / cell.CELL).read_text())["parts"]}
-    point = Point(0.6, 1.75)
+    point = Point(0.645, 1.6)
     assert (point.switch_w, point.dummy_w) == (committed["gate_switch"]["w"], committed["gate_switch"]["dummy_w"])
 
     corner = runner.corner("tt")

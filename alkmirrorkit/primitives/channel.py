@@ -326,6 +326,13 @@ class Planner:
         self.mims = [device for device in devices if isinstance(device, Mim)]
         self.nfets = [device for device in self.mos if device.polarity == "n"]
         self.pfets = [device for device in self.mos if device.polarity == "p"]
+        # each gate is drawn centred on its column, so a length of an odd number of grid steps would put both
+        # of its edges off the grid
+        for device in self.mos:
+            steps = device.l / rules.grid
+            if abs(steps - round(steps)) > 1e-6 or round(steps) % 2:
+                raise LayoutError(f"{cell}: {device.name}: length {device.l:g} um is not a multiple of "
+                                  f"{2 * rules.grid:g} um, which a gate centred on its column needs")
         self.main = main
         self.shared = set(shared)
         self.split = False

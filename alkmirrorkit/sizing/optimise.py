@@ -3,6 +3,7 @@ import math
 import re
 import sys
 from dataclasses import dataclass
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 from scipy.stats import qmc
@@ -183,6 +184,14 @@ def drive_rows(path=booster.CONFIG, margins=GOAL_MARGINS):
 
 
 BENCH = "benches/transfer.sp"
+# the channel generator centres each gate on its column, so a length is drawn on twice the 5 nm grid
+LENGTHS = ("memory_l",)
+LENGTH_GRID = 0.01
+
+
+def snap_length(value):
+    steps = (Decimal(f"{value:.9f}") / Decimal(str(LENGTH_GRID))).to_integral_value(ROUND_HALF_UP)
+    return float(steps * Decimal(str(LENGTH_GRID)))
 BENCHES_FOLDER = "benches"
 
 
@@ -263,6 +272,15 @@ def apply_drive(text, kick):
         return f"{name}{middle}w={sides[0]:g} l={sides[1]:g}"
 
     return level.KICK_LINE.sub(snapped, scaled)
+
+
+def drawable(point):
+    """The point with each length on the generator's length grid, and the lengths that moved."""
+    moved = {name: (getattr(point, name), snap_length(getattr(point, name))) for name in LENGTHS
+             if abs(getattr(point, name) - snap_length(getattr(point, name))) > 1e-9}
+    values = {name: getattr(point, name) for name in Point.__dataclass_fields__}
+    values.update({name: new for name, (_, new) in moved.items()})
+    return Point(**values), moved
 
 
 def apply(point, path=cell.CELL, benches=BENCHES_FOLDER, drive=None):
@@ -366,7 +384,10 @@ def sample(trials=TRIALS, seed=SEED, variables=VARIABLES, centre=None):
     for values in scaled:
         chosen = {}
         for variable, value in zip(variables, values):
-            chosen[variable.name] = round(float(value), 3) if variable.unit != "um" else snap(float(value))
+            if variable.name in LENGTHS:
+                chosen[variable.name] = snap_length(float(value))
+            else:
+                chosen[variable.name] = round(float(value), 3) if variable.unit != "um" else snap(float(value))
         points.append(Point(len(points), **chosen))
     return points
 
@@ -656,7 +677,9 @@ def main(argv=None):
 
     if arguments.apply:
         try:
-            point = chosen_from_report(arguments.apply)
+            point, moved = drawable(chosen_from_report(arguments.apply))
+            for name, (searched, drawn) in moved.items():
+                print(f"{name}: {searched:g} um as searched, {drawn:g} um as drawn (a multiple of {LENGTH_GRID:g} um)")
             for path in apply(point):
                 print(f"wrote {path}")
         except AlkError as error:
