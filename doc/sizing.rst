@@ -658,3 +658,43 @@ None of the 12 trials met every row. Five of them missed by one row alone.
      - gain, 0.9601 at ff, 1.3 V, -40 C, with a 2.22:1 ratio
 
 The drive's level is caught between its two bounds. A kick of 0.88 leaves the slow cold 1.1 V corner short of the level it needs, and a kick of 1.17 takes the gate switch's gate past 1.8 V at the slow cold 1.3 V corner, so a level that scales with the supply leaves a window of about 10% of kick area. The present sizes, with a kick of 1, meet every row and goal on the schematic with an area estimate of 442 um^2, less than every near miss but trial 11, whose 436 um^2 misses the gain row by 0.02, so they were kept. The table is in ``build/sizing/optimise_drive.md``.
+
+Local search around the present sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m alkmirrorkit.sizing.optimise --trials 40 --seed 20 --workers 4 --drive booster --around 0.1 --report build/sizing/optimise_local.md`` on commit a722f0a searched around the cell's sizes of that commit. Trial 0 was those sizes (memory 5/0.5 um, switches 4 um, gate switch 1.05 um on a 0.6 um dummy, bias 1 um and 2 um, a 2.5 uA reference and a kick of 1), and a Latin hypercube of 39 points filled each variable's range cut to 0.9 to 1.1 of it, inside its own bounds, so the ratio ran from 1.5 to 1.925 and the kick from 0.9 to 1.1. Every trial ran the transfer, settle and booster benches at all 13 corners (39 runs, about 2.5 minutes on four workers), held to the same rows, margins and drive goals as the search above.
+
+Six of the 40 trials met every row with its margin. Trial 0, the sizes then in the cell, did not: its 39.85 uA at ff, 1.3 V, 85 C leaves 0.15 uA under the 40 uA row, less than the search's 0.2 uA margin. Of the 34 that missed, the supply row was missed 21 times, the drive's gate-to-terminal voltage 14 times, the drive's level at ss, 1.1 V, -40 C 10 times, the input pin's headroom 5 times and the gain once; 21 trials missed by one row alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Area estimate
+     - Worst gain
+     - Worst settling
+     - Supply at ff, 1.3 V, 85 C
+     - Kick
+   * - 34 (chosen)
+     - 435 um^2
+     - 1.0081 (ff, 1.3 V, -40 C)
+     - 0.183 %
+     - 39.4 uA
+     - 0.972
+   * - 22
+     - 439 um^2
+     - 0.9942 (ss, 1.1 V, -40 C)
+     - 0.221 % (ff, 1.1 V, 85 C)
+     - 37.4 uA
+     - 0.971
+   * - 2
+     - 441 um^2
+     - 0.9878 (ss, 1.1 V, -40 C)
+     - 0.196 %
+     - 37.7 uA
+     - 0.987
+
+The least area estimate among the feasible trials is trial 34: memory 4.54/0.515 um, in/out switches 4.005 um, gate switch 1.03 um on a 0.645 um dummy (1.6:1), bias source 0.935 um, bias cascode 1.975 um, a 2.468 uA reference and the kick capacitors' area times 0.972. Each corner's figures of that trial are in ``build/sizing/optimise_local_corners.md`` (``--corner-table``, read back from the trial's runs). ``--apply build/sizing/optimise_local.md`` on commit 6243133 wrote them into ``cells/si_memory.yaml``, the five benches' ``vref`` and the three kick capacitors of ``cells/clock_booster.spice`` (5.82, 5.32 and 4.93 um square). The one change from the searched point is the memory length, drawn 0.52 um: the channel generator centres each gate on its column, so a length must be a whole number of 10 nm steps, and the first build at 0.515 um failed DRC (licon.5a, licon.11) and LVS in the sweep's sign-off run. The generator now refuses such a length with that reason, and the search draws lengths on that grid. The sign-off run on the schematic judges the cell as it now stands (Results).
+
+The chosen trial saves 7 um^2 of planned area against trial 0 and leaves 0.6 uA of supply margin in place of 0.15 uA. Its gain is the highest of the three at the fast cold corner, with a ratio of 1.6 that over-corrects the switch's charge a little. The area estimate does not include the drive or the routing, and the drawn cell's area is set by the drive's banks, so the drawn cell is no smaller (2885.5 um^2 in the sweep's sign-off run on commit 6243133).
+
