@@ -5,7 +5,7 @@ CELLS := $(sort $(wildcard cells/*.yaml))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc model model-check datasheet test pytest pending misses clean
+.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd model model-check datasheet test pytest pending misses clean
 
 all: views
 
@@ -82,6 +82,10 @@ optimise: venv
 # 300 mismatch samples of the transfer bench at tt through signoff sim, and the offset's histogram
 mc: views
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.mc --workers $(or $(WORKERS),4)
+
+# the FFT bench at every corner on the schematic, the THD row that signoff run leaves out
+thd: views
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.thd --workers $(or $(WORKERS),4)
 
 # the memory cell's Verilog-A model: fitted to the drawn cell's extracted netlist at tt, compiled by OpenVAF
 model: views
