@@ -98,3 +98,11 @@ def test_sampled_at_each_periods_instant():
     found = datasheet.sampled(rows)
     assert [round(time * 1e9, 3) for time, _ in found] == [48.8, 98.8, 148.8]
     assert [value for _, value in found] == pytest.approx([48.8, 98.8, 148.8])
+
+
+def test_rows_not_measured_are_kept_apart(tmp_path):
+    table = TABLE + "| area row | at most 650 |  | um^2 |  |  |  | not measured |\n"
+    values, parsed = files(tmp_path, table=table)
+    lines = datasheet.spec_lines(values, parsed)
+    assert "| area row | at most 650 | um^2 | | | not measured |" in lines
+    assert lines[2].startswith("| gain: gain row |")

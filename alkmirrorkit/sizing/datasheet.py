@@ -122,10 +122,12 @@ def agree(values, table):
     """signoff writes its table in the order of values.csv's rows; each table row's least and greatest must be
     that row's, or the two files are not of one run."""
     names = list(values)
-    if len(names) != len(table):
-        raise SizingError(f"values.csv has {len(names)} rows, table.md {len(table)}")
+    # a row that no run measured has no least or greatest in the table and no line in values.csv
+    measured = [entry for entry in table if entry.get("Least", "") != "" or entry.get("Greatest", "") != ""]
+    if len(names) != len(measured):
+        raise SizingError(f"values.csv has {len(names)} rows, table.md {len(measured)} with figures")
     matched = {}
-    for name, entry in zip(names, table):
+    for name, entry in zip(names, measured):
         (_, least), (_, greatest) = extremes(values[name])
         for label, found in (("Least", least), ("Greatest", greatest)):
             shown = number(entry.get(label, ""), f"table row {entry.get('Row')!r} {label}")
@@ -146,6 +148,9 @@ def spec_lines(values, table):
         entry = matched[name]
         lines.append(f"| {name}: {entry['Row']} | {entry['Limit']} | {entry['Unit']} | {entry['Worst']} | "
                      f"{entry['Where']} | {entry['Status']} |")
+    for entry in table:
+        if entry not in matched.values():
+            lines.append(f"| {entry['Row']} | {entry['Limit']} | {entry['Unit']} | | | {entry['Status']} |")
     lines += ["", "Each corner's figure (signoff's values.csv):", "",
               "| Row | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---:|" * len(corners)]
     for name in names:
