@@ -647,6 +647,65 @@ The drawn drive in the schematic cell
 
 The drawn drive adds 6 to 7 uA of supply current at each of the three corners, and with it the gain falls to 0.934 at tt. The booster bench, run on the same extracted drive with waveforms written out (a scratch script, not kept), shows why at tt. The boosted node ``xd``, from which the dummy's gate is driven, holds 19.7 fF of wiring, 12.8 fF of it to ground. It sits at 1.35 V in the hold where the schematic's sits at 1.45 V, and the dummy gate follows it. The dummy gate rises about 0.6 ns later than on the schematic and takes 1.5 ns to settle, which the ripple goal reads as 34 mV. The p+ forward time that misses its goal is the precharge pfet's p+ at ``vdd`` over the ``xd`` well, 1.455 ns over 0.1 V in a period (0.58 ns on the schematic), while ``kd`` falls in the gap. Slowing that fall (the gap driver's pull-down from 0.5 um to 1 um long, a scratch variant) gave 1.263 ns at tt but 2.325 ns at ss, 1.1 V, -40 C, and it was not kept. The drawn drive's own current in the booster bench is 15.92 uA at tt against 9.77 uA on its schematic. The extracted netlist holds 187 fF of wiring, most of it on nets that switch each period (``t`` 21 fF, ``swb`` 16 fF, the kick plates 12 to 13 fF each), so the drive as drawn cannot meet the 40 uA supply row with the memory cell's 26 uA. A drive with fewer switching nodes, or shorter routes than the channel generator's, is needed before its goals can hold after extraction.
 
+The cell with the local search's sizes, at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the sizes of the local search's trial 34 (Sizing study, Local search around the present sizes), ``signoff run signoff/si_memory.toml`` on commit d79584f held every binding row on the schematic, clock booster included, at all 13 corners, and ended ``SIGNOFF OPEN`` with only the pending rows open (faults 5 of 5, goals 18 of 18):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least
+     - Greatest (worst)
+     - Limit
+   * - gain
+     - 0.99457 (ss, 1.1 V, -40 C)
+     - 1.00796 (ff, 1.3 V, -40 C)
+     - 0.98 to 1.02
+   * - settling
+     - 0.0446 %
+     - 0.1855 % (ff, 1.3 V, 85 C)
+     - 0.5 %
+   * - offset sigma, 30 samples a corner
+     - 27.08 nA
+     - 57.46 nA (ff, 1.3 V, -40 C)
+     - 150 nA
+   * - supply current
+     - 29.50 uA
+     - 39.375 uA (ff, 1.3 V, 85 C)
+     - 40 uA
+
+The offset sigma rose from at most 42.5 nA with the earlier sizes to 57.46 nA; the search does not bind that row, whose 390 runs a trial would not carry. The mean offset moved too: the ratio of 1.6 over-corrects the switch's charge, and the transfer bench's offset at tt is -163.9 nA where it was -15.9 nA.
+
+The same commands as ``make memory-drawn``, at all 13 corners (``python -m alkmirrorkit.sizing.drawn`` with every corner and ``--drive build/extracted/clock_booster.spice``, on commit 6243133 with the new model card not yet committed), ran the transfer and settle benches on the drawn cell's extracted netlist, on the schematic, and on the schematic with the drawn drive. The table is ``build/sizing/memory_drawn.md``; in short:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn cell, extracted
+     - Schematic
+     - Schematic with the drawn drive
+   * - gain, least to greatest
+     - 0.795 (ss, 1.1 V, -40 C) to 1.076 (ff, 1.3 V, -40 C); outside the row at 10 corners
+     - 0.9946 to 1.0080
+     - 0.726 to 0.992; outside at 11 corners
+   * - settling error, greatest
+     - 20.6 % (ss, 1.1 V, -40 C); over 0.5 % at 4 corners (every 1.1 V, -40 C corner and tt, 1.1 V, 85 C)
+     - 0.185 %
+     - 0.400 %
+   * - supply current, greatest
+     - 48.3 uA (ff, 1.3 V, 85 C); over 40 uA at 10 corners
+     - 39.4 uA
+     - 46.2 uA; over 40 uA at 7 corners
+   * - offset without mismatch
+     - -1.05 to -2.41 uA
+     - -0.07 to -0.28 uA
+     - -0.22 to 0.32 uA
+
+The wiring on ``ng`` is 21.83 fF (14.35 fF of it to ground, 5.06 fF to the memory's own cascode node). No binding row holds on the drawn cell at every corner: the drawn drive alone costs the gain row 11 corners and the supply row 7, and the whole drawn cell's offset lies 1.2 to 2.3 uA below that of the schematic with the drawn drive at each corner. The offset sigma and THD were not run on the extracted netlist.
+
 Views of every cell
 -------------------
 
@@ -694,7 +753,9 @@ The fitted time constant is 3.66 ns, the input resistance 20.8 kOhm about 0.494 
 Offset over 300 samples
 -----------------------
 
-``make mc WORKERS=3``, started on commit 85ddeb1 (its report names 3791de6, the commit when it ended; no cell, bench or configuration changed between the two), ran the transfer bench on the schematic at tt with 300 mismatch samples through ``signoff sim``. The offset's mean is -14.23 nA and its sigma 29.79 nA (3 sigma 89.38 nA), from -128.09 nA to 77.67 nA, against the 150 nA sigma row. The sigma that ``make mc`` takes from the 300 logs equals the one signoff wrote in its own values for the same run, to the printed digits. The histogram is ``build/mc/offset.png``; it is close to normal, with one sample at -128 nA, 3.8 sigma below the mean.
+``make mc WORKERS=3``, started on commit 85ddeb1 with the earlier sizes (its report names 3791de6, the commit when it ended; no cell, bench or configuration changed between the two), ran the transfer bench on the schematic at tt with 300 mismatch samples through ``signoff sim``. The offset's mean was -14.23 nA and its sigma 29.79 nA (3 sigma 89.38 nA), from -128.09 nA to 77.67 nA.
+
+With the local search's sizes, ``python -m alkmirrorkit.sizing.mc --workers 3`` (the command of ``make mc``) on commit 6243133, with only the model card uncommitted, gave a mean of -162.17 nA and a sigma of 32.72 nA (3 sigma 98.16 nA), from -297.94 nA to -84.47 nA, against the 150 nA sigma row. The mean is the systematic offset of the 1.6:1 ratio (Sizing study, Local search around the present sizes). In both runs the sigma that ``make mc`` takes from the 300 logs equals the one signoff wrote in its own values for the same run, to the printed digits. The 300-sample sigma at tt (32.72 nA) is 13 % below the 30-sample one of the sign-off run at tt (37.65 nA), about the spread that a sigma of 30 samples has (13 %). The histogram is ``build/mc/offset.png``.
 
 Generator sweep
 ---------------
