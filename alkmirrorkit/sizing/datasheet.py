@@ -293,6 +293,15 @@ def fft_plot(samples, path):
     return path, found
 
 
+def named_by(path, command):
+    """The sweep's report names its own command line; here it was run by another command."""
+    path = Path(path)
+    text, count = re.subn(r"Command: `([^`]*)`\.", rf"Run by `{command}`, as `\1` runs it.", path.read_text(), count=1)
+    if count != 1:
+        raise SizingError(f"{path}: no 'Command:' line")
+    path.write_text(text)
+
+
 def plots(out, workers):
     out = Path(out)
     runs = [runner.Run(f"transfer_{name}", cell.deck("transfer"), runner.corner(name),
@@ -316,6 +325,7 @@ def plots(out, workers):
     }
     made["fft"], found = fft_plot(samples, out / "fft.png")
     sweep.run(workers, f"{RUNS}/sweep", out / "sweep.md", out / "sweep.png", ideal=False)
+    named_by(out / "sweep.md", "make datasheet")
     made["sweep"] = out / "sweep.png"
     return made, results, found
 
