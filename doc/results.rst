@@ -757,6 +757,11 @@ Offset over 300 samples
 
 With the local search's sizes, ``python -m alkmirrorkit.sizing.mc --workers 3`` (the command of ``make mc``) on commit 6243133, with only the model card uncommitted, gave a mean of -162.17 nA and a sigma of 32.72 nA (3 sigma 98.16 nA), from -297.94 nA to -84.47 nA, against the 150 nA sigma row. The mean is the systematic offset of the 1.6:1 ratio (Sizing study, Local search around the present sizes). In both runs the sigma that ``make mc`` takes from the 300 logs equals the one signoff wrote in its own values for the same run, to the printed digits. The 300-sample sigma at tt (32.72 nA) is 13 % below the 30-sample one of the sign-off run at tt (37.65 nA), about the spread that a sigma of 30 samples has (13 %). The histogram is ``build/mc/offset.png``.
 
+Datasheet
+---------
+
+``python -m alkmirrorkit.sizing.datasheet --workers 3`` (the command of ``make datasheet``) on commit 68ba374, with only pending rows and results uncommitted, wrote ``build/datasheet/si_memory.md`` from the sign-off run of commit d79584f, whose inputs it found unchanged. Its own runs on the schematic gave the same gains as signoff's values to the printed digits (1.00298 at tt, 0.99457 at ss, 1.1 V, -40 C and 1.00622 at ff, 1.3 V, 85 C), a settling error of 0.1145 % at tt (signoff: 0.114519 %), and THD -59.68 dBc and SFDR 60.13 dB at tt from the FFT bench. Its sweep of the switch-to-dummy ratio at tt with the cell's own drive still finds 1.75:1 the ratio of least error at that one corner (0.459 % of full scale); the search chose 1.6:1 for least area over all 13 corners.
+
 Generator sweep
 ---------------
 
