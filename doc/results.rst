@@ -675,8 +675,12 @@ With the sizes of the local search's trial 34 (Sizing study, Local search around
      - 29.50 uA
      - 39.375 uA (ff, 1.3 V, 85 C)
      - 40 uA
+   * - THD (``make thd``, not in the sign-off run)
+     - -67.46 dBc (ss, 1.3 V, 85 C)
+     - -53.12 dBc (ss, 1.1 V, -40 C)
+     - -40 dBc
 
-The offset sigma rose from at most 42.5 nA with the earlier sizes to 57.46 nA; the search does not bind that row, whose 390 runs a trial would not carry. The mean offset moved too: the ratio of 1.6 over-corrects the switch's charge, and the transfer bench's offset at tt is -163.9 nA where it was -15.9 nA.
+The THD figures are from ``make thd`` on commit 991d49f, with only pending rows and results uncommitted, which ran the FFT bench at every corner in 6 to 19 minutes a corner; its -59.68 dBc at tt equals the datasheet's own run of that bench. The offset sigma rose from at most 42.5 nA with the earlier sizes to 57.46 nA; the search does not bind that row, whose 390 runs a trial would not carry. The mean offset moved too: the ratio of 1.6 over-corrects the switch's charge, and the transfer bench's offset at tt is -163.9 nA where it was -15.9 nA.
 
 The same commands as ``make memory-drawn``, at all 13 corners (``python -m alkmirrorkit.sizing.drawn`` with every corner and ``--drive build/extracted/clock_booster.spice``, on commit 6243133 with the new model card not yet committed), ran the transfer and settle benches on the drawn cell's extracted netlist, on the schematic, and on the schematic with the drawn drive. The table is ``build/sizing/memory_drawn.md``; in short:
 
