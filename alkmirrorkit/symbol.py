@@ -48,7 +48,7 @@ def pin_points(ports):
     for edge, y in (("top", -half_h - STUB), ("bottom", half_h + STUB)):
         count = len(edges[edge])
         for index, port in enumerate(edges[edge]):
-            points[port] = (PITCH * index - PITCH * (count - 1) // 2 // 10 * 10, y, edge)
+            points[port] = (PITCH * index - PITCH * (count - 1) // 2, y, edge)
     return points, half_w, half_h
 
 

@@ -106,12 +106,3 @@ def test_rows_not_measured_are_kept_apart(tmp_path):
     lines = datasheet.spec_lines(values, parsed)
     assert "| area row | at most 650 | um^2 | | | not measured |" in lines
     assert lines[2].startswith("| gain: gain row |")
-
-
-def test_sweep_report_named_by_the_datasheet(tmp_path):
-    path = tmp_path / "sweep.md"
-    path.write_text("Corner tt. Command: `alkmirrorkit sweep --workers 3 --drive booster`.\n")
-    datasheet.named_by(path, "make datasheet")
-    assert path.read_text() == "Corner tt. Run by `make datasheet`, as `alkmirrorkit sweep --workers 3 --drive booster` runs it.\n"
-    with pytest.raises(SizingError, match="Command"):
-        datasheet.named_by(path, "make datasheet")

@@ -16,8 +16,17 @@ def sample_runs(folder, values, corner="tt"):
     return folder
 
 
-def test_sigma_agrees_with_signoffs_own():
-    values = mc.samples(FIXTURE / "transfer", "tt", 3)
+def signoff_layout(folder):
+    """The fixture's sample lines, each back in a run folder of its own as signoff writes them."""
+    for line in (FIXTURE / "offsets.txt").read_text().splitlines():
+        run, text = line.split(" ", 1)
+        (folder / run).mkdir(parents=True)
+        (folder / run / "run.log").write_text(text + "\n")
+    return folder
+
+
+def test_sigma_agrees_with_signoffs_own(tmp_path):
+    values = mc.samples(signoff_layout(tmp_path), "tt", 3)
     assert values == [-21.4671, -32.2001, -44.6978]
     stats = mc.summary(values)
     sigma, where = mc.signoff_sigma(FIXTURE / "values.csv")

@@ -44,3 +44,12 @@ def test_missing_or_garbled_record_fails(tmp_path, text):
 def test_missing_post_script_fails(tmp_path):
     with pytest.raises(SizingError, match="not found"):
         thd.post_script(tmp_path / "fft.py")
+
+
+def test_a_row_on_another_figure_or_missing_fails():
+    from alkmirrorkit.sizing import runner
+
+    with pytest.raises(SizingError, match="no \\[\\[spec\\]\\] thd on transfer.gain"):
+        runner.spec_max("thd", "transfer.gain")
+    with pytest.raises(SizingError, match="no \\[\\[spec\\]\\] nokit_row"):
+        runner.spec_max("nokit_row", "fft.thd_dbc")

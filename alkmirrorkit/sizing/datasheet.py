@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from ..errors import AlkError
-from . import cell, runner, sweep
+from . import cell, runner, sweep, thd
 from .runner import SizingError
 
 SIGNOFF = "build/signoff/si_memory"
@@ -270,11 +270,8 @@ def settle_plot(rows, path):
     return path
 
 
-def fft_plot(samples, path):
+def fft_plot(samples, path, fft):
     import numpy as np
-
-    sys.path.insert(0, str(Path("benches").resolve()))
-    import fft
 
     power = fft.spectrum(samples)
     found = fft.figures(samples)
@@ -293,15 +290,6 @@ def fft_plot(samples, path):
     return path, found
 
 
-def named_by(path, command):
-    """The sweep's report names its own command line; here it was run by another command."""
-    path = Path(path)
-    text, count = re.subn(r"Command: `([^`]*)`\.", rf"Run by `{command}`, as `\1` runs it.", path.read_text(), count=1)
-    if count != 1:
-        raise SizingError(f"{path}: no 'Command:' line")
-    path.write_text(text)
-
-
 def plots(out, workers):
     out = Path(out)
     runs = [runner.Run(f"transfer_{name}", cell.deck("transfer"), runner.corner(name),
@@ -312,9 +300,7 @@ def plots(out, workers):
     runs.append(runner.Run("fft_tt", cell.deck("fft"), runner.corner("tt"), expect=()))
     results = {result.run.name: result for result in runner.run_all(runs, workers, f"{RUNS}")}
 
-    sys.path.insert(0, str(Path("benches").resolve()))
-    import fft
-
+    fft = thd.post_script()
     try:
         samples = fft.read_record(results["fft_tt"].folder / "fft_clean.txt")
     except fft.RecordError as error:
@@ -323,9 +309,9 @@ def plots(out, workers):
         "transfer": transfer_plot([results[f"transfer_{name}"] for name in TRANSFER_CORNERS], out / "transfer.png"),
         "settle": settle_plot(read_columns(results["settle_tt"].folder / "settle_wave.txt", 1), out / "settle.png"),
     }
-    made["fft"], found = fft_plot(samples, out / "fft.png")
-    sweep.run(workers, f"{RUNS}/sweep", out / "sweep.md", out / "sweep.png", ideal=False)
-    named_by(out / "sweep.md", "make datasheet")
+    made["fft"], found = fft_plot(samples, out / "fft.png", fft)
+    sweep.run(workers, f"{RUNS}/sweep", out / "sweep.md", out / "sweep.png", ideal=False,
+              command=f"make datasheet (alkmirrorkit.sizing.sweep.run on {workers} workers, with the cell's drive)")
     made["sweep"] = out / "sweep.png"
     return made, results, found
 

@@ -5,7 +5,6 @@ every sample's log, and writes build/mc/mc.md and build/mc/offset.png. The sigma
 deviation (n - 1), as signoff's statistic = "sigma" takes it, and the report sets the two side by side.
 """
 import argparse
-import csv
 import math
 import re
 import statistics
@@ -71,26 +70,18 @@ def summary(values):
 
 
 def signoff_sigma(values_csv, row=ROW):
-    """signoff's own sigma of the row, from the values.csv of the same run."""
-    path = Path(values_csv)
-    if not path.is_file():
-        raise SizingError(f"{path}: not found")
-    with path.open(newline="") as handle:
-        rows = [entry for entry in csv.DictReader(handle) if entry.get("row") == row]
-    if len(rows) != 1:
-        raise SizingError(f"{path}: expected one {row} line, found {len(rows)}")
-    try:
-        return float(rows[0]["value"]), rows[0]["where"]
-    except (TypeError, ValueError):
-        raise SizingError(f"{path}: {row} value {rows[0].get('value')!r} is not a number") from None
+    """signoff's own sigma of the row, from the values.csv of the same run, read as the datasheet reads it."""
+    from .datasheet import read_values
+
+    found = read_values(values_csv).get(row, {})
+    if len(found) != 1:
+        raise SizingError(f"{values_csv}: expected one {row} line, found {len(found)}")
+    value, _, _, where = next(iter(found.values()))
+    return value, where
 
 
 def limit(path=runner.LIMITS, row=ROW):
-    table = runner.read_table(path, "limits")
-    spec = next((spec for spec in table.get("spec", []) if spec.get("name") == row), None)
-    if spec is None or "max" not in spec:
-        raise SizingError(f"{path}: no [[spec]] {row} with a max")
-    return float(spec["max"])
+    return runner.spec_max(row, f"{BENCH}.{FIGURE}", path)
 
 
 def histogram(values, stats, path, corner):
@@ -169,8 +160,7 @@ def run(samples_=SAMPLES, corner=CORNER, workers=4, out=OUT, config=CONFIG, sign
     sigma, where = signoff_sigma(folder / "spec" / "values.csv")
     if not math.isclose(sigma, stats["sigma"], rel_tol=1e-6):
         raise SizingError(f"sigma from the logs {stats['sigma']:.6g} nA differs from signoff's {sigma:.6g} nA")
-    shown = " ".join(command[:1] + command[1:])
-    return report(values, stats, sigma, where, limit(), shown, commit, corner, out), stats
+    return report(values, stats, sigma, where, limit(), " ".join(command), commit, corner, out), stats
 
 
 def main(argv=None):

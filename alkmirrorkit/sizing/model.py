@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from ..errors import AlkError
-from . import cell, drawn, runner, stretch
+from . import drawn, runner, stretch
 from .runner import SizingError
 
 VA = "models/si_memory.va"
@@ -45,17 +45,13 @@ ROUNDS = 8
 
 def fitted_deck(bench, card_text, osdi):
     """A bench deck with the model in place of the cell's netlist, at tt's supply and temperature."""
-    text = cell.deck(bench)
-    schematic = cell.cell_netlist()
-    if not text.startswith(schematic):
-        raise SizingError(f"bench {bench}: the deck does not begin with the cell's netlist")
     corner = runner.corner(CORNER)
-    body = text[len(schematic):]
-    body, count = re.subn(r"(?m)^\.control\s*$", f".control\npre_osdi {Path(osdi).resolve()}", body, count=1)
+    head = f".param vdd={corner.vdd:g}\n.temp {corner.temp:g}"
+    text = drawn.deck(bench, card_text.rstrip() + "\n" + head)
+    text, count = re.subn(r"(?m)^\.control\s*$", f".control\npre_osdi {Path(osdi).resolve()}", text, count=1)
     if count != 1:
         raise SizingError(f"bench {bench}: no .control line")
-    head = f".param vdd={corner.vdd:g}\n.temp {corner.temp:g}\n"
-    return card_text.rstrip() + "\n" + head + body
+    return text
 
 
 def card(params, comments=()):

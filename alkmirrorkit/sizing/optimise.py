@@ -232,7 +232,6 @@ APPLIED = (
     ("bias_mirror", "w", "source_w"), ("bias_cascode", "w", "cascode_w"),
 )
 REFERENCE_BENCHES = ("transfer", "settle", "droop", "noise", "fft")
-REFERENCE_LINE = re.compile(r"^\.param\s+vref\s*=\s*[0-9.]+u\s*$", re.M)
 MIM_GRID = 0.01
 
 
@@ -254,10 +253,10 @@ def apply_text(text, point, path="description"):
 
 
 def apply_reference(text, vref_ua, path="bench"):
-    found = REFERENCE_LINE.findall(text)
+    found = cell.REFERENCE_LINE.findall(text)
     if len(found) != 1:
         raise SizingError(f"{path}: expected one '.param vref = <number>u' line, found {len(found)}")
-    return REFERENCE_LINE.sub(f".param vref = {vref_ua:g}u", text)
+    return cell.REFERENCE_LINE.sub(f".param vref = {vref_ua:g}u", text)
 
 
 def apply_drive(text, kick):

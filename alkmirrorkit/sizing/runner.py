@@ -109,6 +109,15 @@ def read_table(path, what):
         raise SizingError(f"{path}: not TOML ({error})") from None
 
 
+def spec_max(name, figure, path=LIMITS):
+    """The max of the specification's [[spec]] row of that name, refused unless it is judged on that figure."""
+    table = read_table(path, "limits")
+    spec = next((spec for spec in table.get("spec", []) if spec.get("name") == name), None)
+    if spec is None or "max" not in spec or spec.get("figure") != figure:
+        raise SizingError(f"{path}: no [[spec]] {name} on {figure} with a max")
+    return float(spec["max"])
+
+
 def corners(path=LIMITS):
     path = Path(path)
     table = read_table(path, "corner table")

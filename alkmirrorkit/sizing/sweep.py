@@ -204,7 +204,7 @@ def plot(outcomes, corner, path=PLOT):
     return path
 
 
-def run(workers=runner.WORKERS, base=RUNS, report_path=None, plot_path=None, ideal=True):
+def run(workers=runner.WORKERS, base=RUNS, report_path=None, plot_path=None, ideal=True, command=None):
     corner = runner.corner(CORNER)
     points = grid(held=ideal)
     report_path = report_path or (REPORT if ideal else DRIVE_REPORT)
@@ -212,7 +212,7 @@ def run(workers=runner.WORKERS, base=RUNS, report_path=None, plot_path=None, ide
     print(f"sweep: {len(points)} transfer runs at {corner.name} on {runner.worker_count(workers)} workers", flush=True)
     outcomes = sweep(points, corner, workers, base if ideal else f"{base}_drive", ideal)
 
-    command = f"alkmirrorkit sweep --workers {workers}" + ("" if ideal else " --drive booster")
+    command = command or f"alkmirrorkit sweep --workers {workers}" + ("" if ideal else " --drive booster")
     written = report(outcomes, corner, command, report_path, ideal)
     drawn = plot(outcomes, corner, plot_path)
     for line in table(outcomes):

@@ -30,11 +30,7 @@ def post_script(path=POST):
 
 
 def limit(path=runner.LIMITS, row=ROW):
-    table = runner.read_table(path, "limits")
-    spec = next((spec for spec in table.get("spec", []) if spec.get("name") == row), None)
-    if spec is None or "max" not in spec or spec.get("figure") != "fft.thd_dbc":
-        raise SizingError(f"{path}: no [[spec]] {row} on fft.thd_dbc with a max")
-    return float(spec["max"])
+    return runner.spec_max(row, "fft.thd_dbc", path)
 
 
 def figures(folder, post):
