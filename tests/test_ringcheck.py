@@ -144,3 +144,45 @@ def test_committed_cells(tmp_path, capsys):
     layouts = [str(tmp_path / "gds" / f"{path.stem}.gds") for path in paths]
     assert cli.main(["ringcheck", "--descriptions", str(ROOT / "cells")] + layouts) == 0
     assert capsys.readouterr().out.count(" ok: ") == len(paths)
+
+
+@pytest.mark.parametrize(
+    "inner, outer",
+    [
+        ([(0.0, 0.0, 8.0, 5.0), (0.0, 5.0, 4.0, 9.0)], [(-0.41, -0.41, 8.41, 5.41), (-0.41, -0.41, 4.41, 9.41)]),
+        ([(0.0, 0.0, 8.0, 4.0), (0.0, 0.0, 6.0, 5.0)], [(-0.41, -0.41, 8.41, 5.41)]),
+    ],
+    ids=["l_shaped", "notched_hole"],
+)
+def test_ring_not_rectangular(tmp_path, inner, outer):
+    cell = RingCell()
+    cell.outline_ring("ptap", inner, outer)
+    cell.device(2.0, 1.5, 5.0, 3.5)
+    line = verdict(cell, tmp_path).line()
+    assert line.endswith("FAIL: ptap ring is not rectangular, so its contact pitch is not checked"), line
+
+
+@pytest.mark.parametrize("tops", [0, 2])
+def test_one_top_cell_only(tmp_path, tops):
+    if tops:
+        cell = closed()
+        cell.second_top()
+        path = cell.write(tmp_path / "tops.gds")
+    else:
+        path = tmp_path / "tops.gds"
+        ringcheck.db.Layout().write(str(path))
+    with pytest.raises(RingCheckError, match=f"expected one top cell, found {tops}"):
+        ringcheck.check(path, "ptap")
+
+
+@pytest.mark.parametrize(
+    "name, side, limit, step",
+    [("licon1.drawing", "bottom", 0.68, 0.685), ("mcon.drawing", "left", 0.72, 0.725), ("licon1.drawing", "right", 0.68, 0.685)],
+)
+def test_first_contact_from_the_end_of_a_side(tmp_path, name, side, limit, step):
+    label = name.split(".")[0].rstrip("1")
+    result = verdict(closed(firsts={(name, side): limit}), tmp_path)
+    assert result.passed, result.line()
+    assert f"ptap {label} at most {limit} um apart" in result.line()
+    line = verdict(closed(firsts={(name, side): step}), tmp_path).line()
+    assert f"{label} on the ptap ring {step} um apart on the {side} side (at most {limit} um)" in line
