@@ -5,14 +5,19 @@ CELLS := $(sort $(wildcard cells/*.yaml))
 RINGLESS := $(sort $(shell grep -lE '^kind: (cap|netlist)' $(CELLS)))
 SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 
-.PHONY: all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd model model-check datasheet test pytest pending misses clean
+# a venv made by another interpreter than $(PYTHON) is rebuilt
+INTERPRETER := import sys; print(sys.base_prefix, *sys.version_info[:3])
+VENV_STALE := $(shell [ "$$($(VENV)/bin/python -c '$(INTERPRETER)' 2>/dev/null)" = "$$($(PYTHON) -c '$(INTERPRETER)' 2>/dev/null)" ] || echo stale)
+
+.PHONY: FORCE all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd model model-check datasheet test pytest pending misses clean
 
 all: views
 
 venv: $(VENV)/installed
 
-$(VENV)/installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
+# venv without --clear keeps the old interpreter's links and site-packages when the version changes
+$(VENV)/installed: pyproject.toml $(if $(VENV_STALE),FORCE)
+	$(PYTHON) -m venv --clear $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check '.[test]'
 	touch $@
 

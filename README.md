@@ -25,7 +25,7 @@ make
 make test
 ```
 
-`make` builds a virtual environment in `.venv` and writes every view of every cell in `cells/` to `build/`. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep and the model check, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
+`make` builds a virtual environment in `.venv` with `python3` and writes every view of every cell in `cells/` to `build/`. Another interpreter is chosen with `PYTHON` (for example `make PYTHON=python3.13`), and a `.venv` made by a different interpreter is then built again from scratch. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep and the model check, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
 
 | Target | Result |
 |---|---|
