@@ -131,7 +131,7 @@ Closure is judged on each layer alone, so an intact strap never hides a gap in t
 | Magic | also writes the LEF abstracts (`alkmirrorkit/lef.py`) |
 | xschem | netlists a test schematic that uses each generated symbol |
 | OpenVAF | compiles the Verilog-A model |
-| Python 3.11 | the library, in `.venv`, with klayout, PyYAML, numpy, matplotlib, SciPy and pytest |
+| Python 3.11 to 3.14 | the library, in `.venv`, with klayout, PyYAML, numpy, matplotlib, SciPy and pytest |
 
 The PDK is read from `$PDK_ROOT/sky130A`: `libs.tech/magic/sky130A.tech` for the rules and `libs.tech/klayout/tech/sky130A.lyp` for the layers. Implant, threshold-adjust and nitride-cut margins that the Magic rule deck does not check are read from the GDS output rules of the same technology file.
 
