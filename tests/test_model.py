@@ -130,3 +130,16 @@ def test_step_moves_offset_and_supply():
     new = model.step(params, FIGURES, dict(FIGURES, offset_na=-100.0, supply_ua=33.0))
     assert new["offset"] == pytest.approx(-100e-9)
     assert new["ratio"] == pytest.approx((params["ratio"] + 1) * 1.1 - 1)
+
+
+def test_stored_noise_is_the_cards(osdi, tmp_path):
+    """The card's noise source in a .noise analysis against its hand figure. The white current of density
+    4 tau (noise/uA)^2 drives the held node, which is tau farads across 1 siemens while the gate switch is
+    closed, so the held current's sigma is noise over the noise bandwidth 1/(4 tau), and the output gives gain
+    times it. A source of twice the power reads 41 % high, and a held node of twice the time constant 29 % low."""
+    params = model.read_card(ROOT / model.CARD)
+    assert params["noise"] == pytest.approx(RECORD["noise_na"] * 1e-9, rel=1e-5)
+    figures = model.simulate_noise(params, osdi, tmp_path)
+    total = params["gain"] * RECORD["noise_na"]
+    assert figures["noise_out_na"] == pytest.approx(total, rel=0.02)
+    assert figures["density_out_na"] == pytest.approx(total * math.sqrt(4 * params["tau"]), rel=0.02)

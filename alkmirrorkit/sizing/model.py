@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from ..errors import AlkError
-from . import drawn, runner, stretch
+from . import cell, drawn, runner, stretch
 from .runner import SizingError
 
 VA = "models/si_memory.va"
@@ -91,6 +91,51 @@ def simulate(params, osdi, base=RUNS, name="model"):
             for bench, expect in MATCHED.items()]
     results = runner.run_all(runs, 2, base)
     return {name: result.figure(name) for result in results for name in MATCHED[result.run.name.split("_")[-1]]}
+
+
+# the model's internal held node reads as ground to a .noise output, so the noise is read at the output pin
+# through a noiseless current sense of 1 V a uA
+NOISE_FIGURES = ("noise_out_na", "density_out_na")
+NOISE_START, NOISE_STOP = "1k", "100g"
+
+
+def noise_deck(card_text, osdi):
+    """The model held in its sample phase with the output switch closed, and the output current's noise."""
+    corner = runner.corner(CORNER)
+    lines = [
+        card_text.rstrip(),
+        f".param vdd={corner.vdd:g}",
+        f".temp {corner.temp:g}",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"iref ibias 0 {cell.reference():g}",
+        "iinput 0 iin DC 0 AC 1",
+        "vout iout 0 0.5",
+        "hsense sense 0 vout 1e6",
+        f"xdut {' '.join(PORTS)} si_memory",
+        "vphi1 phi1 0 {vdd}",
+        "vphi1a phi1a 0 {vdd}",
+        "vphi2 phi2 0 {vdd}",
+        ".control",
+        f"pre_osdi {Path(osdi).resolve()}",
+        "set num_threads=1",
+        "let noise_out_na = 0",
+        "let density_out_na = 0",
+        f"noise v(sense) iinput dec 20 {NOISE_START} {NOISE_STOP}",
+        "let noise_out_na[0] = onoise_total * 1e3",
+        "let density_out_na[0] = noise1.onoise_spectrum[0] * 1e3",
+        *(f'echo "{name} = $&{name}"' for name in NOISE_FIGURES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_noise(params, osdi, base=RUNS, name="model"):
+    """The model's output current noise at tt: its total over 1 kHz to 100 GHz and its density at 1 kHz."""
+    run = runner.Run(f"{name}_noise", noise_deck(card(params), osdi), None, expect=NOISE_FIGURES)
+    result, = runner.run_all([run], 1, base)
+    return {figure: result.figure(figure) for figure in NOISE_FIGURES}
 
 
 def miss(name, model, target):
