@@ -66,6 +66,18 @@ def test_garbled_values_fail(tmp_path, text, message):
         datasheet.read_values(tmp_path / "values.csv")
 
 
+@pytest.mark.parametrize("second", [
+    "gain,tt,0.9971,A/A,layout",
+    "gain,tt,0.9964,A/A,schematic",
+    'gain,"tt, temp=85",0.9958,A/A,schematic',
+])
+def test_second_line_of_a_row_and_corner_fails(tmp_path, second):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + second + "\n")
+    with pytest.raises(SizingError, match=r"values\.csv:6: row gain at tt again, after line 2"):
+        datasheet.read_values(path)
+
+
 def test_missing_values_fail(tmp_path):
     with pytest.raises(SizingError, match="make signoff"):
         datasheet.read_values(tmp_path / "values.csv")

@@ -94,5 +94,13 @@ def test_signoff_values_missing_or_garbled(tmp_path, text, message):
         mc.signoff_sigma(path)
 
 
+def test_signoff_sigma_of_two_lines_at_one_corner_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    text = (FIXTURE / "values.csv").read_text()
+    path.write_text(text + 'offset_sigma,"tt, sigma of 3 samples",48.2,nA,layout\n')
+    with pytest.raises(SizingError, match=r"values\.csv:5: row offset_sigma at tt again, after line 3"):
+        mc.signoff_sigma(path)
+
+
 def test_limit_is_the_specifications():
     assert mc.limit() == 150.0

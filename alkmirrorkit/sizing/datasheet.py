@@ -41,11 +41,13 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
 def read_values(path):
-    """signoff's values.csv as {row: {corner: (value, unit, netlist, where)}}; every line must parse."""
+    """signoff's values.csv as {row: {corner: (value, unit, netlist, where)}}; every line must parse, and a row
+    has one line a corner."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: not found; run `make signoff` first")
     values = {}
+    lines = {}
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if tuple(reader.fieldnames or ()) != COLUMNS:
@@ -58,6 +60,16 @@ def read_values(path):
             if not math.isfinite(value) or not entry["row"] or not entry["where"]:
                 raise SizingError(f"{path}:{number}: not a row, a corner and a finite value")
             corner = entry["where"].split(",")[0].strip()
+
+            # a second figure of a row at one corner (the other netlist, or another point of the corner) would
+            # stand in for the first unseen, so it is refused
+            first = lines.get((entry["row"], corner))
+            if first is not None:
+                earlier = values[entry["row"]][corner]
+                raise SizingError(f"{path}:{number}: row {entry['row']} at {corner} again, after line {first} "
+                                  f"({earlier[3]!r} on the {earlier[2]} netlist, here {entry['where']!r} on the "
+                                  f"{entry['netlist']} netlist)")
+            lines[(entry["row"], corner)] = number
             values.setdefault(entry["row"], {})[corner] = (value, entry["unit"], entry["netlist"], entry["where"])
     if not values:
         raise SizingError(f"{path}: no values")
