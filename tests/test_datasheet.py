@@ -94,6 +94,44 @@ def test_stale_sign_off_run_is_found(tmp_path, monkeypatch):
     assert datasheet.stale(tmp_path / "report.json")[1] == []
 
 
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("", "not JSON"),
+    ('{"verdict": "OPEN", "inputs": {', "not JSON"),
+    ('["OPEN"]', "not an object"),
+    ('{"verdict": "OPEN"}', "no inputs"),
+    ('{"verdict": "OPEN", "inputs": {}}', "no inputs"),
+    ('{"inputs": {"cell.spice": "%s"}}' % ("0" * 64), "no verdict"),
+    ('{"verdict": "", "inputs": {"cell.spice": "%s"}}' % ("0" * 64), "no verdict"),
+    ('{"verdict": "OPEN", "inputs": {"cell.spice": 0}}', "input cell.spice has no digest"),
+])
+def test_missing_or_garbled_report_fails(tmp_path, monkeypatch, text, message):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cell.spice").write_text("* now\n")
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SizingError, match=rf"report\.json: {message}"):
+        datasheet.stale(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("", "no table"),
+    ("\n".join(TABLE.splitlines()[:2]) + "\n", "no table"),
+    (TABLE.replace("| Greatest |", "|"), "no column Greatest"),
+    ("\n".join(TABLE.splitlines()[0:1] + TABLE.splitlines()[2:]) + "\n", "line 2 is not the header's rule"),
+    (TABLE.replace("| offset row |", "offset row |"), "line 4 is not a table row"),
+    (TABLE.replace("| met on the schematic |\n| offset", "|\n| offset"), "row .* has 7 cells, the header 8"),
+])
+def test_missing_or_garbled_table_fails(tmp_path, text, message):
+    path = tmp_path / "table.md"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SizingError, match=rf"table\.md: {message}"):
+        datasheet.read_table(path)
+
+
 def test_waveform_columns_garbled_fail(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" 0 1e-6\n 1e-9 x\n")

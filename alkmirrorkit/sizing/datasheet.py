@@ -76,15 +76,29 @@ def read_values(path):
     return values
 
 
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+RULE = re.compile(r"\|(\s*:?-+:?\s*\|)+")
+
+
 def read_table(path):
-    """signoff's table.md rows as dictionaries keyed by its header."""
+    """signoff's table.md rows as dictionaries keyed by its header; every line must be the table's."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: not found; run `make signoff` first")
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    numbered = [(number, line.strip()) for number, line in enumerate(path.read_text().splitlines(), 1)
+                if line.strip()]
+    for number, line in numbered:
+        if not line.startswith("|"):
+            raise SizingError(f"{path}: line {number} is not a table row: {line!r}")
+    lines = [line for _, line in numbered]
     if len(lines) < 3:
         raise SizingError(f"{path}: no table")
     header = [cell_.strip() for cell_ in lines[0].strip("|").split("|")]
+    missing = [name for name in TABLE_COLUMNS if name not in header]
+    if missing:
+        raise SizingError(f"{path}: no column {', '.join(missing)} in the header {lines[0]!r}")
+    if not RULE.fullmatch(lines[1]) or lines[1].count("|") != len(header) + 1:
+        raise SizingError(f"{path}: line {numbered[1][0]} is not the header's rule: {lines[1]!r}")
     rows = []
     for line in lines[2:]:
         cells = [cell_.strip() for cell_ in line.strip("|").split("|")]
@@ -99,12 +113,21 @@ def stale(report_path):
     report_path = Path(report_path)
     if not report_path.is_file():
         raise SizingError(f"{report_path}: not found; run `make signoff` first")
-    report = json.loads(report_path.read_text())
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{report_path}: not JSON ({error})") from None
+    if not isinstance(report, dict):
+        raise SizingError(f"{report_path}: not an object")
     inputs = report.get("inputs")
     if not isinstance(inputs, dict) or not inputs:
         raise SizingError(f"{report_path}: no inputs")
+    if not isinstance(report.get("verdict"), str) or not report["verdict"]:
+        raise SizingError(f"{report_path}: no verdict")
     changed = []
     for name, digest in inputs.items():
+        if not isinstance(digest, str) or not digest:
+            raise SizingError(f"{report_path}: input {name} has no digest")
         path = Path(name)
         if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
             changed.append(name)
