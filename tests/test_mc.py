@@ -1,6 +1,8 @@
+import subprocess
+
 import pytest
 
-from alkmirrorkit.sizing import mc
+from alkmirrorkit.sizing import datasheet, mc, runner
 from alkmirrorkit.sizing.runner import SizingError
 
 from conftest import ROOT
@@ -104,3 +106,88 @@ def test_signoff_sigma_of_two_lines_at_one_corner_fails(tmp_path):
 
 def test_limit_is_the_specifications():
     assert mc.limit() == 150.0
+
+
+def git(folder, *arguments):
+    done = subprocess.run(["git", "-c", "user.name=alkmirrorkit tests", "-c", "user.email=tests@localhost",
+                           *arguments], cwd=folder, capture_output=True, text=True, check=True)
+    return done.stdout.strip()
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A repository with a description, a bench and a document, and make mc's report of its one commit."""
+    for name, text in (("cells/si_memory.yaml", "cell: si_memory\n"), ("benches/transfer.sp", "transfer\n"),
+                       ("doc/notes.md", "# Notes\n"), (".gitignore", "build/\n")):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    git(tmp_path, "init", "-q")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "first")
+    monkeypatch.chdir(tmp_path)
+    commit = runner.commit_name()
+    values = [-21.4671, -32.2001, -44.6978]
+    stats = mc.summary(values)
+    mc.report(values, stats, stats["sigma"], "tt, sigma of 3 samples", 150.0, "signoff sim", commit, "tt",
+              tmp_path / "build" / "mc")
+    return tmp_path, commit
+
+
+def test_fresh_mc_run_is_taken(project, tmp_path):
+    folder, commit = project
+    (folder / "doc" / "notes.md").write_text("# Notes\n\nMore.\n")
+    git(folder, "commit", "-q", "-am", "notes")
+    assert mc.fresh(folder / "build" / "mc") == commit
+    out = tmp_path / "datasheet"
+    out.mkdir()
+    lines = datasheet.mc_lines(commit, out, folder / "build" / "mc")
+    assert f"From `make mc` on commit {commit} (its report, `mc.md`, copied beside this file):" in lines
+    assert (out / "offset.png").read_bytes() == (folder / "build" / "mc" / "offset.png").read_bytes()
+    assert (out / "mc.md").is_file()
+
+
+@pytest.mark.parametrize("change", ["edited", "committed", "new"])
+def test_stale_mc_run_is_refused(project, change):
+    folder, commit = project
+    if change == "new":
+        (folder / "benches" / "extra.sp").write_text("extra\n")
+        named = "benches/extra.sp"
+    else:
+        (folder / "cells" / "si_memory.yaml").write_text("cell: si_memory\nkind: netlist\n")
+        named = "cells/si_memory.yaml"
+        if change == "committed":
+            git(folder, "commit", "-q", "-am", "cell")
+    with pytest.raises(SizingError, match=rf"of commit {commit}, and {named} differ since"):
+        mc.fresh(folder / "build" / "mc")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Command: `signoff sim` on commit", "Command: `signoff sim` at", "found 0"),
+    (" on commit {commit}.", " on commit {commit} with uncommitted changes.", "uncommitted changes"),
+    ("The histogram `offset.png` has sha256", "The histogram has", "found 0"),
+])
+def test_mc_report_without_its_commit_or_plot_line_is_refused(project, old, new, message):
+    folder, commit = project
+    report = folder / "build" / "mc" / "mc.md"
+    text = report.read_text()
+    old, new = old.format(commit=commit), new.format(commit=commit)
+    assert old in text
+    report.write_text(text.replace(old, new))
+    with pytest.raises(SizingError, match=rf"mc\.md: .*{message}"):
+        mc.fresh(folder / "build" / "mc")
+
+
+def test_mc_plot_of_another_run_is_refused(project):
+    folder, _ = project
+    plot = folder / "build" / "mc" / "offset.png"
+    plot.write_bytes(plot.read_bytes() + b"\0")
+    with pytest.raises(SizingError, match="offset.png is not the histogram"):
+        mc.fresh(folder / "build" / "mc")
+    plot.unlink()
+    with pytest.raises(SizingError, match="offset.png: not found"):
+        mc.fresh(folder / "build" / "mc")
+
+
+def test_mc_not_run_is_said(tmp_path):
+    assert mc.fresh(tmp_path / "mc") is None
+    assert "`make mc` has not been run" in " ".join(datasheet.mc_lines(None, tmp_path, tmp_path / "mc"))

@@ -2,8 +2,9 @@
 
 The specification table and each corner's figure are signoff's own (build/signoff/si_memory/spec/table.md and
 values.csv, written by `signoff run signoff/si_memory.toml`); the datasheet refuses a sign-off run whose inputs
-differ from the files now built. The plots come from runs made here: the transfer bench at three corners, the
-settle bench's output waveform at tt, the FFT bench at tt and the switch-to-dummy sweep with the cell's own drive.
+differ from the files now built, and a make mc run whose sources have changed since its commit. The plots come
+from runs made here: the transfer bench at three corners, the settle bench's output waveform at tt, the FFT bench
+at tt and the switch-to-dummy sweep with the cell's own drive.
 """
 import argparse
 import csv
@@ -16,7 +17,7 @@ import sys
 from pathlib import Path
 
 from ..errors import AlkError
-from . import cell, runner, sweep, thd
+from . import cell, mc, runner, sweep, thd
 from .runner import SizingError
 
 SIGNOFF = "build/signoff/si_memory"
@@ -351,7 +352,18 @@ def plots(out, workers):
     return made, results, found
 
 
-def write(out=OUT, signoff=SIGNOFF, workers=4, commit=None, command="make datasheet"):
+def mc_lines(commit, out, folder=mc.OUT):
+    """The offset section, with make mc's report and histogram copied beside the datasheet."""
+    title = ["## Offset over mismatch", ""]
+    if commit is None:
+        return title + [f"`make mc` has not been run; {Path(folder) / mc.REPORT} is absent.", ""]
+    for name in (mc.REPORT, mc.PLOT):
+        shutil.copy(Path(folder) / name, Path(out) / name)
+    return title + [f"From `make mc` on commit {commit} (its report, `{mc.REPORT}`, copied beside this file):", "",
+                    f"![offset]({mc.PLOT})", ""]
+
+
+def write(out=OUT, signoff=SIGNOFF, workers=4, commit=None, command="make datasheet", mc_folder=mc.OUT):
     out = Path(out)
     report, changed = stale(Path(signoff) / "report.json")
     if changed:
@@ -359,6 +371,7 @@ def write(out=OUT, signoff=SIGNOFF, workers=4, commit=None, command="make datash
                           f"differ); run `make signoff` again")
     values = read_values(Path(signoff) / "spec" / "values.csv")
     table = read_table(Path(signoff) / "spec" / "table.md")
+    mc_commit = mc.fresh(mc_folder)
     ports = list(cell.sized().ports)
     if sorted(ports) != sorted(PORTS):
         raise SizingError(f"the datasheet describes ports {sorted(PORTS)}, the cell has {ports}")
@@ -418,15 +431,7 @@ def write(out=OUT, signoff=SIGNOFF, workers=4, commit=None, command="make datash
         "compiles it with OpenVAF.",
         "",
     ]
-    mc = Path("build/mc/mc.md")
-    if mc.is_file():
-        shutil.copy(mc, out / "mc.md")
-        if Path("build/mc/offset.png").is_file():
-            shutil.copy("build/mc/offset.png", out / "offset.png")
-        lines += ["## Offset over mismatch", "", "From `make mc` (its report, `mc.md`, copied beside this file):",
-                  "", "![offset](offset.png)", ""]
-    else:
-        lines += ["## Offset over mismatch", "", "`make mc` has not been run; build/mc/mc.md is absent.", ""]
+    lines += mc_lines(mc_commit, out, mc_folder)
     path = out / "si_memory.md"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -5,6 +5,7 @@ every sample's log, and writes build/mc/mc.md and build/mc/offset.png. The sigma
 deviation (n - 1), as signoff's statistic = "sigma" takes it, and the report sets the two side by side.
 """
 import argparse
+import hashlib
 import math
 import re
 import statistics
@@ -25,6 +26,14 @@ CORNER = "tt"
 OUT = "build/mc"
 FOUND = re.compile(rf"^{FIGURE}\s*=\s*(\S+)\s*$", re.M)
 SAMPLE = re.compile(r"_sample_(\d+)$")
+REPORT = "mc.md"
+PLOT = "offset.png"
+COMMIT_LINE = re.compile(r"(?m)^Command: `[^`\n]*` on commit ([0-9a-f]{7,40})( with uncommitted changes)?\.(?=\s|$)")
+PLOT_LINE = re.compile(rf"(?m)^The histogram `{re.escape(PLOT)}` has sha256 ([0-9a-f]{{64}})\.$")
+
+# what a run reads: the cell's netlist comes from the descriptions through the library, the deck from the
+# benches, the rows from the sign-off configuration
+INPUTS = ("alkmirrorkit", "benches", "cells", CONFIG, runner.LIMITS)
 
 
 def figure(log):
@@ -112,7 +121,8 @@ def histogram(values, stats, path, corner):
 
 def report(values, stats, sigma, where, bound, command, commit, corner, out):
     out = Path(out)
-    plot = histogram(values, stats, out / "offset.png", corner)
+    plot = histogram(values, stats, out / PLOT, corner)
+    digest = hashlib.sha256(plot.read_bytes()).hexdigest()
     lines = [
         "# Offset of the memory cell with mismatch",
         "",
@@ -133,10 +143,53 @@ def report(values, stats, sigma, where, bound, command, commit, corner, out):
         "",
         f"![offset histogram]({plot.name})",
         "",
+        f"The histogram `{plot.name}` has sha256 {digest}.",
+        "",
     ]
-    path = out / "mc.md"
+    path = out / REPORT
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def changed_since(commit, paths=INPUTS):
+    """Files of paths that differ from the commit in the work tree, or are new and not yet committed."""
+    found = []
+    for command in (["git", "diff", "--name-only", commit, "--", *paths],
+                    ["git", "ls-files", "--others", "--exclude-standard", "--", *paths]):
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SizingError(f"{' '.join(command[:3])}: {done.stderr.strip() or f'exit {done.returncode}'}")
+        found += [name for name in done.stdout.splitlines() if name]
+    return sorted(set(found))
+
+
+def fresh(folder=OUT, paths=INPUTS):
+    """The commit of the make mc run in folder, refused unless its report names one commit, its histogram is
+    the one it names, and nothing that the run reads has changed since; None where make mc has not run."""
+    folder = Path(folder)
+    report_path, plot_path = folder / REPORT, folder / PLOT
+    if not report_path.is_file():
+        return None
+    text = report_path.read_text(errors="replace")
+    commits = COMMIT_LINE.findall(text)
+    if len(commits) != 1:
+        raise SizingError(f"{report_path}: expected one 'Command: `...` on commit ...' line, found {len(commits)}")
+    commit, uncommitted = commits[0]
+    if uncommitted:
+        raise SizingError(f"{report_path}: run on {commit} with uncommitted changes, so what it ran is not known; "
+                          "run `make mc` again on a clean tree")
+    digests = PLOT_LINE.findall(text)
+    if len(digests) != 1:
+        raise SizingError(f"{report_path}: expected one line naming {PLOT}'s sha256, found {len(digests)}")
+    if not plot_path.is_file():
+        raise SizingError(f"{plot_path}: not found beside {report_path}")
+    if hashlib.sha256(plot_path.read_bytes()).hexdigest() != digests[0]:
+        raise SizingError(f"{plot_path} is not the histogram that {report_path} names; run `make mc` again")
+    changed = changed_since(commit, paths)
+    if changed:
+        raise SizingError(f"the make mc run in {folder} is of commit {commit}, and {', '.join(changed[:4])}"
+                          f"{' and more' * (len(changed) > 4)} differ since; run `make mc` again")
+    return commit
 
 
 def run(samples_=SAMPLES, corner=CORNER, workers=4, out=OUT, config=CONFIG, signoff="signoff"):
