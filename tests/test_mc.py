@@ -109,8 +109,8 @@ def test_limit_is_the_specifications():
 
 
 def git(folder, *arguments):
-    done = subprocess.run(["git", "-c", "user.name=alkmirrorkit tests", "-c", "user.email=tests@localhost",
-                           *arguments], cwd=folder, capture_output=True, text=True, check=True)
+    settings = ["-c", "user.name=alkmirrorkit tests", "-c", "user.email=tests@localhost", "-c", "commit.gpgsign=false"]
+    done = subprocess.run(["git", *settings, *arguments], cwd=folder, capture_output=True, text=True, check=True)
     return done.stdout.strip()
 
 
