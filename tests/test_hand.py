@@ -41,8 +41,8 @@ def test_drain_conductance_against_a_held_gate_step(compared):
     assert within(ratio, 1.5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: with the sizes of the local search's trial 34 the "
-                   "hand offset sigma is 0.556 of the simulated one at tt")
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: the hand offset sigma is 0.657 of the simulated "
+                   "one at tt")
 def test_offset_sigma_against_monte_carlo(compared):
     assert within(compared["offset sigma, 30 mismatch samples, nA"][2], 1.5)
 
@@ -60,6 +60,8 @@ def point(**values):
     base = {
         "memory_gm": 4e-4,
         "memory_cgg": 90e-15,
+        "memory_cgso": 10e-15,
+        "memory_cgdo": 10e-15,
         "hold_c": 150e-15,
         "gate_switch_gds": 2.5e-4,
         "input_switch_gds": 6e-4,
@@ -75,9 +77,42 @@ def test_missing_figure_is_an_error():
 
 def test_noise_by_hand():
     current, range_db = hand.noise(point())
-    voltage = math.sqrt(1.380649e-23 * 300.15 / 240e-15)
+    voltage = math.sqrt(1.380649e-23 * 300.15 / 260e-15)
     assert current == pytest.approx(4e-4 * voltage)
     assert range_db == pytest.approx(20 * math.log10(8e-6 / math.sqrt(2) / current))
+
+
+def test_held_gate_counts_the_memory_overlaps():
+    assert hand.held_capacitance(point()) == pytest.approx(260e-15)
+
+
+def test_channel_charge_is_the_intrinsic_gate_capacitance_times_the_overdrive():
+    values = {"gate_switch_cgg": 2.4e-15, "gate_switch_cgso": 0.25e-15, "gate_switch_cgdo": 0.25e-15,
+              "gate_switch_vgs": 1.07, "gate_switch_vth": 0.64}
+    assert hand.channel_charge(point(**values), "gate_switch") == pytest.approx(2.4e-15 * 0.43)
+
+
+def test_kit_cgg_leaves_out_the_overlaps(tmp_path):
+    # the hand formulas add the overlaps to cgg, so the simulator's own total gate capacitance must be their sum
+    deck = """xm d g s 0 sky130_fd_pr__nfet_01v8_lvt w=1.03 l=0.35 ad=0.1442 as=0.1442 pd=0.28 ps=0.28 m=1
+vg g 0 dc 1.584 ac 1
+vd d 0 0.511
+vs s 0 0.511
+.control
+op
+let cgg = @m.xm.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let overlaps = @m.xm.msky130_fd_pr__nfet_01v8_lvt[cgso] + @m.xm.msky130_fd_pr__nfet_01v8_lvt[cgdo]
+print cgg overlaps
+ac lin 1 1e6 1e6
+let total = imag(-i(vg)) / (2 * pi * 1e6)
+print total
+.endc
+.end
+"""
+    run = runner.Run("gate", deck, runner.corner("tt"), expect=("cgg", "overlaps", "total"))
+    result = runner.run_all([run], workers=1, base=tmp_path)[0]
+    assert result.figure("overlaps") > 0.15 * result.figure("cgg")
+    assert result.figure("total") == pytest.approx(result.figure("cgg") + result.figure("overlaps"), rel=0.01)
 
 
 def test_switch_that_does_not_conduct():

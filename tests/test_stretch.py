@@ -105,8 +105,9 @@ def test_every_bench_must_have_run():
 # noise against kT/C
 
 def test_kt_over_c_by_hand():
-    point = hand.Point(runner.corner("tt"), 20e-6, 1.584, {"memory_gm": 4e-4, "memory_cgg": 90e-15, "hold_c": 150e-15})
-    assert stretch.noise_by_hand(point) == pytest.approx(4e-4 * math.sqrt(1.380649e-23 * 300.15 / 240e-15) * 1e9)
+    point = hand.Point(runner.corner("tt"), 20e-6, 1.584, {"memory_gm": 4e-4, "memory_cgg": 90e-15, "memory_cgso": 10e-15,
+                                                           "memory_cgdo": 10e-15, "hold_c": 150e-15})
+    assert stretch.noise_by_hand(point) == pytest.approx(4e-4 * math.sqrt(1.380649e-23 * 300.15 / 260e-15) * 1e9)
 
 
 @pytest.mark.parametrize("simulated, met", [(1.8, True), (1.8001, False), (1.2, True), (1.1999, False)])
@@ -197,7 +198,8 @@ def test_noise_bench_transconductance_against_the_device(at_tt):
 
 
 def test_comparison_refuses_a_run_without_the_figure():
-    point = hand.Point(runner.corner("tt"), 20e-6, 1.584, {"memory_gm": 4e-4, "memory_cgg": 90e-15, "hold_c": 150e-15})
+    point = hand.Point(runner.corner("tt"), 20e-6, 1.584, {"memory_gm": 4e-4, "memory_cgg": 90e-15, "memory_cgso": 10e-15,
+                                                           "memory_cgdo": 10e-15, "hold_c": 150e-15})
     with pytest.raises(SizingError, match="printed no figure noise_high_na"):
         stretch.comparisons(result("tt", noise_zero_na=75.0), {"noise_zero_na": point, "noise_high_na": point})
 

@@ -137,11 +137,12 @@ def operating_points(corners, vh_of, currents=(12e-6, 28e-6), changes=None, bias
 
 
 def held_capacitance(point):
-    return point["hold_c"] + point["memory_cgg"]
+    # ngspice's cgg is the intrinsic gate capacitance and leaves out the overlaps, which it reports apart
+    return point["hold_c"] + point["memory_cgg"] + point["memory_cgso"] + point["memory_cgdo"]
 
 
 def channel_charge(point, device, overdrive=None):
-    gate = point[f"{device}_cgg"] - point[f"{device}_cgso"] - point[f"{device}_cgdo"]
+    gate = point[f"{device}_cgg"]
     if overdrive is None:
         overdrive = point[f"{device}_vgs"] - point[f"{device}_vth"]
     return gate * max(overdrive, 0.0)
@@ -259,7 +260,7 @@ def gain_terms(point):
 
 def offset_sigma(point, coefficient, w_switch, w_dummy, length):
     """gm sigma(Q)/CG: half the switch's channel charge spread and all of the dummy's, from threshold mismatch."""
-    channel = point["gate_switch_cgg"] - point["gate_switch_cgso"] - point["gate_switch_cgdo"]
+    channel = point["gate_switch_cgg"]
     per_area = channel / (w_switch * length)
     sigma_switch = per_area * coefficient * math.sqrt(w_switch * length) / 2
     sigma_dummy = per_area * coefficient * math.sqrt(w_dummy * length)
