@@ -115,6 +115,10 @@ print total
     assert result.figure("total") == pytest.approx(result.figure("cgg") + result.figure("overlaps"), rel=0.01)
 
 
+def test_node_swing_counts_the_output_switch_and_the_next_input_switch():
+    assert hand.node_swing(point()) == pytest.approx(8e-6 * (2 / 4e-4 + 2 / 6e-4))
+
+
 def test_switch_that_does_not_conduct():
     assert hand.switch_resistance(point(gate_switch_gds=0.0), "gate_switch") == math.inf
 

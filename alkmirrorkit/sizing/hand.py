@@ -204,8 +204,11 @@ def cascode_conductance(point, lower, upper):
 
 
 def node_swing(point):
-    """Movement of the cell node between the phases at full scale: 2i/gm plus i through the output switch."""
-    return FULL_SCALE * (2.0 / point["memory_gm"] + switch_resistance(point, "input_switch"))
+    """Movement of the cell node between the phases at full scale: 2i/gm plus i through two switches in series.
+
+    The current leaves through the cell's output switch and enters the next cell through its input switch, both
+    of the input switch's size, which is the one of the two that conducts at the operating point."""
+    return FULL_SCALE * (2.0 / point["memory_gm"] + 2.0 * switch_resistance(point, "input_switch"))
 
 
 def kicks(point):
@@ -403,8 +406,9 @@ def report(points, half, block, checks_at_tt, commit, command):
         "diode-connected memory plus the gate switch resistance times the cell node's capacitance; the plan's "
         "CG(1/gm + Ron) counts the switch in series with the held gate, which the step response does not show "
         "(see the comparisons). A kick is the share of the node's full-scale movement between the phases, "
-        "2i/gm plus i through the input switch, that reaches a bias gate through the drain overlap of the "
-        "device below it; the cascode gate-source capacitances are taken as bootstrapped.",
+        "2i/gm plus i through the output switch and the next cell's input switch, that reaches a bias gate "
+        "through the drain overlap of the device below it; the cascode gate-source capacitances are taken as "
+        "bootstrapped.",
         "",
         "## Charge injection, gain error, offset, noise and supply",
         "",
