@@ -18,7 +18,7 @@ def block():
 @pytest.fixture(scope="module")
 def compared(block, tmp_path_factory):
     base = tmp_path_factory.mktemp("hand")
-    return {name: (value, simulated, ratio) for name, value, simulated, ratio in hand.comparisons(runner.corner("tt"), block, base=str(base))}
+    return {name: (value, simulated, ratio) for name, value, simulated, ratio in hand.comparisons(runner.corner("tt"), block, workers=2, base=str(base))}
 
 
 def within(ratio, factor):
@@ -45,6 +45,12 @@ def test_drain_conductance_against_a_held_gate_step(compared):
                    "one at tt")
 def test_offset_sigma_against_monte_carlo(compared):
     assert within(compared["offset sigma, 30 mismatch samples, nA"][2], 1.5)
+
+
+def test_dummy_term_against_its_gate_edge_alone(compared):
+    value, simulated, ratio = compared["held current step from the dummy's gate edge alone, nA"]
+    assert value > 0 and simulated > 0
+    assert within(ratio, 1.5)
 
 
 def test_kit_mismatch_coefficient(monkeypatch, tmp_path):
@@ -149,6 +155,30 @@ def test_compare_refuses_nonsense():
         checks.compare(1.0, 0.0)
     with pytest.raises(SizingError):
         checks.compare(float("nan"), 1.0)
+
+
+def result(error=None, **figures):
+    return runner.Result(runner.Run("probe", "", runner.corner("tt")), None, "run.log", figures, error)
+
+
+def test_dummy_deck_closes_the_dummy_alone_after_the_switch():
+    text = checks.dummy_deck(1.584, 0.511)
+    assert "vgsw gsw 0 PULSE({vh} 0 5n 0.2n 0.2n 1 2)" in text
+    assert "vgdum gdum 0 PULSE(0 {vh} 10n 0.2n 0.2n 1 2)" in text
+    assert "vgdum gdum 0 0\n" in checks.dummy_deck(1.584, 0.511, dummy_on=False)
+
+
+def test_dummy_term_takes_out_the_drift():
+    assert checks.dummy_term(result(current_step=1.8e-6), result(current_step=-1e-8)) == pytest.approx(1.81e-6)
+
+
+@pytest.mark.parametrize("on, off", [
+    (result(), result(current_step=0.0)),
+    (result(current_step=1.8e-6), result(error="ngspice: singular matrix")),
+])
+def test_dummy_term_refuses_a_missing_figure_or_a_failed_run(on, off):
+    with pytest.raises(SizingError):
+        checks.dummy_term(on, off)
 
 
 def test_offset_deck_holds_zero_input_for_150_ns():

@@ -43,6 +43,29 @@ def injection_deck(vh, current=0.0, changes=None, dummy_on=True):
     return "\n".join(lines) + "\n"
 
 
+def dummy_deck(vh, node, dummy_on=True, changes=None):
+    """The cell node held at `node` through the input switch, the gate switch opening at 5 ns and the dummy, unless
+    held off, closing alone at 10 ns; the held current's step across the dummy's edge."""
+    dummy = "PULSE(0 {vh} 10n 0.2n 0.2n 1 2)" if dummy_on else "0"
+    lines = _cell(changes, vh, f"vin iin 0 {node:.6g}", {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": dummy})
+    lines += [
+        ".control",
+        "tran 0.01n 14n 0 0.02n",
+        "meas tran before find i(vin) at=9.9n",
+        "meas tran after find i(vin) at=14n",
+        "let current_step = before - after",
+        "print current_step",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dummy_term(on, off):
+    """The held current's step that the dummy's edge alone gives, less the drift of the run without it."""
+    return on.figure("current_step") - off.figure("current_step")
+
+
 def step_deck(vh, current=0.0, step=0.5e-6, changes=None):
     """A small input step in the sample phase; the held gate's time constant from its 63% point."""
     source = f"iinput 0 iin PWL(0 {current:.6g} 5n {current:.6g} 5.02n {current + step:.6g})"

@@ -526,8 +526,10 @@ def comparisons(corner, block, workers=4, base=None):
         runner.Run("injection", checks.injection_deck(vh, dummy_on=False), corner, expect=("gate_step",)),
         runner.Run("step", checks.step_deck(vh), corner, expect=("tau",)),
         runner.Run("drain", checks.drain_step_deck(vh, point["v_nd"]), corner, expect=("conductance",)),
+        runner.Run("dummy_on", checks.dummy_deck(vh, point["v_nd"]), corner, expect=("current_step",)),
+        runner.Run("dummy_off", checks.dummy_deck(vh, point["v_nd"], dummy_on=False), corner, expect=("current_step",)),
     ]
-    injected, step, drain = runner.run_all(runs, workers=workers, base=base)
+    injected, step, drain, dummy_on, dummy_off = runner.run_all(runs, workers=workers, base=base)
     sigma, _ = checks.simulated_offset_sigma(corner, vh, workers=workers, base=f"{base}/mismatch")
     switch = block.part("gate_switch").description
     hand_sigma = offset_sigma(point, mismatch_coefficient(), switch.w, switch.dummy_w, switch.l)
@@ -540,6 +542,11 @@ def comparisons(corner, block, workers=4, base=None):
         ("time constant, ns", time_constant(point) * 1e9, step.figure("tau") * 1e9),
         ("drain conductance with the gate held, uS", drain_conductance(point) * 1e6, drain.figure("conductance") * 1e6),
         ("offset sigma, 30 mismatch samples, nA", hand_sigma * 1e9, sigma),
+        (
+            "held current step from the dummy's gate edge alone, nA",
+            (injection(point)["current_error"] - injection(point, dummy_on=False)["current_error"]) * 1e9,
+            checks.dummy_term(dummy_on, dummy_off) * 1e9,
+        ),
     ]
     return [(name, hand, simulated, checks.compare(hand, simulated)) for name, hand, simulated in pairs]
 
