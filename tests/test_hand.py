@@ -53,6 +53,30 @@ def test_dummy_term_against_its_gate_edge_alone(compared):
     assert within(ratio, 1.5)
 
 
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: the hand kick on ncg is 1.55 times the simulated one "
+                   "at tt")
+def test_kick_on_the_memory_cascode_gate_against_a_node_fall(compared):
+    value, simulated, ratio = compared["kick on ncg from the full-scale node fall, mV"]
+    assert value < 0 and simulated < 0
+    assert within(ratio, 1.5)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: the hand kick on pcg is 3.42 times the simulated one "
+                   "at tt")
+def test_kick_on_the_bias_cascode_gate_against_a_node_fall(compared):
+    value, simulated, ratio = compared["kick on pcg from the full-scale node fall, mV"]
+    assert value < 0 and simulated < 0
+    assert within(ratio, 1.5)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: the hand kick on the bias mirror gate is 0.316 of the "
+                   "simulated one at tt")
+def test_kick_on_the_bias_mirror_gate_against_a_node_fall(compared):
+    value, simulated, ratio = compared["kick on the bias mirror gate from the full-scale node fall, uV"]
+    assert value < 0 and simulated < 0
+    assert within(ratio, 1.5)
+
+
 def test_kit_mismatch_coefficient(monkeypatch, tmp_path):
     assert hand.mismatch_coefficient() == pytest.approx(5.456e-3)
     with pytest.raises(SizingError, match="no threshold mismatch coefficient for nokit_fet"):
@@ -179,6 +203,25 @@ def test_dummy_term_takes_out_the_drift():
 def test_dummy_term_refuses_a_missing_figure_or_a_failed_run(on, off):
     with pytest.raises(SizingError):
         checks.dummy_term(on, off)
+
+
+def test_kick_deck_steps_the_node_after_the_gate_edges_have_settled():
+    text = checks.kick_deck(1.584, 0.511, -0.05)
+    assert "vin iin 0 PWL(0 0.511 40n 0.511 40.02n 0.461)" in text
+    assert "meas tran pcg_low min v(xdut.pcg) from=40n to=42n" in text
+    assert all(f"meas tran {name} " in text for name in checks.kick_figures())
+
+
+@pytest.mark.parametrize("high, low, expected", [(0.805, 0.79, -0.01), (0.81, 0.795, 0.01)])
+def test_kick_is_the_larger_excursion_with_its_sign(high, low, expected):
+    assert checks.kick(result(ncg_before=0.8, ncg_high=high, ncg_low=low), "ncg") == pytest.approx(expected)
+
+
+def test_kick_refuses_a_missing_figure_or_a_failed_run():
+    with pytest.raises(SizingError, match="printed no figure ncg_low"):
+        checks.kick(result(ncg_before=0.8, ncg_high=0.81), "ncg")
+    with pytest.raises(SizingError, match="failed"):
+        checks.kick(result(error="ngspice: timestep too small"), "ncg")
 
 
 def test_offset_deck_holds_zero_input_for_150_ns():

@@ -66,6 +66,46 @@ def dummy_term(on, off):
     return on.figure("current_step") - off.figure("current_step")
 
 
+# the bias gates that a node step kicks, as the deck names them
+KICKED = {"ncg": "v(xdut.ncg)", "pcg": "v(xdut.pcg)", "ibias": "v(ibias)"}
+
+
+def kick_deck(vh, node, step, changes=None):
+    """The memory gate held and the cell node, forced through the input switch, stepped by `step` in 20 ps at 40 ns.
+
+    The step comes 35 ns after the gate switch opens, so that the bias gates have recovered from its edges. Each
+    gate's value before the step and its extremes in the 2 ns after it are read: later, the ncg kick drives pcg the
+    other way through pcg_source, and that swing is not the kick."""
+    source = f"vin iin 0 PWL(0 {node:.6g} 40n {node:.6g} 40.02n {node + step:.6g})"
+    lines = _cell(changes, vh, source, {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)"})
+    lines += [
+        ".control",
+        "tran 0.005n 42n 0 0.01n",
+        "meas tran node_before find v(xdut.nd) at=39.9n",
+        "meas tran node_after find v(xdut.nd) at=42n",
+    ]
+    for gate, vector in KICKED.items():
+        lines += [
+            f"meas tran {gate}_before find {vector} at=39.9n",
+            f"meas tran {gate}_high max {vector} from=40n to=42n",
+            f"meas tran {gate}_low min {vector} from=40n to=42n",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_figures():
+    return ("node_before", "node_after") + tuple(f"{gate}_{end}" for gate in KICKED for end in ("before", "high", "low"))
+
+
+def kick(result, gate):
+    """The gate's larger excursion from its value before the step, with its sign."""
+    before = result.figure(f"{gate}_before")
+    high = result.figure(f"{gate}_high") - before
+    low = result.figure(f"{gate}_low") - before
+    return low if abs(low) > abs(high) else high
+
+
 def step_deck(vh, current=0.0, step=0.5e-6, changes=None):
     """A small input step in the sample phase; the held gate's time constant from its 63% point."""
     source = f"iinput 0 iin PWL(0 {current:.6g} 5n {current:.6g} 5.02n {current + step:.6g})"

@@ -528,8 +528,9 @@ def comparisons(corner, block, workers=4, base=None):
         runner.Run("drain", checks.drain_step_deck(vh, point["v_nd"]), corner, expect=("conductance",)),
         runner.Run("dummy_on", checks.dummy_deck(vh, point["v_nd"]), corner, expect=("current_step",)),
         runner.Run("dummy_off", checks.dummy_deck(vh, point["v_nd"], dummy_on=False), corner, expect=("current_step",)),
+        runner.Run("kick", checks.kick_deck(vh, point["v_nd"], -node_swing(point)), corner, expect=checks.kick_figures()),
     ]
-    injected, step, drain, dummy_on, dummy_off = runner.run_all(runs, workers=workers, base=base)
+    injected, step, drain, dummy_on, dummy_off, kicked = runner.run_all(runs, workers=workers, base=base)
     sigma, _ = checks.simulated_offset_sigma(corner, vh, workers=workers, base=f"{base}/mismatch")
     switch = block.part("gate_switch").description
     hand_sigma = offset_sigma(point, mismatch_coefficient(), switch.w, switch.dummy_w, switch.l)
@@ -546,6 +547,18 @@ def comparisons(corner, block, workers=4, base=None):
             "held current step from the dummy's gate edge alone, nA",
             (injection(point)["current_error"] - injection(point, dummy_on=False)["current_error"]) * 1e9,
             checks.dummy_term(dummy_on, dummy_off) * 1e9,
+        ),
+    ]
+
+    # the node falls by the full-scale movement, as it does at +8 uA, and each kick follows it down
+    kicked_by_hand = kicks(point)
+    pairs += [
+        ("kick on ncg from the full-scale node fall, mV", -kicked_by_hand["ncg"] * 1e3, checks.kick(kicked, "ncg") * 1e3),
+        ("kick on pcg from the full-scale node fall, mV", -kicked_by_hand["pcg"] * 1e3, checks.kick(kicked, "pcg") * 1e3),
+        (
+            "kick on the bias mirror gate from the full-scale node fall, uV",
+            -kicked_by_hand["pg"] * 1e6,
+            checks.kick(kicked, "ibias") * 1e6,
         ),
     ]
     return [(name, hand, simulated, checks.compare(hand, simulated)) for name, hand, simulated in pairs]
