@@ -149,6 +149,14 @@ def test_node_swing_counts_the_output_switch_and_the_next_input_switch():
     assert hand.node_swing(point()) == pytest.approx(8e-6 * (2 / 4e-4 + 2 / 6e-4))
 
 
+def test_ncg_stack_resistance_with_the_tail_driven_from_ncg():
+    values = {"ncg_diode_cgg": 10e-15, "ncg_tail_cgg": 5e-15, "pcg_source_cgg": 9e-15, "memory_cascode_cgdo": 10e-15,
+              "ncg_diode_gm": 50e-6, "ncg_diode_gds": 1e-6, "ncg_tail_gm": 12e-6, "ncg_tail_gds": 3e-6,
+              "pcg_diode_cgg": 5e-15, "bias_cascode_cgdo": 0.6e-15, "pcg_diode_gm": 5.6e-6}
+    resistance = (1 + 3e-6 / 51e-6) / 15e-6
+    assert hand.recovery(point(**values))["ncg"] == pytest.approx(34e-15 * resistance)
+
+
 def test_switch_that_does_not_conduct():
     assert hand.switch_resistance(point(gate_switch_gds=0.0), "gate_switch") == math.inf
 

@@ -239,7 +239,11 @@ def kick_ratios(point):
 def recovery(point):
     """Time constants with which the kicked cascode gates return, from their own diode branches."""
     ncg = point["ncg_diode_cgg"] + point["ncg_tail_cgg"] + point["pcg_source_cgg"] + point["memory_cascode_cgdo"]
-    stack = 1.0 / point["ncg_diode_gm"] + 1.0 / point["ncg_tail_gm"]
+
+    # the tail's gate is on ncg too, so it is a transconductance from ncg and not a second diode in series
+    diode = point["ncg_diode_gm"] + point["ncg_diode_gds"]
+    tail = point["ncg_tail_gm"] + point["ncg_tail_gds"]
+    stack = (1.0 + point["ncg_tail_gds"] / diode) / tail
     pcg = point["pcg_diode_cgg"] + point["bias_cascode_cgdo"]
     return {"ncg": ncg * stack, "pcg": pcg / point["pcg_diode_gm"]}
 
