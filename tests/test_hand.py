@@ -77,6 +77,22 @@ def test_kick_on_the_bias_mirror_gate_against_a_node_fall(compared):
     assert within(ratio, 1.5)
 
 
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: the hand recovery of ncg is 0.632 of the simulated "
+                   "one at tt")
+def test_recovery_of_the_memory_cascode_gate_against_a_charge_on_it(compared):
+    value, simulated, ratio = compared["recovery of ncg from a charge on it alone, ns"]
+    assert value > 0 and simulated > 0
+    assert within(ratio, 1.5)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: the hand recovery of pcg is 0.115 of the simulated "
+                   "one at tt")
+def test_recovery_of_the_bias_cascode_gate_against_a_charge_on_it(compared):
+    value, simulated, ratio = compared["recovery of pcg from a charge on it alone, ns"]
+    assert value > 0 and simulated > 0
+    assert within(ratio, 1.5)
+
+
 def test_kit_mismatch_coefficient(monkeypatch, tmp_path):
     assert hand.mismatch_coefficient() == pytest.approx(5.456e-3)
     with pytest.raises(SizingError, match="no threshold mismatch coefficient for nokit_fet"):
@@ -230,6 +246,31 @@ def test_kick_refuses_a_missing_figure_or_a_failed_run():
         checks.kick(result(ncg_before=0.8, ncg_high=0.81), "ncg")
     with pytest.raises(SizingError, match="failed"):
         checks.kick(result(error="ngspice: timestep too small"), "ncg")
+
+
+def test_charge_deck_puts_the_charge_on_the_named_gate_alone():
+    text = checks.charge_deck(1.584, 0.511, "pcg")
+    assert "icharge 0 xdut.pcg PULSE(0 1e-06 40n 10p 10p 0.49n 1)" in text
+    assert "meas tran pcg_first find v(xdut.pcg) at=42n" in text
+    assert "meas tran pcg_second find v(xdut.pcg) at=46n" in text
+    with pytest.raises(SizingError, match="no bias gate 'ng'"):
+        checks.charge_deck(1.584, 0.511, "ng")
+
+
+def test_recovery_time_of_an_exponential_return():
+    values = {"ncg_final": 0.8, "ncg_first": 0.8 + 5e-3, "ncg_second": 0.8 + 5e-3 * math.exp(-1)}
+    assert checks.recovery_time(result(**values), "ncg") == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("first, second", [(5e-3, 5e-3), (3e-3, 5e-3), (-5e-3, -2e-3), (5e-3, -1e-3), (math.nan, 1e-3)])
+def test_recovery_time_refuses_a_gate_that_does_not_return(first, second):
+    with pytest.raises(SizingError, match="did not return"):
+        checks.recovery_time(result(ncg_final=0.8, ncg_first=0.8 + first, ncg_second=0.8 + second), "ncg")
+
+
+def test_recovery_time_refuses_a_missing_figure():
+    with pytest.raises(SizingError, match="printed no figure pcg_second"):
+        checks.recovery_time(result(pcg_final=0.28, pcg_first=0.285), "pcg")
 
 
 def test_offset_deck_holds_zero_input_for_150_ns():

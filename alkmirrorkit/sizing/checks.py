@@ -8,6 +8,9 @@ from .runner import SizingError
 
 SAMPLES = 30
 
+# the gate switch opens at 5 ns and the dummy closes, so the memory gate is held from then on
+HELD_GATE = {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)"}
+
 
 def _cell(changes, vh, source, gates):
     """The cell under test with ideal gate levels, its input driven by `source` and its output held."""
@@ -77,7 +80,7 @@ def kick_deck(vh, node, step, changes=None):
     gate's value before the step and its extremes in the 2 ns after it are read: later, the ncg kick drives pcg the
     other way through pcg_source, and that swing is not the kick."""
     source = f"vin iin 0 PWL(0 {node:.6g} 40n {node:.6g} 40.02n {node + step:.6g})"
-    lines = _cell(changes, vh, source, {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)"})
+    lines = _cell(changes, vh, source, HELD_GATE)
     lines += [
         ".control",
         "tran 0.005n 42n 0 0.01n",
@@ -95,7 +98,8 @@ def kick_deck(vh, node, step, changes=None):
 
 
 def kick_figures():
-    return ("node_before", "node_after") + tuple(f"{gate}_{end}" for gate in KICKED for end in ("before", "high", "low"))
+    reads = tuple(f"{gate}_{end}" for gate in KICKED for end in ("before", "high", "low"))
+    return ("node_before", "node_after") + reads
 
 
 def kick(result, gate):
@@ -104,6 +108,46 @@ def kick(result, gate):
     high = result.figure(f"{gate}_high") - before
     low = result.figure(f"{gate}_low") - before
     return low if abs(low) > abs(high) else high
+
+
+CHARGED = ("ncg", "pcg")
+CHARGE_READS = (42e-9, 46e-9)
+
+
+def charge_deck(vh, node, gate, charge=0.5e-15, changes=None):
+    """The memory gate held and the cell node held at `node`; `charge` is put on one bias gate in 0.5 ns at 40 ns.
+
+    The gate is read 2 ns and 6 ns after the charge starts, past its peak, and at 100 ns, when it has returned."""
+    if gate not in CHARGED:
+        raise SizingError(f"charge deck: no bias gate {gate!r}; one of {', '.join(CHARGED)}")
+    pulse = f"icharge 0 xdut.{gate} PULSE(0 {charge / 0.5e-9:.6g} 40n 10p 10p 0.49n 1)"
+    lines = _cell(changes, vh, f"vin iin 0 {node:.6g}", HELD_GATE)
+    lines += [
+        pulse,
+        ".control",
+        "tran 0.01n 100n 0 0.02n",
+        f"meas tran {gate}_first find v(xdut.{gate}) at={CHARGE_READS[0] * 1e9:g}n",
+        f"meas tran {gate}_second find v(xdut.{gate}) at={CHARGE_READS[1] * 1e9:g}n",
+        f"meas tran {gate}_final find v(xdut.{gate}) at=100n",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def charge_figures(gate):
+    return tuple(f"{gate}_{read}" for read in ("first", "second", "final"))
+
+
+def recovery_time(result, gate):
+    """The time constant of the gate's return between the two reads, from the log of its falling excursion."""
+    final = result.figure(f"{gate}_final")
+    first = result.figure(f"{gate}_first") - final
+    second = result.figure(f"{gate}_second") - final
+    if not first > second > 0:
+        raise SizingError(f"run {result.run.name}: {gate} did not return from the charge put on it "
+                          f"({first:.4g} V, then {second:.4g} V above its final value)")
+    return (CHARGE_READS[1] - CHARGE_READS[0]) / math.log(first / second)
 
 
 def step_deck(vh, current=0.0, step=0.5e-6, changes=None):
@@ -130,7 +174,7 @@ def drain_step_deck(vh, node, step=0.1, changes=None):
 
     The current is read 52 ns after the step, once the kicked cascode gates have recovered."""
     source = f"vin iin 0 PWL(0 {node:.6g} 8n {node:.6g} 8.2n {node + step:.6g})"
-    lines = _cell(changes, vh, source, {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)"})
+    lines = _cell(changes, vh, source, HELD_GATE)
     lines += [
         ".control",
         "tran 0.01n 60n 0 0.1n",

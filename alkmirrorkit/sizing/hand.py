@@ -526,45 +526,57 @@ def comparisons(corner, block, workers=4, base=None):
     base = base or f"{runner.RUNS}/checks"
     vh = vh_nominal(corner)
     point = operating_points([corner], vh_nominal, currents=(BIAS,), workers=workers, base=f"{base}/op")[0]
-    runs = [
-        runner.Run("injection", checks.injection_deck(vh, dummy_on=False), corner, expect=("gate_step",)),
-        runner.Run("step", checks.step_deck(vh), corner, expect=("tau",)),
-        runner.Run("drain", checks.drain_step_deck(vh, point["v_nd"]), corner, expect=("conductance",)),
-        runner.Run("dummy_on", checks.dummy_deck(vh, point["v_nd"]), corner, expect=("current_step",)),
-        runner.Run("dummy_off", checks.dummy_deck(vh, point["v_nd"], dummy_on=False), corner, expect=("current_step",)),
-        runner.Run("kick", checks.kick_deck(vh, point["v_nd"], -node_swing(point)), corner, expect=checks.kick_figures()),
-    ]
-    injected, step, drain, dummy_on, dummy_off, kicked = runner.run_all(runs, workers=workers, base=base)
+    node = point["v_nd"]
+
+    # the kick deck drops the node by the full-scale movement, as the output phase does at +8 uA
+    decks = {
+        "injection": (checks.injection_deck(vh, dummy_on=False), ("gate_step",)),
+        "step": (checks.step_deck(vh), ("tau",)),
+        "drain": (checks.drain_step_deck(vh, node), ("conductance",)),
+        "dummy_on": (checks.dummy_deck(vh, node), ("current_step",)),
+        "dummy_off": (checks.dummy_deck(vh, node, dummy_on=False), ("current_step",)),
+        "kick": (checks.kick_deck(vh, node, -node_swing(point)), checks.kick_figures()),
+    }
+    for gate in checks.CHARGED:
+        decks[f"charge_{gate}"] = (checks.charge_deck(vh, node, gate), checks.charge_figures(gate))
+    runs = [runner.Run(name, deck, corner, expect=expect) for name, (deck, expect) in decks.items()]
+    ran = dict(zip(decks, runner.run_all(runs, workers=workers, base=base)))
+
     sigma, _ = checks.simulated_offset_sigma(corner, vh, workers=workers, base=f"{base}/mismatch")
     switch = block.part("gate_switch").description
     hand_sigma = offset_sigma(point, mismatch_coefficient(), switch.w, switch.dummy_w, switch.l)
+    dummy = injection(point)["current_error"] - injection(point, dummy_on=False)["current_error"]
+    kicked = kicks(point)
+    returned = recovery(point)
     pairs = [
         (
             "held gate step at switch opening, dummy held off, mV",
             injection(point, dummy_on=False)["gate_step"] * 1e3,
-            injected.figure("gate_step") * 1e3,
+            ran["injection"].figure("gate_step") * 1e3,
         ),
-        ("time constant, ns", time_constant(point) * 1e9, step.figure("tau") * 1e9),
-        ("drain conductance with the gate held, uS", drain_conductance(point) * 1e6, drain.figure("conductance") * 1e6),
+        ("time constant, ns", time_constant(point) * 1e9, ran["step"].figure("tau") * 1e9),
+        (
+            "drain conductance with the gate held, uS",
+            drain_conductance(point) * 1e6,
+            ran["drain"].figure("conductance") * 1e6,
+        ),
         ("offset sigma, 30 mismatch samples, nA", hand_sigma * 1e9, sigma),
         (
             "held current step from the dummy's gate edge alone, nA",
-            (injection(point)["current_error"] - injection(point, dummy_on=False)["current_error"]) * 1e9,
-            checks.dummy_term(dummy_on, dummy_off) * 1e9,
+            dummy * 1e9,
+            checks.dummy_term(ran["dummy_on"], ran["dummy_off"]) * 1e9,
         ),
-    ]
-
-    # the node falls by the full-scale movement, as it does at +8 uA, and each kick follows it down
-    kicked_by_hand = kicks(point)
-    pairs += [
-        ("kick on ncg from the full-scale node fall, mV", -kicked_by_hand["ncg"] * 1e3, checks.kick(kicked, "ncg") * 1e3),
-        ("kick on pcg from the full-scale node fall, mV", -kicked_by_hand["pcg"] * 1e3, checks.kick(kicked, "pcg") * 1e3),
+        ("kick on ncg from the full-scale node fall, mV", -kicked["ncg"] * 1e3, checks.kick(ran["kick"], "ncg") * 1e3),
+        ("kick on pcg from the full-scale node fall, mV", -kicked["pcg"] * 1e3, checks.kick(ran["kick"], "pcg") * 1e3),
         (
             "kick on the bias mirror gate from the full-scale node fall, uV",
-            -kicked_by_hand["pg"] * 1e6,
-            checks.kick(kicked, "ibias") * 1e6,
+            -kicked["pg"] * 1e6,
+            checks.kick(ran["kick"], "ibias") * 1e6,
         ),
     ]
+    for gate in checks.CHARGED:
+        simulated = checks.recovery_time(ran[f"charge_{gate}"], gate)
+        pairs.append((f"recovery of {gate} from a charge on it alone, ns", returned[gate] * 1e9, simulated * 1e9))
     return [(name, hand, simulated, checks.compare(hand, simulated)) for name, hand, simulated in pairs]
 
 
