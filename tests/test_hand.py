@@ -93,6 +93,18 @@ def test_recovery_of_the_bias_cascode_gate_against_a_charge_on_it(compared):
     assert within(ratio, 1.5)
 
 
+def test_node_fall_between_the_phases_against_a_handover(compared):
+    value, simulated, ratio = compared["node fall between the phases at +8 uA, mV"]
+    assert value > 0 and simulated > 0
+    assert within(ratio, 1.5)
+
+
+def test_gain_error_from_the_node_movement_against_a_handover(compared):
+    value, simulated, ratio = compared["gain error from the node's movement at +8 uA, %"]
+    assert value > 0 and simulated > 0
+    assert within(ratio, 1.5)
+
+
 def test_kit_mismatch_coefficient(monkeypatch, tmp_path):
     assert hand.mismatch_coefficient() == pytest.approx(5.456e-3)
     with pytest.raises(SizingError, match="no threshold mismatch coefficient for nokit_fet"):
@@ -271,6 +283,42 @@ def test_recovery_time_refuses_a_gate_that_does_not_return(first, second):
 def test_recovery_time_refuses_a_missing_figure():
     with pytest.raises(SizingError, match="printed no figure pcg_second"):
         checks.recovery_time(result(pcg_final=0.28, pcg_first=0.285), "pcg")
+
+
+def test_handover_deck_into_a_load_cell_or_a_source():
+    loaded = checks.handover_deck(1.584, 8e-6)
+    assert "vmeas iout liin 0" in loaded and "xload liin lout ibiasl lgin lgsw lgdum lgout vddl vss si_memory" in loaded
+    assert "vout iout" not in loaded
+    assert "vgout gout 0 PULSE(0 {vh} 6n 0.2n 0.2n 1 2)" in loaded
+    held = checks.handover_deck(1.584, 8e-6, held=0.5285)
+    assert "vheld held 0 0.5285" in held and "xload" not in held
+
+
+def handover_runs(apart):
+    loaded = result(node_sample=0.5285, node_output=0.4711, output=-8.3712e-6)
+    held = result(node_sample=0.5285, node_output=0.4711 + apart, output=-8.3712e-6 - 0.7e-6 * apart)
+    return loaded, held
+
+
+def test_handover_fall_and_gain_error():
+    fall, gain = checks.handover(*handover_runs(0.0508), 8e-6)
+    assert fall == pytest.approx(0.0574)
+    assert gain == pytest.approx(0.7e-6 * 0.0574 / 8e-6)
+
+
+@pytest.mark.parametrize("apart, refused", [(1.01e-3, False), (0.99e-3, True), (-0.99e-3, True), (math.nan, True)])
+def test_handover_refuses_runs_too_close_for_a_slope(apart, refused):
+    if refused:
+        with pytest.raises(SizingError, match="too close"):
+            checks.handover(*handover_runs(apart), 8e-6)
+    else:
+        checks.handover(*handover_runs(apart), 8e-6)
+
+
+def test_handover_refuses_a_missing_figure():
+    loaded, _ = handover_runs(0.05)
+    with pytest.raises(SizingError, match="printed no figure node_output"):
+        checks.handover(loaded, result(node_sample=0.5285, output=-8.4e-6), 8e-6)
 
 
 def test_offset_deck_holds_zero_input_for_150_ns():

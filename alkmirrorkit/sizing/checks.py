@@ -12,8 +12,8 @@ SAMPLES = 30
 HELD_GATE = {"gsw": "PULSE({vh} 0 5n 0.2n 0.2n 1 2)", "gdum": "PULSE(0 {vh} 5n 0.2n 0.2n 1 2)"}
 
 
-def _cell(changes, vh, source, gates):
-    """The cell under test with ideal gate levels, its input driven by `source` and its output held."""
+def _cell(changes, vh, source, gates, output=("vout iout 0 0.5",)):
+    """The cell under test with ideal gate levels, its input driven by `source` and its output held, or given."""
     levels = {"gin": "{vh}", "gsw": "{vh}", "gdum": "0", "gout": "0", **gates}
     lines = [
         cells.cell_netlist(changes, ideal=True),
@@ -21,7 +21,7 @@ def _cell(changes, vh, source, gates):
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         f"iref ibias 0 {cells.reference():.6g}",
-        "vout iout 0 0.5",
+        *output,
         source,
     ]
     lines += [f"v{pin} {pin} 0 {level}" for pin, level in levels.items()]
@@ -148,6 +148,55 @@ def recovery_time(result, gate):
         raise SizingError(f"run {result.run.name}: {gate} did not return from the charge put on it "
                           f"({first:.4g} V, then {second:.4g} V above its final value)")
     return (CHARGE_READS[1] - CHARGE_READS[0]) / math.log(first / second)
+
+
+def handover_deck(vh, current, held=None, changes=None):
+    """The cell samples `current`, holds it from 5 ns and hands it over at 6 ns, as its input switch opens and its
+    output switch closes, to a second cell in its sample phase, or with `held` to a source at that voltage.
+
+    The node is read before the gate switch opens and 40 ns into the output phase, beside the output current."""
+    if held is None:
+        output = [
+            "vmeas iout liin 0",
+            "xload liin lout ibiasl lgin lgsw lgdum lgout vddl vss si_memory",
+            "vload vddl 0 {vdd}",
+            f"irefl ibiasl 0 {cells.reference():.6g}",
+            "vlout lout 0 0.5",
+            "vlgin lgin 0 {vh}",
+            "vlgsw lgsw 0 {vh}",
+            "vlgdum lgdum 0 0",
+            "vlgout lgout 0 0",
+        ]
+    else:
+        output = ["vmeas iout held 0", f"vheld held 0 {held:.6g}"]
+    gates = {"gin": "PULSE({vh} 0 6n 0.2n 0.2n 1 2)", **HELD_GATE, "gout": "PULSE(0 {vh} 6n 0.2n 0.2n 1 2)"}
+    lines = _cell(changes, vh, f"iinput 0 iin {current:.6g}", gates, output)
+    lines += [
+        ".control",
+        "tran 0.01n 46n 0 0.02n",
+        "meas tran node_sample find v(xdut.nd) at=4.9n",
+        "meas tran node_output find v(xdut.nd) at=46n",
+        "meas tran output find i(vmeas) at=46n",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+HANDOVER_FIGURES = ("node_sample", "node_output", "output")
+
+
+def handover(loaded, held, current):
+    """The node's fall between the phases into the load, and the gain error it gives at `current`.
+
+    The output current's slope against the node is taken between the two runs, which leave the node apart."""
+    fall = loaded.figure("node_sample") - loaded.figure("node_output")
+    apart = held.figure("node_output") - loaded.figure("node_output")
+    if not abs(apart) > 1e-3 or not current:
+        raise SizingError(f"handover: the runs leave the node {apart:.4g} V apart at {current:.4g} A, "
+                          "too close for a slope")
+    conductance = (loaded.figure("output") - held.figure("output")) / apart
+    return fall, conductance * fall / current
 
 
 def step_deck(vh, current=0.0, step=0.5e-6, changes=None):

@@ -525,7 +525,8 @@ def comparisons(corner, block, workers=4, base=None):
 
     base = base or f"{runner.RUNS}/checks"
     vh = vh_nominal(corner)
-    point = operating_points([corner], vh_nominal, currents=(BIAS,), workers=workers, base=f"{base}/op")[0]
+    currents = (BIAS, BIAS + FULL_SCALE)
+    point, full = operating_points([corner], vh_nominal, currents=currents, workers=workers, base=f"{base}/op")
     node = point["v_nd"]
 
     # the kick deck drops the node by the full-scale movement, as the output phase does at +8 uA
@@ -536,6 +537,8 @@ def comparisons(corner, block, workers=4, base=None):
         "dummy_on": (checks.dummy_deck(vh, node), ("current_step",)),
         "dummy_off": (checks.dummy_deck(vh, node, dummy_on=False), ("current_step",)),
         "kick": (checks.kick_deck(vh, node, -node_swing(point)), checks.kick_figures()),
+        "handover": (checks.handover_deck(vh, FULL_SCALE), checks.HANDOVER_FIGURES),
+        "handover_held": (checks.handover_deck(vh, FULL_SCALE, held=full["v_nd"]), checks.HANDOVER_FIGURES),
     }
     for gate in checks.CHARGED:
         decks[f"charge_{gate}"] = (checks.charge_deck(vh, node, gate), checks.charge_figures(gate))
@@ -577,6 +580,11 @@ def comparisons(corner, block, workers=4, base=None):
     for gate in checks.CHARGED:
         simulated = checks.recovery_time(ran[f"charge_{gate}"], gate)
         pairs.append((f"recovery of {gate} from a charge on it alone, ns", returned[gate] * 1e9, simulated * 1e9))
+    fall, gain = checks.handover(ran["handover"], ran["handover_held"], FULL_SCALE)
+    pairs += [
+        ("node fall between the phases at +8 uA, mV", node_swing(point) * 1e3, fall * 1e3),
+        ("gain error from the node's movement at +8 uA, %", gain_terms(point)["conductance"] * 100, gain * 100),
+    ]
     return [(name, hand, simulated, checks.compare(hand, simulated)) for name, hand, simulated in pairs]
 
 
