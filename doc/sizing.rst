@@ -93,6 +93,16 @@ Each hand figure was compared with a second simulation at tt in the same run.
 
 The injection comparison holds the dummy off, because with the dummy working the net step is a small difference of two charges that the hand formula cannot resolve. The hand offset counts only the threshold spread of the gate switch and the dummy. The remaining 18 nA rms of the Monte Carlo is not accounted for.
 
+The dummy's term, the kicks, the recovery and the gain terms were compared at tt on commit 11ab744 by the tests of ``tests/test_hand.py`` named below, each of which fails outside 1/1.5 to 1.5 and on a sign that differs from the hand's. ``python -m alkmirrorkit size --workers 3`` (``make size`` with three workers) on the same commit printed the same rows in the last table of ``build/sizing/hand.md``. Three hand formulas were corrected first. ngspice's cgg is the intrinsic gate capacitance alone (an ac run of the gate switch device gives cgg plus both overlaps), so the channel charge no longer takes the overlaps out of it and the held gate now includes the memory's 18.8 fF of overlap (commit 3816289). The node's movement between the phases counts the next cell's input switch as well as the cell's output switch (commit 77dbb7b). The ncg recovery takes the diode stack's tail as driven from ncg, 71.5 kOhm against 103.5 kOhm before (commit 47e3ae0). On commit 11ab744 the four comparisons in the table above gave 0.95, 1.09, 0.96 and 0.66.
+
+``test_dummy_term_against_its_gate_edge_alone`` holds the cell node at its operating point through the input switch, opens the gate switch at 5 ns and closes the dummy alone at 10 ns (``checks.dummy_deck``). The simulated term is the held current's step across the dummy's edge, less the same step in a run with the dummy held off, and the hand term is gm times the dummy's channel and overlap charge over the held gate. The hand gives +1671 nA against +1873 nA simulated, a ratio of 0.89.
+
+``test_kick_on_the_memory_cascode_gate_against_a_node_fall``, ``test_kick_on_the_bias_cascode_gate_against_a_node_fall`` and ``test_kick_on_the_bias_mirror_gate_against_a_node_fall`` force the cell node down by the hand's full-scale movement of 52.3 mV in 20 ps with the memory gate held (``checks.kick_deck``), and read each gate's larger excursion in the next 2 ns. The hand gives -15.49 mV on ncg against -10.02 mV (1.55), -6.00 mV on pcg against -1.75 mV (3.42) and -5.2 uV on the bias mirror gate against -16.4 uV (0.32). Every sign agrees, and all three are listed misses. The hand takes each cascode's whole gate capacitance as bootstrapped by its source, but the gate-bulk part (12.7 fF on the memory cascode, 32 fF on the bias cascode) is not. With it and 3.9 fF of junctions and overlaps on ncg, the formula gives 10.5 mV. The pcg node carries only its diode's 4.9 fF, so the bias cascode's 80 fF of gate-source capacitance ties it to xo, which moves 2.13 mV against the hand's 1.36 mV. Later than 2 ns the ncg kick drives pcg up by 1.8 mV through pcg_source, which the hand does not count.
+
+``test_recovery_of_the_memory_cascode_gate_against_a_charge_on_it`` and ``test_recovery_of_the_bias_cascode_gate_against_a_charge_on_it`` put 0.5 fC on one bias gate in 0.5 ns with the cell node and the memory gate held (``checks.charge_deck``), and take the time constant of its return from its excursion 2 ns and 6 ns later. The hand gives 2.50 ns for ncg against 3.96 ns (0.63) and 0.98 ns for pcg against 8.57 ns (0.11), and both are listed misses. The stack resistances agree with op probes (71.5 kOhm against 68.9 kOhm on ncg, 178 kOhm against 157 kOhm on pcg), so the capacitance is what the hand lacks. With the gate-bulk, junction and overlap capacitance of the kick, the ncg figure becomes 3.69 ns, and the charge shows about 62 fF on pcg against the hand's 5.5 fF. Before the stack's correction the ncg figure was 3.62 ns, inside the tolerance only because its resistance was 1.5 times too high.
+
+``test_node_fall_between_the_phases_against_a_handover`` and ``test_gain_error_from_the_node_movement_against_a_handover`` let the cell sample +8 uA and hand it over at 6 ns to a second cell in its sample phase, and in a second run to a source at the node's +8 uA operating voltage (``checks.handover_deck``). The first run gives the node's fall between the phases. The two runs give the output current's slope against the node, 0.704 uS beside the hand's 0.683 uS, and its product with the fall over 8 uA is the gain error. The hand gives a fall of 52.3 mV against 57.4 mV (0.91) and a gain error of 0.447 % against 0.505 % (0.88). The gain terms hold this one term, made of the two cascode stacks and the memory drain's coupling to the held gate, and the hand has no wiring term of its own (Results).
+
 The area at three times the gate area is 363 um^2 for the memory, switches, bias and cascode biases against 384 um^2 budgeted for those lines. The switches exceed their 6 um^2 line at 10 um^2 with the 4 um input and output switches, and the bias lines have the slack. The switch drive and the ring are not drawn.
 
 With the bias mirror at half its ratio, the settling of each sample at the gm of its own current predicts a THD of -46.0 dBc at ss, 1.1 V, 85 C and -64.6 dBc at ff, 1.3 V, 85 C. If the simulation agrees, the cell meets the -40 dBc row at half bias, and the half-bias fault would not be caught by that row.
