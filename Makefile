@@ -9,7 +9,7 @@ SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 INTERPRETER := import sys; print(sys.base_prefix, *sys.version_info[:3])
 VENV_STALE := $(shell [ "$$($(VENV)/bin/python -c '$(INTERPRETER)' 2>/dev/null)" = "$$($(PYTHON) -c '$(INTERPRETER)' 2>/dev/null)" ] || echo stale)
 
-.PHONY: FORCE all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd model model-check datasheet test pytest pending misses clean
+.PHONY: FORCE all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd crosscheck model model-check datasheet test pytest pending misses clean
 
 all: views
 
@@ -88,9 +88,13 @@ optimise: venv
 mc: views
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.mc --workers $(or $(WORKERS),4)
 
-# the FFT bench at every corner on the schematic, the THD row that signoff run leaves out
+# the full FFT bench at every corner on the schematic, THD and SFDR as figures
 thd: views
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.thd --workers $(or $(WORKERS),4)
+
+# the transfer bench at tt through the project's runner and through signoff sim; fails if gain or supply differ
+crosscheck: views
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.crosscheck
 
 # the memory cell's Verilog-A model: fitted to the drawn cell's extracted netlist at tt, compiled by OpenVAF
 model: views
@@ -117,7 +121,7 @@ misses:
 	@echo "known misses (tests/misses.txt):"
 	@grep -v '^#' tests/misses.txt | sed 's/^/  /'
 
-test: pytest views ringcheck signoff cellsweep model-check pending misses
+test: pytest views ringcheck signoff cellsweep model-check crosscheck pending misses
 
 clean:
 	rm -rf build

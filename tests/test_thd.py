@@ -1,8 +1,9 @@
 import shutil
 
+import numpy as np
 import pytest
 
-from alkmirrorkit.sizing import thd
+from alkmirrorkit.sizing import runner, thd
 from alkmirrorkit.sizing.runner import SizingError
 
 from conftest import CASES
@@ -10,8 +11,35 @@ from conftest import CASES
 RECORD = CASES / "fft" / "tt_clean.txt"
 
 
-def test_limit_is_the_specifications():
-    assert thd.limit() == -40.0
+def record(second_dbc):
+    """An ngspice print of a tone in bin 3 with a second harmonic at the given level."""
+    index = np.arange(64)
+    samples = 8e-6 * (np.sin(2 * np.pi * 3 * index / 64) + 10 ** (second_dbc / 20) * np.sin(2 * np.pi * 6 * index / 64))
+    rows = "".join(f"{number}\t{value:.9e}\n" for number, value in enumerate(samples))
+    return "Index   record\n" + "-" * 40 + "\n" + rows
+
+
+@pytest.fixture
+def two_corners(tmp_path, monkeypatch):
+    """make thd's run with the simulations replaced by two records, one of them over the -40 dBc row."""
+    levels = {"tt": -60.0, "ss_1v1_m40": -30.0}
+
+    def run_all(runs, workers, base):
+        results = []
+        for each in runs:
+            folder = tmp_path / each.name
+            folder.mkdir()
+            (folder / "fft_clean.txt").write_text(record(levels[each.corner.name]))
+            results.append(runner.Result(each, folder, folder / "run.log", seconds=12.0))
+        return results
+
+    monkeypatch.setattr(thd.runner, "run_all", run_all)
+    monkeypatch.setattr(thd.cell, "deck", lambda name: f"* {name}\n.end\n")
+    monkeypatch.setattr(thd.runner, "commit_name", lambda: "0000000")
+    whole = thd.run
+    monkeypatch.setattr(thd, "run", lambda names, workers, commit: whole(
+        names, workers, base=tmp_path / "runs", report_path=tmp_path / "thd.md", commit=commit))
+    return tmp_path, levels
 
 
 @pytest.mark.parametrize("first, second", [(-53.3, -61.8), (-61.8, -53.3)])
@@ -53,3 +81,15 @@ def test_a_row_on_another_figure_or_missing_fails():
         runner.spec_max("thd", "transfer.gain")
     with pytest.raises(SizingError, match="no \\[\\[spec\\]\\] nokit_row"):
         runner.spec_max("nokit_row", "fft.thd_dbc")
+
+
+def test_report_gives_figures_and_no_verdict(two_corners):
+    folder, levels = two_corners
+    assert thd.main(["--corners", ",".join(levels)]) == 0
+    text = (folder / "thd.md").read_text()
+    assert "| ss_1v1_m40 | -30.00 |" in text
+    assert "| tt | -60.00 |" in text
+    assert "Highest THD: -30.00 dBc at ss_1v1_m40." in text
+    for word in ("met", "missed", "against"):
+        assert word not in text.split()
+

@@ -1,7 +1,8 @@
-"""make thd: the FFT bench at every corner on the schematic, the THD row's figure that signoff run leaves out.
+"""make thd: the full FFT bench at every corner on the schematic, as figures.
 
 Each run writes the 64 held samples (fft_clean.txt); benches/fft.py, the bench's own post script, reads them and
-gives THD and SFDR. The report names the worst corner against the specification's THD row.
+gives THD and SFDR. The report gives each corner's figures and the corner of highest THD; the THD row itself is
+judged by signoff run.
 """
 import argparse
 import importlib.util
@@ -15,7 +16,6 @@ from .runner import SizingError
 RUNS = "build/sizing/runs/thd"
 REPORT = "build/sizing/thd.md"
 POST = "benches/fft.py"
-ROW = "thd"
 
 
 def post_script(path=POST):
@@ -29,10 +29,6 @@ def post_script(path=POST):
     return module
 
 
-def limit(path=runner.LIMITS, row=ROW):
-    return runner.spec_max(row, "fft.thd_dbc", path)
-
-
 def figures(folder, post):
     record = Path(folder) / "fft_clean.txt"
     try:
@@ -42,7 +38,7 @@ def figures(folder, post):
 
 
 def worst(found):
-    """The corner with the highest THD (the least margin to a max), from {corner: {"thd_dbc": ...}}."""
+    """The corner with the highest THD, from {corner: {"thd_dbc": ...}}."""
     if not found:
         raise SizingError("no corner to judge")
     return max(found.items(), key=lambda entry: entry[1]["thd_dbc"])
@@ -50,7 +46,6 @@ def worst(found):
 
 def run(corner_names=None, workers=4, base=RUNS, report_path=REPORT, commit=None):
     post = post_script()
-    bound = limit()
     corners = [runner.corner(name) for name in corner_names] if corner_names else runner.corners()
     deck = cell.deck("fft")
     runs = [runner.Run(f"fft_{corner.name}", deck, corner, expect=()) for corner in corners]
@@ -63,17 +58,17 @@ def run(corner_names=None, workers=4, base=RUNS, report_path=REPORT, commit=None
         f"Made by `make thd` on commit {commit}: `benches/fft.sp` on the schematic with the cell's own clock "
         f"booster, each corner's 64 held samples read by `{POST}`.",
         "",
-        "| corner | THD dBc | SFDR dB |",
-        "|---|---:|---:|",
+        "| corner | THD dBc | SFDR dB | run s |",
+        "|---|---:|---:|---:|",
     ]
-    lines += [f"| {corner} | {values_['thd_dbc']:.2f} | {values_['sfdr_db']:.2f} |" for corner, values_ in found.items()]
-    margin = bound - values["thd_dbc"]
-    lines += ["", f"Worst: {values['thd_dbc']:.2f} dBc at {name}, against at most {bound:g} dBc "
-                  f"({'met' if margin >= 0 else 'missed'} by {abs(margin):.2f} dB)."]
+    seconds = {result.run.corner.name: result.seconds for result in results}
+    lines += [f"| {corner} | {each['thd_dbc']:.2f} | {each['sfdr_db']:.2f} | {seconds[corner]:.0f} |"
+              for corner, each in found.items()]
+    lines += ["", f"Highest THD: {values['thd_dbc']:.2f} dBc at {name}."]
     path = Path(report_path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
-    return path, name, values, margin
+    return path, name, values
 
 
 def main(argv=None):
@@ -84,12 +79,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     names = [name for name in arguments.corners.split(",") if name]
     try:
-        path, name, values, margin = run(names or None, arguments.workers, commit=runner.commit_name())
+        path, name, values = run(names or None, arguments.workers, commit=runner.commit_name())
     except AlkError as error:
         print(f"thd: error: {error}", file=sys.stderr)
         return 1
-    print(f"thd: worst {values['thd_dbc']:.2f} dBc at {name}; report {path}")
-    return 0 if margin >= 0 else 1
+    print(f"thd: highest {values['thd_dbc']:.2f} dBc at {name}; report {path}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ make
 make test
 ```
 
-`make` builds a virtual environment in `.venv` with `python3` and writes every view of every cell in `cells/` to `build/`. Another interpreter is chosen with `PYTHON` (for example `make PYTHON=python3.13`), and a `.venv` made by a different interpreter is then built again from scratch. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep and the model check, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
+`make` builds a virtual environment in `.venv` with `python3` and writes every view of every cell in `cells/` to `build/`. Another interpreter is chosen with `PYTHON` (for example `make PYTHON=python3.13`), and a `.venv` made by a different interpreter is then built again from scratch. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep, the model check and the runner's cross-check with signoff, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
 
 | Target | Result |
 |---|---|
@@ -46,12 +46,13 @@ make test
 | `make optimise` | the seeded sizing search over the memory cell at every corner, least planned area meeting gain, settling, supply current, area and the input pin with a margin, `build/sizing/optimise.md` |
 | `python -m alkmirrorkit.sizing.optimise --drive booster --around 0.1 ...` | the same search with the cell's clock booster and its kick capacitors in the loop, each range cut to 0.9 to 1.1 of the cell's present sizes, which are its trial 0; `--corner-table REPORT` writes each corner's figures of a report's chosen trial, and `--apply REPORT` writes the chosen point into `cells/si_memory.yaml`, the benches' reference and the drive's kick capacitors |
 | `make mc` | 300 mismatch samples of the transfer bench at tt through `signoff sim`, the offset's mean, sigma and extremes beside signoff's own sigma of the same run, and a histogram, `build/mc/mc.md` and `offset.png`; the report names the commit checked out when the run began and the histogram's sha256 (`WORKERS=` sets the cores) |
-| `make thd` | the FFT bench on the schematic at every corner, THD and SFDR read by the bench's own `benches/fft.py`, and the worst corner against the THD row, `build/sizing/thd.md`; 6 to 19 minutes a corner, so it is not part of `make test` |
+| `make thd` | the FFT bench on the schematic at every corner, THD and SFDR read by the bench's own `benches/fft.py`, each corner's run time and the corner of highest THD, as figures with no verdict, `build/sizing/thd.md`; 6 to 19 minutes a corner, so it is not part of `make test` |
+| `make crosscheck` | the transfer bench at tt through the project's runner, which loads the kit's model files itself, and through `signoff sim`; fails unless the gain agrees within 2e-5 and the supply current within 2 nA, `build/sizing/crosscheck/crosscheck.md`; part of `make test` |
 | `make model` | the memory cell's Verilog-A model (`models/si_memory.va`): the drawn cell extracted by `signoff extract`, its transfer and settle figures at tt, and the model's parameters fitted until the model prints the same figures in the same benches; writes the card `models/si_memory.model.spice` and `models/si_memory.fit.json` (committed) and compiles `build/model/si_memory.osdi` with OpenVAF |
 | `make model-check` | the committed model card and the drawn cell's extracted netlist (fresh from `signoff extract`) in the transfer and settle benches at tt; fails if a figure differs by more than the fit's tolerance (gain 0.001, offset 5 nA, supply 0.2 uA, input pin 5 mV, ibias pin 5 mV, settling error 5 % of itself); part of `make test` |
 | `make datasheet` | `build/datasheet/si_memory.md`: ports, the specification table and each corner's figure from the last `make signoff` (refused if the views have changed since), plots of the transfer curve at three corners, the settling waveform, the FFT spectrum at tt and the switch-to-dummy sweep, the model's parameters and, where `make mc` has run, its report and offset histogram (refused if the histogram is not the one the report names, if the run named uncommitted changes, or if the library, `benches/`, `cells/` or the sign-off configuration have changed since its commit) |
 | `make cellsweep` | the GDS, netlist and LEF of the descriptions in `tests/cases/sweep/` (written by its `generate.py`, which also writes the cell list of `signoff/sweep.toml`, and four by hand) under `build/sweep`, and `signoff run signoff/sweep.toml`, which judges each in DRC, LVS, extraction and its LEF |
-| `make test` | tests, views, ring check, sign-off, sweep, model check, open rows and known misses |
+| `make test` | tests, views, ring check, sign-off, sweep, model check, the runner's cross-check, open rows and known misses |
 
 A single description can be checked or built by hand:
 
