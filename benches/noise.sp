@@ -1,4 +1,4 @@
-si_memory noise: the cell held in its sample phase, stored current noise at -8 uA, 0 and +8 uA of input
+si_memory noise: the cell held in its sample phase with its switches at its own drive's level, stored current noise at -8 uA, 0 and +8 uA of input
 
 .param vdump = 0.5
 .param vref = 2.468u
@@ -16,12 +16,21 @@ cpin iin 0 {cpin}
 * output switch open, output pin at the dump level
 vout iout 0 {vdump}
 
-* cell held in its sample phase
+* cell clocked in the transient, held in its sample phase at DC
 xdut iin iout ibias phi1 phi1a phi2 vdd vss si_memory
-vphi1 phi1 0 {vdd}
-vphi1a phi1a 0 {vdd}
-vphi2 phi2 0 0
+vphi1 phi1 0 DC {vdd} PULSE(0 {vdd} 3n 0.2n 0.2n 21.8n 50n)
+vphi1a phi1a 0 DC {vdd} PULSE(0 {vdd} 3n 0.2n 0.2n 20.8n 50n)
+vphi2 phi2 0 DC 0 PULSE(0 {vdd} 28n 0.2n 0.2n 21.8n 50n)
 * end of cell
+
+* input and gate switch gates, left to the drive in the transient and then held at the level it reached
+* without a clock the drive leaves the gate switch near vdd, where it may not conduct at all
+vholdin holdin 0 0
+rholdin holdin xdut.gin 1e12 noisy=0
+vholdsw holdsw 0 0
+rholdsw holdsw xdut.gsw 1e12 noisy=0
+
+.option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-15
 
 .control
 set num_threads=1
@@ -30,35 +39,56 @@ set num_threads=1
 let low_gm = 0
 let zero_gm = 0
 let high_gm = 0
-let pin_low = 0
-let pin_high = 0
-let bias_low = 0
+let pin_low = 10
+let pin_high = -10
+let bias_low = 10
 let low_gate_uv = 0
 let zero_gate_uv = 0
 let high_gate_uv = 0
+let vh_held_in = 0
+let vh_held_sw = 0
+let gm = vector(3)
+let sweep = 0
 
-op
-let gate = v(xdut.gsw)
-let boosted = v(vdd) + 0.1
-
-* without a clock the cell's own drive leaves the gate switch near vdd, where it may not conduct at all
-if gate < boosted
-  echo "error: gate switch gate at $&gate V, under $&boosted V; the memory gate does not follow the cell node"
+* the drive's level 12 ns into the fourth sample phase, where the booster bench reads it
+tran 0.05n 175n 0 0.25n
+meas tran in_level find v(xdut.gin) at=165n
+meas tran sw_level find v(xdut.gsw) at=165n
+let vh_held_in[0] = in_level
+let vh_held_sw[0] = sw_level
+let boosted = v(vdd)[0] + 0.1
+if vh_held_in < boosted or vh_held_sw < boosted
+  echo "error: switch gates at $&vh_held_in V and $&vh_held_sw V, not boosted past $&boosted V"
   quit 1
 end
 
-* transconductance from the 100 nA steps about -8 uA, 0 and +8 uA (points 0, 80 and 160)
-dc iinput -8.05u 8.05u 100n
-if length(v(xdut.ng)) <> 162
-  echo "error: the input sweep has $&length(v(xdut.ng)) points, not 162"
-  quit 1
+alter vholdin dc = $&vh_held_in
+alter vholdsw dc = $&vh_held_sw
+alter rholdin = 1m
+alter rholdsw = 1m
+
+* transconductance from a 100 nA step about -8 uA, 0 and +8 uA, and the pins at those six inputs
+* three short sweeps in place of one across the range, because the drive's dummy node floats at DC and every
+* point of a sweep needs gmin stepping
+foreach centre -8u 0 8u
+  let start = $centre - 50n
+  let stop = $centre + 50n
+  dc iinput $&start $&stop 100n
+  let gm[sweep] = 100n / (v(xdut.ng)[1] - v(xdut.ng)[0])
+  if vecmin(v(iin)) < pin_low
+    let pin_low[0] = vecmin(v(iin))
+  end
+  if vecmax(v(iin)) > pin_high
+    let pin_high[0] = vecmax(v(iin))
+  end
+  if vecmin(v(ibias)) < bias_low
+    let bias_low[0] = vecmin(v(ibias))
+  end
+  let sweep[0] = sweep + 1
 end
-let low_gm[0] = 100n / (v(xdut.ng)[1] - v(xdut.ng)[0])
-let zero_gm[0] = 100n / (v(xdut.ng)[81] - v(xdut.ng)[80])
-let high_gm[0] = 100n / (v(xdut.ng)[161] - v(xdut.ng)[160])
-let pin_low[0] = vecmin(v(iin))
-let pin_high[0] = vecmax(v(iin))
-let bias_low[0] = vecmin(v(ibias))
+let low_gm[0] = gm[0]
+let zero_gm[0] = gm[1]
+let high_gm[0] = gm[2]
 
 * noise at the memory gate from 1 kHz to 100 GHz at each level
 alter iinput dc = -8u
@@ -99,5 +129,7 @@ echo "gm_zero_us = $&gm_zero_us"
 echo "iin_min = $&pin_low"
 echo "iin_max = $&pin_high"
 echo "ibias_min = $&bias_low"
+echo "vh_held_in = $&vh_held_in"
+echo "vh_held_sw = $&vh_held_sw"
 .endc
 .end

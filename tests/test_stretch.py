@@ -170,17 +170,14 @@ def at_tt(tmp_path_factory):
     base = tmp_path_factory.mktemp("stretch")
     with contextlib.chdir(ROOT):
         corner = runner.corner("tt")
-        runs = [
-            runner.Run("held", stretch.noise_deck(), corner, expect=stretch.FIGURES["noise"]),
-            runner.Run("own", cell.deck("noise"), corner),
-        ]
-        held, own = runner.run_many(runs, workers=2, base=base)
+        held, = runner.run_many([runner.Run("held", stretch.noise_deck(), corner, expect=stretch.FIGURES["noise"])],
+                                workers=1, base=base)
         points = stretch.hand_points(corner, workers=2, base=str(base))
-    return held, own, points
+    return held, points
 
 
 def test_noise_at_tt_against_kt_over_c(at_tt):
-    held, _, points = at_tt
+    held, points = at_tt
     compared = stretch.comparisons(held, points)
     assert [row[0] for row in compared] == ["noise_zero_na", "noise_high_na"]
     for name, simulated, calculated, ratio, met in compared:
@@ -188,12 +185,12 @@ def test_noise_at_tt_against_kt_over_c(at_tt):
 
 
 def test_the_largest_level_is_the_compared_one_at_tt(at_tt):
-    held, _, _ = at_tt
+    held, _ = at_tt
     assert held.figure("noise_na") == held.figure("noise_high_na")
 
 
 def test_noise_bench_transconductance_against_the_device(at_tt):
-    held, _, points = at_tt
+    held, points = at_tt
     assert held.figure("gm_zero_us") == pytest.approx(points["noise_zero_na"]["memory_gm"] * 1e6, rel=0.05)
 
 
@@ -202,13 +199,6 @@ def test_comparison_refuses_a_run_without_the_figure():
                                                            "memory_cgdo": 10e-15, "hold_c": 150e-15})
     with pytest.raises(SizingError, match="printed no figure noise_high_na"):
         stretch.comparisons(result("tt", noise_zero_na=75.0), {"noise_zero_na": point, "noise_high_na": point})
-
-
-def test_noise_bench_refuses_the_unclocked_drive(at_tt):
-    _, own, _ = at_tt
-    assert not own.ok
-    assert "gate switch gate at" in own.error
-    assert own.figures == {}
 
 
 def test_a_corner_missing_from_one_bench_is_refused():

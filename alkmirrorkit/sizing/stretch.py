@@ -14,7 +14,7 @@ REPORT = "build/sizing/stretch.md"
 SPECS = {"dynamic_range": ("noise", "dynamic_range_db"), "droop": ("droop", "droop_pct")}
 FIGURES = {
     "noise": ("noise_na", "dynamic_range_db", "trnoise_na", "noise_low_na", "noise_zero_na", "noise_high_na",
-              "gm_zero_us", "iin_min", "iin_max", "ibias_min"),
+              "gm_zero_us", "iin_min", "iin_max", "ibias_min", "vh_held_in", "vh_held_sw"),
     "droop": ("droop_pct", "high_pct", "low_pct", "late_pct", "iin_min", "iin_max", "ibias_min"),
     "drive": ("gate_v", "overdrive_v", "switch_kohm"),
 }
@@ -176,8 +176,9 @@ def report(benches, worsts, comparison, command, commit, level):
         "# Noise and droop benches on the memory cell schematic",
         "",
         f"Command: `{command}` on commit {commit}. The noise bench runs with the drive held at {held} on the "
-        "input and gate switches (`benches/held_drive.spice`), the droop bench with the cell's own clock booster. "
-        "The drive rows are the cell's own drive at DC in the noise bench's operating point.",
+        "input and gate switches (`benches/held_drive.spice`) in place of the level that the cell's own drive "
+        "reaches, at which `signoff run` judges the dynamic range, and the droop bench with the cell's own clock "
+        "booster. The drive rows are the cell's own drive at DC in the noise bench's operating point.",
         "",
         "## Worst corner of each row",
         "",
@@ -198,6 +199,7 @@ def report(benches, worsts, comparison, command, commit, level):
             f"{noise.figure('noise_low_na'):.1f}",
             f"{noise.figure('noise_zero_na'):.1f}",
             f"{noise.figure('noise_high_na'):.1f}",
+            f"{noise.figure('vh_held_in'):.4f}",
             f"{noise.figure('dynamic_range_db'):.2f}",
             f"{noise.figure('trnoise_na'):.1f}",
             f"{noise.seconds:.1f}",
@@ -210,8 +212,9 @@ def report(benches, worsts, comparison, command, commit, level):
             f"{drive.figure('overdrive_v'):+.3f}",
             f"{drive.figure('switch_kohm'):.4g}",
         ))
-    text += _table(("corner", "noise at -8 uA nA", "at 0 nA", "at +8 uA nA", "dynamic range dB", "trnoise nA",
-                    "noise run s", "droop at +8 uA %", "at -8 uA %", "second 25 ns %", "droop input pin V", "droop run s",
+    text += _table(("corner", "noise at -8 uA nA", "at 0 nA", "at +8 uA nA", "held level V", "dynamic range dB",
+                    "trnoise nA", "noise run s", "droop at +8 uA %", "at -8 uA %", "second 25 ns %", "droop input pin V",
+                    "droop run s",
                     "own drive: gate switch gate V", "overdrive V", "switch kOhm"), lines)
 
     text += [
