@@ -163,6 +163,20 @@ def test_drive_deck_reads_the_gate_switch_at_three_levels():
     assert text.count(".control") == 1 and "noise v(xdut.ng)" not in text
 
 
+def test_drive_deck_leaves_the_switch_gates_to_the_drive():
+    assert "hold" not in stretch.drive_deck().split("* end of cell")[1].split(".control")[0]
+
+
+@pytest.mark.parametrize("kept", [3, 5])
+def test_drive_deck_refuses_a_bench_with_other_hold_lines(kept):
+    text = cell.deck("noise")
+    lines = [line for line in text.splitlines() if stretch.HOLD_LINES.match(line + "\n")]
+    assert len(lines) == 4
+    changed = text.replace(lines[0] + "\n", "") if kept == 3 else text.replace(lines[0], lines[0] + "\n" + lines[0])
+    with pytest.raises(SizingError, match=f"{kept} lines hold the switch gates"):
+        stretch.drive_deck(changed)
+
+
 # simulation at tt
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -29,6 +30,9 @@ NOISE_AGREEMENT = (1.2, 1.8)
 COMPARED = {"noise_zero_na": 0.0, "noise_high_na": 8e-6}
 
 GATE_SWITCH = "@m.xdut.xgate_switch.xma.msky130_fd_pr__nfet_01v8_lvt"
+
+# the noise bench's sources that hold the input and gate switches after its transient
+HOLD_LINES = re.compile(r"(?m)^[vr]hold(in|sw)\s.*\n")
 
 
 def spec_rows(path=runner.LIMITS, specs=SPECS):
@@ -69,9 +73,15 @@ def noise_deck(level=None):
     return cell.deck("noise", params=params, held=True)
 
 
-def drive_deck():
+def drive_deck(text=None):
     """The cell with its own drive held in the sample phase at DC: the gate switch's gate and how well it conducts."""
-    text = cell.deck("noise")
+    text = cell.deck("noise") if text is None else text
+
+    # the drive's gates float at DC, so even the hold sources' 1 TOhm would move them
+    text, count = HOLD_LINES.subn("", text)
+    if count != 4:
+        raise SizingError(f"noise bench: {count} lines hold the switch gates, where 4 are expected")
+
     start, end = text.index(".control"), text.index(".endc")
     lines = [
         ".control",
