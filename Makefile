@@ -70,10 +70,11 @@ booster-drawn: views
 CORNERS ?= tt
 memory-drawn: views
 	signoff extract signoff/sweep.toml si_memory clock_booster
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.drawn --corners $(or $(CORNERS),tt) --drive build/extracted/clock_booster.spice
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.drawn --corners $(or $(CORNERS),tt) --drive build/extracted/clock_booster.spice
 
 stretch: venv
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.stretch --workers 2
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.stretch --workers 2
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.noise --workers 2
 
 bench: venv
 	$(RUN) bench --runs 8 $(CELLS) $(SWEEP)
@@ -86,29 +87,29 @@ optimise: venv
 
 # 300 mismatch samples of the transfer bench at tt through signoff sim, and the offset's histogram
 mc: views
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.mc --workers $(or $(WORKERS),4)
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.mc --workers $(or $(WORKERS),4)
 
 # the full FFT bench at every corner on the schematic, THD and SFDR as figures
 thd: views
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.thd --workers $(or $(WORKERS),4)
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.thd --workers $(or $(WORKERS),4)
 
 # the transfer bench at tt through the project's runner and through signoff sim; fails if gain or supply differ
 crosscheck: views
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.crosscheck
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.crosscheck
 
 # the memory cell's Verilog-A model: fitted to the drawn cell's extracted netlist at tt, compiled by OpenVAF
 model: views
 	signoff extract signoff/sweep.toml si_memory
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.model
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.model
 
 # the committed model card against the drawn cell's extracted netlist at tt, in the transfer and settle benches
 model-check: views
 	signoff extract signoff/sweep.toml si_memory
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.model --check --workers 2
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.model --check --workers 2
 
 # the memory cell's datasheet from the last `make signoff` (refused if the views changed since), with plots
 datasheet: views
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.sizing.datasheet --workers $(or $(WORKERS),4)
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.datasheet --workers $(or $(WORKERS),4)
 
 pytest: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cli, netlist, primitives
+from . import description as descriptions
+from . import netlist, primitives
+from .characterisation import runner
 from .errors import AlkError
-from .sizing import runner
+from .validate import validate
 
 COLUMNS = ("layout ms", "netlist ms", "shapes (flat)", "GDS bytes")
 
@@ -52,7 +54,7 @@ def count_shapes(path):
 
 
 def measure(path, repeat, out):
-    description = cli.read(path)
+    description = validate(descriptions.load(path))
     layout_ms, canvas = timed(lambda: primitives.draw(description), repeat)
     netlist_ms, text = timed(lambda: netlist.write(description), repeat)
 

@@ -98,14 +98,13 @@ def main(argv=None):
         elif arguments.command == "ringcheck":
             return check_rings(arguments.layouts, arguments.ring, arguments.descriptions)
         elif arguments.command == "bench":
-            # bench calls read from this module, so it is imported here rather than at the top
             from . import bench
 
             return bench.run(arguments.descriptions, arguments.repeat, arguments.out, arguments.runs)
         elif arguments.command == "size":
-            from .sizing import hand
+            from .sizing import study
 
-            hand.study(commit(), "make size", arguments.workers)
+            study.study(commit(), "make size", arguments.workers)
             print("hand   build/sizing/hand.md")
         elif arguments.command == "level":
             from .sizing import level
@@ -156,7 +155,7 @@ def check_rings(paths, ring, folder):
 
 
 def commit():
-    from .sizing import runner
+    from .characterisation import runner
 
     return runner.commit_name()
 

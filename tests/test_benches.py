@@ -2,7 +2,7 @@ import contextlib
 
 import pytest
 
-from alkmirrorkit.sizing import cell, runner
+from alkmirrorkit.characterisation import cell, runner
 
 from conftest import ROOT
 

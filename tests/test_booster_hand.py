@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from alkmirrorkit.sizing import booster, runner
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import figures, runner
+from alkmirrorkit.characterisation.runner import SizingError
+from alkmirrorkit.sizing import booster
 
 
 def test_oxide_capacitance_by_hand():
@@ -27,21 +28,21 @@ def test_divider_without_capacitance_fails():
 
 
 def test_agreement_window_edges():
-    assert booster.agrees(1.5, 1.0, "f") == (True, 1.5)
-    assert not booster.agrees(1.5001, 1.0, "f")[0]
-    assert booster.agrees(0.67, 1.0, "f")[0]
-    assert not booster.agrees(0.6699, 1.0, "f")[0]
+    assert figures.agrees(1.5, 1.0, "f") == (True, 1.5)
+    assert not figures.agrees(1.5001, 1.0, "f")[0]
+    assert figures.agrees(0.67, 1.0, "f")[0]
+    assert not figures.agrees(0.6699, 1.0, "f")[0]
 
 
 def test_agreement_catches_a_factor_of_two_both_ways():
-    assert not booster.agrees(2.0, 1.0, "f")[0]
-    assert not booster.agrees(1.0, 2.0, "f")[0]
+    assert not figures.agrees(2.0, 1.0, "f")[0]
+    assert not figures.agrees(1.0, 2.0, "f")[0]
 
 
 @pytest.mark.parametrize("simulated, calculated", [(math.nan, 1.0), (1.0, math.inf), ("1.0", 1.0), (1.0, 0.0), (None, 1.0)])
 def test_agreement_refuses_garbled_values(simulated, calculated):
     with pytest.raises(SizingError):
-        booster.agrees(simulated, calculated, "f")
+        figures.agrees(simulated, calculated, "f")
 
 
 def test_mim_density_read_from_the_kit():

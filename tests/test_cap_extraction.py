@@ -1,7 +1,8 @@
 import pytest
 
 from alkmirrorkit import description
-from alkmirrorkit.sizing import booster, runner
+from alkmirrorkit.characterisation import runner
+from alkmirrorkit.sizing import booster
 
 from conftest import ROOT
 

@@ -1,7 +1,7 @@
 import pytest
 
-from alkmirrorkit.sizing import crosscheck
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import crosscheck
+from alkmirrorkit.characterisation.runner import SizingError
 
 SIGNOFF = {"gain": 1.00298, "supply_ua": 33.9412}
 VALUES = "row,where,value,unit,netlist\ngain,tt,1.00298,A/A,schematic\nsupply_current,tt,33.9412,uA,schematic\n"

@@ -3,8 +3,8 @@ import json
 
 import pytest
 
-from alkmirrorkit.sizing import datasheet
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit import datasheet
+from alkmirrorkit.characterisation.runner import SizingError
 
 VALUES = """row,where,value,unit,netlist
 gain,tt,0.996425,A/A,schematic

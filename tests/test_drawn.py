@@ -2,8 +2,8 @@ import contextlib
 
 import pytest
 
-from alkmirrorkit.sizing import cell, drawn
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import cell, drawn
+from alkmirrorkit.characterisation.runner import SizingError
 
 from conftest import ROOT
 

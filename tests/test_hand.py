@@ -3,9 +3,9 @@ import math
 import pytest
 
 from alkmirrorkit import description
-from alkmirrorkit.errors import KitError
-from alkmirrorkit.sizing import cell, checks, hand, runner
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import cell, runner
+from alkmirrorkit.characterisation.runner import SizingError
+from alkmirrorkit.sizing import checks, hand
 
 from conftest import ROOT
 
@@ -18,7 +18,7 @@ def block():
 @pytest.fixture(scope="module")
 def compared(block, tmp_path_factory):
     base = tmp_path_factory.mktemp("hand")
-    return {name: (value, simulated, ratio) for name, value, simulated, ratio in hand.comparisons(runner.corner("tt"), block, workers=2, base=str(base))}
+    return {name: (value, simulated, ratio) for name, value, simulated, ratio in checks.comparisons(runner.corner("tt"), block, workers=2, base=str(base))}
 
 
 def within(ratio, factor):

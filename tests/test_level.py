@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from alkmirrorkit.sizing import level, runner
+from alkmirrorkit.characterisation import runner
+from alkmirrorkit.sizing import level
 
 
 def figures(gain=1.0, error=0.1, low=0.3, high=0.7, bias=0.5):

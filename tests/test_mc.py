@@ -2,8 +2,9 @@ import subprocess
 
 import pytest
 
-from alkmirrorkit.sizing import datasheet, mc, runner
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit import datasheet
+from alkmirrorkit.characterisation import mc, runner
+from alkmirrorkit.characterisation.runner import SizingError
 
 from conftest import ROOT
 

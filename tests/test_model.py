@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from alkmirrorkit.sizing import cell, model
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import cell, model
+from alkmirrorkit.characterisation.runner import SizingError
 
 from conftest import ROOT
 

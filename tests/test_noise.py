@@ -2,7 +2,8 @@ import contextlib
 
 import pytest
 
-from alkmirrorkit.sizing import booster, cell, runner, stretch
+from alkmirrorkit.characterisation import cell, runner, stretch
+from alkmirrorkit.sizing import booster
 
 from conftest import ROOT
 

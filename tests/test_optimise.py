@@ -3,9 +3,10 @@ import re
 
 import pytest
 
+from alkmirrorkit.characterisation.figures import Row, Worst
+from alkmirrorkit.characterisation.runner import SizingError
 from alkmirrorkit.sizing import optimise
-from alkmirrorkit.sizing.optimise import Point, Row, Trial, Worst
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.sizing.optimise import Point, Trial
 
 from conftest import ROOT
 
@@ -232,7 +233,7 @@ def test_area_estimate_takes_a_changed_drive(tmp_path):
 # local search around the present sizes
 
 def test_present_sizes_from_the_cell(tmp_path):
-    from alkmirrorkit.sizing import cell
+    from alkmirrorkit.characterisation import cell
 
     parts = {part["name"]: part for part in cell.load_mapping()["parts"]}
     centre = optimise.present(variables=optimise.DRIVE_VARIABLES)

@@ -4,9 +4,9 @@ import os
 import pytest
 
 from alkmirrorkit import cli
+from alkmirrorkit.characterisation import runner
+from alkmirrorkit.characterisation.runner import Run, SizingError
 from alkmirrorkit.errors import KitError
-from alkmirrorkit.sizing import runner
-from alkmirrorkit.sizing.runner import Run, SizingError
 
 
 @pytest.fixture

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from alkmirrorkit.sizing import spectrum
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import spectrum
+from alkmirrorkit.characterisation.runner import SizingError
 from benches import fft
 
 from conftest import CASES

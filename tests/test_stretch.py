@@ -4,9 +4,10 @@ import math
 import pytest
 import yaml
 
-from alkmirrorkit.sizing import cell, hand, runner, stretch
-from alkmirrorkit.sizing.optimise import Row
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import cell, runner, stretch
+from alkmirrorkit.characterisation.figures import Row
+from alkmirrorkit.characterisation.runner import SizingError
+from alkmirrorkit.sizing import hand, noise
 
 from conftest import ROOT
 
@@ -107,25 +108,25 @@ def test_every_bench_must_have_run():
 def test_kt_over_c_by_hand():
     point = hand.Point(runner.corner("tt"), 20e-6, 1.584, {"memory_gm": 4e-4, "memory_cgg": 90e-15, "memory_cgso": 10e-15,
                                                            "memory_cgdo": 10e-15, "hold_c": 150e-15})
-    assert stretch.noise_by_hand(point) == pytest.approx(4e-4 * math.sqrt(1.380649e-23 * 300.15 / 260e-15) * 1e9)
+    assert noise.noise_by_hand(point) == pytest.approx(4e-4 * math.sqrt(1.380649e-23 * 300.15 / 260e-15) * 1e9)
 
 
 @pytest.mark.parametrize("simulated, met", [(1.8, True), (1.8001, False), (1.2, True), (1.1999, False)])
 def test_noise_agreement_edges(simulated, met):
-    assert stretch.noise_against_hand(simulated, 1.0)[0] is met
+    assert noise.noise_against_hand(simulated, 1.0)[0] is met
 
 
 def test_noise_agreement_catches_a_factor_of_two_both_ways():
     centre = 1.45
-    assert stretch.noise_against_hand(centre, 1.0)[0]
-    assert not stretch.noise_against_hand(2 * centre, 1.0)[0]
-    assert not stretch.noise_against_hand(centre / 2, 1.0)[0]
+    assert noise.noise_against_hand(centre, 1.0)[0]
+    assert not noise.noise_against_hand(2 * centre, 1.0)[0]
+    assert not noise.noise_against_hand(centre / 2, 1.0)[0]
 
 
 @pytest.mark.parametrize("simulated, calculated", [(math.nan, 50.0), (70.0, 0.0), (None, 50.0)])
 def test_noise_agreement_refuses_garbled_values(simulated, calculated):
     with pytest.raises(SizingError):
-        stretch.noise_against_hand(simulated, calculated)
+        noise.noise_against_hand(simulated, calculated)
 
 
 # decks
@@ -186,13 +187,13 @@ def at_tt(tmp_path_factory):
         corner = runner.corner("tt")
         held, = runner.run_many([runner.Run("held", stretch.noise_deck(), corner, expect=stretch.FIGURES["noise"])],
                                 workers=1, base=base)
-        points = stretch.hand_points(corner, workers=2, base=str(base))
+        points = noise.hand_points(corner, workers=2, base=str(base))
     return held, points
 
 
 def test_noise_at_tt_against_kt_over_c(at_tt):
     held, points = at_tt
-    compared = stretch.comparisons(held, points)
+    compared = noise.comparisons(held, points)
     assert [row[0] for row in compared] == ["noise_zero_na", "noise_high_na"]
     for name, simulated, calculated, ratio, met in compared:
         assert met, (name, ratio)
@@ -212,7 +213,7 @@ def test_comparison_refuses_a_run_without_the_figure():
     point = hand.Point(runner.corner("tt"), 20e-6, 1.584, {"memory_gm": 4e-4, "memory_cgg": 90e-15, "memory_cgso": 10e-15,
                                                            "memory_cgdo": 10e-15, "hold_c": 150e-15})
     with pytest.raises(SizingError, match="printed no figure noise_high_na"):
-        stretch.comparisons(result("tt", noise_zero_na=75.0), {"noise_zero_na": point, "noise_high_na": point})
+        noise.comparisons(result("tt", noise_zero_na=75.0), {"noise_zero_na": point, "noise_high_na": point})
 
 
 def test_a_corner_missing_from_one_bench_is_refused():

@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from alkmirrorkit.sizing import cell, runner, sweep
-from alkmirrorkit.sizing.runner import Result, Run, SizingError
+from alkmirrorkit.characterisation import cell, runner
+from alkmirrorkit.characterisation.runner import Result, Run, SizingError
+from alkmirrorkit.sizing import sweep
 from alkmirrorkit.sizing.sweep import Outcome, Point
 
 GOOD = {"out1": 7.97e-6, "out2": 3.95e-6, "out3": -6.8e-8, "out4": -4.08e-6, "out5": -8.08e-6,

@@ -3,8 +3,8 @@ import shutil
 import numpy as np
 import pytest
 
-from alkmirrorkit.sizing import runner, thd
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import runner, thd
+from alkmirrorkit.characterisation.runner import SizingError
 
 from conftest import CASES
 
@@ -75,7 +75,7 @@ def test_missing_post_script_fails(tmp_path):
 
 
 def test_a_row_on_another_figure_or_missing_fails():
-    from alkmirrorkit.sizing import runner
+    from alkmirrorkit.characterisation import runner
 
     with pytest.raises(SizingError, match="no \\[\\[spec\\]\\] thd on transfer.gain"):
         runner.spec_max("thd", "transfer.gain")

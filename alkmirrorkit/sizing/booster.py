@@ -3,13 +3,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import runner
-from .runner import SizingError
+from ..characterisation import runner
+from ..characterisation.figures import agrees
+from ..characterisation.runner import SizingError
 
 BOOSTER = "cells/clock_booster.spice"
 BENCH = "benches/booster.sp"
 FREQUENCY = 20e6
-AGREEMENT = (0.67, 1.5)
 FIGURES = ("in_level", "sw_level", "dum_level", "out_level", "current_ua")
 
 # gate oxide and overlap of the kit's nlowvt and plowvt models (combined continuous models_fet)
@@ -159,17 +159,6 @@ def hand(corner, levels=None, leakage_ua=0.0, kit="sky130A", pdk_root=None):
     charges["logic"], _ = logic_charge(vdd)
     current = sum(charges.values()) * FREQUENCY
     return Hand(corner.name, found, bounds, charges, current * 1e6 + leakage_ua, leakage_ua)
-
-
-def agrees(simulated, calculated, name, bounds=AGREEMENT):
-    """Simulated over hand in the agreement window, which a factor of 2 either way misses."""
-    for value, what in ((simulated, "simulated"), (calculated, "hand")):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SizingError(f"{name}: {what} value is not a number ({value!r})")
-    if calculated <= 0:
-        raise SizingError(f"{name}: hand value {calculated:.4g} is not positive")
-    ratio = simulated / calculated
-    return bounds[0] <= ratio <= bounds[1], ratio
 
 
 def bench_deck(booster=BOOSTER, bench=BENCH):

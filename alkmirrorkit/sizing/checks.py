@@ -2,9 +2,10 @@ import math
 
 import numpy as np
 
-from . import cell as cells
-from . import hand, runner
-from .runner import SizingError
+from ..characterisation import cell as cells
+from ..characterisation import runner
+from ..characterisation.runner import SizingError
+from . import hand
 
 SAMPLES = 30
 
@@ -274,3 +275,70 @@ def compare(hand_value, simulated):
     if simulated == 0 or not math.isfinite(simulated) or not math.isfinite(hand_value):
         raise SizingError(f"no ratio of hand {hand_value} to simulation {simulated}")
     return hand_value / simulated
+
+
+def comparisons(corner, block, workers=4, base=None):
+    """Each hand figure beside a second simulation at one corner: the rows of the hand report's last table."""
+    base = base or f"{runner.RUNS}/checks"
+    vh = hand.vh_nominal(corner)
+    currents = (hand.BIAS, hand.BIAS + hand.FULL_SCALE)
+    point, full = hand.operating_points([corner], hand.vh_nominal, currents=currents, workers=workers, base=f"{base}/op")
+    node = point["v_nd"]
+
+    # the kick deck drops the node by the full-scale movement, as the output phase does at +8 uA
+    decks = {
+        "injection": (injection_deck(vh, dummy_on=False), ("gate_step",)),
+        "step": (step_deck(vh), ("tau",)),
+        "drain": (drain_step_deck(vh, node), ("conductance",)),
+        "dummy_on": (dummy_deck(vh, node), ("current_step",)),
+        "dummy_off": (dummy_deck(vh, node, dummy_on=False), ("current_step",)),
+        "kick": (kick_deck(vh, node, -hand.node_swing(point)), kick_figures()),
+        "handover": (handover_deck(vh, hand.FULL_SCALE), HANDOVER_FIGURES),
+        "handover_held": (handover_deck(vh, hand.FULL_SCALE, held=full["v_nd"]), HANDOVER_FIGURES),
+    }
+    for gate in CHARGED:
+        decks[f"charge_{gate}"] = (charge_deck(vh, node, gate), charge_figures(gate))
+    runs = [runner.Run(name, deck, corner, expect=expect) for name, (deck, expect) in decks.items()]
+    ran = dict(zip(decks, runner.run_all(runs, workers=workers, base=base)))
+
+    sigma, _ = simulated_offset_sigma(corner, vh, workers=workers, base=f"{base}/mismatch")
+    switch = block.part("gate_switch").description
+    hand_sigma = hand.offset_sigma(point, hand.mismatch_coefficient(), switch.w, switch.dummy_w, switch.l)
+    dummy = hand.injection(point)["current_error"] - hand.injection(point, dummy_on=False)["current_error"]
+    kicked = hand.kicks(point)
+    returned = hand.recovery(point)
+    pairs = [
+        (
+            "held gate step at switch opening, dummy held off, mV",
+            hand.injection(point, dummy_on=False)["gate_step"] * 1e3,
+            ran["injection"].figure("gate_step") * 1e3,
+        ),
+        ("time constant, ns", hand.time_constant(point) * 1e9, ran["step"].figure("tau") * 1e9),
+        (
+            "drain conductance with the gate held, uS",
+            hand.drain_conductance(point) * 1e6,
+            ran["drain"].figure("conductance") * 1e6,
+        ),
+        ("offset sigma, 30 mismatch samples, nA", hand_sigma * 1e9, sigma),
+        (
+            "held current step from the dummy's gate edge alone, nA",
+            dummy * 1e9,
+            dummy_term(ran["dummy_on"], ran["dummy_off"]) * 1e9,
+        ),
+        ("kick on ncg from the full-scale node fall, mV", -kicked["ncg"] * 1e3, kick(ran["kick"], "ncg") * 1e3),
+        ("kick on pcg from the full-scale node fall, mV", -kicked["pcg"] * 1e3, kick(ran["kick"], "pcg") * 1e3),
+        (
+            "kick on the bias mirror gate from the full-scale node fall, uV",
+            -kicked["pg"] * 1e6,
+            kick(ran["kick"], "ibias") * 1e6,
+        ),
+    ]
+    for gate in CHARGED:
+        simulated = recovery_time(ran[f"charge_{gate}"], gate)
+        pairs.append((f"recovery of {gate} from a charge on it alone, ns", returned[gate] * 1e9, simulated * 1e9))
+    fall, gain = handover(ran["handover"], ran["handover_held"], hand.FULL_SCALE)
+    pairs += [
+        ("node fall between the phases at +8 uA, mV", hand.node_swing(point) * 1e3, fall * 1e3),
+        ("gain error from the node's movement at +8 uA, %", hand.gain_terms(point)["conductance"] * 100, gain * 100),
+    ]
+    return [(name, value, simulated, compare(value, simulated)) for name, value, simulated in pairs]

@@ -1,14 +1,13 @@
 import math
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from ..kit import kit_file
-from . import cell as cells
-from . import runner
-from .runner import SizingError
+from ..characterisation import cell as cells
+from ..characterisation import runner
+from ..characterisation.runner import SizingError
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -517,105 +516,3 @@ HALF_CURRENTS = (2e-6, 6e-6, 10e-6, 14e-6, 18e-6)
 
 def vh_nominal(corner):
     return 1.32 * corner.vdd
-
-
-def comparisons(corner, block, workers=4, base=None):
-    """Each hand figure beside a second simulation at one corner: the rows of the report's last table."""
-    from . import checks
-
-    base = base or f"{runner.RUNS}/checks"
-    vh = vh_nominal(corner)
-    currents = (BIAS, BIAS + FULL_SCALE)
-    point, full = operating_points([corner], vh_nominal, currents=currents, workers=workers, base=f"{base}/op")
-    node = point["v_nd"]
-
-    # the kick deck drops the node by the full-scale movement, as the output phase does at +8 uA
-    decks = {
-        "injection": (checks.injection_deck(vh, dummy_on=False), ("gate_step",)),
-        "step": (checks.step_deck(vh), ("tau",)),
-        "drain": (checks.drain_step_deck(vh, node), ("conductance",)),
-        "dummy_on": (checks.dummy_deck(vh, node), ("current_step",)),
-        "dummy_off": (checks.dummy_deck(vh, node, dummy_on=False), ("current_step",)),
-        "kick": (checks.kick_deck(vh, node, -node_swing(point)), checks.kick_figures()),
-        "handover": (checks.handover_deck(vh, FULL_SCALE), checks.HANDOVER_FIGURES),
-        "handover_held": (checks.handover_deck(vh, FULL_SCALE, held=full["v_nd"]), checks.HANDOVER_FIGURES),
-    }
-    for gate in checks.CHARGED:
-        decks[f"charge_{gate}"] = (checks.charge_deck(vh, node, gate), checks.charge_figures(gate))
-    runs = [runner.Run(name, deck, corner, expect=expect) for name, (deck, expect) in decks.items()]
-    ran = dict(zip(decks, runner.run_all(runs, workers=workers, base=base)))
-
-    sigma, _ = checks.simulated_offset_sigma(corner, vh, workers=workers, base=f"{base}/mismatch")
-    switch = block.part("gate_switch").description
-    hand_sigma = offset_sigma(point, mismatch_coefficient(), switch.w, switch.dummy_w, switch.l)
-    dummy = injection(point)["current_error"] - injection(point, dummy_on=False)["current_error"]
-    kicked = kicks(point)
-    returned = recovery(point)
-    pairs = [
-        (
-            "held gate step at switch opening, dummy held off, mV",
-            injection(point, dummy_on=False)["gate_step"] * 1e3,
-            ran["injection"].figure("gate_step") * 1e3,
-        ),
-        ("time constant, ns", time_constant(point) * 1e9, ran["step"].figure("tau") * 1e9),
-        (
-            "drain conductance with the gate held, uS",
-            drain_conductance(point) * 1e6,
-            ran["drain"].figure("conductance") * 1e6,
-        ),
-        ("offset sigma, 30 mismatch samples, nA", hand_sigma * 1e9, sigma),
-        (
-            "held current step from the dummy's gate edge alone, nA",
-            dummy * 1e9,
-            checks.dummy_term(ran["dummy_on"], ran["dummy_off"]) * 1e9,
-        ),
-        ("kick on ncg from the full-scale node fall, mV", -kicked["ncg"] * 1e3, checks.kick(ran["kick"], "ncg") * 1e3),
-        ("kick on pcg from the full-scale node fall, mV", -kicked["pcg"] * 1e3, checks.kick(ran["kick"], "pcg") * 1e3),
-        (
-            "kick on the bias mirror gate from the full-scale node fall, uV",
-            -kicked["pg"] * 1e6,
-            checks.kick(ran["kick"], "ibias") * 1e6,
-        ),
-    ]
-    for gate in checks.CHARGED:
-        simulated = checks.recovery_time(ran[f"charge_{gate}"], gate)
-        pairs.append((f"recovery of {gate} from a charge on it alone, ns", returned[gate] * 1e9, simulated * 1e9))
-    fall, gain = checks.handover(ran["handover"], ran["handover_held"], FULL_SCALE)
-    pairs += [
-        ("node fall between the phases at +8 uA, mV", node_swing(point) * 1e3, fall * 1e3),
-        ("gain error from the node's movement at +8 uA, %", gain_terms(point)["conductance"] * 100, gain * 100),
-    ]
-    return [(name, hand, simulated, checks.compare(hand, simulated)) for name, hand, simulated in pairs]
-
-
-def study(commit, command="make size", workers=4, out="build/sizing"):
-    from .. import description as descriptions
-
-    block = descriptions.load(cells.CELL)
-    corners = runner.corners()
-    points = operating_points(corners, vh_nominal, workers=workers, base=f"{runner.RUNS}/hand")
-    half_points = operating_points(
-        [corner for corner in corners if corner.name in HOT],
-        vh_nominal,
-        currents=HALF_CURRENTS,
-        changes={"bias_mirror": {"ratio": [2, 8, 2]}},
-        bias=BIAS_HALF,
-        workers=workers,
-        base=f"{runner.RUNS}/half",
-    )
-    half = []
-    for corner in corners:
-        group = [point for point in half_points if point.corner == corner]
-        if group:
-            middle = min(group, key=lambda point: abs(point.memory - BIAS_HALF))
-            cg = held_capacitance(middle)
-            ron = switch_resistance(middle, "gate_switch")
-            half.append((corner.name, half_bias_thd(group, cg, ron)))
-    rows = [
-        (name, f"{hand:.4g}", f"{simulated:.4g}", f"{ratio:.2f}")
-        for name, hand, simulated, ratio in comparisons(runner.corner("tt"), block, workers)
-    ]
-    text = report(points, half, block, rows, commit, command)
-    Path(out).mkdir(parents=True, exist_ok=True)
-    (Path(out) / "hand.md").write_text(text)
-    return text

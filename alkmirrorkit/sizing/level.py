@@ -4,9 +4,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cell as cells
-from . import runner
-from .runner import SizingError
+from ..characterisation import cell as cells
+from ..characterisation import runner
+from ..characterisation.runner import SizingError
 
 GAIN = (0.98, 1.02)
 THD_DBC = -40.0

@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import sys
 from dataclasses import dataclass
@@ -11,8 +10,10 @@ from scipy.stats import qmc
 from .. import rules as rule_table
 from ..errors import AlkError
 from ..primitives import mirror
-from . import booster, cell, level, runner
-from .runner import SizingError
+from . import booster, level
+from ..characterisation import cell, runner
+from ..characterisation.figures import Row, Worst, number
+from ..characterisation.runner import SizingError
 from .sweep import snap
 
 TRIALS = 40
@@ -104,42 +105,6 @@ class Point:
 
     def params(self):
         return {"vref": f"{self.vref_ua:g}u"}
-
-
-@dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    unit: str
-    low: float = None
-    high: float = None
-    margin: float = 0.0
-    to_vdd: bool = False
-    corners: tuple = None
-
-    def limits(self, vdd):
-        return self.low, vdd if self.to_vdd else self.high
-
-    def slack(self, value, vdd):
-        low, high = self.limits(vdd)
-        sides = []
-        if low is not None:
-            sides.append(value - low - self.margin)
-        if high is not None:
-            sides.append(high - self.margin - value)
-        return min(sides)
-
-
-@dataclass(frozen=True)
-class Worst:
-    row: Row
-    corner: str
-    value: float
-    slack: float
-
-    @property
-    def met(self):
-        return self.slack >= 0
 
 
 @dataclass(frozen=True)
@@ -389,12 +354,6 @@ def sample(trials=TRIALS, seed=SEED, variables=VARIABLES, centre=None):
                 chosen[variable.name] = round(float(value), 3) if variable.unit != "um" else snap(float(value))
         points.append(Point(len(points), **chosen))
     return points
-
-
-def number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{what} is not a finite number ({value!r})")
-    return float(value)
 
 
 def judge(point, measured, rows):

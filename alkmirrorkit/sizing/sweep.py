@@ -8,8 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot
 
-from . import cell, runner
-from .runner import SizingError
+from ..characterisation import cell, runner
+from ..characterisation.runner import SizingError
 
 DUMMY_WIDTHS = (0.42, 0.48, 0.6, 0.8, 1.0, 1.2)
 RATIOS = (1.0, 1.5, 1.75, 2.0, 2.25, 2.5, 3.0)

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from alkmirrorkit.sizing import cell, runner  # noqa: E402
+from alkmirrorkit.characterisation import cell, runner  # noqa: E402
 
 CORNER = "tt"
 RECORD = Path(__file__).resolve().parent / f"{CORNER}_clean.txt"

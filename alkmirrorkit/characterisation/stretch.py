@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 from ..errors import AlkError
-from . import booster, cell, hand, runner
-from .optimise import Row, Worst, number
+from . import cell, runner
+from .figures import Row, Worst, number
 from .runner import SizingError
 
 RUNS = "build/sizing/runs/stretch"
@@ -24,10 +24,6 @@ PINS = (
     Row("input pin, highest", "iin_max", "V", to_vdd=True),
     Row("ibias pin, lowest", "ibias_min", "V", low=0.3),
 )
-
-# the bench's noise over the plain kT/C figure; the bias source, its reference and the cascodes add their own
-NOISE_AGREEMENT = (1.2, 1.8)
-COMPARED = {"noise_zero_na": 0.0, "noise_high_na": 8e-6}
 
 GATE_SWITCH = "@m.xdut.xgate_switch.xma.msky130_fd_pr__nfet_01v8_lvt"
 
@@ -117,33 +113,6 @@ def runs(corners, level=None):
     return found
 
 
-def noise_by_hand(point):
-    """sqrt(kT/C) times gm, C the hold capacitor and the memory gate, at the cell's operating point."""
-    current, _ = hand.noise(point)
-    return current * 1e9
-
-
-def noise_against_hand(simulated_na, hand_na, bounds=NOISE_AGREEMENT):
-    return booster.agrees(simulated_na, hand_na, "stored noise at tt against kT/C", bounds)
-
-
-def hand_points(corner, workers=2, base=RUNS):
-    """Operating points of the cell held at 1.32 vdd at each compared input, for the hand figure."""
-    currents = tuple(hand.BIAS + current for current in COMPARED.values())
-    points = hand.operating_points([corner], hand.vh_nominal, currents=currents, workers=workers, base=f"{base}/hand")
-    return dict(zip(COMPARED, points))
-
-
-def comparisons(typical, points):
-    """Each compared noise figure of the tt run beside sqrt(kT/C) gm at the same input."""
-    rows = []
-    for name, point in points.items():
-        simulated, calculated = typical.figure(name), noise_by_hand(point)
-        met, ratio = noise_against_hand(simulated, calculated)
-        rows.append((name, simulated, calculated, ratio, met))
-    return rows
-
-
 def grouped(results):
     benches = {}
     for result in results:
@@ -180,7 +149,7 @@ def _table(header, lines):
         "| " + " | ".join(line) + " |" for line in lines]
 
 
-def report(benches, worsts, comparison, command, commit, level):
+def report(benches, worsts, command, commit, level):
     held = f"{level:g} vdd" if level is not None else "1.32 vdd"
     text = [
         "# Noise and droop benches on the memory cell schematic",
@@ -227,18 +196,6 @@ def report(benches, worsts, comparison, command, commit, level):
                     "droop run s",
                     "own drive: gate switch gate V", "overdrive V", "switch kOhm"), lines)
 
-    text += [
-        "",
-        "## Noise at tt against kT/C",
-        "",
-        "The hand figure is sqrt(kT/C) gm from an operating point of the cell held at 1.32 vdd (`hand.op_deck`) at "
-        f"the same input. The bench over the hand figure must lie between {NOISE_AGREEMENT[0]:g} and "
-        f"{NOISE_AGREEMENT[1]:g}.",
-        "",
-    ]
-    lines = [(name, f"{simulated:.1f}", f"{calculated:.1f}", f"{ratio:.3f}", "yes" if met else "no")
-             for name, simulated, calculated, ratio, met in comparison]
-    text += _table(("figure", "bench nA", "hand nA", "bench over hand", "inside"), lines)
     return "\n".join(text) + "\n"
 
 
@@ -249,24 +206,18 @@ def run(workers=2, level=None, base=RUNS, out=REPORT):
     results = runner.run_all(runs(corners, level), workers, base)
     benches = grouped(results)
 
-    typical = next(result for result in benches["noise"] if result.run.corner.name == "tt")
-    compared = comparisons(typical, hand_points(runner.corner("tt"), workers, base))
-
-    command = f"python -m alkmirrorkit.sizing.stretch --workers {workers}" + (
+    command = f"python -m alkmirrorkit.characterisation.stretch --workers {workers}" + (
         f" --level {level:g}" if level is not None else "")
     worsts = judged(benches, rows)
-    text = report(benches, worsts, compared, command, commit, level)
+    text = report(benches, worsts, command, commit, level)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     print(text)
-    outside = [f"{name} {ratio:.3f}" for name, _, _, ratio, met in compared if not met]
-    if outside:
-        raise SizingError(f"stored noise at tt against kT/C outside {NOISE_AGREEMENT}: {', '.join(outside)}")
     return worsts
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.stretch",
+    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.characterisation.stretch",
                                      description="noise and droop benches at every corner")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--level", type=float, default=None,

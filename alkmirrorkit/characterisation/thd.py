@@ -72,7 +72,7 @@ def run(corner_names=None, workers=4, base=RUNS, report_path=REPORT, commit=None
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.thd",
+    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.characterisation.thd",
                                      description="the FFT bench at every corner on the schematic")
     parser.add_argument("--corners", default="", help="corner names, comma separated; every corner when left out")
     parser.add_argument("--workers", type=int, default=4)

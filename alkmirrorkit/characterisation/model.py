@@ -230,7 +230,7 @@ def check(targets, figures):
 
 def write(params, model, targets, noise_na, rounds, commit, command, card_path=CARD, record_path=RECORD):
     comments = [
-        f"written by alkmirrorkit.sizing.model (`{command}`) on commit {commit}; do not edit",
+        f"written by alkmirrorkit.characterisation.model (`{command}`) on commit {commit}; do not edit",
         f"{MODEL}: the Verilog-A model of {VA} with parameters fitted in {rounds} rounds to the drawn si_memory's",
         f"extracted netlist at {CORNER} (signoff extract signoff/sweep.toml si_memory), in benches/transfer.sp",
         "and benches/settle.sp; the stored noise is benches/noise.sp's at zero input on the schematic with the",
@@ -239,7 +239,7 @@ def write(params, model, targets, noise_na, rounds, commit, command, card_path=C
     comments += [f"  {name} = {targets[name]:.6g}, model {model[name]:.6g}" for name in TOLERANCE]
     comments.append(f"  stored noise = {noise_na:.4g} nA")
     Path(card_path).write_text(card(params, comments))
-    record = {"written_by": f"alkmirrorkit.sizing.model ({command})", "commit": commit, "corner": CORNER,
+    record = {"written_by": f"alkmirrorkit.characterisation.model ({command})", "commit": commit, "corner": CORNER,
               "extracted": targets, "model": model, "noise_na": noise_na, "params": params,
               "tolerance": TOLERANCE, "relative": sorted(RELATIVE)}
     Path(record_path).write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
@@ -247,7 +247,7 @@ def write(params, model, targets, noise_na, rounds, commit, command, card_path=C
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.model",
+    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.characterisation.model",
                                      description="fit and compile the memory cell's Verilog-A model")
     parser.add_argument("--compile-only", action="store_true", help="compile the model, fit nothing")
     parser.add_argument("--check", action="store_true",

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ..errors import AlkError
 from . import cell, runner
-from .datasheet import read_values
+from .signoff_output import read_values
 from .runner import SizingError
 
 CONFIG = "signoff/si_memory.toml"
@@ -90,7 +90,7 @@ def run(out=OUT, config=CONFIG, signoff="signoff"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.crosscheck",
+    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.characterisation.crosscheck",
                                      description="the transfer bench at tt through the runner and through signoff")
     parser.parse_args(argv)
     try:

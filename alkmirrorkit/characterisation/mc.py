@@ -16,6 +16,7 @@ from pathlib import Path
 from ..errors import AlkError
 from . import runner
 from .runner import SizingError
+from .signoff_output import read_values
 
 CONFIG = "signoff/si_memory.toml"
 BENCH = "transfer"
@@ -80,7 +81,6 @@ def summary(values):
 
 def signoff_sigma(values_csv, row=ROW):
     """signoff's own sigma of the row, from the values.csv of the same run, read as the datasheet reads it."""
-    from .datasheet import read_values
 
     found = read_values(values_csv).get(row, {})
     if len(found) != 1:
@@ -217,7 +217,7 @@ def run(samples_=SAMPLES, corner=CORNER, workers=4, out=OUT, config=CONFIG, sign
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.sizing.mc",
+    parser = argparse.ArgumentParser(prog="python -m alkmirrorkit.characterisation.mc",
                                      description="offset of the memory cell over mismatch samples")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--corner", default=CORNER)
