@@ -710,6 +710,89 @@ The same commands as ``make memory-drawn``, at all 13 corners (``python -m alkmi
 
 The wiring on ``ng`` is 21.83 fF (14.35 fF of it to ground, 5.06 fF to the memory's own cascode node). No binding row holds on the drawn cell at every corner: the drawn drive alone costs the gain row 11 corners and the supply row 7, and the whole drawn cell's offset lies 1.2 to 2.3 uA below that of the schematic with the drawn drive at each corner. The offset sigma and THD were not run on the extracted netlist.
 
+Dynamic range at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench runs in ``signoff run`` with the input and gate switches held at the level that the cell's own drive reaches at each corner (Sizing study, Noise and droop benches). ``signoff run signoff/si_memory.toml --only spec -j 3`` on commit 950574f ended ``SIGNOFF PARTIAL``, as every run with ``--only`` does, with only pending rows open in the spec group. It took 1828 s on three cores and 5126 s of CPU for the whole spec group, on a machine shared with other runs. The dynamic range misses its 54 dB stretch row at all 13 corners, by 17.6 dB to 19.5 dB. The booster bench's input switch level is from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Held level, ``vh_held_in``
+     - Booster bench, ``in_level``
+     - Stored noise, ``noise_na``
+     - ``dynamic_range_db``
+   * - tt
+     - 1.5252 V (1.271 vdd)
+     - 1.5230 V
+     - 101.0 nA
+     - 34.96 dB
+   * - tt, 1.1 V, -40 C
+     - 1.4163 V (1.288 vdd)
+     - 1.4118 V
+     - 92.0 nA
+     - 35.77 dB
+   * - tt, 1.1 V, 85 C
+     - 1.3910 V (1.265 vdd)
+     - 1.3911 V
+     - 97.5 nA
+     - 35.27 dB
+   * - tt, 1.3 V, -40 C
+     - 1.6596 V (1.277 vdd)
+     - 1.6544 V
+     - 97.9 nA
+     - 35.23 dB
+   * - tt, 1.3 V, 85 C
+     - 1.6318 V (1.255 vdd)
+     - 1.6317 V
+     - 102.2 nA
+     - 34.87 dB
+   * - ss, 1.1 V, -40 C
+     - 1.4379 V (1.307 vdd)
+     - 1.4328 V
+     - 85.2 nA
+     - 36.44 dB
+   * - ss, 1.1 V, 85 C
+     - 1.4161 V (1.287 vdd)
+     - 1.4151 V
+     - 92.3 nA
+     - 35.74 dB
+   * - ss, 1.3 V, -40 C
+     - 1.6864 V (1.297 vdd)
+     - 1.6805 V
+     - 93.5 nA
+     - 35.64 dB
+   * - ss, 1.3 V, 85 C
+     - 1.6645 V (1.280 vdd)
+     - 1.6631 V
+     - 97.7 nA
+     - 35.25 dB
+   * - ff, 1.1 V, -40 C
+     - 1.3900 V (1.264 vdd)
+     - 1.3864 V
+     - 97.7 nA
+     - 35.25 dB
+   * - ff, 1.1 V, 85 C
+     - 1.3520 V (1.229 vdd)
+     - 1.3538 V
+     - 102.6 nA
+     - 34.83 dB
+   * - ff, 1.3 V, -40 C
+     - 1.6275 V (1.252 vdd)
+     - 1.6234 V
+     - 102.4 nA
+     - 34.84 dB
+   * - ff, 1.3 V, 85 C
+     - 1.5868 V (1.221 vdd)
+     - 1.5878 V
+     - 106.9 nA
+     - 34.47 dB
+
+The gate switch was held at the input switch's level at every corner, within 0.01 mV. The cell's own level lies between 1.8 mV under the booster bench's (ff, 1.1 V, 85 C) and 5.9 mV over it (ss, 1.3 V, -40 C), and 3.5 mV to 5.9 mV over it at every -40 C corner. The booster bench loads each switch gate with a single device whose channel sits at a fixed 0.5 V, where the noise bench has the cell's own switches. ``tests/test_noise.py`` runs both benches at tt and holds the two levels within 8 mV of each other. In the booster bench at tt the output switch's level lies 16.7 mV and the dummy's 82.8 mV under the input switch's, so the comparison fails if the noise bench reads another gate, and it fails for a level read in units of vdd. The same test runs the bench with ``benches/held_drive.spice`` at the level that the cell's own drive reached, and holds its noise and transconductance within 0.1% of the bench with the drive.
+
+``make stretch`` on commit 4f15f11, with the switches held at 1.32 vdd, gave 0.01 dB to 0.09 dB less dynamic range at each corner than the drive's own level, 34.44 dB at ff, 1.3 V, 85 C. ``signoff sim signoff/si_memory.toml noise --schematic -j 1`` on the tree of commit 4f15f11, whose bench is that of commit 950574f, took 41.0 s of CPU for the 13 corners, 3.2 s a corner.
+
 Views of every cell
 -------------------
 
@@ -752,7 +835,7 @@ Behavioural model
      - 0.3337
      - 5 % of itself
 
-The fitted time constant is 3.66 ns, the input resistance 20.8 kOhm about 0.494 V, and the cell draws 16.0 times its reference current besides the reference itself. The stored noise, 77.3 nA at zero input, is the schematic's with the drive held, because the noise bench does not run with the cell's own drive. The model is fitted to the drawn cell, whose gain (1.0212, over the 1.02 row), offset (-1.75 uA) and supply current (41.9 uA) miss their rows at tt; it describes the cell as drawn, not the specification. ``make model-check``, part of ``make test``, extracts the cell again and holds the committed card to these tolerances. ``tests/test_model.py`` runs the committed card against the recorded figures, and a plain card (gain 1, no offset, 1 ns) against the hand figures of the bench: gain 1 within 0.001, offset under 1 nA, and a supply of 13 times the bench's reference within 1 %.
+The fitted time constant is 3.66 ns, the input resistance 20.8 kOhm about 0.494 V, and the cell draws 16.0 times its reference current besides the reference itself. The stored noise, 77.3 nA at zero input, is the schematic's with the input and gate switches held at 1.32 vdd, as ``make model`` still runs the noise bench; with the level of the cell's own drive the bench gives 76.75 nA at tt in the sign-off run (Dynamic range at every corner). The model is fitted to the drawn cell, whose gain (1.0212, over the 1.02 row), offset (-1.75 uA) and supply current (41.9 uA) miss their rows at tt; it describes the cell as drawn, not the specification. ``make model-check``, part of ``make test``, extracts the cell again and holds the committed card to these tolerances. ``tests/test_model.py`` runs the committed card against the recorded figures, and a plain card (gain 1, no offset, 1 ns) against the hand figures of the bench: gain 1 within 0.001, offset under 1 nA, and a supply of 13 times the bench's reference within 1 %.
 
 Offset over 300 samples
 -----------------------

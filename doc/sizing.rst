@@ -483,7 +483,11 @@ Noise and droop benches
 
 ``benches/noise.sp`` holds the cell in its sample phase at DC, with ``phi1`` and ``phi1a`` at vdd and ``phi2`` at 0, and integrates ngspice's noise at the memory gate from 1 kHz to 100 GHz at -8 uA, 0 and +8 uA of input. In a probe of the deck at tt, flicker noise was 0.4% of that noise power, the band from 1 Hz to 1 kHz would have added 0.12%, and the band above 10 GHz held 0.6%. The transconductance at each level is a 100 nA step of a DC sweep of the input current over the gate voltage step that it causes, so the deck reads no device name. The stored current noise is the gate noise times that transconductance. ``noise_na`` is the largest of the three levels, and ``dynamic_range_db`` sets the 5.657 uA rms of the 8 uA sine against it. ``trnoise_na`` is the amplitude that a trnoise current source with 50 ns steps needs to put the same rms into each sample. ngspice interpolates trnoise linearly between its steps, and the cell keeps the value 24 ns into a step, where the variance is 0.52^2 + 0.48^2 = 0.50 of the source's own. A check run of 4,000 steps gave 0.49.
 
-Without a clock the cell's own drive cannot boost. At DC it leaves the gate switch's gate between 0.974 V and 1.300 V, at or below vdd. At ss, 1.1 V, -40 C the switch is then 0.33 V below its threshold, with 1.6 GOhm between the memory gate and the cell node, so it does not conduct and the memory gate does not follow the node. At five more corners, all cold but for ss, 1.1 V, 85 C, the switch sits below its threshold at +8 uA, with 64 kOhm to 16 MOhm. A probe of the same analysis with the drive at DC and without the refusal gave a transconductance step of 819 uS at ss, 1.1 V, -40 C against the memory device's 419 uS, and a negative one at ss, 1.1 V, 85 C and +8 uA. Where the switch still conducts (5.9 kOhm to 46 kOhm), the probe's stored noise at +8 uA came out up to 47% under the figure with the gate switch held at 1.25 vdd (tt, 1.1 V, 85 C), and 26% under it at tt. The bench therefore stops with an error when the gate switch's gate is less than 0.1 V above vdd. It runs with ``benches/held_drive.spice`` in place of the drive, which holds the input and gate switches at ``vh`` (1.32 vdd unless given) and the dummy and output switch off, through ``cell.deck("noise", held=True)``. With the cell's own drive it stops at every corner, so it is not a ``[[bench]]`` of the sign-off run.
+Without a clock the cell's own drive cannot boost. At DC it leaves the gate switch's gate between 0.974 V and 1.300 V, at or below vdd. At ss, 1.1 V, -40 C the switch is then 0.33 V below its threshold, with 1.6 GOhm between the memory gate and the cell node, so it does not conduct and the memory gate does not follow the node. At five more corners, all cold but for ss, 1.1 V, 85 C, the switch sits below its threshold at +8 uA, with 64 kOhm to 16 MOhm. A probe of the same analysis with the drive at DC and without the refusal gave a transconductance step of 819 uS at ss, 1.1 V, -40 C against the memory device's 419 uS, and a negative one at ss, 1.1 V, 85 C and +8 uA. Where the switch still conducts (5.9 kOhm to 46 kOhm), the probe's stored noise at +8 uA came out up to 47% under the figure with the gate switch held at 1.25 vdd (tt, 1.1 V, 85 C), and 26% under it at tt. These probes ran on the bench as it was before it clocked the cell.
+
+The bench therefore takes the two levels from the drive while it is clocked. It first runs the cell with its clocks for 175 ns, the supply at vdd from the start, and reads the input and gate switch gates 12 ns into the fourth sample phase, where the booster bench reads its own levels. It prints them as ``vh_held_in`` and ``vh_held_sw``, and stops with an error when either is less than 0.1 V above vdd. It then holds the two gates at those levels from ideal sources through noiseless resistors, 1 TOhm during the transient and 1 mOhm after it, and runs the DC sweeps and the noise analyses with the clocks at their sample-phase levels. The dummy and the output switch are left to the drive, which holds them at 0 V through its pull-down devices. In a probe of ten periods at every corner, the level read in the fourth period lay within 0.3 mV of the level in the tenth. With ``benches/held_drive.spice`` in place of the drive (``cell.deck("noise", held=True)``), which holds the input and gate switches at ``vh`` (1.32 vdd unless given) and the dummy and output switch off, the transient reads the held level itself. ``make stretch`` runs the bench that way.
+
+With the drive in the cell every point of a DC sweep needs gmin stepping, because the dummy's boosted node floats at DC once its precharge device is off. A single sweep of 162 points across the input range took about 7 s of the 10 s that the bench took at tt, so the bench runs three sweeps of two points, 100 nA apart about -8 uA, 0 and +8 uA, and takes the pin extremes over those six inputs. With the drive held at 1.32 vdd, the single sweep and the three short ones gave the same figures at all 13 corners, within 1e-6 of each figure, in runs of the bench of commit 7c5b32f and of commit 950574f through the project runner, both on the cell of commit 7c5b32f.
 
 ``benches/droop.sp`` stretches the clocks of the cell under test to 100 ns periods with a 72 ns output phase, and keeps the load cell in its sample phase for the whole of that phase. After a power-on period without input it samples +8 uA for one period and -8 uA for two. In the last period of each level it reads the output current 20.8 ns into the output phase, where the transfer bench reads it, and again 50 ns later. ``droop_pct`` is the larger change as a share of full scale, taken as the 8 uA amplitude as in the dynamic range row and the plan's budget for the dummy gate (7 mV for 16 nA, "the droop row's 0.2%"), and ``late_pct`` is the larger change over the second 25 ns alone. The first runs below divided by the 16 uA range and are given as they were run. The power-on period has no input, because its sample phase has no output phase before it to close the input switch early. In the bench's first version, on the cell of commit 6f47069, a +8 uA input there drove the pin to 6.0 V at tt, 1.1 V, -40 C.
 
@@ -576,6 +580,8 @@ With the 8 uA full scale, ``make stretch`` on commit 48fcc93 with that change to
      - at most 0.006%
 
 The droop bench is a ``[[bench]]`` of ``signoff/si_memory.toml``, since it takes under 40 s a corner with the drive. ``signoff sim signoff/si_memory.toml droop --corner tt --schematic`` on commit a76c6f0 gave 0.0438% in 34 s, and at ff, 1.1 V, 85 C it gave 0.296% in 22 s and reported the stretch row missed. Its 13 runs add about 6 minutes of CPU to ``signoff run``, about 3 minutes on two cores. The whole ``signoff run`` was not repeated with it, so its time in CI with main's booster bench also in the run was not measured.
+
+The noise bench is a ``[[bench]]`` of ``signoff/si_memory.toml`` as well, with the switches held at the level that the cell's own drive reaches, so ``signoff run`` judges the dynamic range row at every corner. ``signoff run signoff/si_memory.toml --only spec -j 3`` on commit 950574f gave 34.47 dB at ff, 1.3 V, 85 C (106.9 nA at +8 uA) to 36.44 dB at ss, 1.1 V, -40 C, with held levels from 1.221 vdd (ff, 1.3 V, 85 C) to 1.307 vdd (ss, 1.1 V, -40 C). ``signoff sim signoff/si_memory.toml noise --schematic -j 1`` ran its 13 corners in 41.0 s of CPU, 3.2 s a corner, on the tree of commit 4f15f11, whose bench is the same. Each corner's figures and the comparison with the booster bench's levels are in Results (Dynamic range at every corner).
 
 Stored noise against kT/C
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -42,7 +42,7 @@ make test
 | `make booster` | the clock booster's boost at tt and current at ff, 1.3 V, 85 C (charging, logic and leakage) against hand figures, `build/sizing/booster.md` |
 | `make booster-drawn` | the booster bench on the drawn clock booster's extracted netlist and on its schematic at every corner, judged by the booster rows of `signoff/si_memory.toml`, `build/sizing/booster_drawn.md` |
 | `make memory-drawn` | the transfer and settle benches on the drawn memory cell's extracted netlist beside its schematic and beside the schematic with the drawn clock booster's extracted netlist as its drive, at tt or the corners in `CORNERS` |
-| `make stretch` | the noise bench with the switch drive held at fixed levels and the droop bench at every corner, and the drive's own gate switch level at DC, `build/sizing/stretch.md`, then the stored noise at tt against kT/C, `build/sizing/noise.md` |
+| `make stretch` | the noise bench with the input and gate switches held at a fixed level (1.32 vdd, or `--level` of `python -m alkmirrorkit.characterisation.stretch`) and the droop bench at every corner, and the drive's own gate switch level at DC, `build/sizing/stretch.md`, then the stored noise at tt against kT/C, `build/sizing/noise.md`; `signoff run` runs both benches too, the noise bench at the level that the cell's own drive reaches |
 | `make optimise` | the seeded sizing search over the memory cell at every corner, least planned area meeting gain, settling, supply current, area and the input pin with a margin, `build/sizing/optimise.md` |
 | `python -m alkmirrorkit.sizing.optimise --drive booster --around 0.1 ...` | the same search with the cell's clock booster and its kick capacitors in the loop, each range cut to 0.9 to 1.1 of the cell's present sizes, which are its trial 0; `--corner-table REPORT` writes each corner's figures of a report's chosen trial, and `--apply REPORT` writes the chosen point into `cells/si_memory.yaml`, the benches' reference and the drive's kick capacitors |
 | `make mc` | 300 mismatch samples of the transfer bench at tt through `signoff sim`, the offset's mean, sigma and extremes beside signoff's own sigma of the same run, and a histogram, `build/mc/mc.md` and `offset.png`; the report names the commit checked out when the run began and the histogram's sha256 (`WORKERS=` sets the cores) |
@@ -138,4 +138,4 @@ The PDK is read from `$PDK_ROOT/sky130A`: `libs.tech/magic/sky130A.tech` for the
 
 ## Sign-off
 
-`signoff/si_memory.toml` includes `signoff/si_memory.limits.toml`, an exact copy of the locked specification. `signoff/pending` lists every row, cell and fault of the specification that is not built or not met, and no release is cut while it holds a row. The benches print their figures as `name = value` lines. `benches/mirror.sp` drives 10 uA into `iin`, holds `iout` at the voltage of `iin` and prints `ratio`.
+`signoff/si_memory.toml` includes `signoff/si_memory.limits.toml`, an exact copy of the locked specification. `signoff/pending` lists every row, cell and fault of the specification that is not built or not met, and no release is cut while it holds a row. The benches print their figures as `name = value` lines. `benches/mirror.sp` drives 10 uA into `iin`, holds `iout` at the voltage of `iin` and prints `ratio`. `benches/noise.sp` clocks the memory cell for 175 ns, holds its input and gate switches at the level that its own drive reached (`vh_held_in`, `vh_held_sw`) and prints the stored noise and `dynamic_range_db`, the stretch row that `signoff run signoff/si_memory.toml --only spec` on commit 950574f found at 34.47 dB to 36.44 dB over the 13 corners, against 54 dB.
