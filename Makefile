@@ -9,9 +9,9 @@ SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 INTERPRETER := import sys; print(sys.base_prefix, *sys.version_info[:3])
 VENV_STALE := $(shell [ "$$($(VENV)/bin/python -c '$(INTERPRETER)' 2>/dev/null)" = "$$($(PYTHON) -c '$(INTERPRETER)' 2>/dev/null)" ] || echo stale)
 
-.PHONY: FORCE all venv gds spice views signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd crosscheck model model-check datasheet test pytest pending misses clean
+.PHONY: FORCE all venv gds spice views floorplan signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd crosscheck model model-check datasheet test pytest pending misses clean
 
-all: views
+all: views floorplan
 
 venv: $(VENV)/installed
 
@@ -29,6 +29,10 @@ gds: venv
 
 spice: venv
 	$(RUN) build --views spice $(CELLS)
+
+# the memory cell's floorplan: regions, levers and a plot, build/floorplan/
+floorplan: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.blocks.floorplan
 
 signoff: views
 	signoff run signoff/si_memory.toml

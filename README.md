@@ -25,13 +25,14 @@ make
 make test
 ```
 
-`make` builds a virtual environment in `.venv` with `python3` and writes every view of every cell in `cells/` to `build/`. Another interpreter is chosen with `PYTHON` (for example `make PYTHON=python3.13`), and a `.venv` made by a different interpreter is then built again from scratch. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep, the model check and the runner's cross-check with signoff, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
+`make` builds a virtual environment in `.venv` with `python3`, writes every view of every cell in `cells/` to `build/` and the memory cell's floorplan to `build/floorplan/`. Another interpreter is chosen with `PYTHON` (for example `make PYTHON=python3.13`), and a `.venv` made by a different interpreter is then built again from scratch. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep, the model check and the runner's cross-check with signoff, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
 
 | Target | Result |
 |---|---|
 | `make gds` | `build/gds/CELL.gds` for every cell |
 | `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
 | `make views` | the GDS and netlist above, `build/sym/CELL.sym`, an xschem symbol with the ports as pins in the subcircuit's order (supplies on the top and bottom edges, the other ports split in order between the left and right edges; its SPICE is an `.include CELL.spice`), and `build/lef/CELL.lef`, the LEF abstract that Magic writes from the GDS with the port order read from the netlist; `signoff run` judges every LEF in its lef check |
+| `make floorplan` | the memory cell's floorplan (`alkmirrorkit/blocks/floorplan.py`): each region's rectangle and area, each core's place, each net's planned route, the MIM capacitors under the capm rules, and the area each lever gives, `build/floorplan/floorplan.md`, and its plot `floorplan.png`; a plan that breaks one of its rules is refused |
 | `make signoff` | the sign-off run |
 | `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell with a ring |
 | `make bench` | the time to write each cell's GDS and netlist (median of 5) and the shape count of each GDS, and the time of 8 ngspice runs with the kit's model files included directly against the same runs through the kit's `.lib`, as tables; a benchmark, not a test |
