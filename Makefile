@@ -9,9 +9,9 @@ SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 INTERPRETER := import sys; print(sys.base_prefix, *sys.version_info[:3])
 VENV_STALE := $(shell [ "$$($(VENV)/bin/python -c '$(INTERPRETER)' 2>/dev/null)" = "$$($(PYTHON) -c '$(INTERPRETER)' 2>/dev/null)" ] || echo stale)
 
-.PHONY: FORCE all venv gds spice views floorplan signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd crosscheck model model-check datasheet test pytest pending misses clean
+.PHONY: FORCE all venv gds spice views floorplan planned signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd crosscheck model model-check datasheet test pytest pending misses clean
 
-all: views floorplan
+all: views floorplan planned
 
 venv: $(VENV)/installed
 
@@ -33,6 +33,10 @@ spice: venv
 # the memory cell's floorplan: regions, levers and a plot, build/floorplan/
 floorplan: venv
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.blocks.floorplan
+
+# the schematics of si_memory and clock_booster with the floorplan's planned wiring; signoff run -D wiring=planned simulates them
+planned: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.blocks.wiring
 
 signoff: views
 	signoff run signoff/si_memory.toml

@@ -14,7 +14,7 @@ The cells signed off so far are these.
 | `switch_dummy` | the memory cell's gate switch (0.84/0.35 um) and its half-charge dummy (0.48/0.35 um) in one row, the dummy on the held side with drain and source on the held node |
 | `cap_mim` | a 2 by 2 array of 8.5 um square sky130_fd_pr__cap_mim_m3_1 units, the size of the memory cell's hold capacitor, with no ring, to sit over devices inside a block |
 
-The memory cell's switch drive `clock_booster` and the memory cell `si_memory` itself are drawn by the channel generator and are clean in DRC, LVS and extraction in the sweep's sign-off run, but neither is signed off. The drawn drive misses its goals on its extracted netlist, and the drawn memory cell is over its area limit and does not hold its rows on its extracted netlist, so `signoff/si_memory.toml` holds both to their schematics and `signoff/pending` names what fails.
+The memory cell's switch drive `clock_booster` and the memory cell `si_memory` itself are drawn by the channel generator and are clean in DRC, LVS and extraction in the sweep's sign-off run, but neither is signed off. The drawn drive misses its goals on its extracted netlist, and the drawn memory cell is over its area limit and does not hold its rows on its extracted netlist, so `signoff/si_memory.toml` holds both to their schematics and `signoff/pending` names what fails. With `-D wiring=planned` the same configuration simulates the schematics with the wiring that the floorplan plans for them (`make planned`).
 
 ## Use
 
@@ -25,7 +25,7 @@ make
 make test
 ```
 
-`make` builds a virtual environment in `.venv` with `python3`, writes every view of every cell in `cells/` to `build/` and the memory cell's floorplan to `build/floorplan/`. Another interpreter is chosen with `PYTHON` (for example `make PYTHON=python3.13`), and a `.venv` made by a different interpreter is then built again from scratch. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep, the model check and the runner's cross-check with signoff, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
+`make` builds a virtual environment in `.venv` with `python3`, writes every view of every cell in `cells/` to `build/`, the memory cell's floorplan to `build/floorplan/` and its schematics with their planned wiring to `build/planned/`. Another interpreter is chosen with `PYTHON` (for example `make PYTHON=python3.13`), and a `.venv` made by a different interpreter is then built again from scratch. `make test` runs the unit tests, rebuilds the views, runs the guard-ring checker, `signoff run signoff/si_memory.toml`, the sweep, the model check and the runner's cross-check with signoff, and prints the open rows of `signoff/pending` and the known misses of `tests/misses.txt`.
 
 | Target | Result |
 |---|---|
@@ -33,6 +33,7 @@ make test
 | `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
 | `make views` | the GDS and netlist above, `build/sym/CELL.sym`, an xschem symbol with the ports as pins in the subcircuit's order (supplies on the top and bottom edges, the other ports split in order between the left and right edges; its SPICE is an `.include CELL.spice`), and `build/lef/CELL.lef`, the LEF abstract that Magic writes from the GDS with the port order read from the netlist; `signoff run` judges every LEF in its lef check |
 | `make floorplan` | the memory cell's floorplan (`alkmirrorkit/blocks/floorplan.py`): each region's rectangle and area, each core's place, each net's planned route, the MIM capacitors under the capm rules, and the area each lever gives, `build/floorplan/floorplan.md`, and its plot `floorplan.png`; a plan that breaks one of its rules is refused |
+| `make planned` | `build/planned/si_memory.spice` and `build/planned/clock_booster.spice`, the schematics with the floorplan's planned wiring as capacitors inside the subcircuits that hold their nets (`alkmirrorkit/blocks/wiring.py`), and a table of the wiring on each net, `build/planned/wiring.md`; `signoff run signoff/si_memory.toml -D wiring=planned` and `signoff sim ... -D wiring=planned` simulate these two netlists in place of the plain ones |
 | `make signoff` | the sign-off run |
 | `make ringcheck` | the guard-ring checker over `build/gds/CELL.gds` of every cell with a ring |
 | `make bench` | the time to write each cell's GDS and netlist (median of 5) and the shape count of each GDS, and the time of 8 ngspice runs with the kit's model files included directly against the same runs through the kit's `.lib`, as tables; a benchmark, not a test |
