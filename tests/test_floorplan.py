@@ -252,3 +252,23 @@ def test_drive_estimate_follows_the_netlist_given(tmp_path):
     assert [finger.w for finger in stack.fingers] == [2.0, 2.0]
     assert stack.length == pytest.approx(0.265 * 2 + 2 * 0.5 + 0.28)
     assert well.width == pytest.approx(stack.length + 0.27 + 0.41 + 2 * 0.18)
+
+
+def test_the_least_area_is_kept_whatever_the_order_of_widths(plan):
+    width = plan.layout.width
+    wider = round(width + 6.0, 6)
+    one = floorplans.plan(widths=[width, wider])
+    other = floorplans.plan(widths=[wider, width])
+    assert one.area == pytest.approx(other.area)
+    assert one.area == pytest.approx(min(floorplans.plan(widths=[value]).area for value in (width, wider)))
+
+
+def test_a_missing_drive_or_description_fails(tmp_path):
+    with pytest.raises(LayoutError, match="drive netlist not found"):
+        drive.estimate(tmp_path / "none.spice")
+    with pytest.raises(LayoutError, match="description not found"):
+        floorplans.plan(tmp_path / "none.yaml")
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt clock_booster a vdd vss\nxp a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=one l=0.35\n.ends\n")
+    with pytest.raises(LayoutError, match="size 'one' is not a number"):
+        drive.estimate(path)

@@ -685,7 +685,7 @@ def planned_rows(floorplan, region):
 
 
 def region_lines(floorplan):
-    lines = ["| region | rectangle (um) | area um^2 | planned rows um^2 |", "|---|---|---:|---:|"]
+    lines = ["| region | rectangle (um) | area um^2 | cores um^2 |", "|---|---|---:|---:|"]
     for name in REGIONS:
         region = floorplan.regions[name]
         x0, y0, x1, y1 = region.box

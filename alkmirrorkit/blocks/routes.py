@@ -180,7 +180,7 @@ def drive_routes(floorplan, exits):
     pins = {net: [moved(point) for point in points] for net, points in layout.pins.items()}
     bands = [(low + dy, high + dy) for low, high in layout.pair_bands]
 
-    # the drive's capacitors: kick plates over the drive, the reservoirs on one vss sheet over the bias well
+    # the drive's capacitors: each plate right of the memory region, the kick plates off the bias well where they fit
     tiles = [floorplan_tile(floorplan, device.name, device.top, device.bottom,
                             "reservoir" if device.bottom == "vss" else "kick", device.w, device.l)
              for device in estimate.capacitors]
