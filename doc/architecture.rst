@@ -140,7 +140,7 @@ Drawn blocks and their sign-off
 
 ``clock_booster`` and ``si_memory`` are drawn by the channel generator rather than from the primitives' cores. It reads the block's schematic, flattened, and draws every transistor finger, in banks stacked one over another, one bank for each boosted n-well with the MIM capacitors of that node over it. Each bank has an nfet row over a p-tap strip, pfet rows in n-wells split by their bulk net with an n-tap strip each, and one channel of metal 1 tracks with metal 2 columns to every pin. ``si_memory`` is drawn the same way inside one p-tap ring. A change to the drive's or the cell's schematic is drawn again without new layout code as long as it keeps to what the generator takes: subcircuit instances of the kit's nfet_01v8_lvt and pfet_01v8_lvt and of square MIM capacitors, one substrate net, and in a hand-written netlist one finger a line. It refuses other devices, ``nf`` and, in a hand-written netlist, ``m`` above 1, while a block's ``m`` is drawn finger by finger. Its spacings come from the kit's Magic deck, but it does not check the latch-up distances itself, so a wide finger can break LU.2, which the sign-off DRC finds. In the drive every finger keeps its own island. In the memory cell the fingers of the memory, the bias mirror and the bias cascode abut on shared diffusion, but not in the primitives' common-centroid patterns. The drawn drive covers 731.9 um^2 against the plan's 80 um^2 of devices, and the drawn memory cell 2885.5 um^2 against the 650 um^2 row, its width set by the drive's banks.
 
-While a drawn block misses its rows or goals on its extracted netlist, ``signoff/si_memory.toml`` keeps it without a layout, so that its rows and goals are held on the schematic there, and ``signoff/sweep.toml`` lists its drawn layout, so that every CI run judges it in DRC, LVS with sizes and extraction. A rule of the kit that a drawn block breaks therefore still fails CI. Its figures on the extracted netlist come from project runs (``make booster-drawn`` for the drive, ``make memory-drawn`` for the memory cell) and stand in ``signoff/pending``. The offset row's 390 transfer runs already take most of CI's time on the schematic, and their time on the extracted netlist was not measured. A block moves into ``signoff/si_memory.toml`` with its layout once its extracted netlist meets its rows.
+While a drawn block misses its rows or goals on its extracted netlist, ``signoff/si_memory.toml`` keeps it without a layout, so that its rows and goals are held on the schematic there (``-D wiring=planned`` adds the wiring that the floorplan plans for it, see Floorplan), and ``signoff/sweep.toml`` lists its drawn layout, so that every CI run judges it in DRC, LVS with sizes and extraction. A rule of the kit that a drawn block breaks therefore still fails CI. Its figures on the extracted netlist come from project runs (``make booster-drawn`` for the drive, ``make memory-drawn`` for the memory cell) and stand in ``signoff/pending``. The offset row's 390 transfer runs already take most of CI's time on the schematic, and their time on the extracted netlist was not measured. A block moves into ``signoff/si_memory.toml`` with its layout once its extracted netlist meets its rows.
 
 Library packages
 ----------------
