@@ -23,12 +23,14 @@ $(VENV)/installed: pyproject.toml $(if $(VENV_STALE),FORCE)
 
 views: venv
 	$(RUN) build --views gds,spice,sym,lef $(CELLS)
+	$(RUN) load
 
 gds: venv
 	$(RUN) build --views gds $(CELLS)
 
 spice: venv
 	$(RUN) build --views spice $(CELLS)
+	$(RUN) load
 
 # the memory cell's floorplan: regions, levers and a plot, build/floorplan/
 floorplan: venv

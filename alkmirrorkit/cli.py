@@ -59,6 +59,8 @@ def main(argv=None):
     build_parser.add_argument("descriptions", nargs="+")
     build_parser.add_argument("--views", default=",".join(VIEWS))
     build_parser.add_argument("--out", default="build")
+    load_parser = commands.add_parser("load", help="write the transfer bench's load, the memory cell without its drive")
+    load_parser.add_argument("--out", default="build")
     check_parser = commands.add_parser("check", help="read descriptions and report errors only")
     check_parser.add_argument("descriptions", nargs="+")
     ring_parser = commands.add_parser("ringcheck", help="prove the guard ring of each layout closed")
@@ -93,6 +95,8 @@ def main(argv=None):
             if unknown:
                 parser.error(f"unknown view {unknown[0]}; known views: {', '.join(VIEWS)}")
             build(arguments.descriptions, views, arguments.out)
+        elif arguments.command == "load":
+            print(f"spice  {write_load(arguments.out)}")
         elif arguments.command == "check":
             return check(arguments.descriptions)
         elif arguments.command == "ringcheck":
@@ -134,6 +138,15 @@ def main(argv=None):
         print(f"alkmirrorkit: error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def write_load(out):
+    from .characterisation import cell
+
+    target = Path(out) / "spice" / f"{cell.LOAD}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(cell.load_netlist())
+    return target
 
 
 def check_rings(paths, ring, folder):

@@ -17,29 +17,39 @@ bdump 0 dump I = v(level) * 1u * (1 - v(steer))
 vdumped dump 0 {vdump}
 cpin iin 0 {cpin}
 
-* load: a second cell in its sample phase, on its own supply
+* load: a second cell without its drive, held in its sample phase, on its own supply
 vload vddl 0 {vdd}
 irefl ibiasl 0 {vref}
 vmeas iout liin 0
 vloaddump lout 0 {vdump}
 
-* cell and load, driven by their clocks
+* cell and load, the cell driven by its clocks
 xdut iin iout ibias phi1 phi1a phi2 vdd vss si_memory
 vphi1 phi1 0 PULSE(0 {vdd} 3n 0.2n 0.2n 21.8n 50n)
 vphi1a phi1a 0 PULSE(0 {vdd} 3n 0.2n 0.2n 20.8n 50n)
 vphi2 phi2 0 PULSE(0 {vdd} 28n 0.2n 0.2n 21.8n 50n)
-xload liin lout ibiasl lphi1 lphi1a lphi2 vddl vss si_memory
-vlphi1 lphi1 0 PULSE(0 {vdd} 28n 0.2n 0.2n 21.8n 50n)
-vlphi1a lphi1a 0 PULSE(0 {vdd} 28n 0.2n 0.2n 20.8n 50n)
-vlphi2 lphi2 0 PULSE(0 {vdd} 3n 0.2n 0.2n 21.8n 50n)
+xload liin lout ibiasl lgate lgate vss vss vddl vss si_memory_load
+
+* load's input and gate switches: the level that the cell's own drive gave its input switch in its last sample
+* phase, tracked while its gate switch is closed; a load at one level for every corner moved the gain by up to
+* 0.001 at ss, 1.1 V, -40 C
+* the first sample phase comes before phi2 has set the drive's latch, so it is not boosted and is not tracked;
+* the level starts at 1.28 vdd, the middle of what the drive reaches over the corners
+vtrack track 0 PULSE(0 1 53n 0.2n 0.2n 20.8n 50n)
+esense sense 0 xdut.gin 0 1
+strack sense held track 0 tracking
+.model tracking sw vt=0.5 ron=100 roff=1e12
+cheld held 0 1p
+.ic v(held)={1.28 * vdd}
+eheld lgate 0 held 0 1
 * end of cell and load
 
 .option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-15
 .control
 set num_threads=1
-tran 0.05n 350n 0 0.25n
+tran 0.05n 350n 0 1n
 
-* end of the last output phase of each level, just before the load's gate switch opens
+* end of the last output phase of each level, 1.2 ns before the output switch opens
 meas tran out1 find i(vmeas) at=148.8n
 meas tran out2 find i(vmeas) at=198.8n
 meas tran out3 find i(vmeas) at=248.8n

@@ -374,6 +374,251 @@ With the drive of commit f306d6e (the kick moved, the wider gate switch), ``sign
 
 The wider gate switch raised the offset sigma from 32.0 nA, because its own charge and its mismatch grow with its width. The THD row is judged by project runs of the full fft bench on the same commit (see Switch drive), which took 338 s to 1146 s a corner with three at a time on the shared machine.
 
+Transfer bench load and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset row runs the transfer bench 31 times at each of the 13 corners, so the transfer bench is most of the CPU time of ``signoff run``. Its load is now ``si_memory_load``, the memory cell without its drive, with the switch gates as pins. ``make spice`` and ``make views`` write it from ``cells/si_memory.yaml`` (``alkmirrorkit load``), and ``signoff/si_memory.toml`` lists it as a cell without layout. Its input and gate switches are always on and its dummy and output switch always off, so it stays in its sample phase. The switches are held at the level that the cell's own drive gave its input switch in the last sample phase: an ideal sample-and-hold in the bench tracks ``xdut.gin`` while the cell's gate switch is closed, from the second period on. Before that the level is 1.28 vdd, because the first sample phase comes before ``phi2`` has set the drive's latch and is not boosted. The bench's maximum time step is 1 ns in place of 0.25 ns. The load's drive was 58 of the bench's 168 transistors, and a run now takes about 7,000 Newton iterations where it took about 11,000. The settle, droop, noise and booster benches are unchanged.
+
+The tolerances were set before the comparison: gain 5e-4, offset 10 nA, supply current 0.05 uA, each pin 10 mV, settling error 0.02 points, droop 0.01 points and the offset sigma of 30 samples 5 nA. The table gives ``signoff sim signoff/si_memory.toml transfer --schematic --corner C --samples 0`` on commit 34e1ced (old) and on the working tree of this change (new), the two run side by side at each corner on a shared 8-core machine. The CPU time is that of the whole ``signoff sim`` of one corner, of which about 1.8 s is signoff's own (its time for the mirror bench, whose ngspice run takes 0.4 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, old / new
+     - Offset (nA)
+     - Supply (uA)
+     - Input pin, lowest (V)
+     - Input pin, highest (V)
+     - ``ibias`` pin, lowest (V)
+     - CPU (s)
+   * - tt
+     - 1.00298 / 1.00278
+     - -163.9 / -164.4
+     - 33.941 / 33.956
+     - 0.2479 / 0.2469
+     - 0.6245 / 0.6253
+     - 0.6446 / 0.6446
+     - 14.0 / 6.4
+   * - tt, 1.1 V, -40 C
+     - 1.00039 / 0.99997
+     - -147.3 / -141.6
+     - 30.765 / 30.771
+     - 0.3235 / 0.3219
+     - 0.7249 / 0.7306
+     - 0.4350 / 0.4350
+     - 15.6 / 6.2
+   * - tt, 1.1 V, 85 C
+     - 0.99948 / 0.99929
+     - -119.6 / -122.4
+     - 33.981 / 33.977
+     - 0.2403 / 0.2399
+     - 0.6061 / 0.6092
+     - 0.6383 / 0.6382
+     - 11.6 / 6.4
+   * - tt, 1.3 V, -40 C
+     - 1.00614 / 1.00640
+     - -232.0 / -230.5
+     - 33.650 / 33.672
+     - 0.2727 / 0.2719
+     - 0.6452 / 0.6467
+     - 0.6353 / 0.6353
+     - 14.1 / 7.0
+   * - tt, 1.3 V, 85 C
+     - 1.00411 / 1.00390
+     - -173.5 / -174.6
+     - 36.789 / 36.802
+     - 0.2027 / 0.2023
+     - 0.5600 / 0.5660
+     - 0.8385 / 0.8385
+     - 12.3 / 4.9
+   * - ss, 1.1 V, -40 C
+     - 0.99457 / 0.99474
+     - -81.7 / -80.4
+     - 29.502 / 29.497
+     - 0.3506 / 0.3497
+     - 0.7289 / 0.7290
+     - 0.3441 / 0.3441
+     - 13.9 / 6.7
+   * - ss, 1.1 V, 85 C
+     - 0.99548 / 0.99569
+     - -67.8 / -64.2
+     - 32.704 / 32.701
+     - 0.2671 / 0.2664
+     - 0.6598 / 0.6596
+     - 0.5465 / 0.5465
+     - 12.6 / 5.6
+   * - ss, 1.3 V, -40 C
+     - 1.00323 / 1.00347
+     - -162.6 / -163.8
+     - 33.139 / 33.159
+     - 0.3051 / 0.3036
+     - 0.7079 / 0.7127
+     - 0.5445 / 0.5445
+     - 15.5 / 7.2
+   * - ss, 1.3 V, 85 C
+     - 1.00259 / 1.00219
+     - -123.3 / -124.4
+     - 35.898 / 35.927
+     - 0.2324 / 0.2320
+     - 0.6025 / 0.6079
+     - 0.7468 / 0.7468
+     - 14.2 / 7.2
+   * - ff, 1.1 V, -40 C
+     - 1.00255 / 1.00254
+     - -190.8 / -189.6
+     - 31.761 / 31.765
+     - 0.2938 / 0.2930
+     - 0.6595 / 0.6605
+     - 0.5246 / 0.5246
+     - 14.9 / 7.3
+   * - ff, 1.1 V, 85 C
+     - 1.00137 / 1.00126
+     - -165.6 / -169.4
+     - 36.608 / 36.603
+     - 0.2157 / 0.2152
+     - 0.5591 / 0.5617
+     - 0.7279 / 0.7279
+     - 12.9 / 6.9
+   * - ff, 1.3 V, -40 C
+     - 1.00796 / 1.00765
+     - -280.0 / -278.7
+     - 34.186 / 34.188
+     - 0.2397 / 0.2394
+     - 0.6094 / 0.6133
+     - 0.7249 / 0.7249
+     - 14.2 / 6.8
+   * - ff, 1.3 V, 85 C
+     - 1.00622 / 1.00611
+     - -242.5 / -244.3
+     - 39.375 / 39.355
+     - 0.1759 / 0.1757
+     - 0.5235 / 0.5293
+     - 0.9281 / 0.9281
+     - 12.3 / 6.4
+
+The largest changes are 4.2e-4 in gain (tt, 1.1 V, -40 C), 5.7 nA in offset (the same corner), 0.029 uA in supply current (ss, 1.3 V, 85 C) and 6.0 mV on the input pin (tt, 1.3 V, 85 C). ``signoff sim signoff/si_memory.toml transfer --schematic --corner C -j 3`` (``-j 2`` for the old bench at ff, 1.3 V, 85 C), 30 mismatch samples and the nominal run, gave these offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (nA), old / new
+     - Offset range (nA), old
+     - Offset range (nA), new
+     - CPU of the 31 runs (s), old / new
+   * - tt
+     - 37.65 / 37.54
+     - -259.5 to -84.8
+     - -258.8 to -85.0
+     - 264 / 158
+   * - ff, 1.3 V, 85 C
+     - 44.43 / 44.10
+     - -344.9 to -148.8
+     - -346.8 to -152.2
+     - 392 / 143
+
+The batches ran at different times on the shared machine, so their CPU times compare less well than the table above. By the side-by-side runs a transfer run takes 0.48 of its former CPU time with signoff's own share, and about 0.40 without it. The spec check's estimate below takes each corner's transfer time from that table less signoff's 1.8 s, 31 runs a corner, and the other benches at their tt time (ngspice alone) 13 times, all measured on the same machine within the hour, when the old transfer bench took 11 s a run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU a corner (s)
+     - Runs
+     - Before (min)
+     - After (min)
+   * - transfer
+     - 11.9 / 4.7 on average
+     - 403
+     - 79.9
+     - 31.9
+   * - settle
+     - 23.8
+     - 13
+     - 5.2
+     - 5.2
+   * - droop
+     - 29.3
+     - 13
+     - 6.3
+     - 6.3
+   * - booster
+     - 17.4
+     - 13
+     - 3.8
+     - 3.8
+   * - noise
+     - 3.3
+     - 13
+     - 0.7
+     - 0.7
+   * - mirror
+     - 0.4
+     - 13
+     - 0.1
+     - 0.1
+   * - all
+     -
+     -
+     - 96
+     - 48
+
+Other changes were tried and not kept. Unless the table says otherwise, each was run by hand in ngspice on the decks that ``signoff sim`` wrote, with signoff's ``.spiceinit``, and compared with the same deck unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Work saved
+     - Figure moved
+   * - transfer load at one level for every corner, 1.28 vdd
+     - as the kept load
+     - gain +0.0010 at ss, 1.1 V, -40 C
+   * - settle bench with the held load, at the level each corner's own drive reached
+     - 16% to 22% of the iterations, on 110 of 168 transistors
+     - settling error +0.023 points at tt, 1.3 V, 85 C (at 1.28 vdd, +0.027 there and -0.030 at ff, 1.3 V, -40 C)
+   * - droop bench with the held load, the same way
+     - 28% of the iterations, on the same transistors
+     - droop +0.013 points at ss, 1.1 V, -40 C (+0.21 at 1.28 vdd)
+   * - load switches clocked by ideal pulses at 1.28 vdd, in place of held on
+     - as the kept load
+     - input pin -19 mV at tt
+   * - load switches driven by the cell's own gate waveforms half a period later, through ideal delay lines
+     - none: 57% more iterations
+     - gain +8.6e-4, input pin +56 mV at tt
+   * - the load as the cell itself, phi pins held and gate nodes forced
+     - the kept load's iterations, but the load's drive is still evaluated, so about 18% of the CPU time against the held load's 42% (both at 0.25 ns, at tt)
+     - the same figures as the load without its drive at the same level
+   * - transfer bench with one start-up period in place of two (300 ns)
+     - 14% of the iterations
+     - supply current +0.23 uA at ss, 1.1 V, -40 C
+   * - settle maximum step 0.5 ns
+     - 8% to 10% of the iterations
+     - settling error -0.027 points at ff, 1.3 V, -40 C and +0.026 at tt, 1.3 V, 85 C
+   * - droop maximum step 0.5 ns
+     - 4% of the iterations
+     - droop +0.015 points at ss, 1.1 V, -40 C
+   * - ``method=trap``
+     - 19% fewer time points
+     - gain +0.0105 at tt
+   * - ``trtol=10``, on the held load
+     - 7% of the iterations
+     - offset +4.4 nA, input pin -4.6 mV at tt
+   * - ``bypass=1``
+     - about 20% of the CPU time in one pair of runs
+     - offset +49 nA at tt
+   * - ``klu``, or ``.save`` of the four vectors the measures read
+     - none beyond the spread of repeated runs, about 15%
+     - none
+   * - ``noopiter``
+     - 80 to 100 of about 7,500 iterations, all in the operating point
+     - none
+
+On the drawn cell's extracted netlist at tt, in ``make model-check`` on commit 34e1ced and on the working tree of this change, the new bench gives a gain of 1.02101 against 1.0212, an offset of -1742.4 nA against -1754.8 nA and 41.862 uA against 41.898 uA of supply. There the old bench's load was extracted too, drawn drive included, while the new load stays a schematic. The offset moves by more than the 5 nA that the model check allows, so the model is fitted again to the new bench (Results, Behavioural model).
+
+The held load's figures depend on its level because at ss, 1.1 V, -40 C the cell's output rings with the load for most of the output phase, so the level sets what is left of that ringing when the output is read. The old bench itself moves the gain at ss, 1.1 V, -40 C by 5.9e-4 when its maximum step is cut from 0.25 ns to 0.1 ns.
+
 Lowest level with the drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -143,3 +143,21 @@ def test_stored_noise_is_the_cards(osdi, tmp_path):
     total = params["gain"] * RECORD["noise_na"]
     assert figures["noise_out_na"] == pytest.approx(total, rel=0.02)
     assert figures["density_out_na"] == pytest.approx(total * math.sqrt(4 * params["tau"]), rel=0.02)
+
+
+def test_model_deck_stands_in_for_the_load_and_its_level(tmp_path):
+    text = model.fitted_deck("transfer", model.card(RECORD["params"]), tmp_path / "si_memory.osdi")
+    assert model.LOAD_CARD in text
+    assert cell.load_netlist() not in text
+    assert "xdut.gin" not in text
+    assert "esense sense 0 vdd 0 1" in text
+
+
+def test_model_deck_refuses_a_load_without_its_level_line(tmp_path, monkeypatch):
+    bench = cell.bench("transfer").replace("esense sense 0 xdut.gin 0 1", "esense sense 0 xdut.gsw 0 1")
+    (tmp_path / "transfer.sp").write_text(bench)
+    original = cell.deck
+    monkeypatch.setattr(cell, "deck", lambda name, *arguments, **keywords: original(name, *arguments, folder=tmp_path,
+                                                                                        **keywords))
+    with pytest.raises(SizingError, match="for the load's level"):
+        model.fitted_deck("transfer", model.card(RECORD["params"]), tmp_path / "si_memory.osdi")

@@ -36,6 +36,7 @@ def reference(bench=f"{BENCHES}/transfer.sp"):
 
 GATES = ["gin", "gsw", "gdum", "gout"]
 DRIVE = "booster"
+LOAD = "si_memory_load"
 HELD_DRIVE = {"file": "benches/held_drive.spice", "subckt": "held_drive"}
 
 # the study's benches drive the switch gates directly, at ideal levels, in place of the cell's own drive
@@ -52,18 +53,21 @@ vlgout lgout 0 PULSE(0 {vh} 3n 0.2n 0.2n 21.8n 50n)
 .param vh = {1.32 * vdd}
 .param vdum_on = {vh}
 """
-DRIVE_START = "* cell and load, driven by their clocks"
+DRIVE_START = "* cell and load"
 DRIVE_END = "* end of cell and load"
 
 
-def sized(changes=None, path=CELL, ideal=False, held=False):
+def sized(changes=None, path=CELL, ideal=False, held=False, name=None):
     """The memory cell with some parts' values changed, e.g. {"gate_switch": {"w": 1.0}}.
 
     With ideal set, the switch drive is left out and the switch gates become pins. With held set, the drive
-    keeps its pins but holds the input and gate switches at vh and the others off."""
+    keeps its pins but holds the input and gate switches at vh and the others off. A name renames the cell and
+    so its parts' subcircuits."""
     if ideal and held:
         raise SizingError("a cell's drive is either left out (ideal) or held, not both")
     data = copy.deepcopy(load_mapping(path))
+    if name is not None:
+        data["cell"] = name
     if held:
         drives = [part for part in data["parts"] if part.get("name") == DRIVE]
         if len(drives) != 1:
@@ -83,6 +87,14 @@ def sized(changes=None, path=CELL, ideal=False, held=False):
 
 def cell_netlist(changes=None, path=CELL, ideal=False, held=False):
     return netlist.write(sized(changes, path, ideal, held))
+
+
+def load_netlist(changes=None, path=CELL):
+    """The transfer bench's load: the memory cell without its drive, its switch gates as pins, named LOAD.
+
+    A change to the drive does not reach it, since the load has none."""
+    kept = {part: values for part, values in (changes or {}).items() if part != DRIVE}
+    return netlist.write(sized(kept, path, ideal=True, name=LOAD))
 
 
 def bench(name, folder=BENCHES):
@@ -105,4 +117,5 @@ def deck(name, changes=None, params=None, path=CELL, folder=BENCHES, ideal=False
     body, count = re.subn(r"(?im)^\.end\s*\Z", overrides + ".end\n", body.rstrip() + "\n")
     if count != 1:
         raise SizingError(f"bench {name}: no closing .end line")
-    return cell_netlist(changes, path, ideal, held) + body
+    load = load_netlist(changes, path) if re.search(rf"(?m)^x\S*\s.*\s{LOAD}\s*$", body, re.I) else ""
+    return cell_netlist(changes, path, ideal, held) + load + body

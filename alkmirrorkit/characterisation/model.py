@@ -43,11 +43,26 @@ START = {"gain": 1.0, "offset": 0.0, "tau": 4e-9, "rin": 25e3, "v0": 0.45, "vsg"
 ROUNDS = 8
 
 
+# the model stands in for the transfer bench's load too, held in its sample phase; it has no switch gates, so the
+# load's level is not read from the cell
+LOAD_CARD = f""".subckt {cell.LOAD} iin iout ibias gin gsw gdum gout vdd vss
+nload iin iout ibias vdd vdd vss vdd vss {MODEL}
+.ends {cell.LOAD}
+"""
+SENSE = re.compile(r"(?m)^(esense\s+sense\s+0\s+)xdut\.gin(\s+0\s+1)\s*$")
+
+
 def fitted_deck(bench, card_text, osdi):
     """A bench deck with the model in place of the cell's netlist, at tt's supply and temperature."""
     corner = runner.corner(CORNER)
     head = f".param vdd={corner.vdd:g}\n.temp {corner.temp:g}"
     text = drawn.deck(bench, card_text.rstrip() + "\n" + head)
+    load = cell.load_netlist()
+    if load in text:
+        text = text.replace(load, LOAD_CARD)
+        text, count = SENSE.subn(r"\g<1>vdd\g<2>", text)
+        if count != 1:
+            raise SizingError(f"bench {bench}: no line 'esense sense 0 xdut.gin 0 1' for the load's level")
     text, count = re.subn(r"(?m)^\.control\s*$", f".control\npre_osdi {Path(osdi).resolve()}", text, count=1)
     if count != 1:
         raise SizingError(f"bench {bench}: no .control line")

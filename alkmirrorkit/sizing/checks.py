@@ -249,7 +249,7 @@ def _replaced(text, old, new):
 def offset_deck(vh, changes=None):
     """A shortened transfer: zero input, the output current at the end of the third output phase."""
     text = cells.deck("transfer", changes, params={"vh": vh}, ideal=True)
-    text = _replaced(text, "tran 0.05n 350n 0 0.25n", "tran 0.05n 150n 0 0.25n")
+    text = _replaced(text, "tran 0.05n 350n 0 1n", "tran 0.05n 150n 0 0.25n")
     start = text.index("* end of the last output phase of each level")
     end = text.index(".endc")
     body = "meas tran held find i(vmeas) at=148.8n\nlet offset_na = held * 1e9\nprint offset_na\n"

@@ -273,7 +273,8 @@ def drive_report(searches, commit, command):
         "# Lowest switch level with the clock booster",
         "",
         f"Written by `{command}` on commit {commit}. At each corner the area of every kick capacitor of the "
-        f"cell's own drive (xc1, xc2 and xcd, in the cell and in the load) was bisected {STEPS - 1} times "
+        f"cell's own drive (xc1, xc2 and xcd, in the cell and in the settle bench's load, while the transfer "
+        f"bench's load follows the cell's level) was bisected {STEPS - 1} times "
         f"between {SMALLEST} and 1 times its drawn area. A size passes when the transfer bench's gain lies within "
         f"{GAIN[0]} to {GAIN[1]}, the settle bench's error is at most {SETTLING_PCT}%, the input pin stays within "
         f"the rails and the ibias pin at {BIAS_PIN} V or more. THD was not judged, because the fft bench takes "

@@ -30,7 +30,7 @@ make test
 | Target | Result |
 |---|---|
 | `make gds` | `build/gds/CELL.gds` for every cell |
-| `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone |
+| `make spice` | `build/spice/CELL.spice`, the schematic netlist, written from the description alone, and `build/spice/si_memory_load.spice`, the transfer bench's load: the memory cell without its drive, its switch gates as pins (`alkmirrorkit load`) |
 | `make views` | the GDS and netlist above, `build/sym/CELL.sym`, an xschem symbol with the ports as pins in the subcircuit's order (supplies on the top and bottom edges, the other ports split in order between the left and right edges; its SPICE is an `.include CELL.spice`), and `build/lef/CELL.lef`, the LEF abstract that Magic writes from the GDS with the port order read from the netlist; `signoff run` judges every LEF in its lef check |
 | `make floorplan` | the memory cell's floorplan (`alkmirrorkit/blocks/floorplan.py`): each region's rectangle and area, each core's place, each net's planned route, the MIM capacitors under the capm rules, and the area each lever gives, `build/floorplan/floorplan.md`, and its plot `floorplan.png`; a plan that breaks one of its rules is refused |
 | `make planned` | `build/planned/si_memory.spice` and `build/planned/clock_booster.spice`, the schematics with the floorplan's planned wiring as capacitors inside the subcircuits that hold their nets (`alkmirrorkit/blocks/wiring.py`), and a table of the wiring on each net, `build/planned/wiring.md`; `signoff run signoff/si_memory.toml -D wiring=planned` and `signoff sim ... -D wiring=planned` simulate these two netlists in place of the plain ones |
@@ -140,4 +140,4 @@ The PDK is read from `$PDK_ROOT/sky130A`: `libs.tech/magic/sky130A.tech` for the
 
 ## Sign-off
 
-`signoff/si_memory.toml` includes `signoff/si_memory.limits.toml`, an exact copy of the locked specification. `signoff/pending` lists every row, cell and fault of the specification that is not built or not met, and no release is cut while it holds a row. The benches print their figures as `name = value` lines. `benches/mirror.sp` drives 10 uA into `iin`, holds `iout` at the voltage of `iin` and prints `ratio`. `benches/noise.sp` clocks the memory cell for 175 ns, holds its input and gate switches at the level that its own drive reached (`vh_held_in`, `vh_held_sw`) and prints the stored noise and `dynamic_range_db`, the stretch row that `signoff run signoff/si_memory.toml --only spec` on commit 950574f found at 34.47 dB to 36.44 dB over the 13 corners, against 54 dB.
+`signoff/si_memory.toml` includes `signoff/si_memory.limits.toml`, an exact copy of the locked specification. `signoff/pending` lists every row, cell and fault of the specification that is not built or not met, and no release is cut while it holds a row. The benches print their figures as `name = value` lines. The transfer bench's load is `si_memory_load`, held in its sample phase with its input and gate switches at the level that the cell's own drive reached in its last sample phase (Sizing study, Transfer bench load and run time). `benches/mirror.sp` drives 10 uA into `iin`, holds `iout` at the voltage of `iin` and prints `ratio`. `benches/noise.sp` clocks the memory cell for 175 ns, holds its input and gate switches at the level that its own drive reached (`vh_held_in`, `vh_held_sw`) and prints the stored noise and `dynamic_range_db`, the stretch row that `signoff run signoff/si_memory.toml --only spec` on commit 950574f found at 34.47 dB to 36.44 dB over the 13 corners, against 54 dB.
