@@ -801,7 +801,7 @@ Views of every cell
 Behavioural model
 -----------------
 
-``make model`` extracts the drawn ``si_memory`` with ``signoff extract signoff/sweep.toml si_memory``, runs the transfer and settle benches on that netlist at tt and the noise bench at tt on the schematic with the drive held, and fits the parameters of ``models/si_memory.va`` round by round, each round running the model in the same two benches, until every figure is within half its tolerance. The card is ``models/si_memory.model.spice``, and ``models/si_memory.fit.json`` holds the figures beside it. The figures below are from the run on commit 6243133, the cell with the local search's sizes (Sizing study, Local search around the present sizes), which fitted in three rounds; the first run, on commit 4a9f2f9 with the earlier sizes, also took three.
+``make model`` extracts the drawn ``si_memory`` with ``signoff extract signoff/sweep.toml si_memory``, runs the transfer and settle benches on that netlist at tt and the noise bench at tt on the schematic with the drive held, and fits the parameters of ``models/si_memory.va`` round by round, each round running the model in the same two benches, until every figure is within half its tolerance. The card is ``models/si_memory.model.spice``, and ``models/si_memory.fit.json`` holds the figures beside it. The figures below are from the run on commit 4a84307, whose transfer bench holds its load in the sample phase (Sizing study, Transfer bench load and run time), which fitted in three rounds. The runs on commit 6243133, the cell with the local search's sizes (Sizing study, Local search around the present sizes), and on commit 4a9f2f9 with the earlier sizes also took three.
 
 .. list-table::
    :header-rows: 1
@@ -811,20 +811,20 @@ Behavioural model
      - Model
      - Tolerance
    * - ``transfer.gain``
-     - 1.0212
-     - 1.0212
+     - 1.0210
+     - 1.0210
      - 0.001
    * - ``transfer.offset_na``
-     - -1754.83
-     - -1754.88
+     - -1742.42
+     - -1742.45
      - 5 nA
    * - ``transfer.supply_ua``
-     - 41.8979
-     - 41.8978
+     - 41.8621
+     - 41.8620
      - 0.2 uA
    * - ``transfer.iin_min`` / ``iin_max``
-     - 0.3283 / 0.6603 V
-     - 0.3283 / 0.6603 V
+     - 0.3265 / 0.6601 V
+     - 0.3265 / 0.6601 V
      - 5 mV
    * - ``transfer.ibias_min``
      - 0.6245 V
@@ -835,7 +835,7 @@ Behavioural model
      - 0.3337
      - 5 % of itself
 
-The fitted time constant is 3.66 ns, the input resistance 20.8 kOhm about 0.494 V, and the cell draws 16.0 times its reference current besides the reference itself. The stored noise, 77.3 nA at zero input, is the schematic's with the input and gate switches held at 1.32 vdd, as ``make model`` still runs the noise bench; with the level of the cell's own drive the bench gives 76.75 nA at tt in the sign-off run (Dynamic range at every corner). The model is fitted to the drawn cell, whose gain (1.0212, over the 1.02 row), offset (-1.75 uA) and supply current (41.9 uA) miss their rows at tt; it describes the cell as drawn, not the specification. ``make model-check``, part of ``make test``, extracts the cell again and holds the committed card to these tolerances. ``tests/test_model.py`` runs the committed card against the recorded figures, and a plain card (gain 1, no offset, 1 ns) against the hand figures of the bench: gain 1 within 0.001, offset under 1 nA, and a supply of 13 times the bench's reference within 1 %.
+The fitted time constant is 3.66 ns, the input resistance 20.4 kOhm about 0.493 V, and the cell draws 16.0 times its reference current besides the reference itself. The stored noise, 77.3 nA at zero input, is the schematic's with the input and gate switches held at 1.32 vdd, as ``make model`` still runs the noise bench; with the level of the cell's own drive the bench gives 76.75 nA at tt in the sign-off run (Dynamic range at every corner). The model is fitted to the drawn cell, whose gain (1.0210, over the 1.02 row), offset (-1.74 uA) and supply current (41.9 uA) miss their rows at tt; it describes the cell as drawn, not the specification. ``make model-check``, part of ``make test``, extracts the cell again and holds the committed card to these tolerances. ``tests/test_model.py`` runs the committed card against the recorded figures, and a plain card (gain 1, no offset, 1 ns) against the hand figures of the bench: gain 1 within 0.001, offset under 1 nA, and a supply of 13 times the bench's reference within 1 %.
 
 Offset over 300 samples
 -----------------------
