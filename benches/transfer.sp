@@ -31,8 +31,8 @@ vphi2 phi2 0 PULSE(0 {vdd} 28n 0.2n 0.2n 21.8n 50n)
 xload liin lout ibiasl lgate lgate vss vss vddl vss si_memory_load
 
 * load's input and gate switches: the level that the cell's own drive gave its input switch in its last sample
-* phase, tracked while its gate switch is closed; a load at one level for every corner moved the gain by up to
-* 0.001 at ss, 1.1 V, -40 C
+* phase, tracked while phi1a is high; a load at one level for every corner moved the gain by up to 0.001 at ss,
+* 1.1 V, -40 C
 * the first sample phase comes before phi2 has set the drive's latch, so it is not boosted and is not tracked;
 * the level starts at 1.28 vdd, the middle of what the drive reaches over the corners
 vtrack track 0 PULSE(0 1 53n 0.2n 0.2n 20.8n 50n)

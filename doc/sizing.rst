@@ -377,7 +377,7 @@ The wider gate switch raised the offset sigma from 32.0 nA, because its own char
 Transfer bench load and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The offset row runs the transfer bench 31 times at each of the 13 corners, so the transfer bench is most of the CPU time of ``signoff run``. Its load is now ``si_memory_load``, the memory cell without its drive, with the switch gates as pins. ``make spice`` and ``make views`` write it from ``cells/si_memory.yaml`` (``alkmirrorkit load``), and ``signoff/si_memory.toml`` lists it as a cell without layout. Its input and gate switches are always on and its dummy and output switch always off, so it stays in its sample phase. The switches are held at the level that the cell's own drive gave its input switch in the last sample phase: an ideal sample-and-hold in the bench tracks ``xdut.gin`` while the cell's gate switch is closed, from the second period on. Before that the level is 1.28 vdd, because the first sample phase comes before ``phi2`` has set the drive's latch and is not boosted. The bench's maximum time step is 1 ns in place of 0.25 ns. The load's drive was 58 of the bench's 168 transistors, and a run now takes about 7,000 Newton iterations where it took about 11,000. The settle, droop, noise and booster benches are unchanged.
+The offset row runs the transfer bench 31 times at each of the 13 corners, so the transfer bench is most of the CPU time of ``signoff run``. Its load is now ``si_memory_load``, the memory cell without its drive, with the switch gates as pins. ``make spice`` and ``make views`` write it from ``cells/si_memory.yaml`` (``alkmirrorkit load``), and ``signoff/si_memory.toml`` lists it as a cell without layout. Its input and gate switches are always on and its dummy and output switch always off, so it stays in its sample phase. The switches are held at the level that the cell's own drive gave its input switch in the last sample phase: an ideal sample-and-hold in the bench tracks ``xdut.gin`` while ``phi1a`` is high, from the second period on. Before that the level is 1.28 vdd, because the first sample phase comes before ``phi2`` has set the drive's latch and is not boosted. The bench's maximum time step is 1 ns in place of 0.25 ns. The load's drive was 58 of the bench's 168 transistors, and a run now takes about 7,000 Newton iterations where it took about 11,000. The settle, droop, noise and booster benches are unchanged.
 
 The tolerances were set before the comparison: gain 5e-4, offset 10 nA, supply current 0.05 uA, each pin 10 mV, settling error 0.02 points, droop 0.01 points and the offset sigma of 30 samples 5 nA. The table gives ``signoff sim signoff/si_memory.toml transfer --schematic --corner C --samples 0`` on commit 34e1ced (old) and on the working tree of this change (new), the two run side by side at each corner on a shared 8-core machine. The CPU time is that of the whole ``signoff sim`` of one corner, of which about 1.8 s is signoff's own (its time for the mirror bench, whose ngspice run takes 0.4 s).
 
