@@ -1,4 +1,5 @@
 import contextlib
+import re
 import tomllib
 
 import pytest
@@ -89,3 +90,21 @@ def test_signoff_takes_the_load_with_the_netlists_ports():
         header = next(line for line in cell.load_netlist().splitlines() if line.startswith(f".subckt {cell.LOAD} "))
     assert len(entries) == 1 and entries[0]["layout"] == ""
     assert entries[0]["ports"].split() == header.split()[2:]
+def subckt(text, name):
+    found = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends$", text)
+    assert found, f"no subcircuit {name}"
+    return found.group(0)
+
+
+def test_short_fft_load_is_the_cell_without_its_drive():
+    deck = (ROOT / "benches" / "fft_short.sp").read_text()
+    with contextlib.chdir(ROOT):
+        ideal = subckt(cell.cell_netlist(ideal=True), "si_memory")
+    assert subckt(deck, "si_memory_load") == ideal.replace(".subckt si_memory ", ".subckt si_memory_load ", 1)
+
+
+def test_short_fft_clean_run_holds_the_noise_source_off():
+    deck = (ROOT / "benches" / "fft_short.sp").read_text()
+    for name in ("inoise", "inoise_now", "noise_step"):
+        assert re.search(rf"(?m)^\.param {name} = 0$", deck)
+    assert re.search(r"(?m)^vwander wander 0 trnoise\(\{inoise_now\} \{noise_step\} 0 0\)$", deck)

@@ -196,7 +196,7 @@ APPLIED = (
     ("input_switch", "w", "switch_w"), ("output_switch", "w", "switch_w"),
     ("bias_mirror", "w", "source_w"), ("bias_cascode", "w", "cascode_w"),
 )
-REFERENCE_BENCHES = ("transfer", "settle", "droop", "noise", "fft")
+REFERENCE_BENCHES = ("transfer", "settle", "droop", "noise", "fft", "fft_short")
 MIM_GRID = 0.01
 
 
