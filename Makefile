@@ -9,7 +9,7 @@ SWEEP := $(sort $(wildcard tests/cases/sweep/*.yaml))
 INTERPRETER := import sys; print(sys.base_prefix, *sys.version_info[:3])
 VENV_STALE := $(shell [ "$$($(VENV)/bin/python -c '$(INTERPRETER)' 2>/dev/null)" = "$$($(PYTHON) -c '$(INTERPRETER)' 2>/dev/null)" ] || echo stale)
 
-.PHONY: FORCE all venv gds spice views floorplan planned signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd crosscheck model model-check datasheet test pytest pending misses clean
+.PHONY: FORCE all venv gds spice views floorplan planned signoff cellsweep ringcheck size level level-drive booster booster-drawn memory-drawn stretch bench sweep optimise mc thd sndr crosscheck model model-check datasheet test pytest pending misses clean
 
 all: views floorplan planned
 
@@ -102,6 +102,10 @@ mc: views
 # the full FFT bench at every corner on the schematic, THD and SFDR as figures
 thd: views
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.thd --workers $(or $(WORKERS),4)
+
+# the short FFT bench with each corner's stored noise at the input, at tt and the two extreme corners
+sndr: venv
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m alkmirrorkit.characterisation.sndr --workers $(or $(WORKERS),3)
 
 # the transfer bench at tt through the project's runner and through signoff sim; fails if gain or supply differ
 crosscheck: views
