@@ -5,11 +5,13 @@ si_memory fft, short form: a full-scale tone in bin 3 of a 64-sample record at 2
 .param cpin = 20f
 
 * stored noise for the noisy run, in A; at 0 only the clean run is made
-* the clean run holds the noise source off with a zero step as well, because a zero amplitude alone still
-* stepped it every 50 ns and stopped the run on a timestep too small
+* the noise is a gaussian value held through each period and stepped 1 ps after the clock edges; trnoise,
+* stepped on them, stopped the noisy run on a timestep too small at the first edge that met a step
+* in the clean run the source holds 0 from time 0 on, with no step inside the run
 .param inoise = 0
 .param inoise_now = 0
-.param noise_step = 0
+.param noise_step = 1
+.param noise_delay = 0
 .csparam noise_amplitude = {inoise}
 
 * cell under test and its reference
@@ -18,9 +20,9 @@ vground vss 0 0
 iref ibias 0 {vref}
 
 * input steered make-before-break between the pin and a dump near the node voltage
-* the tone is held through each period, as an upstream cell delivers it, and the noise steps with it
+* the tone is held through each period, as an upstream cell delivers it, and so is the noise
 blevel level 0 V = 8 * sin(2 * pi * 937.5k * floor(time / 50n) * 50n)
-vwander wander 0 trnoise({inoise_now} {noise_step} 0 0)
+vwander wander 0 trrandom(2 {noise_step} {noise_delay} {inoise_now} 0)
 vsteer steer 0 PULSE(0 1 3n 0.4n 0.4n 21n 50n)
 binput 0 iin I = (v(level) * 1u + v(wander)) * v(steer)
 bdump 0 dump I = (v(level) * 1u + v(wander)) * (1 - v(steer))
@@ -85,6 +87,7 @@ echo "iin_max = $&pin_high"
 if noise_amplitude > 0
   alterparam inoise_now = $&noise_amplitude
   alterparam noise_step = 50n
+  alterparam noise_delay = 1p
   reset
   tran 0.05n 3400n 0 0.25n
   let index = 0

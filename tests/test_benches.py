@@ -105,6 +105,6 @@ def test_short_fft_load_is_the_cell_without_its_drive():
 
 def test_short_fft_clean_run_holds_the_noise_source_off():
     deck = (ROOT / "benches" / "fft_short.sp").read_text()
-    for name in ("inoise", "inoise_now", "noise_step"):
-        assert re.search(rf"(?m)^\.param {name} = 0$", deck)
-    assert re.search(r"(?m)^vwander wander 0 trnoise\(\{inoise_now\} \{noise_step\} 0 0\)$", deck)
+    for name, value in (("inoise", "0"), ("inoise_now", "0"), ("noise_step", "1"), ("noise_delay", "0")):
+        assert re.search(rf"(?m)^\.param {name} = {value}$", deck)
+    assert re.search(r"(?m)^vwander wander 0 trrandom\(2 \{noise_step\} \{noise_delay\} \{inoise_now\} 0\)$", deck)

@@ -1,8 +1,9 @@
 """make sndr: the sign-off FFT bench with the stored noise added at the input, at tt and the two extreme corners.
 
-The noise bench, with the switch drive held, gives each corner's stored noise and the trnoise amplitude that leaves
-that noise in the held sample. The FFT bench then runs twice in one deck with the cell's own drive, clean and with
-that trnoise source, and benches/fft.py reads both records.
+The noise bench, with the switch drive held, gives each corner's stored noise. The FFT bench then runs twice in one
+deck with the cell's own drive, clean and with a gaussian source of that rms held through each period, and
+benches/fft.py reads both records. The noise bench's trnoise_na, the amplitude an interpolating trnoise source would
+need, is reported beside it.
 """
 import argparse
 import math
@@ -81,10 +82,10 @@ def report(rows, command, commit):
         "",
         f"Command: `{command}` on commit {commit}. The noise bench ran with the switch drive held at 1.32 vdd "
         f"(`benches/held_drive.spice`); `benches/{BENCH}.sp` ran with the cell's own clock booster, first clean and "
-        "then with a trnoise source of the noise bench's `trnoise_na` at the input, and `benches/fft.py` read both "
-        "records.",
+        "then with a gaussian source of the stored noise's rms at the input, held through each period, and "
+        "`benches/fft.py` read both records.",
         "",
-        "| corner | stored noise nA | trnoise nA | noisy less clean, rms nA | over stored | THD dBc | SFDR dB "
+        "| corner | stored noise nA | noise bench's trnoise nA | noisy less clean, rms nA | over stored | THD dBc | SFDR dB "
         "| SNDR clean dB | SNDR noisy dB | SNDR by hand dB | run s |",
         "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
@@ -113,10 +114,10 @@ def run(corner_names=CORNERS, workers=3, base=RUNS, out=REPORT, command="make sn
 
     fft_runs = []
     for corner in corners:
-        trnoise = noise[corner.name].figure("trnoise_na")
-        if not trnoise > 0:
-            raise SizingError(f"{corner.name}: trnoise_na {trnoise:g} is not positive")
-        fft_runs.append(runner.Run(f"fft_{corner.name}", cell.deck(BENCH, params={"inoise": f"{trnoise:.6g}n"}),
+        stored = noise[corner.name].figure("noise_na")
+        if not stored > 0:
+            raise SizingError(f"{corner.name}: noise_na {stored:g} is not positive")
+        fft_runs.append(runner.Run(f"fft_{corner.name}", cell.deck(BENCH, params={"inoise": f"{stored:.6g}n"}),
                                    corner, expect=("iin_min", "iin_max")))
     results = runner.run_all(fft_runs, workers, base)
 
