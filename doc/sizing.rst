@@ -334,7 +334,7 @@ The offset moves by up to 8 nA, the same way at most corners, and the sigma over
      - 39.36 uA (ff, 1.3 V, 85 C)
      - 40 uA
 
-That run took 690 s on 8 cores and 81.6 minutes of CPU, about 41 minutes on two cores. The FFT bench, at several minutes a corner with the drive in place, is not in the sign-off run, so the THD row is judged only by the project runs above.
+That run took 690 s on 8 cores and 81.6 minutes of CPU, about 41 minutes on two cores. The FFT bench, at several minutes a corner with the drive in place, was not in that run, so the THD row was judged only by the project runs above until its short form entered the run (see The FFT bench in the sign-off run).
 
 With the drive of commit f306d6e (the kick moved, the wider gate switch), ``signoff run signoff/si_memory.toml --only spec,goals`` in a clean clone of that commit, with the booster bench, its stretch rows and the goals above added, gave the figures below. It took 28 minutes on 8 cores shared with two other studies, so its 97.5 minutes of CPU are no measure of CI.
 
@@ -618,6 +618,192 @@ Other changes were tried and not kept. Unless the table says otherwise, each was
 On the drawn cell's extracted netlist at tt, in ``make model-check`` on commit 34e1ced and on the working tree of this change, the new bench gives a gain of 1.02101 against 1.0212, an offset of -1742.4 nA against -1754.8 nA and 41.862 uA against 41.898 uA of supply. There the old bench's load was extracted too, drawn drive included, while the new load stays a schematic. The offset moves by more than the 5 nA that the model check allows, so the model is fitted again to the new bench (Results, Behavioural model).
 
 The held load's figures depend on its level because at ss, 1.1 V, -40 C the cell's output rings with the load for most of the output phase, so the level sets what is left of that ringing when the output is read. The old bench itself moves the gain at ss, 1.1 V, -40 C by 5.9e-4 when its maximum step is cut from 0.25 ns to 0.1 ns.
+
+The FFT bench in the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The THD row is judged in ``signoff run`` by ``benches/fft_short.sp``, the ``[[bench]]`` named ``fft``, with ``benches/fft.py`` as its post script. The post script imports numpy, which only the project's environment is sure to hold, so signoff runs it with ``.venv/bin/python``. The full bench, ``benches/fft.sp``, is unchanged and is what ``make thd`` runs. The short form keeps the 64-sample coherent record at 20 MS/s, the tone in bin 3, the sampling instant and the 0.25 ns maximum step, and the cell under test keeps its own drive. It differs from the full bench in three ways:
+
+- ``reltol=1e-3`` in place of ``1e-4``, with ``abstol`` and ``chgtol`` unchanged;
+- two settling periods in place of four;
+- the load is the cell's own parts with their switch gates at 1.32 vdd on the timing of the study's ideal drive, in place of a second cell with its own drive. ``tests/test_benches.py`` holds the load's subcircuit equal to the cell's netlist without its drive.
+
+Both forms were run through ``signoff sim`` on the schematic, one corner a command and three commands at a time, on the 8-core machine shared with other work (load average 6 to 15). The full form ran as ``signoff sim CONFIG fft --schematic --corner C -j 1`` on commit 7c5b32f, where CONFIG is a scratch copy of ``signoff/si_memory.toml`` whose ``fft`` bench is ``benches/fft.sp`` with the same post script. The short form ran as ``signoff sim signoff/si_memory.toml fft --schematic --corner C -j 1`` on commit f8db6d3. The cell's netlist and ``benches/fft.sp`` are the same on both commits. The CPU time is the user time of the command from ``/usr/bin/time -v``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD (dBc), full / short
+     - SFDR (dB), full / short
+     - CPU (s), full / short
+     - Wall (s), full / short
+   * - tt
+     - -59.68 / -59.85
+     - 60.13 / 60.26
+     - 392 / 109
+     - 405 / 262
+   * - ss, 1.1 V, -40 C
+     - -53.12 / -53.42
+     - 53.68 / 53.99
+     - 352 / 103
+     - 364 / 256
+   * - ff, 1.3 V, 85 C
+     - -62.62 / -62.54
+     - 63.42 / 63.40
+     - 362 / 98
+     - 376 / 245
+
+The short form is within 0.30 dB of the full one in THD and 0.32 dB in SFDR, against the 0.5 dB and 1 dB allowed, and it takes between a quarter and a third of the CPU time. The CPU time of one deck varies by about a quarter with the machine's load, so the times are good to that.
+
+The tolerances and the load were chosen at ss, 1.1 V, -40 C, the corner of highest THD, by the same command on scratch decks that change the full bench as listed. All but the last row keep the load with its own drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the full bench
+     - THD (dBc)
+     - SFDR (dB)
+     - CPU (s)
+   * - none
+     - -53.12
+     - 53.68
+     - 352
+   * - ``reltol=1e-3 abstol=1e-12 chgtol=1e-15``, the transfer bench's
+     - -54.17
+     - 54.84
+     - 91
+   * - ``reltol=1e-4 abstol=1e-12 chgtol=1e-15``
+     - -53.32
+     - 53.88
+     - 196
+   * - ``reltol=3e-4``
+     - -53.16
+     - 53.71
+     - 264
+   * - ``reltol=1e-3``
+     - -53.31
+     - 53.86
+     - 172
+   * - ``reltol=2e-3``
+     - -53.59
+     - 54.17
+     - 174
+   * - ``reltol=1e-3 abstol=1e-12``
+     - -53.37
+     - 53.93
+     - 175
+   * - ``reltol=1e-3 chgtol=1e-16``
+     - -53.71
+     - 54.32
+     - 147
+   * - ``reltol=1e-3``, two settling periods
+     - -53.31
+     - 53.87
+     - 212
+   * - ``reltol=1e-3``, maximum step 0.5 ns
+     - -52.56
+     - 53.15
+     - 178
+   * - ``reltol=1e-3``, maximum step 1 ns
+     - -51.35
+     - 51.65
+     - 171
+   * - maximum step 0.5 ns
+     - -52.57
+     - 53.14
+     - 378
+   * - ``reltol=1e-3``, trapezoidal integration
+     - -46.06
+     - 47.51
+     - 141
+   * - ``reltol=1e-3``, KLU solver
+     - -53.35
+     - 53.92
+     - 175
+   * - ``reltol=1e-3``, two settling periods, load on fixed levels (the short form)
+     - -53.42
+     - 53.99
+     - 103
+
+The charge tolerance and the maximum step move THD, and a looser ``reltol`` alone saves little, because the steps are set by the edges of the drive. The load on fixed levels takes the second drive out of the simulated circuit and saves about 40 % of the time. It moved no figure beyond its tolerance: against the ``reltol=1e-3`` deck with the load on its own drive, run at all three corners, the short form's THD moved by at most 0.12 dB and its SFDR by at most 0.13 dB (that deck gave -59.91 dBc and 60.35 dB at tt and -62.57 dBc and 63.28 dB at ff, 1.3 V, 85 C, in 166 s and 154 s).
+
+The noise source of the noisy run (see Noisy FFT run) holds zero through the clean run. A 400 ns run of the short deck with that source and with none stopped at the same 6,858 time points with the same output current.
+
+On the drawn cell's extracted netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff extract signoff/sweep.toml si_memory clock_booster`` wrote ``build/extracted/``, and a scratch script, not kept, built the decks as ``make memory-drawn`` does, with ``drawn.deck`` putting the extracted netlist in place of the schematic's. For the short FFT deck it added the schematic's part subcircuits, which the load on fixed levels is built from and which the flat extracted netlist lacks. Each run went through ``alkmirrorkit.sizing.runner`` in a process of its own, whose child CPU time is given. The full FFT deck on the extracted netlist puts the extracted cell, with its drawn drive, in the load as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU (s), schematic / extracted
+     - Figures, schematic / extracted
+   * - transfer at tt, commit 7c5b32f
+     - 12.1 / 27.4 (2.26 times)
+     - gain 1.00298 / 1.0212, supply 33.94 / 41.90 uA
+   * - short FFT at tt, commit f8db6d3
+     - 93.7 / 177.9 (1.90 times)
+     - THD -59.85 / -38.56 dBc, SFDR 60.26 / 38.65 dB
+   * - short FFT at ss, 1.1 V, -40 C, commit f8db6d3
+     - 103 (``signoff sim``) / 181.0
+     - THD -53.42 / -12.07 dBc, SFDR 53.99 / 15.11 dB
+   * - full FFT at tt, commit 7c5b32f
+     - 392 (``signoff sim``) / 1095
+     - THD -59.68 / -37.99 dBc, SFDR 60.13 / 38.07 dB
+   * - full FFT at ss, 1.1 V, -40 C, commit 7c5b32f
+     - 352 (``signoff sim``) / 867
+     - THD -53.12 / -10.98 dBc, SFDR 53.68 / 12.59 dB
+   * - ``reltol=1e-3`` deck with the load on its own drive, at tt
+     - 183.2 / 445.5 (2.43 times)
+     - THD -59.85 / -38.16 dBc, SFDR 60.26 / 38.24 dB
+
+The drawn cell misses the THD row on its extracted netlist at tt, by 2 dB, and at ss, 1.1 V, -40 C, where it does not work as a memory. There the short form does not hold to the full one: at tt it reads THD 0.58 dB and SFDR 0.58 dB lower, and at ss, 1.1 V, -40 C 1.1 dB and 2.5 dB. The tolerances alone hold at tt (the ``reltol=1e-3`` deck with the load on its own drive is 0.17 dB from the full one), so most of the difference is the load. On the extracted netlist the full form's load is the drawn cell with its drawn drive, whose switch level falls short at ss, 1.1 V, -40 C (Results, Clock booster layout), and the load on fixed levels does not reproduce it. The short form is therefore held to the schematic, as the row is, and its load must be settled again before the THD row moves to the extracted netlist.
+
+Once every row is on an extracted netlist, the sign-off run will cost about twice what it does now. The schematic run is mostly the offset row's 390 transfer runs, which at 1.35 to 2.5 times (Design review, row 36) would take about 185 CPU minutes instead of 81.6. The THD row and its half-bias fault, 26 short FFT runs at about 1.9 times, would add about 80, so that the run alone would need about 265 CPU minutes, against CI's 120. The load on fixed levels would also lose its parts, because signoff supplies the extracted cell only, so the deck would need a netlist of its own for the load.
+
+Noisy FFT run
+~~~~~~~~~~~~~
+
+``make sndr`` runs the noise bench with the drive held at 1.32 vdd at tt, ss, 1.1 V, -40 C and ff, 1.3 V, 85 C, and then the short FFT deck with the cell's own drive, once clean and once with a gaussian current of the stored noise's rms added to the input. The noisy source holds each value through a period and steps 1 ps after the period's clock edges, so the cell samples the value itself. A trnoise source, which steps on the clock edges, stopped every noisy run on a timestep too small at the first edge that met one of its steps, and it takes no delay. That is why the noise bench's ``trnoise_na``, the amplitude that an interpolating trnoise source would need, is shown beside the stored noise and not used. ``benches/fft.py`` prints ``sndr_noisy_db`` from the noisy record, and ``thd_dbc`` only from the clean one.
+
+``make sndr`` on commit ad60e7d, with only this study's text uncommitted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stored noise (nA)
+     - Noise bench's ``trnoise_na`` (nA)
+     - Noisy less clean record, rms (nA)
+     - THD (dBc), clean
+     - SNDR (dB), noisy
+     - SNDR by hand (dB)
+   * - tt
+     - 101.3
+     - 143.2
+     - 100.7
+     - -59.85
+     - 35.07
+     - 35.13
+   * - ss, 1.1 V, -40 C
+     - 85.7
+     - 121.0
+     - 84.5
+     - -53.42
+     - 36.36
+     - 36.51
+   * - ff, 1.3 V, 85 C
+     - 107.3
+     - 151.6
+     - 106.9
+     - -62.54
+     - 34.59
+     - 34.64
+
+The rms of the noisy record less the clean one lies within 1.5 % of the stored noise at each corner, where 64 samples leave a spread of about 9 %. The hand figure adds the stored noise, white over the 61 bins that are neither DC nor the tone, to the clean record's SNDR. The clean figures equal those of ``signoff sim`` above to the printed digits. The SNDR is set by the stored noise, 17 dB to 28 dB below the THD. An earlier run of ``make sndr`` on commit e593208, with the reltol 3e-4, four-period form of the deck, gave 35.12 dB, 36.42 dB and 34.65 dB. ``make sndr`` fails if the added noise lies outside 0.75 to 1.33 of the stored noise or the SNDR is more than 2 dB from the hand figure.
 
 Lowest level with the drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
