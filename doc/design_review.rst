@@ -64,7 +64,7 @@ Review of the plan
      - medium
      - Half bias does not clip: at 10 uA the memory device still carries 2 uA to 18 uA. The likely mechanism is switch starvation.
      - The hand analysis predicts THD at 10 uA and names the mechanism before the fault is written; if the cell still meets the limit there, the fault stays a listed miss.
-     - The ``half_bias`` fault of ``signoff run``, caught by the gain row on the schematic (0.9706 at ss, 1.1 V, 85 C, below 0.98 at the six 85 C corners). It names the gain row, not THD, because the FFT bench is not in the sign-off run. The hand analysis does not predict THD at 10 uA.
+     - The ``half_bias`` fault of ``signoff run``, caught by the THD row on the schematic in the short FFT bench (-38.60 dBc at ss, 1.1 V, 85 C and -39.35 dBc at ss, 1.3 V, 85 C on commit 18fbd1d), with a second entry on the gain row, which fails at the same two corners. The hand analysis predicts -46.4 dBc at ss, 1.1 V, 85 C from slow settling alone, 7.8 dB below the simulation, so the mechanism is still not named (Results, Planted faults).
    * - 11
      - high
      - A gate switch in the supply well cannot follow the node at ss and -40 C; the input switch then cannot pass 8 uA and the step error reaches 18% to 33%.
@@ -211,7 +211,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - low
      - The half-bias fault's mechanism was misstated. Halving the output mirror on the probe gave -38.0 dBc to -38.8 dBc at 85 C and -47.8 dBc to -51.0 dBc elsewhere, so it is caught only when hot and only by 1.2 dB to 2.0 dB.
      - The mechanism is slow settling at 2 uA of memory current when hot. If later sizing removes the margin the fault becomes a listed miss, and the design is never weakened to catch it.
-     - The ``half_bias`` fault of ``signoff run``, caught by the gain row at the hot corners (Results, Planted faults). Its THD at half bias was not run.
+     - The ``half_bias`` fault of ``signoff run``, caught by the THD row at ss, 1.1 V, 85 C and ss, 1.3 V, 85 C, by 1.40 dB and 0.65 dB, and by the gain row at the same two corners (Results, Planted faults). At the other hot corners THD at half bias stays 0.76 dB to 2.42 dB inside the row.
 
 The reviewer did not check extracted parasitics, layout rules, the regulated rail's own design, booster start-up, mismatch with the booster in place, or the ring checker.
 
@@ -293,4 +293,24 @@ The change that draws ``clock_booster`` and ``si_memory`` with the channel gener
      - Not covered.
 
 The reviewer found no fault in the latch-up taps (both drawn cells pass LU.2, LU.3 and nwell.4 of Magic's full rules), in the spacing of the boosted n-wells (1.38 um at the closest against 1.27 um), or in matching for the offset row, which rests on the single-finger gate switch and dummy. The reviewer did not check the fft, droop and offset benches on the extracted netlist, its other nine corners, ``make booster-drawn``, or real gradients.
+
+CI time
+-------
+
+The plan's design review also bounds CI's time. Its row was taken in when the THD row entered the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 40
+     - medium
+     - CI must end within 60 minutes on a two-core machine, 120 CPU minutes in all. The schematic sign-off run took 81.6 CPU minutes, transfer runs on an extracted netlist are 1.35 to 2.5 times slower, and the full fft bench took 338 s to 1146 s a corner, so the THD row could not enter the run as it stood.
+     - CI is budgeted in CPU minutes. An extracted transfer run and a short fft run are timed before THD enters the run, the short form is checked again on the extracted netlist at ss, 1.1 V, -40 C, and the load cell runs on fixed levels where that changes no figure beyond its tolerance.
+     - Sizing study, sections The FFT bench in the sign-off run and On the drawn cell's extracted netlist: the short form within 0.30 dB of the full one in THD at three corners in 98 s to 109 s of CPU, the load on fixed levels moving THD by at most 0.12 dB, and the extracted transfer (2.26 times) and short fft (1.90 times) runs, where the short form does not hold to the full one. ``signoff run signoff/si_memory.toml -j 5`` on commit 18fbd1d took 151.0 CPU minutes on the shared machine, of which the 26 FFT runs took about 47, so the budget is not shown to be met (Results, THD in the sign-off run).
 

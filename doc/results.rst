@@ -37,43 +37,85 @@ One planted fault, the finger-drop patch, leaves out one finger of the middle ou
 
 The ``gate_open`` patch leaves out the via1 that joins the gate switch's source pin to the ``ng`` track in the channel drawer. The switch's metal 2 stub still runs up to the track, but its held-side terminal is left on a net of its own and the memory gate is never written. The fault is listed in ``signoff/sweep.toml``, where the drawn memory cell is judged, and ``make gds`` rebuilds the layouts in the fault's copy. Compared layer by layer in KLayout, the patched ``si_memory`` lacks that one 0.15 um via and differs in no other shape, and ``clock_booster`` and the other cells of ``cells/`` are unchanged. ``signoff run signoff/sweep.toml --only faults`` on commit 639c9df, with the patch and entry of commit 3258aef in the working tree, caught it in the LVS of ``si_memory``, with 46 nets in the layout against 45 in the schematic and ``ng`` unmatched.
 
-The specification names the THD row for the half-bias fault, but that row's FFT bench took 6 to 19 minutes a corner in project runs and is not in ``signoff run``. The ``half_bias`` patch gives the bias mirror's branch to the bias cascode 8 output units in place of 16 in the memory cell's description, which halves the 20 uA bias, and ``make spice`` rebuilds the schematic in the fault's copy. Its entry in ``signoff/si_memory.toml`` names the gain row instead, on the schematic, because it is the row of that run which the change fails at the most corners. The design review (section Review of the nfet switch change) found the THD row missed at half bias only at 85 C, which is where the gain row fails here too. The figures below come from the transfer and settle benches on the schematic at all 13 corners, run with the project runner on commit 639c9df from a scratch script that passes the changed ratio to ``cell.deck`` and is not kept. The clean figures from the same script equal those that ``signoff run`` gave on the pending list (least gain 0.98972 at ss, 1.1 V, -40 C, and 39.85 uA at ff, 1.3 V, 85 C).
+The ``half_bias`` patch gives the bias mirror's branch to the bias cascode 8 output units in place of 16 in the memory cell's description, which halves the 20 uA bias, and ``make spice`` rebuilds the schematic in the fault's copy. It is listed twice in ``signoff/si_memory.toml``, on the THD row that the specification names for it and on the gain row, both held on the schematic. The figures below come from ``signoff sim signoff/si_memory.toml fft --schematic`` and ``signoff sim signoff/si_memory.toml transfer --schematic --samples 0`` at all 13 corners, run in a copy of the project with the patch applied and ``make spice`` run, whose cell, benches and configuration are those of commit ad60e7d. The clean THD is that of the sign-off run below, and the hand figure is the half-bias THD of ``build/sizing/hand.md``, written by ``python -m alkmirrorkit size --workers 2`` (the command of ``make size``) on commit ad60e7d with only the sizing study's text uncommitted.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ``transfer.gain``, 20 uA
+     - THD (dBc), 20 uA
+     - THD (dBc), 10 uA
+     - THD (dBc), 10 uA by hand
      - ``transfer.gain``, 10 uA
-     - ``settle.error_pct``, 10 uA
+   * - tt
+     - -59.85
+     - -57.25
+     -
+     - 1.0047
+   * - tt, 1.1 V, -40 C
+     - -57.34
+     - -54.04
+     -
+     - 1.0047
    * - tt, 1.1 V, 85 C
-     - 0.99416
-     - 0.97692
-     - 0.594
+     - -59.45
+     - -40.76
+     - -53.2
+     - 0.98315
+   * - tt, 1.3 V, -40 C
+     - -61.12
+     - -60.02
+     -
+     - 1.01
    * - tt, 1.3 V, 85 C
-     - 0.99667
-     - 0.97641
-     - 0.399
+     - -64.71
+     - -40.88
+     - -56.6
+     - 0.98549
+   * - ss, 1.1 V, -40 C
+     - -53.42
+     - -45.79
+     -
+     - 0.9916
    * - ss, 1.1 V, 85 C
-     - 0.99045
-     - 0.97060
-     - 0.888
+     - -56.89
+     - -38.60
+     - -46.4
+     - 0.97573
+   * - ss, 1.3 V, -40 C
+     - -61.64
+     - -53.66
+     -
+     - 1.0042
    * - ss, 1.3 V, 85 C
-     - 0.99550
-     - 0.97208
-     - 0.547
+     - -67.43
+     - -39.35
+     - -50.9
+     - 0.97998
+   * - ff, 1.1 V, -40 C
+     - -56.81
+     - -54.36
+     -
+     - 1.0099
    * - ff, 1.1 V, 85 C
-     - 0.99566
-     - 0.97989
-     - 0.413
+     - -58.06
+     - -42.42
+     - -61.5
+     - 0.98758
+   * - ff, 1.3 V, -40 C
+     - -59.46
+     - -58.99
+     -
+     - 1.0133
    * - ff, 1.3 V, 85 C
-     - 0.99798
-     - 0.97918
-     - 0.324
+     - -62.54
+     - -41.88
+     - -64.4
+     - 0.98934
 
-The gain falls below its 0.98 limit at all six 85 C corners, by 0.0094 at ss, 1.1 V, 85 C and by only 0.0001 at ff, 1.1 V, 85 C. The settling error exceeds its 0.5 % limit at three of them. At the seven -40 C and 27 C corners the halved cell stays inside both rows (gain 0.98891 to 1.00316, settling error at most 0.241 %). The supply current only falls, to at most 30.18 uA against 39.85 uA, so that row cannot catch the fault. The offset row's 30-sample runs were not made with the change.
+At half bias THD misses its -40 dBc row at ss, 1.1 V, 85 C by 1.40 dB and at ss, 1.3 V, 85 C by 0.65 dB, and comes within 0.76 dB and 0.88 dB of it at tt, 1.1 V, 85 C and tt, 1.3 V, 85 C. The gain falls below its 0.98 limit at the same two ss corners, by 0.0043 and by 0.00002, so the THD row is the firmer catch. The supply current only falls, to at most 29.86 uA. The hand analysis counts only the slower settling at the lower bias and predicts -46.4 dBc to -64.4 dBc at the 85 C corners, 7.8 dB to 22.5 dB below the simulation, so slow settling is not what fails the row, and what does was not found. With the sizes before the local search, the gain row failed at all six 85 C corners (0.9706 at ss, 1.1 V, 85 C, on commit 639c9df).
 
-``signoff run signoff/si_memory.toml --only faults`` on commit 639c9df, with this patch in the working tree and its entry then naming ``spec:gain``, simulated the planted copy and failed it with ``gain/schematic: 0.970596 A/A (at least 0.98, at most 1.02) at ss_1v1_85; 13 values from 0.9706 to 1.0032, 6 outside``. The run was stopped before its verdict, because the clean copy's run of every spec row, the offset row's 390 mismatch runs included, went on one core and would have taken hours. The entry now names ``spec:gain/schematic``, since the gain row itself stays open on the pending list without a layout. The whole ``signoff run`` of CI on a clean clone of commit 1504f4f reported it caught, with the same line, and the faults check took 151 s there for its five faults.
+``signoff run signoff/si_memory.toml -j 5`` on commit 18fbd1d caught both entries in the planted copy, the THD row with ``thd/schematic: -38.5981 dBc (at most -40) at ss_1v1_85; 13 values from -60.018 to -38.598, 2 outside`` and the gain row with ``gain/schematic: 0.975728 A/A (at least 0.98, at most 1.02) at ss_1v1_85; 13 values from 0.97573 to 1.0133, 2 outside``. Its planted copy gave the THD of the table at every corner, to the printed digits. Its faults check took 1134 s for its six faults, most of it the THD row's 13 FFT runs in the planted copy.
 
 Primitives
 ----------
@@ -792,6 +834,61 @@ The noise bench runs in ``signoff run`` with the input and gate switches held at
 The gate switch was held at the input switch's level at every corner, within 0.01 mV. The cell's own level lies between 1.8 mV under the booster bench's (ff, 1.1 V, 85 C) and 5.9 mV over it (ss, 1.3 V, -40 C), and 3.5 mV to 5.9 mV over it at every -40 C corner. The booster bench loads each switch gate with a single device whose channel sits at a fixed 0.5 V, where the noise bench has the cell's own switches. ``tests/test_noise.py`` runs both benches at tt and holds the two levels within 8 mV of each other. In the booster bench at tt the output switch's level lies 16.7 mV and the dummy's 82.8 mV under the input switch's, so the comparison fails if the noise bench reads another gate, and it fails for a level read in units of vdd. The same test runs the bench with ``benches/held_drive.spice`` at the level that the cell's own drive reached, and holds its noise and transconductance within 0.1% of the bench with the drive.
 
 ``make stretch`` on commit 4f15f11, with the switches held at 1.32 vdd, gave 0.01 dB to 0.09 dB less dynamic range at each corner than the drive's own level, 34.44 dB at ff, 1.3 V, 85 C. ``signoff sim signoff/si_memory.toml noise --schematic -j 1`` on the tree of commit 4f15f11, whose bench is that of commit 950574f, took 41.0 s of CPU for the 13 corners, 3.2 s a corner.
+
+THD in the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+From commit c8745c3 the THD row is judged in ``signoff run signoff/si_memory.toml`` by the short FFT bench, ``benches/fft_short.sp``, on the schematic with the cell's own drive (Sizing study, The FFT bench in the sign-off run). ``signoff run signoff/si_memory.toml -j 5`` on commit 18fbd1d met it at all 13 corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD (dBc)
+     - SFDR (dB)
+   * - tt
+     - -59.85
+     - 60.26
+   * - tt, 1.1 V, -40 C
+     - -57.34
+     - 57.84
+   * - tt, 1.1 V, 85 C
+     - -59.45
+     - 60.66
+   * - tt, 1.3 V, -40 C
+     - -61.12
+     - 61.35
+   * - tt, 1.3 V, 85 C
+     - -64.71
+     - 66.22
+   * - ss, 1.1 V, -40 C
+     - -53.42
+     - 53.99
+   * - ss, 1.1 V, 85 C
+     - -56.89
+     - 57.80
+   * - ss, 1.3 V, -40 C
+     - -61.64
+     - 61.93
+   * - ss, 1.3 V, 85 C
+     - -67.43
+     - 70.40
+   * - ff, 1.1 V, -40 C
+     - -56.81
+     - 57.21
+   * - ff, 1.1 V, 85 C
+     - -58.06
+     - 58.80
+   * - ff, 1.3 V, -40 C
+     - -59.46
+     - 59.67
+   * - ff, 1.3 V, 85 C
+     - -62.54
+     - 63.40
+
+The worst corner is ss, 1.1 V, -40 C, at -53.42 dBc, 13.42 dB inside the -40 dBc row, and the least THD is -67.43 dBc at ss, 1.3 V, 85 C. ``make thd``'s full bench on commit 991d49f gave -53.12 dBc and -67.46 dBc at the same two corners. With each corner's stored noise added at the input, ``make sndr`` on commit ad60e7d gave an SNDR of 35.07 dB at tt, 36.36 dB at ss, 1.1 V, -40 C and 34.59 dB at ff, 1.3 V, 85 C (Sizing study, Noisy FFT run).
+
+The run ended ``SIGNOFF OPEN si_memory (not signed off): 6 passed; open: spec; not applicable: lock, rebuilt``, with spec at 7 of 13 items (the six that fail are the memory cell's rows on its layout and its area, all on the pending list), goals 18 of 18 and faults 6 of 6. It took 58 min 38 s on the 8-core machine shared with other work (load average 5 to 13) and 151.0 minutes of CPU (8941.5 s user and 120.9 s system, from ``/usr/bin/time -v``). The 13 FFT runs of the spec check and the 13 of the half-bias fault took about 47 of those minutes, judged by their share of the runs' summed wall time.
 
 Views of every cell
 -------------------

@@ -105,7 +105,7 @@ The dummy's term, the kicks, the recovery and the gain terms were compared at tt
 
 The area at three times the gate area is 363 um^2 for the memory, switches, bias and cascode biases against 384 um^2 budgeted for those lines. The switches exceed their 6 um^2 line at 10 um^2 with the 4 um input and output switches, and the bias lines have the slack. The switch drive and the ring are not drawn.
 
-With the bias mirror at half its ratio, the settling of each sample at the gm of its own current predicts a THD of -46.0 dBc at ss, 1.1 V, 85 C and -64.6 dBc at ff, 1.3 V, 85 C. If the simulation agrees, the cell meets the -40 dBc row at half bias, and the half-bias fault would not be caught by that row.
+With the bias mirror at half its ratio, the settling of each sample at the gm of its own current predicts a THD of -46.0 dBc at ss, 1.1 V, 85 C and -64.6 dBc at ff, 1.3 V, 85 C. If the simulation agrees, the cell meets the -40 dBc row at half bias, and the half-bias fault would not be caught by that row. With the present sizes the short FFT bench gives -38.60 dBc at ss, 1.1 V, 85 C at half bias, where ``make size`` now predicts -46.4 dBc, so the THD row does catch the fault (Results, Planted faults).
 
 The stretch row for dynamic range asks for 54 dB. kT/C noise alone would need about 11 pF on the held gate at the largest gm, and CG/gm would then be tens of ns against the 22 ns phase.
 
@@ -763,6 +763,13 @@ On the drawn cell's extracted netlist
 The drawn cell misses the THD row on its extracted netlist at tt, by 2 dB, and at ss, 1.1 V, -40 C, where it does not work as a memory. There the short form does not hold to the full one: at tt it reads THD 0.58 dB and SFDR 0.58 dB lower, and at ss, 1.1 V, -40 C 1.1 dB and 2.5 dB. The tolerances alone hold at tt (the ``reltol=1e-3`` deck with the load on its own drive is 0.17 dB from the full one), so most of the difference is the load. On the extracted netlist the full form's load is the drawn cell with its drawn drive, whose switch level falls short at ss, 1.1 V, -40 C (Results, Clock booster layout), and the load on fixed levels does not reproduce it. The short form is therefore held to the schematic, as the row is, and its load must be settled again before the THD row moves to the extracted netlist.
 
 Once every row is on an extracted netlist, the sign-off run will cost about twice what it does now. The schematic run is mostly the offset row's 390 transfer runs, which at 1.35 to 2.5 times (Design review, row 36) would take about 185 CPU minutes instead of 81.6. The THD row and its half-bias fault, 26 short FFT runs at about 1.9 times, would add about 80, so that the run alone would need about 265 CPU minutes, against CI's 120. The load on fixed levels would also lose its parts, because signoff supplies the extracted cell only, so the deck would need a netlist of its own for the load.
+
+CPU time of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/si_memory.toml -j 5`` on commit 18fbd1d, with the fft bench at 13 corners and both half-bias faults, took 58 min 38 s and 151.0 minutes of CPU (8941.5 s user and 120.9 s system, from ``/usr/bin/time -v``) on the 8-core machine shared with other work, at a load average of 5 to 13. signoff gives no CPU time for each run, so the FFT bench's share is taken from the runs' summed wall time, each run holding one core. The 13 FFT runs of the spec check and the 13 of the half-bias fault took 31 % of it, about 47 CPU minutes or 108 s a run, the 403 transfer runs 60 %, and the settle, droop, booster and mirror runs the rest.
+
+CI took about 85 CPU minutes before this change. The FFT bench's 47 minutes bring it to about 132 by this run's measure, over the 120 minutes of CI's budget, so the budget is not shown to be met. The CPU time of one deck varies by about a quarter with the machine's load, and the run has not been timed on an unloaded two-core machine. The half-bias fault's entry on the gain row costs 13 transfer runs, about 3 CPU minutes. The trials above found no looser setting of the short form that saves time within the tolerances: ``reltol=2e-3`` saved nothing, and a looser ``chgtol`` or a longer maximum step moved THD by more than 0.5 dB.
 
 Noisy FFT run
 ~~~~~~~~~~~~~
