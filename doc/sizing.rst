@@ -233,6 +233,8 @@ The transfer bench reads the output current 1.2 ns before the end of the output 
 
 With the drive in place, the transfer bench was run once through ``signoff sim signoff/si_memory.toml transfer --corner tt --schematic``, in a scratch copy of the configuration with ``si_memory`` and its transfer bench added, on commit 427bcd5. It gave a gain of 0.99708, an offset of -17.9 nA and 34.37 uA of supply. Its 30 mismatch samples gave an offset sigma of 24.6 nA, but a supply current of 30.1 uA to 41.7 uA (sigma 2.9 uA), so some samples exceed 40 uA at tt, which the supply row, judged at nominal, does not see. The 31 runs took 70 minutes of CPU, about 135 s a run.
 
+The project's runner loads the kit's model files itself, and signoff loads its own. ``make crosscheck``, part of ``make test``, runs the transfer bench at tt both ways on the schematic, through the runner and through ``signoff sim signoff/si_memory.toml transfer --schematic --corner tt --samples 0``, and fails unless the gain agrees within 2e-5 and the supply current within 2 nA. On commit c031672 both gave a gain of 1.00298 and 33.9412 uA, equal to the printed digits, and the runner's run took 12.5 s.
+
 Input pin in the sample phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
