@@ -4,7 +4,7 @@ import pytest
 
 from alkmirrorkit import rules as rule_table
 from alkmirrorkit.blocks import drive, floorplan as floorplans, routes
-from alkmirrorkit.blocks.shapes import Shape, facings, inside, overlap, wire
+from alkmirrorkit.blocks.shapes import Route, Shape, facings, inside, overlap, wire
 from alkmirrorkit.errors import LayoutError
 from alkmirrorkit.primitives import mirror
 
@@ -195,8 +195,7 @@ def test_a_missing_shield_is_refused(plan):
             route.shapes = [shape for shape in route.shapes if shape.owner != "shield"]
     trunk = held_shapes(changed)[0]
     y = trunk.box[3] + 0.14 + 0.07
-    changed.routes.append(floorplans.Route("gin", [wire("m2", (trunk.box[0], y), (trunk.box[2], y), 0.14, "gin")],
-                                           "memory"))
+    changed.routes.append(Route("gin", [wire("m2", (trunk.box[0], y), (trunk.box[2], y), 0.14, "gin")], "memory"))
     with pytest.raises(LayoutError, match="gin runs beside ng on m2"):
         floorplans.check(changed)
 

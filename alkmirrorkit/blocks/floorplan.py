@@ -13,7 +13,7 @@ from ..primitives import cap, mirror
 from ..validate import validate
 from . import drive as drive_estimate
 from . import routes as router
-from .shapes import Route, box, crossings, facings, grown, inside, overlap
+from .shapes import box, crossings, facings, grown, inside, overlap
 
 CELL = "cells/si_memory.yaml"
 DRIVE = "booster"

@@ -25,7 +25,6 @@ def route(floorplan, block):
     spacings = floorplan.spacings
     regions = floorplan.regions
     cores = floorplan.cores
-    memory = regions["memory"].box
     bias = regions["bias"].box
     drive = regions["drive"].box
     inner = floorplan.ring
@@ -169,7 +168,6 @@ def drive_routes(floorplan, exits):
     layout = floorplan.layout
     estimate = floorplan.drive
     drive = floorplan.regions["drive"].box
-    bias = floorplan.regions["bias"].box
     memory = floorplan.regions["memory"].box
     cell = floorplan.box
     dx, dy = drive[0], drive[1]
@@ -240,7 +238,6 @@ def arm(tile, target, spacings, net, keep_out=None, taken=(), within=None):
     """Metal 4 from the plate's side nearest the target out past capm.11, where a via stack takes the net down;
     the arm and the point where it drops."""
     plate = tile.plate
-    middle = ((plate[0] + plate[2]) / 2, (plate[1] + plate[3]) / 2)
     reach = spacings.other_plate + WIDTH["m4"] / 2
     sides = []
     for share in (0.5, 0.25, 0.75):

@@ -387,20 +387,6 @@ def build(out=OUT, path=floorplans.CELL, changes=None, drive=None):
     return [cell_path, drive_path, report]
 
 
-def deck(bench, path=f"{OUT}/si_memory.spice"):
-    """A bench deck of the project's runner with the planned netlist in place of the cell's schematic."""
-    from ..sizing import cell
-
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: planned netlist not found (make planned)")
-    text = cell.deck(bench)
-    schematic = cell.cell_netlist()
-    if not text.startswith(schematic):
-        raise LayoutError(f"bench {bench}: the deck does not begin with the cell's netlist")
-    return path.read_text().rstrip() + "\n" + text[len(schematic):]
-
-
 def _instance_path(net, instance):
     if "/" not in net:
         return net
