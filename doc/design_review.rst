@@ -314,3 +314,50 @@ The plan's design review also bounds CI's time. Its row was taken in when the TH
      - CI is budgeted in CPU minutes. An extracted transfer run and a short fft run are timed before THD enters the run, the short form is checked again on the extracted netlist at ss, 1.1 V, -40 C, and the load cell runs on fixed levels where that changes no figure beyond its tolerance.
      - Sizing study, sections The FFT bench in the sign-off run and On the drawn cell's extracted netlist: the short form within 0.30 dB of the full one in THD at three corners in 98 s to 109 s of CPU, the load on fixed levels moving THD by at most 0.12 dB, and the extracted transfer (2.26 times) and short fft (1.90 times) runs, where the short form does not hold to the full one. ``signoff run signoff/si_memory.toml -j 5`` on commit 18fbd1d took 151.0 CPU minutes on the shared machine, of which the 26 FFT runs took about 47, so the budget is not shown to be met (Results, THD in the sign-off run).
 
+
+Review of the bench loads, the noise hold, the floorplan and the library split
+------------------------------------------------------------------------------
+
+One reviewer who had no part in them read the transfer bench's held load, the short FFT bench, the noise bench's hold at the drive's own level, the floorplan with its planned wiring and the split of the library into two packages, against the specification and CI's budget, and ran probes in a clone of commit 6a811f0 with ``signoff sim ... -j 1``, two at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 41
+     - medium
+     - The held load matches the real one only where the drive reaches its level. With the planned wiring the drive falls short at ss, 1.1 V, -40 C (1.344 V against 1.401 V), and there the old bench, whose load had its own drive, gives a gain of 0.9175 and an offset of -108.09 nA where the new one gives 0.9084 and -123.77 nA, 18 times the 5e-4 gain tolerance. ``si_memory_load`` also comes from ``build/spice`` under ``-D wiring=planned``, so the cell under test carries the planned wiring and its load does not, and the floorplan's tables no longer come out of the command they name.
+     - None yet. Before the planned wiring is judged in the sign-off run, the load must follow ``$wiring`` and the held load must be compared with the real one again at a corner where the drive is short.
+     - ``signoff sim signoff/si_memory.toml transfer --schematic --corner ss_1v1_m40 --samples 0 -j 1 -D wiring=planned`` against the same run of the bench of commit 34e1ced; not in CI.
+   * - 42
+     - medium
+     - ``alkmirrorkit/blocks/wiring.py`` kept a ``deck()`` that still imported the cell's decks from ``alkmirrorkit.sizing`` after the split, so a call raised ``ImportError`` before its own missing-file error. Nothing called it.
+     - The function was left out (commit 34cfa98), with two unused locals of the router and an unused import.
+     - pyflakes over ``alkmirrorkit/blocks`` reports nothing; ``tests/test_wiring.py`` and ``tests/test_floorplan.py``.
+   * - 43
+     - medium
+     - CI's 120 CPU minutes were not shown on a tree with both the held transfer load and the THD row. The run of commit 18fbd1d took 151.0 CPU minutes with the old load, and the held load's estimate of 48 CPU minutes left out the 26 short FFT runs of the THD row and its fault.
+     - The whole ``.ci/run`` timed on a clean clone of main.
+     - The clean-clone CI runs named in the closing note of this work, with their CPU minutes.
+   * - 44
+     - low
+     - The transfer bench's 1 ns maximum step saves no time (6.29 s against 6.34 s at ss, 1.1 V, -40 C), and the old bench at 0.25 ns, the reference of the comparison, is 5.9e-4 in gain from its own 0.1 ns run (0.99457 against 0.99516). Against the 0.1 ns old bench the new one is 4.2e-4, 4.5 nA and 0.038 uA away, inside its tolerances, and at 0.1 ns it is 1.3e-4, 0.8 nA and 0.009 uA away.
+     - None yet. The step stays at 1 ns because the committed model card was fitted to the bench with it; a step of 0.25 ns costs nothing and takes the bench closer to a converged reference, so it goes in with the next fit of the model.
+     - The reviewer's four runs of the transfer bench at ss, 1.1 V, -40 C with the maximum step at 1 ns, 0.25 ns and 0.1 ns; not in CI.
+   * - 45
+     - low
+     - The load subcircuit written into ``benches/fft_short.sp`` is never simulated. signoff drops the deck's copy and supplies ``si_memory_load`` from ``build/spice``, so the test that holds the copy equal to the cell guards text that does not run. The two are equal today.
+     - None yet. The copy is still read by ``make sndr``, whose runner decks take the bench as written; it goes when the runner supplies the load as it does for the transfer bench.
+     - ``tests/test_benches.py`` holds the copy equal to the cell's netlist without its drive, which is the netlist signoff supplies.
+   * - 46
+     - low
+     - Figures left stale by the changes: ``signoff/pending`` quoted the old bench's gains (0.99457 to 1.00796, where the new bench gives 0.99474 to 1.00765), and the half-bias note's 0.97998 at ss, 1.3 V, 85 C is 0.97992 in the new bench, still under 0.98.
+     - The pending rows take the figures of this work's clean-clone CI run. The half-bias note names the commit and bench of its figures, and older commands in the results stand as they were run.
+     - ``signoff/pending``; ``tests/faults/half_bias.patch``.
+
+The reviewer found no fault in the half-bias fault's catch on THD (the full bench gives -39.30 dBc at ss, 1.3 V, 85 C against the short bench's -39.35 dBc), in the noise bench's hold (``gdum`` and ``gout`` stay at 0.13 uV and 0.62 uV at tt, and its figures reproduce the results), in whether the held load can hide a fault of the cell under test (the outputs are read 0.2 ns before the old load's gate switch opened, and the cell under test keeps its own drive), in the direction of imports between the two packages, or in the floorplan's hand figures and region areas. The reviewer did not check the held load with mismatch samples or at other corners where the drive is short, the short FFT bench at ss, 1.1 V, 85 C, the noise bench away from tt, the floorplan's rule checks, or the extracted-netlist paths.
