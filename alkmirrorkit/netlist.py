@@ -98,7 +98,7 @@ def write(description):
     for name, drain, gate, source, body, w, l, count in devices(description):
         lines.append(
             f"{name} {drain} {gate} {source} {body} {model} w={_number(w)} l={_number(l)} "
-            f"{junctions(description, w)} m={count}"
+            f"{junctions(description, w)} m={count} mult={count}"
         )
     lines.append(".ends")
     return "\n".join(lines) + "\n"
@@ -109,7 +109,7 @@ def write_cap(description):
     count = description.rows * description.columns
     return (
         f".subckt {description.cell} top bottom\n"
-        f"XC top bottom {CAP_MODEL} w={unit} l={unit} m={count}\n"
+        f"XC top bottom {CAP_MODEL} w={unit} l={unit} m={count} mult={count}\n"
         ".ends\n"
     )
 

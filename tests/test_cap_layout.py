@@ -100,7 +100,7 @@ def test_netlist_sizes(committed):
     cell, _ = committed
     assert netlist.write(cell).splitlines() == [
         ".subckt cap_mim top bottom",
-        "XC top bottom sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=4",
+        "XC top bottom sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 m=4 mult=4",
         ".ends",
     ]
 

@@ -117,8 +117,8 @@ def test_pfet_device():
     cell = build(kind="device", device="pfet_01v8_lvt", ring="ntap", ratio=[3], pattern=None, fingers=1, w=2.0, l=0.35)
     assert plain(netlist.write(cell)) == [
         ".subckt probe d g vdd",
-        f"XM d g vdd vdd {PFET} w=2 l=0.35 m=3",
-        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.35 m=2",
+        f"XM d g vdd vdd {PFET} w=2 l=0.35 m=3 mult=3",
+        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.35 m=2 mult=2",
         ".ends",
     ]
 
@@ -127,8 +127,8 @@ def test_nfet_device_fingers():
     cell = build(kind="device", ratio=[2], pattern=None, fingers=4, dummies=2, w=0.42)
     assert plain(netlist.write(cell)) == [
         ".subckt probe d g vss",
-        f"XM d g vss vss {NFET} w=0.42 l=0.5 m=8",
-        f"XDUMMY vss vss vss vss {NFET} w=0.42 l=0.5 m=4",
+        f"XM d g vss vss {NFET} w=0.42 l=0.5 m=8 mult=8",
+        f"XDUMMY vss vss vss vss {NFET} w=0.42 l=0.5 m=4 mult=4",
         ".ends",
     ]
 
@@ -139,12 +139,12 @@ def test_pfet_cascode_double_ring():
     lines = plain(netlist.write(cell))
     assert lines == [
         ".subckt probe iin iout vcas vdd vss",
-        f"XMA mid_a iin vdd vdd {PFET} w=2 l=0.5 m=2",
-        f"XCA iin vcas mid_a vdd {PFET} w=1.5 l=0.5 m=2",
-        f"XMB mid_b iin vdd vdd {PFET} w=2 l=0.5 m=8",
-        f"XCB iout vcas mid_b vdd {PFET} w=1.5 l=0.5 m=8",
-        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.5 m=2",
-        f"XDUMMYC vdd vdd vdd vdd {PFET} w=1.5 l=0.5 m=2",
+        f"XMA mid_a iin vdd vdd {PFET} w=2 l=0.5 m=2 mult=2",
+        f"XCA iin vcas mid_a vdd {PFET} w=1.5 l=0.5 m=2 mult=2",
+        f"XMB mid_b iin vdd vdd {PFET} w=2 l=0.5 m=8 mult=8",
+        f"XCB iout vcas mid_b vdd {PFET} w=1.5 l=0.5 m=8 mult=8",
+        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.5 m=2 mult=2",
+        f"XDUMMYC vdd vdd vdd vdd {PFET} w=1.5 l=0.5 m=2 mult=2",
         ".ends",
     ]
     assert all("vss" not in line.split() for line in lines[1:-1])
@@ -167,12 +167,12 @@ def test_three_output_cascode():
     assert devices["XCB"][1:5] == ["iout1", "vcas", "mid_b", "vss"]
     assert devices["XCC"][1:5] == ["iout2", "vcas", "mid_c", "vss"]
     assert {name: fields[-1] for name, fields in devices.items() if name[:2] in ("XM", "XC")} == {
-        "XMA": "m=4",
-        "XCA": "m=4",
-        "XMB": "m=2",
-        "XCB": "m=2",
-        "XMC": "m=2",
-        "XCC": "m=2",
+        "XMA": "mult=4",
+        "XCA": "mult=4",
+        "XMB": "mult=2",
+        "XCB": "mult=2",
+        "XMC": "mult=2",
+        "XCC": "mult=2",
     }
 
 
@@ -230,9 +230,9 @@ def test_nfet_pair():
     cell = build(kind="pair", ratio=[2, 2], pattern="ABBA", fingers=2)
     assert plain(netlist.write(cell)) == [
         ".subckt probe d1 d2 g1 g2 s vss",
-        f"XMA d1 g1 s vss {NFET} w=1 l=0.5 m=4",
-        f"XMB d2 g2 s vss {NFET} w=1 l=0.5 m=4",
-        f"XDUMMY vss vss vss vss {NFET} w=1 l=0.5 m=2",
+        f"XMA d1 g1 s vss {NFET} w=1 l=0.5 m=4 mult=4",
+        f"XMB d2 g2 s vss {NFET} w=1 l=0.5 m=4 mult=4",
+        f"XDUMMY vss vss vss vss {NFET} w=1 l=0.5 m=2 mult=2",
         ".ends",
     ]
 
@@ -242,9 +242,9 @@ def test_pfet_pair_double_ring():
     lines = plain(netlist.write(cell))
     assert lines == [
         ".subckt probe d1 d2 g1 g2 s vdd vss",
-        f"XMA d1 g1 s vdd {PFET} w=2 l=0.5 m=1",
-        f"XMB d2 g2 s vdd {PFET} w=2 l=0.5 m=3",
-        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.5 m=2",
+        f"XMA d1 g1 s vdd {PFET} w=2 l=0.5 m=1 mult=1",
+        f"XMB d2 g2 s vdd {PFET} w=2 l=0.5 m=3 mult=3",
+        f"XDUMMY vdd vdd vdd vdd {PFET} w=2 l=0.5 m=2 mult=2",
         ".ends",
     ]
     assert all("vss" not in line.split() for line in lines[1:-1])
@@ -255,9 +255,9 @@ def test_array_dummies_per_row():
     assert cell.rows == 2
     assert plain(netlist.write(cell)) == [
         ".subckt probe d1 d2 g1 g2 s vss",
-        f"XMA d1 g1 s vss {NFET} w=1 l=0.5 m=4",
-        f"XMB d2 g2 s vss {NFET} w=1 l=0.5 m=4",
-        f"XDUMMY vss vss vss vss {NFET} w=1 l=0.5 m=8",
+        f"XMA d1 g1 s vss {NFET} w=1 l=0.5 m=4 mult=4",
+        f"XMB d2 g2 s vss {NFET} w=1 l=0.5 m=4 mult=4",
+        f"XDUMMY vss vss vss vss {NFET} w=1 l=0.5 m=8 mult=8",
         ".ends",
     ]
 
@@ -266,10 +266,10 @@ def test_switch():
     cell = build_switch()
     assert plain(netlist.write(cell)) == [
         ".subckt probe d s g gd vss",
-        f"XMA d g s vss {NFET} w=0.84 l=0.35 m=2",
-        f"XMB s gd s vss {NFET} w=0.48 l=0.35 m=2",
-        f"XDUMMYB vss vss vss vss {NFET} w=0.48 l=0.35 m=1",
-        f"XDUMMYA vss vss vss vss {NFET} w=0.84 l=0.35 m=1",
+        f"XMA d g s vss {NFET} w=0.84 l=0.35 m=2 mult=2",
+        f"XMB s gd s vss {NFET} w=0.48 l=0.35 m=2 mult=2",
+        f"XDUMMYB vss vss vss vss {NFET} w=0.48 l=0.35 m=1 mult=1",
+        f"XDUMMYA vss vss vss vss {NFET} w=0.84 l=0.35 m=1 mult=1",
         ".ends",
     ]
 
@@ -278,8 +278,8 @@ def test_switch_without_dummies():
     text = netlist.write(build_switch(dummies=0, fingers=3))
     assert plain(text) == [
         ".subckt probe d s g gd vss",
-        f"XMA d g s vss {NFET} w=0.84 l=0.35 m=3",
-        f"XMB s gd s vss {NFET} w=0.48 l=0.35 m=3",
+        f"XMA d g s vss {NFET} w=0.84 l=0.35 m=3 mult=3",
+        f"XMB s gd s vss {NFET} w=0.48 l=0.35 m=3 mult=3",
         ".ends",
     ]
     assert "XDUMMY" not in text
@@ -290,8 +290,8 @@ def test_pfet_switch_double_ring():
     text = netlist.write(cell)
     devices = fields_of(text)
     assert text.splitlines()[0] == ".subckt probe d s g gd vdd vss"
-    assert devices["XDUMMYB"][-3:] == ["w=0.48", "l=0.35", "m=2"]
-    assert devices["XDUMMYA"][-3:] == ["w=0.84", "l=0.35", "m=2"]
+    assert devices["XDUMMYB"][-4:] == ["w=0.48", "l=0.35", "m=2", "mult=2"]
+    assert devices["XDUMMYA"][-4:] == ["w=0.84", "l=0.35", "m=2", "mult=2"]
     assert all("vss" not in fields[1:5] for fields in devices.values())
 
 
@@ -341,7 +341,7 @@ def test_cap_netlist():
     cap = description.from_mapping({"cell": "probe", "kind": "cap", "unit": 4.25, "rows": 2, "columns": 2})
     assert netlist.write(cap).splitlines() == [
         ".subckt probe top bottom",
-        "XC top bottom sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25 m=4",
+        "XC top bottom sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25 m=4 mult=4",
         ".ends",
     ]
 

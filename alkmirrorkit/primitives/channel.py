@@ -213,7 +213,7 @@ def flatten(cell, text, top, fingers=False):
                 if key not in parameters:
                     continue
                 value = _value(cell, path, parameters[key])
-                if fingers and key == "m" and value == int(value) and value >= 1:
+                if fingers and value == int(value) >= 1 and (key, count) in (("m", 1), ("mult", value)):
                     count = int(value)
                 elif value != 1:
                     raise LayoutError(f"{cell}: {path}: {key}={parameters[key]}, but every device is drawn as one finger")
