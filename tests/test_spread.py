@@ -22,9 +22,9 @@ xc a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 def test_devices_of_a_nested_cell():
     found = spread.devices(CELL, "top")
-    assert [(device.instance, device.w, device.l, device.count) for device in found] == [
-        (f"m.xdut.x1.xp.m{PFET}", 0.84, 0.5, 4),
-        (f"m.xdut.x1.xn.m{NFET}", 0.42, 0.35, 1),
+    assert [(device.instance, device.w, device.l, device.count, device.mult) for device in found] == [
+        (f"m.xdut.x1.xp.m{PFET}", 0.84, 0.5, 4, 4),
+        (f"m.xdut.x1.xn.m{NFET}", 0.42, 0.35, 1, 1),
     ]
     assert found[0].name == "x1.xp"
 
@@ -58,9 +58,9 @@ def test_matching_with_a_garbled_kit_file_fails(tmp_path):
 
 
 def test_sigma_by_hand():
-    device = spread.Device("xdut.xp", PFET, 0.935, 1.0, 4)
-    assert spread.sigma(device, 10.89e-3) == pytest.approx(10.89e-3 / math.sqrt(0.935))
-    assert spread.sigma(device, 10.89e-3, fingers=True) == pytest.approx(10.89e-3 / math.sqrt(0.935 * 4))
+    assert spread.sigma(spread.Device("xdut.xp", PFET, 0.935, 1.0, 4), 10.89e-3) == pytest.approx(10.89e-3 / math.sqrt(0.935))
+    device = spread.Device("xdut.xp", PFET, 0.935, 1.0, 4, 4)
+    assert spread.sigma(device, 10.89e-3) == pytest.approx(10.89e-3 / math.sqrt(0.935 * 4))
 
 
 @pytest.mark.parametrize("first, second", [(-1.2, 0.4), (0.4, -1.2)])
@@ -106,7 +106,7 @@ echo "gm = $&gm"
 
 def test_shift_against_the_transconductance_by_hand(tmp_path):
     # a shift of 5 mV moves the drain current by gm times 5 mV, to first order
-    device = spread.Device("xdut.xm", NFET, 1.0, 1.0, 4)
+    device = spread.Device("xdut.xm", NFET, 1.0, 1.0, 4, 4)
     corner = runner.corner("tt")
     runs = [runner.Run("plain", DECK, corner, expect=("current", "gm")),
             runner.Run("shifted", spread.shifted(DECK, device, 0.005), corner, expect=("current", "gm"))]

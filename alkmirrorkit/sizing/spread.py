@@ -26,6 +26,7 @@ class Device:
     w: float
     l: float
     count: int
+    mult: int = 1
 
     @property
     def instance(self):
@@ -51,13 +52,10 @@ def matching(kit="sky130A", pdk_root=None):
     return found
 
 
-def sigma(device, constant, fingers=False):
-    """Threshold sigma of an instance, in V.
-
-    The kit divides by the area times its mult parameter, which the netlist leaves at 1, so a sample draws one
-    threshold for all of an instance's m fingers; with fingers set, each finger is taken as drawn alone."""
-    area = device.w * device.l * (device.count if fingers else 1)
-    return constant / math.sqrt(area)
+def sigma(device, constant):
+    """Threshold sigma of an instance as the kit draws it, in V: one draw for the whole instance over its area
+    times its mult parameter."""
+    return constant / math.sqrt(device.w * device.l * device.mult)
 
 
 def devices(text, top, prefix=DUT):
@@ -83,9 +81,10 @@ def devices(text, top, prefix=DUT):
                 try:
                     w, l = float(parameters["w"]), float(parameters["l"])
                     count = int(float(parameters.get("m", 1)))
+                    mult = int(float(parameters.get("mult", 1)))
                 except (KeyError, ValueError):
                     raise SizingError(f"{path}.{element}: no w and l in um") from None
-                listed.append(Device(f"{path}.{element}", model, w, l, count))
+                listed.append(Device(f"{path}.{element}", model, w, l, count, mult))
 
     expand(top, {port: port for port in found[top][0]}, prefix)
     if not listed:
@@ -142,15 +141,15 @@ def quadrature(found):
 def report(tables, commit, command, shown=12):
     lines = ["# Supply spread with mismatch", "",
              f"Commit {commit}, `{command}`. Each run moves one instance's threshold by its own sigma as the kit "
-             "draws it (one draw for all m fingers of an instance) in the transfer bench, without mismatch.", ""]
+             "draws it (one draw for an instance, over its area times its mult) in the transfer bench, without mismatch.", ""]
     for name, (nominal, found) in tables.items():
         lines += [f"## {name}", "", f"Nominal {FIGURE}: {nominal:.3f} uA. Quadrature sum of every device: "
                   f"{quadrature(found):.3f} uA.", "",
-                  "| Device | W/L (um), m | Sensitivity (uA/mV) | Sigma (mV) | Contribution (uA) |",
+                  "| Device | W/L (um), m, mult | Sensitivity (uA/mV) | Sigma (mV) | Contribution (uA) |",
                   "|---|---|---|---|---|"]
         for term in found[:shown]:
             device = term.device
-            lines.append(f"| {device.name} | {device.w:g}/{device.l:g}, {device.count} | {term.sensitivity:+.4f} | "
+            lines.append(f"| {device.name} | {device.w:g}/{device.l:g}, {device.count}, {device.mult} | {term.sensitivity:+.4f} | "
                          f"{term.sigma:.2f} | {term.contribution:+.3f} |")
         rest = found[shown:]
         lines += ["", f"The other {len(rest)} devices: {quadrature(rest):.3f} uA in quadrature.", ""]
