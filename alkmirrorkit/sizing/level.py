@@ -220,7 +220,7 @@ def scaled_drive(text, area, largest=1.0):
             raise SizingError(f"drive netlist: kick capacitor {name} has no numeric size: {match.group(0)!r}") from None
         side = math.sqrt(area)
         found[name] = (width, length)
-        return f"{name}{middle}w={round(width * side, 3):g} l={round(length * side, 3):g}"
+        return f"{name}{middle}w={round(width * side, 6):g} l={round(length * side, 6):g}"
 
     text = KICK_LINE.sub(scale, text)
     missing = [name for name in KICKS if name not in found]
