@@ -41,8 +41,6 @@ def test_drain_conductance_against_a_held_gate_step(compared):
     assert within(ratio, 1.5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed in tests/misses.txt: the hand offset sigma is 0.657 of the simulated "
-                   "one at tt")
 def test_offset_sigma_against_monte_carlo(compared):
     assert within(compared["offset sigma, 30 mismatch samples, nA"][2], 1.5)
 
