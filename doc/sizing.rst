@@ -1154,3 +1154,174 @@ The least area estimate among the feasible trials is trial 34: memory 4.54/0.515
 
 The chosen trial saves 7 um^2 of planned area against trial 0 and leaves 0.6 uA of supply margin in place of 0.15 uA. Its gain is the highest of the three at the fast cold corner, with a ratio of 1.6 that over-corrects the switch's charge a little. The area estimate does not include the drive or the routing, and the drawn cell's area is set by the drive's banks, so the drawn cell is no smaller (2885.5 um^2 in the sweep's sign-off run on commit 6243133).
 
+
+Supply spread with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In 30 mismatch samples of the transfer bench the cell drew 35.36 uA to 46.27 uA (sigma 2.73 uA) at ff, 1.3 V, 85 C and 25.23 uA to 36.81 uA (sigma 2.98 uA) at ss, 1.1 V, -40 C, against 39.37 uA and 29.50 uA without mismatch (``signoff sim signoff/si_memory.toml transfer --schematic --corner ff_1v3_85,ss_1v1_m40 --samples 30 -j 4`` on commit f9c9a32). ``python -m alkmirrorkit.sizing.spread --workers 4`` on the same commit, with the module uncommitted, ran the transfer bench without mismatch once for each of the cell's 72 conducting transistor instances, with that instance's threshold moved by its own sigma through ngspice's ``delvto``. The sigma is the kit's matching constant (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, read from the kit's ``models_global.spice``) over the square root of W L. The kit divides by the area times the instance's ``mult`` parameter, which the netlist then left at 1, so a sample drew one threshold for all m fingers of an instance and the sigma is that of one finger. The contribution is the supply's change for that shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - W/L (um), fingers
+     - Sensitivity at ff, 1.3 V, 85 C / ss, 1.1 V, -40 C (uA/mV)
+     - Sigma (mV)
+     - Contribution at ff, 1.3 V, 85 C / ss, 1.1 V, -40 C (uA)
+   * - bias mirror reference (XMA)
+     - 0.935/1, 4
+     - -0.1572 / -0.1719
+     - 11.26
+     - -1.771 / -1.936
+   * - bias mirror output (XMB)
+     - 0.935/1, 32
+     - +0.1320 / +0.1509
+     - 11.26
+     - +1.486 / +1.700
+   * - bias mirror cascode-gate branch (XMC)
+     - 0.935/1, 4
+     - +0.0380 / +0.0306
+     - 11.26
+     - +0.428 / +0.345
+   * - bias cascode
+     - 1.975/1, 16
+     - +0.0061 / +0.0150
+     - 7.75
+     - +0.048 / +0.116
+   * - ncg tail, pcg source, pcg diode
+     - 0.42/2, 0.42/4, 0.42/2
+     - at most 0.0167
+     - 4.21 to 11.88
+     - at most 0.073
+   * - the 58 transistors of the drive
+     - 
+     - at most 0.0037
+     - 5.95 to 23.76
+     - each at most 0.047, 0.086 / 0.035 together
+
+The quadrature sum is 2.36 uA at ff, 1.3 V, 85 C and 2.60 uA at ss, 1.1 V, -40 C, against the 2.73 uA and 2.98 uA of the 30 samples, whose own sigma is uncertain by about 13 %. The bias mirror holds 99 % of the variance. A reference that is slow by one sigma lowers the bias current through the 8:1 mirror, and the drive's leakage does not spread the supply.
+
+Two 30-sample runs confirmed it, each with the command above on a copy of the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - ff, 1.3 V, 85 C: range, sigma
+     - ss, 1.1 V, -40 C: range, sigma
+   * - as committed
+     - 35.36 uA to 46.27 uA, 2.73 uA
+     - 25.23 uA to 36.81 uA, 2.98 uA
+   * - bias mirror fingers 1.87/2 um, four times the area at the same W/L
+     - 37.06 uA to 42.53 uA, 1.40 uA
+     - 28.57 uA to 34.88 uA, 1.64 uA
+   * - ``mult`` equal to ``m`` on every instance, so that each finger draws its own threshold
+     - 37.42 uA to 41.70 uA, 1.04 uA
+     - 27.40 uA to 31.63 uA, 1.10 uA
+
+The sensitivities with the sigma of the whole instance (over W L m) predict 0.95 uA and 1.03 uA for the last row. The drawn cell's extracted netlist has one device a finger, each with its own draw, so the netlist without ``mult`` overstated the mismatch of every multi-finger instance by the square root of its finger count. The netlister now writes ``mult`` equal to ``m``, which Netgen's setup for the kit leaves out of LVS and the channel generator takes as the same finger count. The larger bias mirror lowered the ``ibias`` pin to 0.317 V at ss, 1.1 V, -40 C without mismatch (0.309 V in the lowest sample) and was not taken, because the pin must stay at 0.3 V or more. With ``mult`` the reference's three instances still make most of the spread, so the highest of 30 samples lies about 2.3 uA over the cell's supply without mismatch at ff, 1.3 V, 85 C.
+
+Drive redesign
+~~~~~~~~~~~~~~
+
+The drive of commit f9c9a32 (64 devices, 235.5 um^2 of MIM) drew 13.50 uA at ff, 1.3 V, 85 C in the booster bench. Each top-level instance's supply was measured on its own in a copy of the bench: 4.54 uA in the logic, 3.17 uA at x1 (precharge and kick), 3.23 uA at xd and 2.56 uA at x2. The lvt pfets leak strongly at that corner (about 280 nA from a 0.84/0.35 um device with 1.3 V across it, 58 nA from a 1/0.5 um one and 2 nA from a 0.42/1 um one, against 0.02 nA for an off lvt nfet), and the kick capacitors charge about 2 C vdd a period, so the lever is smaller kick and reservoir capacitors and fewer short pfets.
+
+The gate switch's overshoot comes from its driver's pull-up. At ss, 1.3 V, -40 C ``gsw`` rose from 1.678 V to 1.776 V while the driver's input rose to 0.74 V, before the pull-down had begun to conduct, through the gate-to-channel capacitance of the pull-up pfet, which is still fully on. The input edge also lifts x1 by 12 mV to 44 mV through the pull-ups' gate-source capacitance. A cascoded pull-down leaves the overshoot as it is. For a pull-up of length L the coupled step grows with L squared and with the input's slew, whatever its width, so the overshoot falls with a slower input edge.
+
+Every circuit below was run in the booster bench at ss, 1.1 V, -40 C, ss, 1.3 V, -40 C, ff, 1.3 V, 85 C and tt, and those that met the drive's goals also in the transfer and settle benches at all 13 corners, through ``alkmirrorkit.sizing.runner`` with the scratch netlists on the tree of commit f9c9a32, on the schematic without planned wiring. The level margin is the lowest switch level less each corner's need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Drive current at ff, 1.3 V, 85 C
+     - Result
+   * - present drive
+     - 13.50 uA
+     - level margin 15.2 mV (ss, 1.1 V, -40 C), gate 1.763 V, p+ forward 0.878 ns, offset -68 nA to -280 nA, supply 39.37 uA
+   * - reservoirs removed
+     - 13.64 uA
+     - level 1.814 V at ss, 1.1 V, -40 C and gate 2.201 V at ss, 1.3 V, -40 C; the reservoirs are half of each node
+   * - reservoirs removed, kicks 2.9 um and 2.6 um square
+     - 11.74 uA
+     - input switch level 1.260 V at ff, 1.3 V, 85 C: the kick arrives while the gates still draw from x1 and its precharge pfet conducts; p+ forward 1.81 ns
+   * - no reservoirs, AOI logic, dummy node precharged through the dummy's own gate
+     - 6.83 uA
+     - dummy ripple 160 mV to 1059 mV (its kick comes 1.5 ns after the opening), p+ forward 2.2 ns to 4.6 ns
+   * - no reservoirs, kick of x1 from gin, dummy as an inverter on ``gsw`` from xd
+     - 6.90 uA
+     - p+ forward 2.9 ns to 6.6 ns, from the precharge pfets' drains while the nodes refill, ramp forward 0.62 V, gate 1.90 V
+   * - present drive with cascoded pull-downs and no MOS capacitor
+     - 13.57 uA
+     - gate 1.778 V, the overshoot unchanged
+   * - kicks times 0.7 and reservoirs times 0.4 to 0.5 in area
+     - 12.61 uA
+     - gate 1.815 V at a level 57 mV over the need
+   * - and the dummy as an inverter on ``gsw``, no MOS capacitor, latch and gap logic with 0.5 um pfets
+     - 11.08 uA
+     - gate 1.861 V
+   * - and drive NORs of 0.84 um pfets in place of 1.68 um
+     - 10.58 uA
+     - gate 1.824 V
+   * - and a light xd (1/0.5 um precharge pfet, a third of its capacitors)
+     - 8.30 uA
+     - p+ forward 1.7 ns to 2.5 ns, from ``vdd`` over xd
+   * - and drive NORs of 0.42 um pfets
+     - 9.07 uA
+     - gate 1.754 V, but the gate switch opens late at ss, 1.1 V, -40 C: gain 0.730, settling 0.64 %
+   * - drive NORs of 0.84 um, a light kick drive for x1
+     - 9.19 uA
+     - input pin 1.31 V at ss, 1.1 V, -40 C, p+ forward 1.001 ns at ff, 1.1 V, 85 C
+   * - x1's kick drive as before
+     - 9.58 uA
+     - every drive goal met, but the dummy rises to the gate switch's level: offset -158 nA to -584 nA, gain up to 1.0205
+   * - xd's kick 3.85 um square, dummy 0.645 um
+     - 9.33 uA
+     - offset -27 nA to -265 nA, gain from 0.9850
+   * - the same, dummy 0.57 um
+     - 9.33 uA
+     - offset -32 nA to +109 nA, gain from 0.9796 at ss, 1.1 V, -40 C
+   * - xd's kick 4.2 um square, dummy 0.6 um
+     - 9.44 uA
+     - offset -16 nA to -264 nA, gain from 0.9844
+   * - xd's kick 3.85 um square, dummy 0.6 um (taken)
+     - 9.33 uA
+     - every goal and row met, figures below
+
+The drive taken keeps the present timing and its three boosted nodes. The dummy is an inverter from xd whose input is the gate switch's own gate, so it is the complement of the real gate, and the shifter, the inverter that fed it and the MOS capacitor on ``gsw`` are gone, so ``swa`` and the shifter's inner node no longer switch and ``gsw`` now also reaches the xd bank. The NORs that drive ``inb`` and ``swb`` have 0.84 um pfets, the latch and the gap logic 0.5 um pfets, x1's precharge pfet is 2/0.5 um and xd's 2.5/0.5 um, and x2's kick drive is lighter. It has 53 transistors and 6 MIM capacitors (59 devices against 64) with 127.4 um^2 of MIM against 235.5 um^2, and draws 9.33 uA at ff, 1.3 V, 85 C against 13.50 uA. The gate switch keeps 1.03 um on a 0.6 um dummy, 1.72:1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, schematic without planned wiring
+     - Worst of 13 corners
+     - Bound
+   * - switch level over each corner's need
+     - 41.4 mV (ss, 1.1 V, -40 C, 1.442 V)
+     - 20 mV
+   * - highest node or gate
+     - 1.767 V (ss, 1.3 V, -40 C)
+     - 1.78 V
+   * - p+ over its well a period, during the ramp
+     - 0.910 ns (ff, 1.1 V, 85 C), 0.470 V (ss, 1.3 V, -40 C)
+     - 1 ns, 0.5 V
+   * - dummy ripple, start-up
+     - 5.16 mV (ff, 1.3 V, 85 C), 0 periods
+     - 7 mV, 20 periods
+   * - gain
+     - 0.9821 (ss, 1.1 V, -40 C) to 0.9999
+     - 0.98 to 1.02
+   * - offset without mismatch
+     - -126.6 nA (ff, 1.3 V, -40 C) to +35.9 nA
+     - 150 nA in magnitude
+   * - supply current
+     - 35.20 uA (ff, 1.3 V, 85 C)
+     - 38.5 uA
+   * - settling error
+     - 0.162 % (ff, 1.3 V, 85 C)
+     - 0.5 %
+   * - input pin in the settle bench, ``ibias`` pin
+     - 1.081 V (ss, 1.1 V, -40 C), 0.344 V
+     - vdd, 0.3 V
+
+The gain at ss, 1.1 V, -40 C and the input pin there are the thinnest margins. The dummy's level is now 0.90 of the gate switch's at that corner, against 0.94 before, and the gain there falls as the dummy narrows. THD was not run with this drive.
