@@ -177,7 +177,7 @@ Switch drive
 
 The cell's own switch drive, ``cells/clock_booster.spice``, is a schematic written by hand and taken into ``cells/si_memory.yaml`` as a part. The cell's ports are now the plan's, and the benches drive ``phi1``, ``phi1a`` and ``phi2`` at vdd from ideal sources. The studies above still drive the switch gates directly, through the same benches with the drive left out.
 
-The input and gate switches share a node x1 and the output switch has its own node x2. Each node rests at vdd, precharged through a pfet whose well is the node and whose gate is the switch gate it serves. The switch gates are driven by inverters that run from the node, so they rise to vdd at once. Node x1 is kicked through a MIM capacitor whose bottom plate is driven from the input switch driver's own input through three stages, so the kick arrives while the gates are still rising; x2's bottom plate rises two stages after the output switch gate. Each bottom plate falls slowly, over about 10 ns, so the precharge pfet, which turns on as the gates fall, holds the node at vdd as the kick is withdrawn. A latch set by ``phi2`` and cleared by ``phi1`` closes the input and gate switches when ``phi2`` falls, at the start of the gap before the sample phase, and each opens on its own pin's falling edge through one gate and its driver. The dummy has a node xd of its own, precharged in that gap and kicked when ``phi1`` rises, so it is already at its level when the gate switch opens; a level shifter from xd then drives the dummy as the complement of the gate switch. A MOS capacitor on the gate switch's gate keeps its driver's input edge from lifting the gate far past the node.
+The input and gate switches share a node x1 and the output switch has its own node x2. Each node rests at vdd, precharged through a pfet whose well is the node and whose gate is the switch gate it serves. The switch gates are driven by inverters that run from the node, so they rise to vdd at once. Node x1 is kicked through a MIM capacitor whose bottom plate is driven from the input switch driver's own input through three stages, so the kick arrives while the gates are still rising; x2's bottom plate rises two stages after the output switch gate. Each bottom plate falls slowly, over about 10 ns, so the precharge pfet, which turns on as the gates fall, holds the node at vdd as the kick is withdrawn. A latch set by ``phi2`` and cleared by ``phi1`` closes the input and gate switches when ``phi2`` falls, at the start of the gap before the sample phase, and each opens on its own pin's falling edge through one gate and its driver. The dummy has a node xd of its own, precharged in that gap and kicked when ``phi1`` rises, so it is already at its level when the gate switch opens. An inverter from xd whose input is the gate switch's gate drives the dummy as the complement of that gate (see Drive redesign; a level shifter from ``swb`` and a MOS capacitor on ``gsw`` did so before).
 
 ``benches/booster.sp`` runs the drive with the four switches as loads, from a 1 us supply ramp with every node at 0 V, and is now a ``[[bench]]`` of ``signoff run`` (see below). The transfer, settle and fft benches run the whole cell. The runs below were made with ``alkmirrorkit.sizing.runner`` at every corner on the tree of commit f306d6e, with the shortened transfer, settle and booster benches of the sign-off run and the full fft bench.
 
@@ -1325,3 +1325,54 @@ The drive taken keeps the present timing and its three boosted nodes. The dummy 
      - vdd, 0.3 V
 
 The gain at ss, 1.1 V, -40 C and the input pin there are the thinnest margins. The dummy's level is now 0.90 of the gate switch's at that corner, against 0.94 before, and the gain there falls as the dummy narrows. THD was not run with this drive.
+
+The drive with the planned wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the floorplan's planned wiring (``make planned`` after the merge of the floorplan branch, ``signoff sim signoff/si_memory.toml booster transfer settle --schematic --samples 0 -j 4`` on the drive of commit a3b332b), the drive taken above misses several bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, schematic with planned wiring
+     - Worst of 13 corners
+     - Bound
+   * - switch level over each corner's need plus 20 mV
+     - -73.3 mV (ss, 1.1 V, -40 C, 1.348 V); -19.6 mV at tt, 1.1 V, -40 C
+     - 0
+   * - highest node or gate
+     - 1.653 V (ss, 1.3 V, -40 C)
+     - 1.78 V
+   * - p+ over its well a period
+     - 1.548 ns (ff, 1.3 V, 85 C), over 1 ns at 10 corners
+     - 1 ns
+   * - dummy ripple
+     - 826 mV (ss, 1.1 V, -40 C), 154 mV at best
+     - 7 mV
+   * - drive current, supply current
+     - 11.70 uA, 37.70 uA (ff, 1.3 V, 85 C)
+     - 38.5 uA
+   * - gain, settling error, input pin
+     - 0.879, 3.84 %, 2.65 V (ss, 1.1 V, -40 C)
+     - 0.98, 0.5 %, vdd
+   * - offset without mismatch
+     - -185.2 nA (ss, 1.1 V, -40 C) to +88.7 nA
+     - 150 nA in magnitude
+
+The wiring lowers every level by about 95 mV at the slow cold corners, where the input switch then cannot carry full scale, as with the drive before (Floorplan, Benches with the planned wiring). The dummy's gate carries 6.3 fF of planned wiring, 2.4 fF of it to ``gsw`` and 2.2 fF to ``gout``, so its 0.42/1 um pull-up takes about 2.5 ns to lift it and ``gout``'s rise in the hold moves it again. Three changes were run with the planned wiring at five corners (ss, 1.1 V, -40 C, ss, 1.3 V, -40 C, ss, 1.1 V, 85 C, ff, 1.3 V, 85 C and tt or ff, 1.3 V, -40 C), each with ``make planned`` on its own netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the drive taken
+     - Result with the planned wiring
+   * - x1's kick 5.0 um and reservoir 3.0 um square, x2's 4.4 um and 2.5 um, xd's 4.4 um and 7.0 um, xd's precharge pfet 4/0.5 um, dummy pull-up 1/0.5 um
+     - level 81.7 mV over the need plus 20 mV, ripple 16 mV to 23 mV, but gate 1.821 V, supply 38.60 uA, gain 0.744 and offset +392 nA at ss, 1.1 V, -40 C
+   * - x1's kick 4.8 um and reservoir 3.6 um, x2's 4.2 um and 3.0 um, xd's 4.2 um and 7.0 um, dummy pull-up 0.42/0.5 um
+     - level 22.7 mV over the need plus 20 mV, gate 1.765 V, supply 38.19 uA, but ripple 30 mV to 71 mV, p+ forward 1.69 ns, gain 0.809 and offset +258 nA at ss, 1.1 V, -40 C; on the plain schematic the same drive gave a gain of 0.9635 there, so the faster dummy itself costs gain
+   * - the same with xd's kick 4.0 um, a 0.84/0.35 um dummy pull-down under a 0.42/0.5 um pull-up
+     - level 8.9 mV over the need plus 20 mV, gate 1.756 V, supply 38.02 uA, ripple 68 mV to 195 mV, gain 0.840 and input pin 1.61 V at ss, 1.1 V, -40 C, gain 0.917 at ss, 1.1 V, 85 C
+   * - the second row with the planned couplings of ``gdum`` to ``gsw`` and ``gout`` taken out of the netlists, at the three ss corners
+     - ripple 8.4 mV to 10.2 mV, but gain 0.7635 at ss, 1.1 V, -40 C and 0.8945 at ss, 1.1 V, 85 C, so these couplings set the ripple but not the loss of gain
+
+A dummy that rises faster than the gate switch's gate falls takes part of its charge through the switch from the cell node, which shows as a positive offset and a gain below 1 at the slow corners. A dummy pull-up of 0.84/0.5 um over a 1.5/0.35 um pull-down, which rises only once the gate is below the pull-down's threshold, gave a gain of 0.9843 at ss, 1.1 V, -40 C on the plain schematic, but its gate load on ``gsw`` raised the input pin there to 1.291 V. None of these drives meets the level, ripple, forward time and gain at once with the planned wiring, so the drive of commit a3b332b stands, and the margins of the level, the ripple and the slow corners' gain are open with the plan as it is.

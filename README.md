@@ -47,6 +47,7 @@ make test
 | `make stretch` | the noise bench with the input and gate switches held at a fixed level (1.32 vdd, or `--level` of `python -m alkmirrorkit.characterisation.stretch`) and the droop bench at every corner, and the drive's own gate switch level at DC, `build/sizing/stretch.md`, then the stored noise at tt against kT/C, `build/sizing/noise.md`; `signoff run` runs both benches too, the noise bench at the level that the cell's own drive reaches |
 | `make optimise` | the seeded sizing search over the memory cell at every corner, least planned area meeting gain, settling, supply current, area and the input pin with a margin, `build/sizing/optimise.md` |
 | `python -m alkmirrorkit.sizing.optimise --drive booster --around 0.1 ...` | the same search with the cell's clock booster and its kick capacitors in the loop, each range cut to 0.9 to 1.1 of the cell's present sizes, which are its trial 0; `--corner-table REPORT` writes each corner's figures of a report's chosen trial, and `--apply REPORT` writes the chosen point into `cells/si_memory.yaml`, the benches' reference and the drive's kick capacitors |
+| `python -m alkmirrorkit.sizing.spread --workers 4` | the transfer bench without mismatch at ff, 1.3 V, 85 C and ss, 1.1 V, -40 C, once for each transistor of the memory cell with its threshold moved by its own sigma from the kit's matching constants, and each device's sensitivity, sigma and contribution to the supply's spread with their quadrature sum, `build/sizing/spread.md` |
 | `make mc` | 300 mismatch samples of the transfer bench at tt through `signoff sim`, the offset's mean, sigma and extremes beside signoff's own sigma of the same run, and a histogram, `build/mc/mc.md` and `offset.png`; the report names the commit checked out when the run began and the histogram's sha256 (`WORKERS=` sets the cores) |
 | `make thd` | the FFT bench on the schematic at every corner, THD and SFDR read by the bench's own `benches/fft.py`, each corner's run time and the corner of highest THD, as figures with no verdict, `build/sizing/thd.md`; the THD row itself is judged in `signoff run` by the bench's short form `benches/fft_short.sp` (worst -53.42 dBc at ss, 1.1 V, -40 C, 13.42 dB inside the row, on commit 18fbd1d); 6 to 19 minutes a corner, so it is not part of `make test` |
 | `make sndr` | the noise bench with the switch drive held, then the short FFT bench (`benches/fft_short.sp`) with the cell's own drive, clean and with a gaussian source of the stored noise's rms at the input, held through each period, at tt, ss, 1.1 V, -40 C and ff, 1.3 V, 85 C; `sndr_noisy_db` beside a hand figure, and the noisy record less the clean one against the stored noise, `build/sizing/sndr.md`; not part of `make test` |
