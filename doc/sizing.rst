@@ -1379,6 +1379,6 @@ The wiring lowers every level by about 95 mV at the slow cold corners, where the
 
 A dummy that rises faster than the gate switch's gate falls takes part of its charge through the switch from the cell node, which shows as a positive offset and a gain below 1 at the slow corners. A dummy pull-up of 0.84/0.5 um over a 1.5/0.35 um pull-down, which rises only once the gate is below the pull-down's threshold, gave a gain of 0.9843 at ss, 1.1 V, -40 C on the plain schematic, but its gate load on ``gsw`` raised the input pin there to 1.291 V. None of these drives meets the level, ripple, forward time and gain at once with the planned wiring, so the drive of commit a3b332b stands, and the margins of the level, the ripple and the slow corners' gain are open with the plan as it is.
 
-``signoff run signoff/si_memory.toml --only spec,goals -j 4`` on commit c4ae3e4, whose configuration simulates the schematics with the planned wiring, judged the drive of commit a3b332b with the margins as goals (Results). It failed six goal items, each with the figure of the table above: the level's need and the need plus 20 mV at ss, 1.1 V, -40 C and the need plus 20 mV at tt, 1.1 V, -40 C (1.312 V against 1.332 V), the offset without mismatch, the p+ forward time and the dummy ripple. The supply was 37.70 uA at ff, 1.3 V, 85 C against the 38.5 uA goal, the highest gate 1.653 V, and the highest supply of that corner's 30 mismatch samples 39.75 uA against 40 uA (35.61 uA to 39.75 uA). That row reads the offset row's 30 runs at the corner, so it adds no run: the transfer bench ran 403 times, 13 without mismatch and 30 at each corner. The offset sigma was at most 78.9 nA. The spec group took 1458 s on four cores on a shared machine.
+``signoff run signoff/si_memory.toml --only spec,goals -j 4`` on commit c4ae3e4, whose configuration simulates the schematics with the planned wiring, judged the drive of commit a3b332b with the margins as goals. It failed six goal items, each with the figure of the table above: the level's need and the need plus 20 mV at ss, 1.1 V, -40 C and the need plus 20 mV at tt, 1.1 V, -40 C (1.312 V against 1.332 V), the offset without mismatch, the p+ forward time and the dummy ripple. The supply was 37.70 uA at ff, 1.3 V, 85 C against the 38.5 uA goal, the highest gate 1.653 V, and the highest supply of that corner's 30 mismatch samples 39.75 uA against 40 uA (35.61 uA to 39.75 uA). That row reads the offset row's 30 runs at the corner, so it adds no run: the transfer bench ran 403 times, 13 without mismatch and 30 at each corner. The offset sigma was at most 78.9 nA. The spec group took 1458 s on four cores on a shared machine.
 
 ``make booster`` with the hand figures of the new sizes gives a boost of 0.326 V at tt against 0.454 V by hand (0.718) and a drive current of 9.33 uA at ff, 1.3 V, 85 C against 8.28 uA by hand (1.128), of which 1.75 uA is leakage against 2.75 uA before.
