@@ -1359,7 +1359,7 @@ With the floorplan's planned wiring (``make planned`` after the merge of the flo
      - -185.2 nA (ss, 1.1 V, -40 C) to +88.7 nA
      - 150 nA in magnitude
 
-The wiring lowers every level by about 95 mV at the slow cold corners, where the input switch then cannot carry full scale, as with the drive before (Floorplan, Benches with the planned wiring). The dummy's gate carries 6.3 fF of planned wiring, 2.4 fF of it to ``gsw`` and 2.2 fF to ``gout``, so its 0.42/1 um pull-up takes about 2.5 ns to lift it and ``gout``'s rise in the hold moves it again. Four changes were run with the planned wiring at five corners (ss, 1.1 V, -40 C, ss, 1.3 V, -40 C, ss, 1.1 V, 85 C, ff, 1.3 V, 85 C and tt or ff, 1.3 V, -40 C), each with ``make planned`` on its own netlist.
+The wiring lowers every level by about 95 mV at the slow cold corners, where the input switch then cannot carry full scale, as with the drive before (Floorplan, Benches with the planned wiring). The dummy's gate carries 6.3 fF of planned wiring, 2.4 fF of it to ``gsw`` and 2.2 fF to ``gout``, so its 0.42/1 um pull-up takes about 2.5 ns to lift it and ``gout``'s rise in the hold moves it again. Six changes were run with the planned wiring at five corners (ss, 1.1 V, -40 C, ss, 1.3 V, -40 C, ss, 1.1 V, 85 C, ff, 1.3 V, 85 C and tt or ff, 1.3 V, -40 C), each with ``make planned`` on its own netlist.
 
 .. list-table::
    :header-rows: 1
@@ -1374,10 +1374,14 @@ The wiring lowers every level by about 95 mV at the slow cold corners, where the
      - level 8.9 mV over the need plus 20 mV, gate 1.756 V, supply 38.02 uA, ripple 68 mV to 195 mV, gain 0.840 and input pin 1.61 V at ss, 1.1 V, -40 C, gain 0.917 at ss, 1.1 V, 85 C
    * - the second row's x1 and x2 with the taken drive's dummy and xd's kick 4.0 um, and a 2/0.5 um pull-up for ``gsw``
      - level 1.1 mV over the need plus 20 mV, gate 1.756 V, supply 38.49 uA, ripple 210 mV to 871 mV, gain 0.673 at ss, 1.1 V, -40 C and 0.850 at ss, 1.3 V, -40 C: the wider pull-up loads ``swb``, so the gate switch opens late
+   * - drive NORs of 1.68 um pfets as before, x1's kick 4.8 um and reservoir 4.0 um, x2's kick 4.2 um and reservoir 3.0 um, the taken drive's dummy and xd
+     - gain 0.987 to 0.994 and settling at most 0.28 % at the five corners, gate 1.756 V, but level 10.4 mV under the need plus 20 mV and input pin 1.91 V at ss, 1.1 V, -40 C, offset up to +168 nA, supply 38.74 uA, p+ forward 2.06 ns
+   * - the same with NORs of 1.26 um pfets, x1's kick 4.9 um and reservoir 3.0 um, x2's kick 3.85 um, xd's reservoir 5.5 um and a 0.68 um dummy
+     - offset -167 nA to +66 nA, supply 38.41 uA, but gate 1.798 V at ss, 1.3 V, -40 C, level 37.8 mV under the need plus 20 mV (the output switch's), gain 0.956 and input pin 1.50 V at ss, 1.1 V, -40 C
    * - the second row with the planned couplings of ``gdum`` to ``gsw`` and ``gout`` taken out of the netlists, at the three ss corners
      - ripple 8.4 mV to 10.2 mV, but gain 0.7635 at ss, 1.1 V, -40 C and 0.8945 at ss, 1.1 V, 85 C, so these couplings set the ripple but not the loss of gain
 
-A dummy that rises faster than the gate switch's gate falls takes part of its charge through the switch from the cell node, which shows as a positive offset and a gain below 1 at the slow corners. A dummy pull-up of 0.84/0.5 um over a 1.5/0.35 um pull-down, which rises only once the gate is below the pull-down's threshold, gave a gain of 0.9843 at ss, 1.1 V, -40 C on the plain schematic, but its gate load on ``gsw`` raised the input pin there to 1.291 V. None of these drives meets the level, ripple, forward time and gain at once with the planned wiring, so the drive of commit a3b332b stands, and the margins of the level, the ripple and the slow corners' gain are open with the plan as it is.
+A dummy that rises faster than the gate switch's gate falls takes part of its charge through the switch from the cell node, which shows as a positive offset and a gain below 1 at the slow corners. A dummy pull-up of 0.84/0.5 um over a 1.5/0.35 um pull-down, which rises only once the gate is below the pull-down's threshold, gave a gain of 0.9843 at ss, 1.1 V, -40 C on the plain schematic, but its gate load on ``gsw`` raised the input pin there to 1.291 V. With the planned wiring on ``swb`` (4.7 fF) and ``inb`` (4.3 fF), NORs of 0.84 um pfets open the gate switch late at the slow corners, which is what cost the gain there, and 1.68 um pfets restore it. The input pin at ss, 1.1 V, -40 C then needs an input switch level of about 1.5 V, which the same kick takes to about 1.8 V on the output or gate switch at ss, 1.3 V, -40 C. The floorplan refused several kick and reservoir sizes (no side of xr1's plate free for the metal 4 arm of x1), which limited the sizes tried. None of these drives meets the level, ripple, forward time and gain at once with the planned wiring, so the drive of commit a3b332b stands, and the margins of the level, the ripple and the slow corners' gain are open with the plan as it is.
 
 ``signoff run signoff/si_memory.toml --only spec,goals -j 4`` on commit c4ae3e4, whose configuration simulates the schematics with the planned wiring, judged the drive of commit a3b332b with the margins as goals. It failed six goal items, each with the figure of the table above: the level's need and the need plus 20 mV at ss, 1.1 V, -40 C and the need plus 20 mV at tt, 1.1 V, -40 C (1.312 V against 1.332 V), the offset without mismatch, the p+ forward time and the dummy ripple. The supply was 37.70 uA at ff, 1.3 V, 85 C against the 38.5 uA goal, the highest gate 1.653 V, and the highest supply of that corner's 30 mismatch samples 39.75 uA against 40 uA (35.61 uA to 39.75 uA). That row reads the offset row's 30 runs at the corner, so it adds no run: the transfer bench ran 403 times, 13 without mismatch and 30 at each corner. The offset sigma was at most 78.9 nA. The spec group took 1458 s on four cores on a shared machine.
 
