@@ -1224,6 +1224,8 @@ The sensitivities with the sigma of the whole instance (over W L m) predict 0.95
 Drive redesign
 ~~~~~~~~~~~~~~
 
+The drive taken below is kept as ``doc/probes/drive/clock_booster_lean.spice`` (with a 0.6 um charge dummy in ``cells/si_memory.yaml``) and is not in the cell. The transfer bench's held load entered the sign-off run after these runs, and with it the cell on this drive gives a gain of 0.97866 at ss, 1.1 V, -40 C, under the 0.98 row, and a THD of -47.29 dBc there (``signoff sim signoff/si_memory.toml transfer settle booster fft --schematic --samples 0 -j 6`` on the drive's branch rebased on commit 40d5c21). The cell keeps the drive of commit f9c9a32, and the margins of the plan are not yet goals of the sign-off run, because that drive's level at ss, 1.1 V, -40 C is 1.4162 V against the need plus 20 mV, 1.421 V.
+
 The drive of commit f9c9a32 (64 devices, 235.5 um^2 of MIM) drew 13.50 uA at ff, 1.3 V, 85 C in the booster bench. Each top-level instance's supply was measured on its own in a copy of the bench: 4.54 uA in the logic, 3.17 uA at x1 (precharge and kick), 3.23 uA at xd and 2.56 uA at x2. The lvt pfets leak strongly at that corner (about 280 nA from a 0.84/0.35 um device with 1.3 V across it, 58 nA from a 1/0.5 um one and 2 nA from a 0.42/1 um one, against 0.02 nA for an off lvt nfet), and the kick capacitors charge about 2 C vdd a period, so the lever is smaller kick and reservoir capacitors and fewer short pfets.
 
 The gate switch's overshoot comes from its driver's pull-up. At ss, 1.3 V, -40 C ``gsw`` rose from 1.678 V to 1.776 V while the driver's input rose to 0.74 V, before the pull-down had begun to conduct, through the gate-to-channel capacitance of the pull-up pfet, which is still fully on. The input edge also lifts x1 by 12 mV to 44 mV through the pull-ups' gate-source capacitance. A cascoded pull-down leaves the overshoot as it is. For a pull-up of length L the coupled step grows with L squared and with the input's slew, whatever its width, so the overshoot falls with a slower input edge.
