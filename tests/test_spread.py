@@ -2,8 +2,9 @@ import math
 
 import pytest
 
-from alkmirrorkit.sizing import runner, spread
-from alkmirrorkit.sizing.runner import SizingError
+from alkmirrorkit.characterisation import runner
+from alkmirrorkit.characterisation.runner import SizingError
+from alkmirrorkit.sizing import spread
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"

@@ -5,10 +5,10 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..characterisation import cell as cells
+from ..characterisation import runner
+from ..characterisation.runner import SizingError
 from ..primitives.channel import subcircuits
-from . import cell as cells
-from . import runner
-from .runner import SizingError
 
 FIGURE = "supply_ua"
 BENCH = "transfer"
