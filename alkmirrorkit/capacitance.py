@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .errors import KitError
 from .kit import kit_file
-from .rules import _logical_lines, _sections
+from .rules import _logical_lines, _sections, read_technology
 
 # magic's own type lists for each conductor of the kit's extract section
 TYPES = {
@@ -84,12 +84,7 @@ def _applies(variants, variant):
 
 def parse(path, variant=""):
     path = Path(path)
-    if not path.is_file():
-        raise KitError(f"{path}: technology file not found")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"{path}: cannot read the technology file ({error})") from None
+    text = read_technology(path)
 
     body = None
     for section, _, lines in _sections(_logical_lines(text)):

@@ -166,7 +166,8 @@ def _rule_names(message):
     return [match.group(1).strip()] if match else []
 
 
-def parse(path):
+def read_technology(path):
+    """The text of a technology file, or a KitError naming it."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: technology file not found")
@@ -174,6 +175,12 @@ def parse(path):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise KitError(f"{path}: cannot read the technology file ({error})") from None
+    return text
+
+
+def parse(path):
+    path = Path(path)
+    text = read_technology(path)
 
     rules = {}
     cif_layers = {}
