@@ -1,4 +1,4 @@
-clock_booster from power-on: switch gate levels, overstress, junctions, dummy ripple, current and start-up
+clock_booster from power-on: switch gate levels, highest node, junctions, dummy ripple, current and start-up
 
 .param vnode = 0.5
 .param ramp = 1u
@@ -41,7 +41,8 @@ end
 let vh_ratio_min = vh_min / v(vdd)[length(v(vdd)) - 1]
 let dummy_ratio = dum_level / sw_level
 
-* the highest node after the ramp sets the largest gate-to-terminal voltage, the substrate at 0 V
+* the highest node over ground after the ramp; not the largest voltage across a device: the level
+* shifters' pfets see more than 1.8 V when their inner node outb falls below ground with the well at xd
 meas tran x1_peak max v(xdut.x1) from=1000n to=1800n
 meas tran xd_peak max v(xdut.xd) from=1000n to=1800n
 meas tran x2_peak max v(xdut.x2) from=1000n to=1800n

@@ -72,7 +72,7 @@ The sizing study chooses between the two with the booster bench ``benches/booste
 Booster goals
 -------------
 
-VH and the booster are bounded at every corner, transients and power-on included.
+VH and the booster are bounded at every corner, transients and power-on included, except for the gate voltage, whose bound the drive does not meet (below).
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ VH and the booster are bounded at every corner, transients and power-on included
      - below it the input switch cannot carry full scale, and settling, gain and the input pin fail (with 2 um input switches at ss, 1.1 V, -40 C, VH of 1.40 V drove the pin to 11.8 V with a gain of 0.929, and 1.50 V drove it to 4.2 V)
    * - gate voltage
      - at most 1.8 V between the gate of any device and any other terminal, well and substrate included
-     - the rating of the 1.8 V devices. The models do not break down, so no row of the specification would show an overstress
+     - the rating of the 1.8 V devices. The models do not break down, so no row of the specification would show an overstress. Not met: the booster bench's ``gate_terminal_max`` is the highest node over ground, not the largest voltage across a device. The drive's two level shifters (``xspd`` and ``xsdum``, ``booster_shifter``) pull their inner node ``outb`` below ground on each switching edge while their well ``xd`` stands boosted, so their pfets see more than 1.8 V, ``xp2`` from gate to source and well and ``xp1`` from drain to source: in every period at the three 1.3 V, -40 C corners, and on return from a power-down. The drive therefore does not meet all its goals on the schematic
    * - junctions
      - no p+ diffusion more than 0.1 V above its n-well for longer than 1 ns in any period once ``vdd`` is in its range, and no forward bias above 0.5 V during the power-on ramp
      - a forward-biased well injects into the substrate and drains the boosted node, while the short Miller overshoots of ordinary logic (0.1 V to 0.14 V) and the ramp of a well on X do no harm

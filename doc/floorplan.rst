@@ -259,7 +259,7 @@ The transfer, settle and booster benches ran through ``signoff sim signoff/si_me
      - 1.5063 / 1.4306
      - 1.4162 / 1.3443
      - 1.5856 / 1.5076
-   * - highest gate to terminal (V)
+   * - highest node over ground (V)
      - 1.6064 / 1.5384
      - 1.5052 / 1.4540
      - 1.6738 / 1.6027
@@ -311,7 +311,7 @@ The same benches at the other ten corners, with ``--samples 0`` on commit 57d907
    * - forward voltage in the ramp
      - at most 0.5014 V (ss, 1.3 V, -40 C), over the goal there alone
      - 0.5 V
-   * - highest gate to terminal, start-up
+   * - highest node over ground, start-up
      - at most 1.698 V, 0 periods
      - 1.8 V, 20 periods
 

@@ -252,7 +252,7 @@ The booster bench ran on that extracted netlist and on the schematic at three co
      - 1.284
      - 1.185
      - 1.227
-   * - ``gate_terminal_max`` (V, at most 1.8)
+   * - ``gate_terminal_max``, highest node over ground (V, goal at most 1.8)
      - 1.555
      - 1.614
      - 1.707
@@ -328,7 +328,7 @@ On the extracted netlist the drive still misses the p+ forward time at all three
      - 4.51 mV (ff, 1.3 V, 85 C)
      - 7 mV
      - 12
-   * - gate to terminal
+   * - highest node over ground
      - 1.707 V (ss, 1.3 V, -40 C)
      - 1.772 V
      - 1.8 V

@@ -177,7 +177,7 @@ Switch drive
 
 The cell's own switch drive, ``cells/clock_booster.spice``, is a schematic written by hand and taken into ``cells/si_memory.yaml`` as a part. The cell's ports are now the plan's, and the benches drive ``phi1``, ``phi1a`` and ``phi2`` at vdd from ideal sources. The studies above still drive the switch gates directly, through the same benches with the drive left out.
 
-The input and gate switches share a node x1 and the output switch has its own node x2. Each node rests at vdd, precharged through a pfet whose well is the node and whose gate is the switch gate it serves. The switch gates are driven by inverters that run from the node, so they rise to vdd at once. Node x1 is kicked through a MIM capacitor whose bottom plate is driven from the input switch driver's own input through three stages, so the kick arrives while the gates are still rising; x2's bottom plate rises two stages after the output switch gate. Each bottom plate falls slowly, over about 10 ns, so the precharge pfet, which turns on as the gates fall, holds the node at vdd as the kick is withdrawn. A latch set by ``phi2`` and cleared by ``phi1`` closes the input and gate switches when ``phi2`` falls, at the start of the gap before the sample phase, and each opens on its own pin's falling edge through one gate and its driver. The dummy has a node xd of its own, precharged in that gap and kicked when ``phi1`` rises, so it is already at its level when the gate switch opens. An inverter from xd whose input is the gate switch's gate drives the dummy as the complement of that gate (see Drive redesign; a level shifter from ``swb`` and a MOS capacitor on ``gsw`` did so before).
+The input and gate switches share a node x1 and the output switch has its own node x2. Each node rests at vdd, precharged through a pfet whose well is the node and whose gate is the switch gate it serves. The switch gates are driven by inverters that run from the node, so they rise to vdd at once. Node x1 is kicked through a MIM capacitor whose bottom plate is driven from the input switch driver's own input through three stages, so the kick arrives while the gates are still rising; x2's bottom plate rises two stages after the output switch gate. Each bottom plate falls slowly, over about 10 ns, so the precharge pfet, which turns on as the gates fall, holds the node at vdd as the kick is withdrawn. A latch set by ``phi2`` and cleared by ``phi1`` closes the input and gate switches when ``phi2`` falls, at the start of the gap before the sample phase, and each opens on its own pin's falling edge through one gate and its driver. The dummy has a node xd of its own, precharged in that gap and kicked when ``phi1`` rises, so it is already at its level when the gate switch opens. A level shifter on xd, switched by ``swb`` and ``swa``, drives the dummy as the complement of the gate switch's drive, a second one on xd, switched by ``t`` and ``tb``, drives xd's precharge pfet, and a MOS capacitor loads ``gsw`` (the lean drive of Drive redesign, which is not in the cell, drives the dummy with an inverter from xd instead).
 
 ``benches/booster.sp`` runs the drive with the four switches as loads, from a 1 us supply ramp with every node at 0 V, and is now a ``[[bench]]`` of ``signoff run`` (see below). The transfer, settle and fft benches run the whole cell. The runs below were made with ``alkmirrorkit.sizing.runner`` at every corner on the tree of commit f306d6e, with the shortened transfer, settle and booster benches of the sign-off run and the full fft bench.
 
@@ -190,7 +190,7 @@ The input and gate switches share a node x1 and the output switch has its own no
    * - switch level, lowest over the input, gate and output switches
      - 1.227 vdd (ff, 1.3 V, 85 C); 1.294 vdd at ss, 1.1 V, -40 C
      - what the corner needs (see Lowest level with the drive)
-   * - highest node or gate, and so the largest gate-to-terminal voltage
+   * - highest node or gate over ground, which is not the largest voltage across a device: the level shifters' pfets exceed 1.8 V (Architecture, Booster goals)
      - 1.772 V (ss, 1.3 V, -40 C), the gate switch's gate
      - 1.8 V
    * - p+ over its n-well for more than 0.1 V, per period
@@ -227,7 +227,7 @@ The input and gate switches share a node x1 and the output switch has its own no
      - 0.351 V (ss, 1.1 V, -40 C)
      - 0.3 V
 
-The shortened booster bench stops 20 periods after the ramp in place of 30 and runs at ``reltol=1e-3``. At ss, 1.3 V, -40 C and ff, 1.3 V, 85 C it was compared with the long bench on the same netlist: the largest gate-to-terminal voltage was 1.772 V and 1.683 V against 1.778 V and 1.685 V, the p+ time over its well 0.307 ns and 0.877 ns against 0.262 ns and 0.849 ns, and the current 10.25 uA and 13.59 uA against 10.29 uA and 13.64 uA. It takes about 20 s a corner where the long one took 80 s to 90 s.
+The shortened booster bench stops 20 periods after the ramp in place of 30 and runs at ``reltol=1e-3``. At ss, 1.3 V, -40 C and ff, 1.3 V, 85 C it was compared with the long bench on the same netlist: the highest node over ground was 1.772 V and 1.683 V against 1.778 V and 1.685 V, the p+ time over its well 0.307 ns and 0.877 ns against 0.262 ns and 0.849 ns, and the current 10.25 uA and 13.59 uA against 10.29 uA and 13.64 uA. It takes about 20 s a corner where the long one took 80 s to 90 s.
 
 The transfer bench reads the output current 1.2 ns before the end of the output phase, just before the load cell's gate switch opens. After that the load holds what it sampled, and the current through the probe is the load's, with the load's own injection in it; read at the end of the phase, the cell with a real drive in its load showed a gain of 0.977 where the same cell into an ideally driven load showed 0.9997 at tt.
 
@@ -358,7 +358,7 @@ With the drive of commit f306d6e (the kick moved, the wider gate switch), ``sign
    * - supply current
      - 39.85 uA (ff, 1.3 V, 85 C)
      - 40 uA
-   * - booster gate to terminal (goal)
+   * - booster highest node over ground (goal; not the largest voltage across a device)
      - 1.772 V (ss, 1.3 V, -40 C)
      - 1.8 V
    * - booster p+ forward time a period (goal)
@@ -1103,7 +1103,7 @@ None of the 12 trials met every row. Five of them missed by one row alone.
    * - 9
      - 495 um^2
      - 1.173
-     - gate to terminal, 1.821 V at ss, 1.3 V, -40 C
+     - highest node over ground, 1.821 V at ss, 1.3 V, -40 C
    * - 10
      - 471 um^2
      - 0.971
@@ -1113,7 +1113,7 @@ None of the 12 trials met every row. Five of them missed by one row alone.
      - 0.961
      - gain, 0.9601 at ff, 1.3 V, -40 C, with a 2.22:1 ratio
 
-The drive's level is caught between its two bounds. A kick of 0.88 leaves the slow cold 1.1 V corner short of the level it needs, and a kick of 1.17 takes the gate switch's gate past 1.8 V at the slow cold 1.3 V corner, so a level that scales with the supply leaves a window of about 10% of kick area. The present sizes, with a kick of 1, meet every row and goal on the schematic with an area estimate of 442 um^2, less than every near miss but trial 11, whose 436 um^2 misses the gain row by 0.02, so they were kept. The table is in ``build/sizing/optimise_drive.md``.
+The drive's level is caught between its two bounds. A kick of 0.88 leaves the slow cold 1.1 V corner short of the level it needs, and a kick of 1.17 takes the gate switch's gate past 1.8 V at the slow cold 1.3 V corner, so a level that scales with the supply leaves a window of about 10% of kick area. The present sizes, with a kick of 1, meet every row and every goal that the booster bench measures on the schematic with an area estimate of 442 um^2, less than every near miss but trial 11, whose 436 um^2 misses the gain row by 0.02, so they were kept. The table is in ``build/sizing/optimise_drive.md``.
 
 Local search around the present sizes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1288,7 +1288,7 @@ Every circuit below was run in the booster bench at ss, 1.1 V, -40 C, ss, 1.3 V,
      - offset -16 nA to -264 nA, gain from 0.9844
    * - xd's kick 3.85 um square, dummy 0.6 um (taken)
      - 9.33 uA
-     - every goal and row met, figures below
+     - every row and every goal that the booster bench measures met, figures below
 
 The drive taken keeps the present timing and its three boosted nodes. The dummy is an inverter from xd whose input is the gate switch's own gate, so it is the complement of the real gate, and the shifter, the inverter that fed it and the MOS capacitor on ``gsw`` are gone, so ``swa`` and the shifter's inner node no longer switch and ``gsw`` now also reaches the xd bank. The NORs that drive ``inb`` and ``swb`` have 0.84 um pfets, the latch and the gap logic 0.5 um pfets, x1's precharge pfet is 2/0.5 um and xd's 2.5/0.5 um, and x2's kick drive is lighter. It has 53 transistors and 6 MIM capacitors (59 devices against 64) with 127.4 um^2 of MIM against 235.5 um^2, and draws 9.33 uA at ff, 1.3 V, 85 C against 13.50 uA. The gate switch keeps 1.03 um on a 0.6 um dummy, 1.72:1.
 
@@ -1301,7 +1301,7 @@ The drive taken keeps the present timing and its three boosted nodes. The dummy 
    * - switch level over each corner's need
      - 41.4 mV (ss, 1.1 V, -40 C, 1.442 V)
      - 20 mV
-   * - highest node or gate
+   * - highest node or gate over ground
      - 1.767 V (ss, 1.3 V, -40 C)
      - 1.78 V
    * - p+ over its well a period, during the ramp
@@ -1342,7 +1342,7 @@ With the floorplan's planned wiring (``make planned`` after the merge of the flo
    * - switch level over each corner's need plus 20 mV
      - -73.3 mV (ss, 1.1 V, -40 C, 1.348 V); -19.6 mV at tt, 1.1 V, -40 C
      - 0
-   * - highest node or gate
+   * - highest node or gate over ground
      - 1.653 V (ss, 1.3 V, -40 C)
      - 1.78 V
    * - p+ over its well a period
