@@ -42,7 +42,8 @@ let vh_ratio_min = vh_min / v(vdd)[length(v(vdd)) - 1]
 let dummy_ratio = dum_level / sw_level
 
 * the highest node over ground after the ramp; not the largest voltage across a device: the level
-* shifters' pfets see more than 1.8 V when their inner node outb falls below ground with the well at xd
+* shifters' pfets see more than 1.8 V at the 1.3 V, -40 C corners, as their inner node outb falls below
+* ground on each edge with the well at xd
 meas tran x1_peak max v(xdut.x1) from=1000n to=1800n
 meas tran xd_peak max v(xdut.xd) from=1000n to=1800n
 meas tran x2_peak max v(xdut.x2) from=1000n to=1800n

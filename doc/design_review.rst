@@ -196,7 +196,7 @@ The pfet switches of rows 15 to 24 had no generator for their negative level. A 
      - medium
      - A capacitive boost scales with the supply. A gate boosted to 1.5 V at 1.1 V reaches 1.77 V at 1.3 V, and one boosted to 1.55 V breaks 1.8 V. A bootstrap from the cell node reaches 2.05 V to 2.12 V, because the node is at 1.01 V at the start of a phase at ss, 1.3 V, -40 C.
      - The node bootstrap is set aside. The capacitive boost is precharged exactly to ``vdd`` and sized inside its measured window, which is widened by lowering the level that the cell needs.
-     - Not covered. ``benches/booster.sp`` prints the highest node over ground, which a ``[[goal]]`` of ``signoff run`` holds to 1.8 V on the schematic, but the level shifters' pfets exceed 1.8 V when their inner node falls below ground (Architecture, Booster goals).
+     - Not covered. ``benches/booster.sp`` prints the highest node over ground, which a ``[[goal]]`` of ``signoff run`` holds to 1.8 V on the schematic, but the level shifters' pfets exceed 1.8 V at the 1.3 V, -40 C corners and on return from a power-down (Architecture, Booster goals).
    * - 28
      - medium
      - A short pfet leaks off a boosted dummy gate. A 0.42/0.35 pfet leaks 64 nA at ff, 1.3 V, 85 C, which lowers an 8 fF node by about 0.23 V over the dummy's 29 ns on-time. Even the earlier 50 mV bound would move the held current by an estimated 110 nA, far past the droop row.

@@ -190,7 +190,7 @@ The input and gate switches share a node x1 and the output switch has its own no
    * - switch level, lowest over the input, gate and output switches
      - 1.227 vdd (ff, 1.3 V, 85 C); 1.294 vdd at ss, 1.1 V, -40 C
      - what the corner needs (see Lowest level with the drive)
-   * - highest node or gate over ground, which is not the largest voltage across a device: the level shifters' pfets exceed 1.8 V (Architecture, Booster goals)
+   * - highest node or gate over ground, which is not the largest voltage across a device: the level shifters' pfets exceed 1.8 V at the 1.3 V, -40 C corners (Architecture, Booster goals)
      - 1.772 V (ss, 1.3 V, -40 C), the gate switch's gate
      - 1.8 V
    * - p+ over its n-well for more than 0.1 V, per period
